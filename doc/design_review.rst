@@ -1,0 +1,119 @@
+Design review
+=============
+
+The slice's plan was reviewed by reading and hand calculation before any circuit was drawn
+(findings R1 to R10), and the plan was fixed before design started. A second reading of the plan
+gave cases S1 to S4, which were checked against the first transistor lane. The table keeps each
+finding with its severity, its fix or the reason for none, and the test or run that covers it. A
+run that belongs to later work is named as such and listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 34 30 23
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - critical
+     - The copy of the data receiver's delay sat in the samplers' clock path, so the samplers
+       fired twice that delay (0.48 to 0.72 UI) after eye centre once the detector locked.
+     - ``receiver_copy`` sits in the detector's clock path only, fed from ``ckd`` at the line's
+       swing and edge rate. The samplers take ``ckd`` directly (``benches/lane.sp``).
+     - Lane bench at tt (row lane_prbs_typical). The phase_detector bench with the samplers on
+       their real clock path (row phase_offset) is later work.
+   * - R2
+     - major
+     - UP then DN lasts 1.5 UI while transitions can be 1 UI apart, so pulses overlapped on half
+       of PRBS7's transitions.
+     - The detector accepts transitions retimed on one clock edge per word and alternates the
+       edge each word, so accepted transitions are at least 2 UI apart.
+     - ``benches/detector_path.sp`` counts overlapping UP and DN intervals. A project test that
+       holds the count at zero comes with the phase_detector bench.
+   * - R3
+     - major
+     - Comparator offset and a 2:1 current-mirror error each move the lock point by about
+       5 ps sigma, near 15 ps in the worst of 18 lanes.
+     - One current source is steered onto C during UP and onto 2C during DN
+       (``circuits/charge_pump.sp``), and training adds a phase trim at the samplers' pass-range
+       midpoint.
+     - Logic bench with a detector offset in the model, and the detector's spread over fixed
+       seeds, both later work.
+   * - R4
+     - major
+     - The cal switch joined the 25 ohm pad to ref, pulling ref from 175 mV to about 4 mV.
+     - A two-way select at each sampler's input gates takes them from the pad to ref
+       (``circuits/sampler.sp``), so the pad never meets ref.
+     - Sampler bench with its input on a 25 ohm source (rows sampler_offset and
+       sampler_seeds), later work.
+   * - R5
+     - major
+     - 0.3 nH against 3 nF with only 30 mohm of damping rang near 188 MHz with Q near 12, and the
+       ring outlasted the compared bits.
+     - 2 nF of decoupling with a damping branch of 0.4 ohm and 6 nF holds Q near 1
+       (``benches/lib/tx_supply.sp``). The neighbours switch 5 ns before bits are compared.
+     - The lane bench prints ``ripple_mv`` at every corner it runs.
+   * - R6
+     - major
+     - A binary code step can pass through any code while its bits settle, and a runt pulse on
+       ``ckd`` can step ``rx_divider`` and slip the word.
+     - The code moves one step at a time, only in training, and word alignment follows the last
+       change.
+     - The code-stepping glitch count on a running clock is a make target of later work.
+   * - R7
+     - minor
+     - The driver budget of 0.21 pJ/bit was below the termination's own 0.204 pJ/bit, and
+       +-15% impedance could not hold with +-20% resistors.
+     - Driver 0.26 pJ/bit, impedance 50 ohm +-25% with no trim, detector path gated off in data
+       mode.
+     - Row energy (lane bench, tt), which also prints the detector path's training energy.
+   * - R8
+     - minor
+     - The run-cost table left out the wire = 2 reruns and the faults, so CI would run 34 to
+       38 minutes.
+     - Every rerun is listed and all eight cores are used.
+     - CI wall time, recorded in the datasheet with each results table.
+   * - R9
+     - minor
+     - Charge arriving while the comparator decides and the pump resets is lost, biasing the
+       lock by up to 1.3 ps per lane.
+     - No transition is accepted in the last 2 UI of a word (``en`` low in the last ``ckd``
+       period, ``benches/lib/detector_logic.sp``).
+     - The phase_detector bench with the word clock at two phases (row phase_offset), later
+       work.
+   * - R10
+     - minor
+     - The 4 ps detector budget left out the clock's duty cycle, worth 0.83 ps.
+     - The budget holds 0.8 ps for the duty cycle of ``ckd``.
+     - Row phase_offset at every corner with the real clock receiver and delay line, later work.
+   * - S1
+     - major
+     - The delay code is frozen in data mode, so a supply or temperature drift after training
+       moves ``ckd`` against the data, which reaches the samplers with no matching delay.
+     - Not fixed yet. The case and its measured drift are in the design notes. The fix (the
+       detector running in data mode with glitch-free code steps) changes the architecture and
+       goes through the same review first.
+     - Pending row ``case_drift``: a bench that trains at one end of the supply and
+       temperature range and runs at the other.
+   * - S2
+     - major
+     - The TX die has no path to learn the repair map or the training state, because the link
+       has only forward lanes and a forwarded clock.
+     - Not built yet. The logic must be split by die with a sideband that carries the training
+       state and the repair map, its latency counted in the 10 us budget.
+     - Pending row ``case_sideband``, with the logic.
+   * - S3
+     - major
+     - Word alignment cannot be found from PRBS7 alone, since every shift of PRBS7 is PRBS7.
+     - Not built yet. Training must send a marker with a unique word boundary on all lanes
+       after the last code change, and set the bit slip and buffer pointers from it.
+     - Pending row ``case_alignment``, with the logic.
+   * - S4
+     - major
+     - The shared clock receiver was to be simulated with one lane's load while it drives 18.
+     - The lane bench loads ``clock_receiver`` with its own delay line and 17 more delay-line
+       input stages (``benches/lib/clock_fanout.sp``), and counts their drive power in the
+       forwarded-clock energy before dividing by 16.
+     - Lane bench (rows lane_prbs_typical and energy) and ``benches/clock_path.sp``.

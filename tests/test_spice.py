@@ -1,0 +1,71 @@
+import numpy as np
+import pytest
+
+from golane.spice import WrdataError, read_wrdata, sample
+
+RESISTANCE = 1e3
+CAPACITANCE = 10e-15
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_transient_columns(cases):
+    data = read_wrdata(cases / "wrdata_tran.txt")
+    assert list(data) == ["time", "v(in)", "v(out)", "i(vin)"]
+    assert data["time"][0] == 0 and data["time"][-1] == pytest.approx(200e-12)
+    assert data["v(in)"].max() == pytest.approx(0.7)
+
+    # vin delivers current into r1, so ngspice reports it negative
+    expected = -(data["v(in)"] - data["v(out)"]) / RESISTANCE
+    assert np.allclose(data["i(vin)"], expected, rtol=0, atol=2e-9)
+    assert data["i(vin)"].min() < -0.3e-3
+
+
+def test_ac_columns_are_complex(cases):
+    data = read_wrdata(cases / "wrdata_ac.txt")
+    assert list(data) == ["frequency", "v(out)", "v(in)"]
+    response = 1 / (1 + 2j * np.pi * data["frequency"] * RESISTANCE * CAPACITANCE)
+    assert np.iscomplexobj(data["v(out)"])
+    assert np.allclose(data["v(out)"], response, rtol=1e-6)
+    assert np.all(data["v(in)"] == 1)
+
+
+def test_sample_interpolates():
+    t = np.array([0.0, 1.0, 3.0])
+    v = np.array([0.0, 2.0, -2.0])
+    assert np.allclose(sample(t, v, [0.5, 2.0, 3.0]), [1.0, 0.0, -2.0])
+
+
+def test_sample_outside_fails():
+    with pytest.raises(ValueError, match="outside"):
+        sample([0.0, 1.0], [0.0, 1.0], [1.5])
+    with pytest.raises(ValueError, match="outside"):
+        sample([0.0, 1.0], [0.0, 1.0], [-0.1])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    ("\n\n", "empty"),
+    (" time v(a)\n", "no data"),
+    (" 0 1\n 1 2\n", "no header"),
+    (" time v(a)\n 0 1\n 1 2 3\n", "3 fields under 2"),
+    (" time v(a)\n 0 1\n 1\n", "1 fields under 2"),
+    (" time v(a)\n 0 1\n 1 x\n", "non-numeric"),
+    (" time v(a)\n 0 1\n 1 nan\n", "not finite"),
+    (" time v(a)\n 0 1\n 1 -inf\n", "not finite"),
+    (" time v(a)\n 0 1\n 1 2\n 1 3\n", "does not increase"),
+    (" time v(a)\n 0 1\n 2 2\n 1 3\n", "does not increase"),
+    (" time v(a) v(b) v(a)\n 0 1 2 3\n 1 2 3 4\n", "twice"),
+])
+def test_garbled_file_fails(scratch, text, message):
+    path = write(scratch / "wrdata_garbled.txt", text)
+    with pytest.raises(WrdataError, match=message):
+        read_wrdata(path)
+
+
+def test_missing_file_fails(scratch):
+    with pytest.raises(FileNotFoundError):
+        read_wrdata(scratch / "no_such_wrdata.txt")

@@ -16,7 +16,7 @@ build/.deps: requirements.txt
 	touch $@
 
 lane: deps
-	$(SIGNOFF) sim signoff/slice.toml lane --corner $(CORNER)
+	$(SIGNOFF) sim benches/lane.toml lane --corner $(CORNER)
 
 check: test pending signoff
 

@@ -8,26 +8,35 @@ import os
 import resource
 import subprocess
 import sys
-import time
 import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from golane import energy, eye, lane, prbs, spice, stimulus
-
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from golane import energy, eye, lane, prbs, spice, stimulus  # noqa: E402
 UI = 1.0 / 12e9
 PERIOD = 2 * UI
 WORD_1G5 = 8 * UI
 
-# bench timing
-T_RESET = 0.4e-9
-T_NEIGHBOURS = 0.5e-9
+# bench timing; every source edge sits on one UI grid so that ngspice's breakpoints coincide
+T_RAMP = 0.1e-9
+T_RESET = 5 * UI
+T_NEIGHBOURS = 6 * UI
 SETTLE = 5.0e-9
-COMPARED_CYCLES = 34
+COMPARED_CYCLES = 33
 RX_LATENCY_ALLOWANCE = 1.5e-9
 EDGE = 20e-12
+
+# solver: edges on one grid meet as breakpoints a rounding apart, which minbreak merges. KLU is
+# three times faster than ngspice's default solver here but stops on a singular matrix where a
+# stacked node floats, so every node gets 1 Gohm to ground (0.7 nA, far below any figure). If
+# the step still collapses, the run is repeated once at a tighter tolerance.
+T_STEP = 4e-12
+TOLERANCES = (2e-4, 1e-4)
+OPTIONS = ".options method=gear reltol={reltol} minbreak=0.1p rshunt=1e9 klu"
 EYE_SEARCH = 130
 
 # the sampler decides this long after its ck rises (sampler bench, tt)
@@ -65,20 +74,29 @@ def codes(name):
     table = tomllib.loads((ROOT / "benches/lane_codes.toml").read_text())
     if name not in table:
         sys.exit(f"lane: no codes for corner {name} in benches/lane_codes.toml")
-    entry = table[name]
+    entry = dict(table[name])
     for key in ("delay_code", "trim_even", "trim_odd"):
         if key not in entry:
             sys.exit(f"lane: corner {name} lacks {key}")
+    # the code procedure (scripts/lane_codes.py) runs the lane at its own start code
+    if os.environ.get("LANE_DELAY_CODE"):
+        entry["delay_code"] = int(os.environ["LANE_DELAY_CODE"])
     return entry
 
 
 def tie(node, value):
-    cell = "TIEHIx1_ASAP7_75t_R" if value else "TIELOx1_ASAP7_75t_R"
-    return f"xtie_{node} 0 vdd_logic {node} {cell}"
+    rail = "vdd_logic" if value else "0"
+    return f"rtie_{node} {node} {rail} 100"
 
 
 def bus(prefix, value, width):
     return [tie(f"{prefix}{bit}", (value >> bit) & 1) for bit in range(width)]
+
+
+def t_launch(vdd):
+    """Start of the first word at the launch flops, half a ck1g5 period before its edge."""
+    first_edge = T_RESET + CK1G5_AFTER_RESET
+    return UI * round((first_edge - 0.5 * WORD_1G5) / UI)
 
 
 def stimuli(vdd, code, t_end):
@@ -87,11 +105,10 @@ def stimuli(vdd, code, t_end):
     sent = prbs.prbs7(8 * words)
 
     # launch flops load word m on ck1g5 edge m; their D changes half a period earlier
-    first_edge = T_RESET + CK1G5_AFTER_RESET
     for bit in range(8):
         # the flops' QN inverts, so the sources carry the complement
         values = 1 - sent[bit::8]
-        text = stimulus.pwl(values, WORD_1G5, first_edge - 0.5 * WORD_1G5, EDGE, 0.0, vdd)
+        text = stimulus.pwl(values, WORD_1G5, t_launch(vdd), EDGE, 0.0, vdd)
         lines.append(f"vdq{bit} dq{bit}_src 0 {text}")
         lines.append(f"rdq{bit} dq{bit}_src dq{bit} 100")
 
@@ -109,7 +126,7 @@ def stimuli(vdd, code, t_end):
         text = stimulus.pwl(pattern, UI, T_NEIGHBOURS, EDGE, 0.0, vdd)
         lines.append(f"vnb{index} nb{index}_src 0 {text}")
         lines.append(f"rnb{index} nb{index}_src nb{index} 100")
-        lines.append(f"xnb{index} nb{index} vdd_die vdd_logic 0 neighbour")
+        lines.append(f"xnb{index} nb{index} vdd_die 0 neighbour")
 
     # codes from training, calibration off, detector in training
     lines += bus("code", code["delay_code"], 7)
@@ -120,7 +137,7 @@ def stimuli(vdd, code, t_end):
     return sent, lines
 
 
-def deck(env, sent_lines, t_end):
+def deck(env, sent_lines, t_end, reltol):
     include = [f".include {env['header']}", f".include {env['netlist']}"]
     include += [f".include {ROOT / path}" for path in LIBRARY]
     include.append(f".include {ROOT / 'benches/lane.sp'}")
@@ -137,30 +154,28 @@ def deck(env, sent_lines, t_end):
     return "\n".join(
         [f"* golane lane at {env['corner']}"]
         + include
-        + [f".param period={PERIOD} trst={T_RESET}"]
+        + [f".param period={PERIOD} trst={T_RESET} tramp={T_RAMP} edge={EDGE} tck={UI - EDGE / 2}"]
         + sent_lines
-        + [".options method=gear reltol=1e-3", f".tran 1p {t_end:.4e} 0 1p"]
+        + [OPTIONS.format(reltol=reltol), f".tran 1p {t_end:.4e} 0 {T_STEP:.1e} uic"]
         + control
         + [".end", ""]
     )
 
 
 def simulate(folder, text):
+    """Run one deck; returns the words of the log that mark a failed run, none when it ran."""
     (folder / "lane.sp").write_text(text)
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
     (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    start = time.monotonic()
     with open(folder / "lane.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     log_text = (folder / "lane.log").read_text(errors="replace")
     failed = [m for m in ("Error", "error:", "aborted", "Timestep too small", "singular matrix")
               if m in log_text]
-    if result.returncode != 0 or failed:
-        sys.exit(f"lane: ngspice failed ({result.returncode}, {failed}); see {folder / 'lane.log'}")
-    return cpu, time.monotonic() - start
+    if result.returncode != 0:
+        failed.append(f"exit {result.returncode}")
+    return failed
 
 
 def main():
@@ -172,12 +187,28 @@ def main():
     t_compare = T_NEIGHBOURS + SETTLE + RX_LATENCY_ALLOWANCE
     t_end = t_compare + COMPARED_CYCLES * WORD_1G5 + 0.3e-9
     sent, lines = stimuli(vdd, code, t_end)
-    cpu, wall = simulate(folder, deck(env, lines, t_end))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    for attempt, reltol in enumerate(TOLERANCES):
+        failed = simulate(folder, deck(env, lines, t_end, reltol))
+        if not failed:
+            break
+        (folder / f"lane.failed{attempt}.log").write_text((folder / "lane.log").read_text())
+        print(f"lane: run at reltol {reltol} failed ({', '.join(failed)})", file=sys.stderr)
+    else:
+        sys.exit(f"lane: ngspice failed at every tolerance; see {folder}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     wave = spice.read_wrdata(folder / "lane.dat")
     t = wave["time"]
     if t[-1] < 0.999 * t_end:
         sys.exit(f"lane: simulation stopped at {t[-1]:.3e} s of {t_end:.3e} s")
+
+    # the launch flops' inputs must change well away from the ck1g5 edges that load them
+    launches = lane.rising_edges(t, wave["v(ck1g5_tx)"], 0.5 * vdd)
+    changes = t_launch(vdd) + WORD_1G5 * np.arange(len(launches) + 2)
+    nearest = np.min(np.abs(launches[:, None] - changes[None, :]), axis=1)
+    if nearest.min() < 0.25 * WORD_1G5:
+        sys.exit(f"lane: tx data changes {1e12 * nearest.min():.0f} ps from a ck1g5 edge")
 
     # bits at the rx flops
     even = lane.flop_words(t, wave["v(ck1g5)"], [wave[f"v(fe{k})"] for k in range(4)],
@@ -227,6 +258,7 @@ def main():
     print(f"latency_bits = {received.latency}")
     print(f"even_first = {int(received.even_first)}")
     print(f"delay_code = {code['delay_code']}")
+    print(f"reltol = {reltol:g}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"cpu_s_per_bit = {cpu / received.bits:.2f}")
 

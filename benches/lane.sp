@@ -1,19 +1,22 @@
 * golane lane netlist, included by benches/lane.py with its generated stimuli
 
-* supplies
+* supplies; the operating point of the whole lane does not converge, so the run starts from
+* zero with the rx supplies ramped and the tx die's decoupling charged, because charging 8 nF
+* through the package takes longer than the bench waits
 vboard vdd_board 0 {vdd}
+.ic v(vdd_die)={vdd} v(xsupply.mid)={vdd} v(xsupply.damp)={vdd}
 xsupply vdd_board vdd_die 0 tx_supply
 vs_txd vdd_die vdd_txd 0
 vs_txc vdd_die vdd_txc 0
-vrxd vdd_rxd 0 {vdd}
-vrxc vdd_rxc 0 {vdd}
-vpd vdd_pd 0 {vdd}
-vload vdd_load 0 {vdd}
-vlogic vdd_logic 0 {vdd}
+vrxd vdd_rxd 0 pwl(0 0 {tramp} {vdd})
+vrxc vdd_rxc 0 pwl(0 0 {tramp} {vdd})
+vpd vdd_pd 0 pwl(0 0 {tramp} {vdd})
+vload vdd_load 0 pwl(0 0 {tramp} {vdd})
+vlogic vdd_logic 0 pwl(0 0 {tramp} {vdd})
 
 * tx clock, 6 ghz through kit inverters
-vcka cka_src 0 pulse(0 {vdd} 100p 20p 20p {period/2-20p} {period})
-vckb ckb_src 0 pulse({vdd} 0 100p 20p 20p {period/2-20p} {period})
+vcka cka_src 0 pulse(0 {vdd} {tck} {edge} {edge} {period/2-edge} {period})
+vckb ckb_src 0 pulse({vdd} 0 {tck} {edge} {edge} {period/2-edge} {period})
 rcka cka_src cka_in 100
 rckb ckb_src ckb_in 100
 xcka1 0 vdd_logic cka_in cka_mid INVx4_ASAP7_75t_R
@@ -22,7 +25,7 @@ xckb1 0 vdd_logic ckb_in ckb_mid INVx4_ASAP7_75t_R
 xckb2 0 vdd_logic ckb_mid ck_tx INVx8_ASAP7_75t_R
 
 * resets
-vrst rst_src 0 pwl(0 {vdd} {trst} {vdd} {trst+20p} 0)
+vrst rst_src 0 pwl(0 {vdd} {trst-edge/2} {vdd} {trst+edge/2} 0)
 rrst rst_src rst_in 100
 xrsttx 0 vdd_logic rst_in rst_tx BUFx2_ASAP7_75t_R
 xrstrx 0 vdd_logic rst_in rst_rx BUFx2_ASAP7_75t_R

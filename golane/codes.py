@@ -1,0 +1,34 @@
+"""Delay code that puts the samplers' decisions at the eye centre."""
+
+import numpy as np
+
+
+class CodeError(ValueError):
+    pass
+
+
+def choose_code(delays, start, offset, ui):
+    """Code whose delay moves the decisions of a run at code start by -offset, modulo one UI.
+
+    delays[code] is the delay line's delay at each code (same unit as offset and ui), offset
+    is how late the decisions sat after the eye centre in the run at start. Either sampler can
+    take any bit, so every target delay - offset + k * ui serves; the one nearest the middle of
+    the line's range is kept, leaving room to track both ways.
+    """
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or delays.size < 2 or not np.all(np.isfinite(delays)):
+        raise CodeError("the delay table must be a finite sequence of two or more delays")
+    if not 0 <= start < delays.size:
+        raise CodeError(f"start code {start} is outside the table")
+    if not np.isfinite(offset) or not ui > 0:
+        raise CodeError("offset must be finite and ui positive")
+
+    low, high = delays.min(), delays.max()
+    base = delays[start] - offset
+    middle = 0.5 * (low + high)
+    targets = base + ui * np.arange(np.floor((low - base) / ui), np.ceil((high - base) / ui) + 1)
+    targets = targets[(targets >= low) & (targets <= high)]
+    if targets.size == 0:
+        raise CodeError("the delay line's range is shorter than one UI")
+    target = targets[np.argmin(np.abs(targets - middle))]
+    return int(np.argmin(np.abs(delays - target)))

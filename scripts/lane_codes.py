@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+"""Writes the lane's delay and trim codes for one corner into benches/lane_codes.toml.
+
+The procedure, on transistors at the corner:
+1. the delay_line bench gives the delay of every code;
+2. the lane bench runs at a start code and reports how late each sampler decides after the
+   eye centre at the sampler input;
+3. the code whose delay cancels the even sampler's offset, modulo one UI, nearest the middle of
+   the line's range, is kept.
+The trims stay at the middle code (10000): the lane is simulated without mismatch.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from datetime import date
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from golane.codes import choose_code  # noqa: E402
+from golane.delay_table import read_table  # noqa: E402
+
+SIGNOFF_CONFIG = "signoff/slice.toml"
+LANE_CONFIG = "benches/lane.toml"
+CODES = ROOT / "benches/lane_codes.toml"
+UI_PS = 1e12 / 12e9
+MIDDLE_TRIM = 16
+
+
+def sim(config, bench, corner, extra=None):
+    env = os.environ | (extra or {})
+    run = subprocess.run(["signoff", "sim", config, bench, "--corner", corner], cwd=ROOT,
+                         env=env, capture_output=True, text=True)
+    name = Path(config).stem
+    folder = ROOT / f"build/signoff/{name}.sim.{bench}/spec/{bench}/{corner}"
+    if run.returncode != 0 or not folder.is_dir():
+        sys.exit(f"lane_codes: {bench} at {corner} failed:\n{run.stdout}{run.stderr}")
+    return folder
+
+
+def figures(folder):
+    log = (folder / "command.log").read_text()
+    found = dict(re.findall(r"^(\w+) = (\S+)$", log, re.MULTILINE))
+    for name in ("sampling_offset_even_ps", "delay_code", "errors"):
+        if name not in found:
+            sys.exit(f"lane_codes: {folder}/command.log has no {name}")
+    return found
+
+
+def write(corner, entry):
+    table = tomllib.loads(CODES.read_text()) if CODES.exists() else {}
+    table[corner] = entry
+    lines = ["# Written by scripts/lane_codes.py (make codes CORNER=...), one table a corner.", ""]
+    for name in sorted(table):
+        lines.append(f"[{name}]")
+        for key in ("delay_code", "trim_even", "trim_odd"):
+            lines.append(f"{key} = {table[name][key]}")
+        lines.append(f"note = \"{table[name]['note']}\"")
+        lines.append("")
+    CODES.write_text("\n".join(lines))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--start", type=int, default=64)
+    options = parser.parse_args()
+
+    delays = read_table(sim(SIGNOFF_CONFIG, "delay_line", options.corner) / "delay_table.txt")
+    lane = figures(sim(LANE_CONFIG, "lane", options.corner, {"LANE_DELAY_CODE": str(options.start)}))
+    offset = float(lane["sampling_offset_even_ps"])
+    code = choose_code(delays, options.start, offset, UI_PS)
+
+    note = (f"from a lane run at code {options.start} on {date.today()}: decisions "
+            f"{offset:.1f} ps after eye centre, {lane['errors']} errors; delay "
+            f"{delays[options.start]:.1f} ps there and {delays[code]:.1f} ps at code {code}")
+    write(options.corner, {"delay_code": code, "trim_even": MIDDLE_TRIM, "trim_odd": MIDDLE_TRIM,
+                           "note": note})
+    print(f"{options.corner}: delay_code = {code} ({note})")
+
+
+if __name__ == "__main__":
+    main()

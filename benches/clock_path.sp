@@ -3,13 +3,14 @@ clock path: receiver with the full fan-out and its own delay line
 .include lib/clock_fanout.sp
 
 .param period=166.667p
+.param swing=0.35
 
 vrx vrx 0 {vdd}
 vdl vdl 0 {vdd}
 vload vload 0 {vdd}
 
-* forwarded clock: 350 mV at the pad at dc, and a one-pole stand-in for the 4 dB channel
-vsrc src 0 pulse(0 0.7 20p 25p 25p {period/2-25p} {period})
+* forwarded clock, swing at the pad at dc, through a one-pole stand-in for the 4 dB channel
+vsrc src 0 pulse(0 {2*swing} 20p 25p 25p {period/2-25p} {period})
 rsrc src pad 50
 cline pad 0 1.15p
 vpad vpad 0 {vdd}
@@ -35,10 +36,10 @@ run
 let half = 0.5*v(vrx)[0]
 
 * duty cycles over one period after the ac coupling has settled
-meas tran ckr1 when v(ck)=half rise=1 td=4n
+meas tran ckr1 when v(ck)=half rise=1 td=5n
 meas tran ckf when v(ck)=half fall=1 td=$&ckr1
 meas tran ckr2 when v(ck)=half rise=1 td=$&ckf
-meas tran dr1 when v(ckd)=half rise=1 td=4n
+meas tran dr1 when v(ckd)=half rise=1 td=5n
 meas tran df when v(ckd)=half fall=1 td=$&dr1
 meas tran dr2 when v(ckd)=half rise=1 td=$&df
 let ck_duty_pct = 100*(ckf - ckr1)/(ckr2 - ckr1)

@@ -39,11 +39,11 @@ TOLERANCES = (2e-4, 1e-4)
 OPTIONS = ".options method=gear reltol={reltol} minbreak=0.1p rshunt=1e9 klu"
 EYE_SEARCH = 130
 
-# the sampler decides this long after its ck rises (sampler bench, tt)
-APERTURE = 10e-12
+# the sampler decides this long after its ck rises (rx_path bench, tt: 7.7 ps even, 9.1 ps odd)
+APERTURE = 8.4e-12
 
-# the serializer's ck1g5 rises this long after rst falls (tx_serializer, reset release)
-CK1G5_AFTER_RESET = 2 * PERIOD + 30e-12
+# the serializer's ck1g5 first rises this long after rst falls (tx_path bench, tt)
+CK1G5_AFTER_RESET = 282e-12
 
 LIBRARY = [
     "benches/lib/tx_supply.sp",

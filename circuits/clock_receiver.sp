@@ -1,12 +1,12 @@
 .subckt clock_receiver pad ck ckb vdd vss
 
 * ac coupling and self-biased inverter
-* The inverter runs at a gain near -1 (rf over rin), so that xb is a mirror of x and the two
-* halves below see inputs of equal swing. Its own switching point biases both.
+* the inverter runs at a gain near -1 (rf over rin), so xb mirrors x and both halves
+* below see equal swings. its switching point biases x and xb through rin and rf.
 cac pad x {100f*cscale}
 rin x mid {2k*rscale}
 rf xb mid {8k*rscale}
-N1n xb mid vss vss nmos_slvt nfin=4 $ slvt: the bias point sits well above threshold at ss
+N1n xb mid vss vss nmos_slvt nfin=4 $ slvt keeps the bias point well above threshold at ss
 N1p xb mid vdd vdd pmos_slvt nfin=4
 
 * first gain stage, one per half
@@ -30,7 +30,7 @@ Nk3bn a3 b3 vss vss nmos_rvt nfin=2
 Nk3bp a3 b3 vdd vdd pmos_rvt nfin=2
 
 * drivers for 18 delay-line inputs
-N4an ckb a3 vss vss nmos_rvt nfin=8 $ 18 lanes; one p fin more evens rise and fall
+N4an ckb a3 vss vss nmos_rvt nfin=8 $ drives 18 lanes, one more p fin evens rise and fall
 N4ap ckb a3 vdd vdd pmos_rvt nfin=9
 N4bn ck b3 vss vss nmos_rvt nfin=8
 N4bp ck b3 vdd vdd pmos_rvt nfin=9

@@ -1,6 +1,6 @@
 .subckt delay_line ck ckb code0 code1 code2 code3 code4 code5 code6 ckd ckdb vdd vss
 
-* fine bank lines: fn low and fp high while the bank is switched in
+* fine bank lines, fn low and fp high while the bank is in
 Nd0n fn0 code0 vss vss nmos_rvt nfin=2
 Nd0p fn0 code0 vdd vdd pmos_rvt nfin=2
 Ne0n fp0 fn0 vss vss nmos_rvt nfin=2
@@ -41,12 +41,16 @@ Ng3d gn3 code6 vdd vdd pmos_rvt nfin=8
 Nh3n gp3 gn3 vss vss nmos_rvt nfin=8
 Nh3p gp3 gn3 vdd vdd pmos_rvt nfin=8
 
-* ck half
+* ck half, which ends in ckdb after 19 inversions
 Na0n a0 ck vss vss nmos_rvt nfin=2 $ input stage, one of 18 on the clock receiver
 Na0p a0 ck vdd vdd pmos_rvt nfin=2
+* each load is an slvt gate whose source and drain sit on a bank line. with the line at
+* the far rail the channel forms and the gate loads the stage, and at the near rail only
+* the overlap is left. every code step adds load, so the delay cannot fall.
+* fine pair, banks 1 2 4 8
 Na1n a1 a0 vss vss nmos_rvt nfin=2 $ sets the step with 1-fin loads
 Na1p a1 a0 vdd vdd pmos_rvt nfin=2
-Nf0a1n fn0 a1 fn0 vss nmos_slvt nfin=1 $ slvt: the channel forms early in the swing, so more of the gate is switched
+Nf0a1n fn0 a1 fn0 vss nmos_slvt nfin=1 $ slvt so that more of the swing forms a channel
 Nf0a1p fp0 a1 fp0 vdd pmos_slvt nfin=1
 Nf1a1n fn1 a1 fn1 vss nmos_slvt nfin=2
 Nf1a1p fp1 a1 fp1 vdd pmos_slvt nfin=2
@@ -64,6 +68,7 @@ Nf2a2n fn2 a2 fn2 vss nmos_slvt nfin=4
 Nf2a2p fp2 a2 fp2 vdd pmos_slvt nfin=4
 Nf3a2n fn3 a2 fn3 vss nmos_slvt nfin=8
 Nf3a2p fp3 a2 fp3 vdd pmos_slvt nfin=8
+* fine pair, bank 16
 Na3n a3 a2 vss vss nmos_rvt nfin=2
 Na3p a3 a2 vdd vdd pmos_rvt nfin=2
 Nf4a3n fn4 a3 fn4 vss nmos_slvt nfin=16
@@ -72,6 +77,7 @@ Na4n a4 a3 vss vss nmos_rvt nfin=2
 Na4p a4 a3 vdd vdd pmos_rvt nfin=2
 Nf4a4n fn4 a4 fn4 vss nmos_slvt nfin=16
 Nf4a4p fp4 a4 fp4 vdd pmos_slvt nfin=16
+* coarse group 3
 Na5n a5 a4 vss vss nmos_rvt nfin=2
 Na5p a5 a4 vdd vdd pmos_rvt nfin=2
 Ng3a5n gn3 a5 gn3 vss nmos_slvt nfin=16
@@ -88,6 +94,7 @@ Na8n a8 a7 vss vss nmos_rvt nfin=2
 Na8p a8 a7 vdd vdd pmos_rvt nfin=2
 Ng3a8n gn3 a8 gn3 vss nmos_slvt nfin=16
 Ng3a8p gp3 a8 gp3 vdd pmos_slvt nfin=16
+* coarse group 2
 Na9n a9 a8 vss vss nmos_rvt nfin=2
 Na9p a9 a8 vdd vdd pmos_rvt nfin=2
 Ng2a9n gn2 a9 gn2 vss nmos_slvt nfin=16
@@ -104,6 +111,7 @@ Na12n a12 a11 vss vss nmos_rvt nfin=2
 Na12p a12 a11 vdd vdd pmos_rvt nfin=2
 Ng2a12n gn2 a12 gn2 vss nmos_slvt nfin=16
 Ng2a12p gp2 a12 gp2 vdd pmos_slvt nfin=16
+* coarse group 1
 Na13n a13 a12 vss vss nmos_rvt nfin=2
 Na13p a13 a12 vdd vdd pmos_rvt nfin=2
 Ng1a13n gn1 a13 gn1 vss nmos_slvt nfin=16
@@ -125,9 +133,10 @@ Nayp ay a16 vdd vdd pmos_rvt nfin=2
 Naon ckdb ay vss vss nmos_rvt nfin=6 $ drives 4 fF, one more p fin evens rise and fall
 Naop ckdb ay vdd vdd pmos_rvt nfin=7
 
-* ckb half
+* ckb half, ending in ckd
 Nb0n b0 ckb vss vss nmos_rvt nfin=2
 Nb0p b0 ckb vdd vdd pmos_rvt nfin=2
+* fine pair, banks 1 2 4 8
 Nb1n b1 b0 vss vss nmos_rvt nfin=2
 Nb1p b1 b0 vdd vdd pmos_rvt nfin=2
 Nf0b1n fn0 b1 fn0 vss nmos_slvt nfin=1
@@ -148,6 +157,7 @@ Nf2b2n fn2 b2 fn2 vss nmos_slvt nfin=4
 Nf2b2p fp2 b2 fp2 vdd pmos_slvt nfin=4
 Nf3b2n fn3 b2 fn3 vss nmos_slvt nfin=8
 Nf3b2p fp3 b2 fp3 vdd pmos_slvt nfin=8
+* fine pair, bank 16
 Nb3n b3 b2 vss vss nmos_rvt nfin=2
 Nb3p b3 b2 vdd vdd pmos_rvt nfin=2
 Nf4b3n fn4 b3 fn4 vss nmos_slvt nfin=16
@@ -156,6 +166,7 @@ Nb4n b4 b3 vss vss nmos_rvt nfin=2
 Nb4p b4 b3 vdd vdd pmos_rvt nfin=2
 Nf4b4n fn4 b4 fn4 vss nmos_slvt nfin=16
 Nf4b4p fp4 b4 fp4 vdd pmos_slvt nfin=16
+* coarse group 3
 Nb5n b5 b4 vss vss nmos_rvt nfin=2
 Nb5p b5 b4 vdd vdd pmos_rvt nfin=2
 Ng3b5n gn3 b5 gn3 vss nmos_slvt nfin=16
@@ -172,6 +183,7 @@ Nb8n b8 b7 vss vss nmos_rvt nfin=2
 Nb8p b8 b7 vdd vdd pmos_rvt nfin=2
 Ng3b8n gn3 b8 gn3 vss nmos_slvt nfin=16
 Ng3b8p gp3 b8 gp3 vdd pmos_slvt nfin=16
+* coarse group 2
 Nb9n b9 b8 vss vss nmos_rvt nfin=2
 Nb9p b9 b8 vdd vdd pmos_rvt nfin=2
 Ng2b9n gn2 b9 gn2 vss nmos_slvt nfin=16
@@ -188,6 +200,7 @@ Nb12n b12 b11 vss vss nmos_rvt nfin=2
 Nb12p b12 b11 vdd vdd pmos_rvt nfin=2
 Ng2b12n gn2 b12 gn2 vss nmos_slvt nfin=16
 Ng2b12p gp2 b12 gp2 vdd pmos_slvt nfin=16
+* coarse group 1
 Nb13n b13 b12 vss vss nmos_rvt nfin=2
 Nb13p b13 b12 vdd vdd pmos_rvt nfin=2
 Ng1b13n gn1 b13 gn1 vss nmos_slvt nfin=16
@@ -284,4 +297,4 @@ cw_b15 b15 vss {0.15f*wire}
 cw_b16 b16 vss {0.15f*wire}
 cw_by by vss {0.15f*wire}
 cw_ckd ckd vss {0.15f*wire}
-.ends
+.ends delay_line

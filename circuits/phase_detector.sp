@@ -9,7 +9,7 @@ Ndgn dinn vdd dinb vss nmos_rvt nfin=2
 Ndgp dinn vss dinb vdd pmos_rvt nfin=2
 Ndmp dinm din vdd vdd pmos_rvt nfin=2
 Ndmn dinm din vss vss nmos_rvt nfin=2
-Ndtp dint dinm vdd vdd pmos_rvt nfin=4
+Ndtp dint dinm vdd vdd pmos_rvt nfin=4 $ drives two latches and two xors
 Ndtn dint dinm vss vss nmos_rvt nfin=4
 
 * clock rails
@@ -25,11 +25,11 @@ Nbgp ckpbn0 vss ckpbn vdd pmos_rvt nfin=2
 * latch clocks
 Nlmp lckm ckp vdd vdd pmos_rvt nfin=2
 Nlmn lckm ckp vss vss nmos_rvt nfin=2
-Nlcp lck lckm vdd vdd pmos_rvt nfin=6
+Nlcp lck lckm vdd vdd pmos_rvt nfin=6 $ clocks ten latches
 Nlcn lck lckm vss vss nmos_rvt nfin=6
 Nlbp lckb lck vdd vdd pmos_rvt nfin=6
 Nlbn lckb lck vss vss nmos_rvt nfin=6
-Nspp spare ckpb vdd vdd pmos_rvt nfin=2 $ loads ckpb as lm loads ckp
+Nspp spare ckpb vdd vdd pmos_rvt nfin=2 $ loads ckpb as the lck inverter loads ckp
 Nspn spare ckpb vss vss nmos_rvt nfin=2
 
 * retiming latches
@@ -198,7 +198,7 @@ NLb30 dnenb dnenbb vss vss nmos_rvt nfin=1
 
 * enabled clock halves
 * each is a transition xor with its latch inputs tied, so that up opens and closes
-* through the same gate; the enable holds the clock low for the other set
+* through the same gate. The enable holds the clock low for the other set
 NXua1 upcka vdd upcka1 vss nmos_rvt nfin=2
 NXua2 upcka1 upenab vss vss nmos_rvt nfin=2
 NXua3 upcka ckpn upcka2 vss nmos_rvt nfin=2
@@ -241,13 +241,13 @@ Nubp0 upbn trb vdd vdd pmos_rvt nfin=2
 Nubp1 upbn upckb vdd vdd pmos_rvt nfin=2
 Nubn0 upbn trb upbn0 vss nmos_rvt nfin=2
 Nubn1 upbn0 upckb vss vss nmos_rvt nfin=2
-Nupp0 up upan vdd vdd pmos_rvt nfin=3
+Nupp0 up upan vdd vdd pmos_rvt nfin=3 $ drives the pump
 Nupp1 up upbn vdd vdd pmos_rvt nfin=3
 Nupn0 up upan up0 vss nmos_rvt nfin=3
 Nupn1 up0 upbn vss vss nmos_rvt nfin=3
 
 * dn
-Ndap0 dnan dncka vdd vdd pmos_rvt nfin=1 $ weak, so that dn opens a few ps after up closes
+Ndap0 dnan dncka vdd vdd pmos_rvt nfin=1 $ weak against the large dn gate, so that dn opens about 10 ps after up closes
 Ndap1 dnan reta vdd vdd pmos_rvt nfin=1
 Ndan0 dnan dncka dnan0 vss nmos_rvt nfin=1
 Ndan1 dnan0 reta vss vss nmos_rvt nfin=1
@@ -255,10 +255,10 @@ Ndbp0 dnbn dnckb vdd vdd pmos_rvt nfin=1
 Ndbp1 dnbn retb vdd vdd pmos_rvt nfin=1
 Ndbn0 dnbn dnckb dnbn0 vss nmos_rvt nfin=1
 Ndbn1 dnbn0 retb vss vss nmos_rvt nfin=1
-Ndnp0 dn dnan vdd vdd pmos_rvt nfin=3
-Ndnp1 dn dnbn vdd vdd pmos_rvt nfin=3
-Ndnn0 dn dnan dn0 vss nmos_rvt nfin=3
-Ndnn1 dn0 dnbn vss vss nmos_rvt nfin=3
+Ndnp0 dn dnan vdd vdd pmos_rvt nfin=7
+Ndnp1 dn dnbn vdd vdd pmos_rvt nfin=7
+Ndnn0 dn dnan dn0 vss nmos_rvt nfin=7
+Ndnn1 dn0 dnbn vss vss nmos_rvt nfin=7
 
 cw_dinn dinn vss {0.15f*wire}
 cw_dinb dinb vss {0.15f*wire}

@@ -104,6 +104,142 @@ bench at tt on 2026-12-19, bench model:
 
 .. image:: img/channel_loss.png
 
+TX path
+-------
+
+Figures from ``benches/tx_path.sp`` on 2026-12-19, schematic: kit flip-flops on ``ck1g5``
+launch 64 PRBS7 bits into the serializer, the driver and pad drive an ideal 50 ohm line into a
+second pad and 50 ohm, and the forwarded-clock instance runs beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - wrong bits of 64
+     - 0
+     - 0
+     - 0
+   * - far-end high level (mV)
+     - 353.8
+     - 299.0
+     - 414.1
+   * - output resistance from the DC high level (ohm)
+     - 48.9
+     - 61.2
+     - 38.8
+   * - far-end rise and fall, 20 to 80% (ps)
+     - 18.7, 18.2
+     - 25.1, 25.8
+     - 16.1, 15.1
+   * - far-end eye height and width
+     - 339 mV, 79.3 ps
+     - 282 mV, 75.3 ps
+     - 406 mV, 80.0 ps
+   * - forwarded clock duty cycle at the far end (%)
+     - 50.20
+     - 50.02
+     - 50.42
+   * - clock-to-data skew, mean and largest (ps)
+     - 0.9, 3.1
+     - 1.7, 5.3
+     - 0.8, 2.9
+
+At tt the data driver takes 0.238 pJ/bit with its termination current and the serializer
+0.0019 pJ/bit (its clock load is supplied by the bench). The forwarded clock's driver and
+serializer take 0.264 pJ a UI, 0.017 pJ/bit over 16 lanes. ``ck1g5`` first rises 282 ps after
+``rst`` falls at tt, and a word's first bit reaches the TX pad 439 ps after the ``ck1g5`` edge
+that launches it.
+
+RX data path
+------------
+
+Figures from ``benches/rx_path.sp`` on 2026-12-19, schematic: 104 PRBS7 bits at 0 to 350 mV
+with 25 ps edges behind 50 ohm into 150 fF and the termination, both samplers, the divider, both
+deserializers and eight kit flip-flops on ``ck1g5``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - wrong bits of 104
+     - 0
+     - 0
+     - 0
+   * - sampling instant after ``ck`` rises, even and odd (ps)
+     - 7.7, 9.1
+     - 10.4, 11.7
+     - 6.4, 6.4
+   * - sampler decision time for a full swing, worst (ps)
+     - 34.6
+     - 46.4
+     - 27.7
+   * - errors for a +-20 mV input, of 51 decisions
+     - 0
+     - 0
+     - 0
+   * - trim threshold at codes 0, 16 and 31 (mV)
+     - -87.3, +5.5, +82.1
+     - -87.0, +6.8, +90.3
+     - -87.6, +4.6, +82.3
+   * - mean trim step (mV)
+     - 5.46
+     - 5.72
+     - 5.48
+
+At tt each sampler takes 0.0038 pJ/bit, the divider 0.00095 and each deserializer 0.0016, 0.012
+pJ/bit together. The transient has no noise or jitter, so its passing window of about one UI
+says nothing of the eye margin.
+
+RX clock path
+-------------
+
+Figures from ``benches/delay_line.sp`` (every code on a running 6 GHz clock) and
+``benches/clock_path.sp`` (the clock receiver behind a 4 dB stand-in for the trace, with its own
+delay line at code 64 and 17 more delay-line input stages) on 2026-12-19, schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - delay-line range (ps)
+     - 159.4
+     - 187.3
+     - 148.1
+   * - largest step (ps)
+     - 2.13
+     - 2.29
+     - 2.23
+   * - reversals
+     - 0
+     - 0
+     - 0
+   * - delay at code 0 and 127 (ps)
+     - 221.0, 380.5
+     - 304.9, 492.3
+     - 168.3, 316.3
+   * - ``ck`` and ``ckd`` duty cycle with 18 delay-line inputs (%)
+     - 50.37, 49.86
+     - 50.54, 49.69
+     - 50.33, 50.03
+   * - clock receiver delay (ps)
+     - 30.9
+     - 39.6
+     - 25.4
+
+At tt the clock receiver takes 0.0075 pJ/bit, 0.00047 pJ/bit over 16 lanes, and the delay line
+0.0166 pJ/bit. From 0.735 V to 0.665 V at the ff process and 0 C the delay line's delay grows by
+28 ps at code 0 and 44 ps at code 127, which a frozen code does not follow (see the design
+review, S1).
+
 Lane
 ----
 

@@ -45,3 +45,88 @@ Latency convention
    ``golane.bits.compare`` takes ``received[k] = sent[k - latency]``, while the lane's received
    stream starts after the first sent bit, so no latency in the search matched and the tests of
    ``golane.lane`` failed. The lane passes the received stream in the first place.
+
+RX data path
+------------
+
+Trim step
+   The sampler's trim step came out at 5.5 to 5.7 mV (rx_path bench, tt, ss and ff) against the
+   planned 4.5 mV, and the untrimmed threshold at code 10000 sits 4.6 to 6.8 mV above ref with no
+   mismatch. Calibration removes the offset, and the range of about -87 to +82 mV still covers
+   four sigma. The step's cause is not traced yet.
+
+Deserializer clocks
+   A first stage clocked from ``ck3`` or ``ck3b`` raced the data of either the even or the odd
+   instance, because the odd instance's data moves half a ``ckd`` period later. The shift register
+   now runs on its own sampler's clock, three inverters after it falls, and only the output
+   register uses ``ck1g5``. The ``ck3`` and ``ck3b`` ports stay, unused, to keep the
+   architecture's ports.
+
+Calibration select overlap
+   ``calb`` lags ``cal`` by one inverter, so for a few picoseconds at each change of ``cal`` the
+   in-side gate sees both the pad and ref. This is open: a break-before-make select is needed to
+   keep the pad off ref at every instant.
+
+Operating point with several samplers
+   ngspice found no operating point with several samplers in one netlist (gmin and source
+   stepping both failed), so the block benches start from ``uic`` with ref set by ``.ic``.
+
+TX path
+-------
+
+Forwarded clock duty cycle
+   The clock lane's duty cycle at the far end depends on the balance of the last 2:1 cell (4
+   against 2 fins) and of the driver's gate driver (60 against 46 fins), which also absorb the up
+   to 1% duty error of the bench's clock inverters. The sizes were set on a clock-lane run and
+   confirmed in the tx_path bench: 50.20, 50.02 and 50.42% at tt, ss and ff, so the margin at ff
+   is 0.42%.
+
+Driver impedance margin
+   The output resistance is 48.9, 61.2 and 38.8 ohm at tt, ss and ff (tx_path bench), inside
+   37.5 to 62.5 ohm by about 1.3 ohm at the extremes. Most of the spread is the +-20% of the
+   series resistor. A larger share of slvt on-resistance would narrow it at the cost of fins.
+
+Pad edges
+   The pad edges are 14 to 16 ps at tt and ff (20 to 80%) against the 20 to 30 ps planned.
+   Slower gate edges did not settle within one UI and spread the clock's duty cycle over
+   corners, so the edges were left fast.
+
+Pad wire load
+   ``tx_driver`` and ``pad`` each put 0.15 fF on the pad net, so the net carries two wire loads.
+   The effect is negligible against 150 fF and is left as it is.
+
+RX clock path
+-------------
+
+Coarse steps of the delay line
+   Coarse steps built as inserted inverter stages did not track the fine steps over process: the
+   delay of a gate load changed by a factor of 1.2 to 1.3 from ff to ss, an inverter's by 1.8, so
+   the code broke monotonicity at the coarse and fine boundaries. Every step now adds one unit of
+   slvt gate load, the fine banks on the first stages and three thermometer groups of 32 units
+   on the later ones, so the delay can only rise. Range 159.4, 187.3 and 148.1 ps and largest
+   step 2.13, 2.29 and 2.23 ps at tt, ss and ff with no reversal (delay_line bench, schematic,
+   2026-12-19). This departs from the architecture and waits for the design review.
+
+Delay-line bench cost
+   Measuring every code on a running clock takes 4.5 to 5 CPU minutes a run against the planned
+   one, because the 216 devices run for 25 ns at a 1 ps step.
+
+Operating point with the fine loads
+   Load devices with source and drain joined made ngspice's default solver fail the operating
+   point now and then, so every deck holding the delay line uses KLU.
+
+No forwarded clock
+   With no clock on the pad the receiver's outputs sit at mid-rail and every lane's input stage
+   draws crowbar current. Standby is not covered yet.
+
+Cases of the second review
+--------------------------
+
+Delay drift after training
+   Trained at 0.735 V and 0 C and then run at 0.665 V, the delay line's delay grows by 28 ps
+   at code 0, 36 ps at code 64 and 44 ps at code 127 (delay_line bench at the ff process and
+   0 C, run at both supplies on 2026-12-19, schematic), before the clock receiver's own share.
+   The data reaches the samplers with no matching delay, so the clock moves by more than half of
+   a 0.45 UI eye (18.75 ps) and the frozen code loses the lane. The fix needs the detector to run
+   in data mode with glitch-free code steps, which changes the architecture and goes through
+   the review first; until then the case stands in ``signoff/pending``.

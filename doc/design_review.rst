@@ -92,9 +92,9 @@ run that belongs to later work is named as such and listed in ``signoff/pending`
      - major
      - The delay code is frozen in data mode, so a supply or temperature drift after training
        moves ``ckd`` against the data, which reaches the samplers with no matching delay.
-     - Not fixed yet. The case and its measured drift are in the design notes. The fix (the
-       detector running in data mode with glitch-free code steps) changes the architecture and
-       goes through the same review first.
+     - Not fixed yet. The case holds: from 0.735 V to 0.665 V at 0 C the delay line alone moves
+       by 28 to 44 ps (design notes). The fix (the detector running in data mode with
+       glitch-free code steps) changes the architecture and goes through the same review first.
      - Pending row ``case_drift``: a bench that trains at one end of the supply and
        temperature range and runs at the other.
    * - S2
@@ -116,4 +116,5 @@ run that belongs to later work is named as such and listed in ``signoff/pending`
      - The lane bench loads ``clock_receiver`` with its own delay line and 17 more delay-line
        input stages (``benches/lib/clock_fanout.sp``), and counts their drive power in the
        forwarded-clock energy before dividing by 16.
-     - Lane bench (rows lane_prbs_typical and energy) and ``benches/clock_path.sp``.
+     - ``benches/clock_path.sp`` and the lane bench (rows lane_prbs_typical and energy), which
+       has not yet run to the end, so the fix is built but not yet shown.

@@ -5,7 +5,7 @@ xs3 vss vdd ck ck3 s3n DFFHQNx1_ASAP7_75t_R
 xs15 vss vdd ck ck1g5 s15n DFFHQNx1_ASAP7_75t_R
 xturn vss vdd s3n s15n turn NOR2xp33_ASAP7_75t_R
 
-* word clock, ck1g5 halved; the toggles start from reset while train is low
+* word clock, ck1g5 halved, starting from reset while train is low
 xwordd vss vdd wordn turn wordd XNOR2xp5_ASAP7_75t_R
 xword vss vdd ck wordd train vdd wordn DFFASRHQNx1_ASAP7_75t_R
 
@@ -14,7 +14,9 @@ xlast vss vdd s3n s15n wordn last NOR3xp33_ASAP7_75t_R
 xmark vss vdd ck last markn DFFHQNx1_ASAP7_75t_R
 
 * enable gap, launched on the falling edge so that it moves in mid half period
-xgap vss vdd ck markn gap DFFLQNx1_ASAP7_75t_R
+* the kit's falling-edge flop did not follow markn at ss, so rising-edge flops run on inverted ck
+xckn vss vdd ck ckn INVx2_ASAP7_75t_R
+xgap vss vdd ckn markn gap DFFHQNx1_ASAP7_75t_R
 xtrainb vss vdd train trainb INVx1_ASAP7_75t_R
 xen vss vdd gap trainb en NOR2xp33_ASAP7_75t_R
 
@@ -23,12 +25,12 @@ xphased vss vdd phase markn phased XOR2xp5_ASAP7_75t_R
 xphase vss vdd ck phased train vdd phase DFFASRHQNx1_ASAP7_75t_R
 
 * decision one ck period after the gap opens
-xdecide vss vdd ck gap decisionn DFFLQNx1_ASAP7_75t_R
+xdecide vss vdd ckn gap decisionn DFFHQNx1_ASAP7_75t_R
 xclk0 vss vdd decisionn trainb clk0 NOR2xp33_ASAP7_75t_R
 xclk1 vss vdd clk0 clk1 BUFx2_ASAP7_75t_R
 xclk vss vdd clk1 clk BUFx2_ASAP7_75t_R
 
-* pump reset from the decision to a ck period after the gap closes, held in data mode
+* pump reset from the decision to the next rising edge of ck, held in data mode
 xhold vss vdd ck markn hold DFFHQNx1_ASAP7_75t_R
 xhold1 vss vdd hold hold1 BUFx2_ASAP7_75t_R
 xrst vss vdd clk hold1 trainb rst AO21x1_ASAP7_75t_R

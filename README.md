@@ -26,7 +26,10 @@ the flow) are not built yet and are listed in `signoff/pending`.
 |---|---|---|---|
 | channel loss at 6 GHz, pads excluded | 3.9 to 4.1 dB | 3.996 dB | bench model, `channel` bench at tt, 2026-12-19 |
 | channel pulse against the inverse FFT of S21 | at most 3 % | 0.119 % | bench model, `channel` bench at tt, 2026-12-19 |
-| PRBS7 errors at 12 Gb/s, tt | 0 | not yet met, see `signoff/pending` | `lane` bench |
+| TX driver output resistance, tt / ss / ff | 37.5 to 62.5 ohm | 48.9 / 61.2 / 38.8 ohm | schematic, `tx_path` bench, 2026-12-19 |
+| forwarded clock duty cycle at the far end, tt / ss / ff | 49 to 51 % | 50.20 / 50.02 / 50.42 % | schematic, `tx_path` bench, 2026-12-19 |
+| RX data path wrong bits (104 bits, data at eye centre), tt / ss / ff | 0 | 0 / 0 / 0 | schematic, `rx_path` bench, 2026-12-19 |
+| PRBS7 errors through the whole lane at 12 Gb/s, tt | 0 | not yet measured, see `signoff/pending` | `lane` bench (`make lane`) |
 
 The datasheet (`doc/datasheet.rst`) carries the block figures with the runs that made them.
 

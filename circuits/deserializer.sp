@@ -6,11 +6,11 @@
 * shift clock
 * The shift register samples din three inverters after ck falls, near the middle of the
 * window in which the sampler's output is stable.
-Nsc1p sck1 ck vdd vdd pmos_rvt nfin=2
+Nsc1p sck1 ck vdd vdd pmos_rvt nfin=2 $ small, so the sampler clock sees little extra load
 Nsc1n sck1 ck vss vss nmos_rvt nfin=2
 Nsc2p sck2 sck1 vdd vdd pmos_rvt nfin=2
 Nsc2n sck2 sck1 vss vss nmos_rvt nfin=2
-Nsc3p sck sck2 vdd vdd pmos_rvt nfin=4
+Nsc3p sck sck2 vdd vdd pmos_rvt nfin=4 $ drives the clock gates of four shift stages
 Nsc3n sck sck2 vss vss nmos_rvt nfin=4
 Nsc4p sckb sck vdd vdd pmos_rvt nfin=4
 Nsc4n sckb sck vss vss nmos_rvt nfin=4

@@ -46,6 +46,17 @@ Latency convention
    stream starts after the first sent bit, so no latency in the search matched and the tests of
    ``golane.lane`` failed. The lane passes the received stream in the first place.
 
+First lane run
+   The first full run at tt (code 72, blocks of commit e8a115e, 2026-12-19) compared 264 bits
+   with 0 errors, an eye of 208 mV and 0.83 UI at the sampler input, 0.279 pJ/bit in data mode,
+   0.022 pJ/bit on the detector path and 4.5 mV of ripple on the TX die. The even sampler decided
+   28 ps before the eye centre, and every one of the 16 signs read 1. The run took well over an
+   hour on a loaded machine. Its analysis first failed twice: the check on the TX launch timing
+   counted ck1g5 edges during reset and asked for more margin than a flip-flop needs, and the eye
+   was sampled on a copy of the waveform cut to the window, whose first point came after the
+   first sampling time. Both are fixed, and ck1g5's first edge (547 ps after reset) now comes
+   from this run.
+
 RX data path
 ------------
 

@@ -13,20 +13,20 @@ xword vss vdd ck wordd train vdd wordn DFFASRHQNx1_ASAP7_75t_R
 xlast vss vdd s3n s15n wordn last NOR3xp33_ASAP7_75t_R
 xmark vss vdd ck last markn DFFHQNx1_ASAP7_75t_R
 
-* enable gap, launched on the falling edge so that it moves in mid half period
-* the kit's falling-edge flop did not follow markn at ss, so rising-edge flops run on inverted ck
-xckn vss vdd ck ckn INVx2_ASAP7_75t_R
-xgap vss vdd ckn markn gap DFFHQNx1_ASAP7_75t_R
+* enable gap, passed by a latch open while ck is low, so that it moves in mid half period
+* a flop on the falling edge had only half a period to catch markn and slipped at ss
+xgap vss vdd ck markn gapn DLLx1_ASAP7_75t_R
+xen vss vdd gapn train en AND2x2_ASAP7_75t_R
 xtrainb vss vdd train trainb INVx1_ASAP7_75t_R
-xen vss vdd gap trainb en NOR2xp33_ASAP7_75t_R
 
 * phase toggles inside the gap
 xphased vss vdd phase markn phased XOR2xp5_ASAP7_75t_R
 xphase vss vdd ck phased train vdd phase DFFASRHQNx1_ASAP7_75t_R
 
 * decision one ck period after the gap opens
-xdecide vss vdd ckn gap decisionn DFFHQNx1_ASAP7_75t_R
-xclk0 vss vdd decisionn trainb clk0 NOR2xp33_ASAP7_75t_R
+xckn vss vdd ck ckn INVx2_ASAP7_75t_R
+xdecide vss vdd ckn gapn decide DFFHQNx1_ASAP7_75t_R
+xclk0 vss vdd decide train clk0 AND2x2_ASAP7_75t_R
 xclk1 vss vdd clk0 clk1 BUFx2_ASAP7_75t_R
 xclk vss vdd clk1 clk BUFx2_ASAP7_75t_R
 

@@ -29,9 +29,13 @@ the flow) are not built yet and are listed in `signoff/pending`.
 | TX driver output resistance, tt / ss / ff | 37.5 to 62.5 ohm | 48.9 / 61.2 / 38.8 ohm | schematic, `tx_path` bench, 2026-12-19 |
 | forwarded clock duty cycle at the far end, tt / ss / ff | 49 to 51 % | 50.20 / 50.02 / 50.42 % | schematic, `tx_path` bench, 2026-12-19 |
 | RX data path wrong bits (104 bits, data at eye centre), tt / ss / ff | 0 | 0 / 0 / 0 | schematic, `rx_path` bench, 2026-12-19 |
-| PRBS7 errors through the whole lane at 12 Gb/s, tt | 0 | not yet measured, see `signoff/pending` | `lane` bench (`make lane`) |
+| PRBS7 errors through the whole lane at 12 Gb/s, tt, aggressors switching | 0 | 0 in 264 bits | schematic, `lane` bench at tt, code 72, blocks of commit e8a115e, 2026-12-19 |
+| eye height and width at the sampler input, tt | | 208 mV, 0.83 UI | same run |
+| TX plus RX energy, forwarded clock over 16 lanes, tt | at most 0.7 pJ/bit | 0.279 pJ/bit | same run |
 
-The datasheet (`doc/datasheet.rst`) carries the block figures with the runs that made them.
+The lane run is not yet part of the sign-off (it takes over an hour), so its rows stay in
+`signoff/pending`. The datasheet (`doc/datasheet.rst`) carries the block figures with the runs
+that made them.
 
 ## Set-up and use
 

@@ -251,7 +251,29 @@ TX die's supply from 5 ns before the first compared bit, and 17 more delay-line 
 the clock receiver. It prints the errors over at least 254 compared bits, the eye at the sampler
 input, the data-mode energy with the forwarded-clock path divided by 16, the detector path's
 training energy, the TX die's supply ripple and the share of ones among the detector's signs.
-Its figures are in ``signoff/pending`` until the lane closes at tt.
+The first full run at tt (code 72, the blocks of commit e8a115e, 2026-12-19, schematic) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - PRBS7 errors, bits compared
+     - 0 of 264
+   * - eye height and width at the sampler input
+     - 208 mV, 0.83 UI
+   * - data-mode energy, forwarded-clock path over 16 lanes
+     - 0.279 pJ/bit
+   * - detector path in training
+     - 0.022 pJ/bit
+   * - ripple on the TX die's supply with 16 neighbours switching
+     - 4.5 mV peak to peak
+   * - share of detector signs reading 1
+     - 16 of 16
+
+A transient run has no device noise, so 0 errors in 264 bits shows that the eye is open, not a
+low error rate. The lane bench is not yet part of the sign-off, because one run takes over an
+hour, and its rows stay in ``signoff/pending``.
 
 Supply noise
 ------------

@@ -130,6 +130,27 @@ No forwarded clock
    With no clock on the pad the receiver's outputs sit at mid-rail and every lane's input stage
    draws crowbar current. Standby is not covered yet.
 
+Detector path
+-------------
+
+Zero crossing at ss
+   The detector_path bench (one run a corner with the clock phase drifting through the run,
+   schematic, 2026-12-19) puts the zero crossing at +0.26, -5.2 and +3.2 ps from eye centre at
+   tt, ss and ff, with a gain of 4.5, 1.8 and 6.5 mV/ps a word. At ss the pump current falls by
+   about half, so the gain is below the 3 mV/ps that the budget relies on and one word's sign is
+   wrong. A larger bias or a real current reference is the likely fix; the row phase_offset
+   stays pending. The tt and ff runs used earlier versions of the logic stand-in.
+
+Dump switch
+   Driving the pump's dump switch from up and dn let the shared source node float between
+   pulses, and dn took its charge, about 5 ps of offset. The dump switch now sits at a fixed gate
+   level.
+
+Two enables
+   The receivers' en must be the static training enable; the per-word en would stop ckp every
+   word. A held rst turns the pump bias off, which is how the path saves power in data mode
+   (6 uW left).
+
 Cases of the second review
 --------------------------
 

@@ -6,7 +6,7 @@ Nckn clkb clk vss vss nmos_rvt nfin=2
 
 * tail and input pair, slvt because the inputs sit between 0 and 350 mV
 Ntail tail clkb vdd vdd pmos_rvt nfin=8
-Nup xu vup tail vdd pmos_slvt nfin=8
+Nup xu vup tail vdd pmos_slvt nfin=8 $ slvt and 8 fins: the pump levels sit low, and 8 fins keep the pair offset small
 Ndn xd vdn tail vdd pmos_slvt nfin=8
 
 * regeneration

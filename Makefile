@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all lane check test pending signoff deps plots codes clean
+.PHONY: all lane fidelity check test pending signoff deps plots codes clean
 
 all: check
 
@@ -16,7 +16,10 @@ build/.deps: requirements.txt
 	touch $@
 
 lane: deps
-	$(SIGNOFF) sim benches/lane.toml lane --corner $(CORNER)
+	$(SIGNOFF) sim signoff/slice.toml lane --corner $(CORNER) --at wire=1
+
+fidelity: deps
+	$(SIGNOFF) sim signoff/slice.toml lane_fidelity --corner tt --at wire=1
 
 check: test pending signoff
 

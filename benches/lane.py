@@ -1,14 +1,17 @@
 #!/usr/bin/env python3
 """Lane bench: PRBS7 through the transistor slice, pads and coupled channel at one corner.
 
-Run by signoff as a command bench (SIGNOFF_* in the environment) or by `make lane`.
+Run by signoff as a command bench (SIGNOFF_* in the environment), by `make lane`, and with
+--fidelity by `make fidelity`.
 """
 
+import argparse
 import os
 import resource
 import subprocess
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -17,30 +20,50 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from golane import energy, eye, lane, prbs, spice, stimulus  # noqa: E402
+
 UI = 1.0 / 12e9
 PERIOD = 2 * UI
 WORD_1G5 = 8 * UI
 
-# bench timing; every source edge sits on one UI grid so that ngspice's breakpoints coincide
+# bench timing; every source edge sits on one UI grid so that ngspice's breakpoints coincide.
+# the neighbours switch 5 ns before the first compared bit reaches the pad, and the rx flops
+# see that bit about a nanosecond later
 T_RAMP = 0.1e-9
 T_RESET = 5 * UI
 T_NEIGHBOURS = 6 * UI
 SETTLE = 5.0e-9
-COMPARED_CYCLES = 33
 RX_LATENCY_ALLOWANCE = 1.5e-9
+COMPARED_CYCLES = 16
 EDGE = 20e-12
 
-# solver: edges on one grid meet as breakpoints a rounding apart, which minbreak merges. KLU is
-# three times faster than ngspice's default solver here but stops on a singular matrix where a
-# stacked node floats, so every node gets 1 Gohm to ground (0.7 nA, far below any figure). If
-# the step still collapses, the run is repeated once at a tighter tolerance.
-T_STEP = 4e-12
-TOLERANCES = (2e-4, 1e-4)
-OPTIONS = ".options method=gear reltol={reltol} minbreak=0.1p rshunt=1e9 klu"
+# the compared bits are split over two ngspice processes of one thread each. the second
+# starts its data, aggressors and neighbours at other PRBS7 phases, so it meets other
+# patterns at the word and even/odd boundaries
+PARTS = (
+    {"data": 0, "aggressors": 17, "neighbours": 5},
+    {"data": 68, "aggressors": 59, "neighbours": 83},
+)
+
+# solver: gear at reltol 5e-4 with a 2 ps largest step, measured against gear at 2e-4 with a
+# 1 ps step by `make fidelity`. with a 4 ps step the run stopped within 2 ns at every corner,
+# whatever the method, tolerance or matrix solver (design notes). KLU stops on a singular
+# matrix where a node floats between two off devices, so every node gets 1 Gohm to ground
+# (0.7 nA, far below any figure). edges on one grid meet as breakpoints a rounding apart,
+# which minbreak merges
+SOLVERS = {
+    "fast": (".options method=gear reltol=5e-4 minbreak=0.1p rshunt=1e9 klu", 2e-12),
+    "reference": (".options method=gear reltol=2e-4 minbreak=0.1p rshunt=1e9 klu", 1e-12),
+}
+FIDELITY_STOP = 4e-9
+
+# PRBS7 phase search for the eye, then the fold over every compared bit
+EYE_PROBE_BITS = 16
 EYE_SEARCH = 130
 
 # the sampler decides this long after its ck rises (rx_path bench, tt: 7.7 ps even, 9.1 ps odd)
 APERTURE = 8.4e-12
+
+MIDDLE_TRIM = 16
 
 # the serializer's ck1g5 first rises this long after rst falls (first lane run at tt)
 CK1G5_AFTER_RESET = 547e-12
@@ -52,6 +75,7 @@ LIBRARY = [
     "benches/lib/channel.sp",
     "benches/lib/clock_fanout.sp",
     "benches/lib/detector_logic.sp",
+    "circuits/tx_serializer.sp",
 ]
 
 MEASURED = [
@@ -60,6 +84,9 @@ MEASURED = [
     "v(sign)", "v(clk_sc)",
     "i(vs_txd)", "i(vs_txc)", "i(vrxd)", "i(vrxc)", "i(vpd)",
 ]
+
+# marks of a failed run in ngspice's log
+FAILURE_MARKS = ("Error", "error:", "aborted", "Timestep too small", "singular matrix")
 
 
 def corner():
@@ -72,15 +99,20 @@ def corner():
 
 def codes(name):
     table = tomllib.loads((ROOT / "benches/lane_codes.toml").read_text())
+
+    # the code procedure (scripts/lane_codes.py) runs the lane at its own start code, also at
+    # a corner that has no codes yet, with the trims at their middle code
+    if os.environ.get("LANE_DELAY_CODE"):
+        entry = {"trim_even": MIDDLE_TRIM, "trim_odd": MIDDLE_TRIM} | table.get(name, {})
+        entry["delay_code"] = int(os.environ["LANE_DELAY_CODE"])
+        return entry
+
     if name not in table:
         sys.exit(f"lane: no codes for corner {name} in benches/lane_codes.toml")
     entry = dict(table[name])
     for key in ("delay_code", "trim_even", "trim_odd"):
         if key not in entry:
             sys.exit(f"lane: corner {name} lacks {key}")
-    # the code procedure (scripts/lane_codes.py) runs the lane at its own start code
-    if os.environ.get("LANE_DELAY_CODE"):
-        entry["delay_code"] = int(os.environ["LANE_DELAY_CODE"])
     return entry
 
 
@@ -93,51 +125,50 @@ def bus(prefix, value, width):
     return [tie(f"{prefix}{bit}", (value >> bit) & 1) for bit in range(width)]
 
 
-def t_launch(vdd):
+def t_launch():
     """Start of the first word at the launch flops, half a ck1g5 period before its edge."""
     first_edge = T_RESET + CK1G5_AFTER_RESET
     return UI * round((first_edge - 0.5 * WORD_1G5) / UI)
 
 
-def stimuli(vdd, code, t_end):
+def stimuli(vdd, code, t_end, part):
     lines = []
     words = int(np.ceil(t_end / WORD_1G5)) + 2
-    sent = prbs.prbs7(8 * words)
+    sent = np.roll(prbs.prbs7(8 * words + 127), -part["data"])[:8 * words]
 
     # launch flops load word m on ck1g5 edge m; their D changes half a period earlier
     for bit in range(8):
         # the flops' QN inverts, so the sources carry the complement
         values = 1 - sent[bit::8]
-        text = stimulus.pwl(values, WORD_1G5, t_launch(vdd), EDGE, 0.0, vdd)
+        text = stimulus.pwl(values, WORD_1G5, t_launch(), EDGE, 0.0, vdd)
         lines.append(f"vdq{bit} dq{bit}_src 0 {text}")
         lines.append(f"rdq{bit} dq{bit}_src dq{bit} 100")
 
     # aggressors, each its own PRBS phase, 20 ps edges behind 50 ohm
     count = int(np.ceil((t_end - T_NEIGHBOURS) / UI)) + 2
     for index, node in enumerate(["agd_a", "agd_b", "agc_a", "agc_b"]):
-        pattern = np.roll(prbs.prbs7(count + 127), 17 + 29 * index)[:count]
+        pattern = np.roll(prbs.prbs7(count + 127), part["aggressors"] + 29 * index)[:count]
         text = stimulus.pwl(pattern, UI, T_NEIGHBOURS, EDGE, 0.0, vdd)
         lines.append(f"v{node} {node}_src 0 {text}")
         lines.append(f"r{node} {node}_src {node} 50")
 
     # sixteen neighbouring drivers on the tx die's supply
     for index in range(16):
-        pattern = np.roll(prbs.prbs7(count + 127), 5 + 7 * index)[:count]
+        pattern = np.roll(prbs.prbs7(count + 127), part["neighbours"] + 7 * index)[:count]
         text = stimulus.pwl(pattern, UI, T_NEIGHBOURS, EDGE, 0.0, vdd)
         lines.append(f"vnb{index} nb{index}_src 0 {text}")
         lines.append(f"rnb{index} nb{index}_src nb{index} 100")
         lines.append(f"xnb{index} nb{index} vdd_die 0 neighbour")
 
-    # codes from training, calibration off, detector in training
+    # codes from training, calibration off
     lines += bus("code", code["delay_code"], 7)
     lines += bus("trime", code["trim_even"], 5)
     lines += bus("trimo", code["trim_odd"], 5)
     lines.append(tie("cal", 0))
-    lines.append(tie("train", 1))
     return sent, lines
 
 
-def deck(env, sent_lines, t_end, reltol):
+def deck(env, lines, t_end, solver, name):
     include = [f".include {env['header']}", f".include {env['netlist']}"]
     include += [f".include {ROOT / path}" for path in LIBRARY]
     include.append(f".include {ROOT / 'benches/lane.sp'}")
@@ -147,120 +178,222 @@ def deck(env, sent_lines, t_end, reltol):
         "set wr_vecnames",
         "set numdgt=12",
         "run",
-        "wrdata lane.dat " + " ".join(MEASURED),
+        f"wrdata {name}.dat " + " ".join(MEASURED),
         "quit",
         ".endc",
     ]
     return "\n".join(
-        [f"* golane lane at {env['corner']}"]
+        [f"* golane lane at {env['corner']}, {name}"]
         + include
         + [f".param period={PERIOD} trst={T_RESET} tramp={T_RAMP} edge={EDGE} tck={UI - EDGE / 2}"]
-        + sent_lines
-        + [OPTIONS.format(reltol=reltol), f".tran 1p {t_end:.4e} 0 {T_STEP:.1e} uic"]
+        + lines
+        + [SOLVERS[solver][0], f".tran 1p {t_end:.4e} 0 {SOLVERS[solver][1]:.1e} uic"]
         + control
         + [".end", ""]
     )
 
 
-def simulate(folder, text):
-    """Run one deck; returns the words of the log that mark a failed run, none when it ran."""
-    (folder / "lane.sp").write_text(text)
+@dataclass
+class Run:
+    name: str
+    t_end: float
+    sent: np.ndarray
+    process: subprocess.Popen = None
+
+
+def start(folder, env, name, text):
+    (folder / f"{name}.sp").write_text(text)
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
-    with open(folder / "lane.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    log_text = (folder / "lane.log").read_text(errors="replace")
-    failed = [m for m in ("Error", "error:", "aborted", "Timestep too small", "singular matrix")
-              if m in log_text]
-    if result.returncode != 0:
-        failed.append(f"exit {result.returncode}")
-    return failed
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+                                       f"osdi {osdi}\n")
+    log = open(folder / f"{name}.log", "w")
+    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                            stderr=subprocess.STDOUT)
 
 
-def main():
-    env = corner()
-    vdd = float(env["vdd"])
-    folder = Path(env["dir"])
-    code = codes(env["corner"])
+def finish(folder, run):
+    """Waits for one ngspice run and returns its waveforms; any sign of failure ends the bench.
 
-    t_compare = T_NEIGHBOURS + SETTLE + RX_LATENCY_ALLOWANCE
-    t_end = t_compare + COMPARED_CYCLES * WORD_1G5 + 0.3e-9
-    sent, lines = stimuli(vdd, code, t_end)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    for attempt, reltol in enumerate(TOLERANCES):
-        failed = simulate(folder, deck(env, lines, t_end, reltol))
-        if not failed:
-            break
-        (folder / f"lane.failed{attempt}.log").write_text((folder / "lane.log").read_text())
-        print(f"lane: run at reltol {reltol} failed ({', '.join(failed)})", file=sys.stderr)
-    else:
-        sys.exit(f"lane: ngspice failed at every tolerance; see {folder}")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    A run whose step collapsed can exit with code 0 and a short waveform, so the last time
+    point is checked against the stop time as well as the log.
+    """
+    code = run.process.wait()
+    log = (folder / f"{run.name}.log").read_text(errors="replace")
+    marks = [mark for mark in FAILURE_MARKS if mark in log]
+    if code != 0 or marks:
+        sys.exit(f"lane: {run.name} failed (exit {code}; {', '.join(marks) or 'no mark'}), "
+                 f"see {folder / run.name}.log")
+    wave = spice.read_wrdata(folder / f"{run.name}.dat")
+    reached = wave["time"][-1]
+    if reached < run.t_end * (1 - 1e-6):
+        sys.exit(f"lane: {run.name} stopped at {reached:.4e} s of {run.t_end:.4e} s, "
+                 f"see {folder / run.name}.log")
+    return wave
 
-    wave = spice.read_wrdata(folder / "lane.dat")
-    t = wave["time"]
-    if t[-1] < 0.999 * t_end:
-        sys.exit(f"lane: simulation stopped at {t[-1]:.3e} s of {t_end:.3e} s")
 
-    # the launch flops' inputs must change well away from the ck1g5 edges that load them
-    launches = lane.rising_edges(t, wave["v(ck1g5_tx)"], 0.5 * vdd)
+def launch_timing(t, ck1g5_tx, vdd):
+    """The launch flops' inputs must change well away from the ck1g5 edges that load them."""
+    launches = lane.rising_edges(t, ck1g5_tx, 0.5 * vdd)
     launches = launches[launches > T_RESET]
-    changes = t_launch(vdd) + WORD_1G5 * np.arange(len(launches) + 2)
+    changes = t_launch() + WORD_1G5 * np.arange(len(launches) + 2)
     nearest = np.min(np.abs(launches[:, None] - changes[None, :]), axis=1)
     if nearest.min() < 0.1 * WORD_1G5:
         sys.exit(f"lane: tx data changes {1e12 * nearest.min():.0f} ps from a ck1g5 edge")
 
+
+@dataclass
+class Part:
+    wave: dict
+    received: lane.Received
+    segment: eye.Segment
+    window: tuple
+    bits_in_window: int
+
+
+def analyse(run, wave, vdd, t_compare):
+    t = wave["time"]
+    launch_timing(t, wave["v(ck1g5_tx)"], vdd)
+
     # bits at the rx flops
     even = lane.flop_words(t, wave["v(ck1g5)"], [wave[f"v(fe{k})"] for k in range(4)],
-                           vdd, t_compare, t_end)
+                           vdd, t_compare, run.t_end)
     odd = lane.flop_words(t, wave["v(ck1g5)"], [wave[f"v(fo{k})"] for k in range(4)],
-                          vdd, t_compare, t_end)
-    received = lane.compare_lane(sent, even, odd, max_latency=len(sent) - 8 * len(even) - 1,
-                                 min_bits=254)
+                          vdd, t_compare, run.t_end)
+    received = lane.compare_lane(run.sent, even, odd,
+                                 max_latency=len(run.sent) - 8 * len(even) - 1, min_bits=127)
 
-    # eye at the sampler input over the compared span; PRBS7 repeats every 127 bits, so a
-    # latency search over 130 bits finds the alignment without knowing the delay
-    t_window = (t_compare - RX_LATENCY_ALLOWANCE, t_end - RX_LATENCY_ALLOWANCE)
-    span = int((t_window[1] - t_window[0]) / UI) - EYE_SEARCH - 2
-    opening = eye.eye(t, wave["v(pad_rx)"], wave["v(ref)"], UI, sent[:span],
-                      t_first=t_window[0], search=range(EYE_SEARCH))
-    centre = t_window[0] + opening.centre
-    offsets = lane.sampling_offsets(t, wave["v(ckd)"], vdd, centre, UI, APERTURE, *t_window)
+    # the PRBS7 phase at the pad from a short fold with a latency search over a whole period,
+    # ending with the window, then every compared bit at the pad, the first of them nearest
+    # where the rx latency puts it
+    window = (t_compare - RX_LATENCY_ALLOWANCE, run.t_end - RX_LATENCY_ALLOWANCE)
+    t_probe = window[1] - (EYE_SEARCH + EYE_PROBE_BITS + 2) * UI
+    probe = eye.eye(t, wave["v(pad_rx)"], wave["v(ref)"], UI, run.sent[:EYE_PROBE_BITS],
+                    t_first=t_probe, search=range(EYE_SEARCH))
+    first = received.latency
+    centre = lane.prbs_time(t_probe + probe.centre, first, window[0], UI)
+    bits = run.sent[first:first + received.bits]
+    segment = eye.Segment(t, wave["v(pad_rx)"], wave["v(ref)"], bits, centre - 0.5 * UI)
+    bits_in_window = int(round((window[1] - window[0]) / UI))
+    return Part(wave, received, segment, window, bits_in_window)
 
-    # data-mode energy: lane supplies, the forwarded-clock path shared over 16 lanes
-    def supply(name, into_node):
+
+def report(parts, code, vdd, cpu):
+    errors = sum(part.received.errors for part in parts)
+    bits = sum(part.received.bits for part in parts)
+    opening = eye.fold([part.segment for part in parts], UI, search=range(-1, 2))
+
+    # sampling offsets from each part's eye centre, averaged over the parts
+    offsets = np.array([
+        lane.sampling_offsets(part.wave["time"], part.wave["v(ckd)"], vdd,
+                              part.segment.t_first + opening.centre, UI, APERTURE, *part.window)
+        for part in parts])
+
+    # data-mode energy over the compared windows: lane supplies, the detector path, and the
+    # forwarded-clock path shared over 16 lanes
+    def supply(part, name, into_node):
+        t, wave = part.wave["time"], part.wave
         current = wave[f"i({name})"] if into_node else -wave[f"i({name})"]
-        return energy.energy(t, current, vdd, *t_window)
+        return energy.energy(t, current, vdd, *part.window)
 
-    bits_in_window = int(round((t_window[1] - t_window[0]) / UI))
-    data_mode = energy.per_bit(
-        {"tx data": (supply("vs_txd", True), 1.0), "rx data": (supply("vrxd", False), 1.0),
-         "tx clock": (supply("vs_txc", True), 1 / 16),
-         "rx clock": (supply("vrxc", False), 1 / 16)}, bits_in_window)
-    training = energy.per_bit({"detector": (supply("vpd", False), 1.0)}, bits_in_window)
+    window_bits = sum(part.bits_in_window for part in parts)
+    shares = {"tx data": ("vs_txd", True, 1.0), "rx data": ("vrxd", False, 1.0),
+              "tx clock": ("vs_txc", True, 1 / 16), "rx clock": ("vrxc", False, 1 / 16),
+              "detector": ("vpd", False, 1.0)}
+    joules = {key: (sum(supply(part, name, into) for part in parts), share)
+              for key, (name, into, share) in shares.items()}
+    data_mode = energy.per_bit(joules, window_bits)
+    detector = energy.per_bit({"detector": joules["detector"]}, window_bits)
 
-    balance, decisions = lane.sign_balance(t, wave["v(sign)"], wave["v(clk_sc)"], vdd,
-                                           *t_window)
-    ripple = lane.ripple(t, wave["v(vdd_die)"], *t_window)
+    decisions = [lane.sign_balance(part.wave["time"], part.wave["v(sign)"],
+                                   part.wave["v(clk_sc)"], vdd, *part.window) for part in parts]
+    count = sum(n for _, n in decisions)
+    balance = sum(share * n for share, n in decisions) / count
+    ripple = max(lane.ripple(part.wave["time"], part.wave["v(vdd_die)"], *part.window)
+                 for part in parts)
 
-    print(f"errors = {received.errors}")
-    print(f"bits = {received.bits}")
+    print(f"errors = {errors}")
+    print(f"bits = {bits}")
     print(f"eye_height_mv = {1e3 * opening.height:.2f}")
     print(f"eye_width_ui = {opening.width_ui:.4f}")
     print(f"energy_pj = {data_mode:.4f}")
-    print(f"training_energy_pj = {training:.4f}")
+    print(f"detector_energy_pj = {detector:.4f}")
     print(f"ripple_mv = {1e3 * ripple:.2f}")
     print(f"sign_balance = {balance:.3f}")
-    print(f"sign_decisions = {decisions}")
-    print(f"sampling_offset_even_ps = {1e12 * offsets[0]:.2f}")
-    print(f"sampling_offset_odd_ps = {1e12 * offsets[1]:.2f}")
-    print(f"latency_bits = {received.latency}")
-    print(f"even_first = {int(received.even_first)}")
+    print(f"sign_decisions = {count}")
+    print(f"sampling_offset_even_ps = {1e12 * offsets[:, 0].mean():.2f}")
+    print(f"sampling_offset_odd_ps = {1e12 * offsets[:, 1].mean():.2f}")
+    for index, part in enumerate(parts):
+        print(f"part{index}_errors = {part.received.errors}")
+        print(f"part{index}_bits = {part.received.bits}")
+        print(f"part{index}_latency_bits = {part.received.latency}")
+        print(f"part{index}_even_first = {int(part.received.even_first)}")
     print(f"delay_code = {code['delay_code']}")
-    print(f"reltol = {reltol:g}")
     print(f"cpu_s = {cpu:.1f}")
-    print(f"cpu_s_per_bit = {cpu / received.bits:.2f}")
+    print(f"cpu_s_per_bit = {cpu / bits:.2f}")
+
+
+def lane_run(env, vdd, folder, code):
+    t_compare = T_NEIGHBOURS + SETTLE + RX_LATENCY_ALLOWANCE
+    t_end = t_compare + COMPARED_CYCLES * WORD_1G5 + 0.4e-9
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    runs = []
+    for index, part in enumerate(PARTS):
+        sent, lines = stimuli(vdd, code, t_end, part)
+        run = Run(f"lane{index}", t_end, sent)
+        run.process = start(folder, env, run.name, deck(env, lines, t_end, "fast", run.name))
+        runs.append(run)
+    waves = [finish(folder, run) for run in runs]
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+
+    parts = [analyse(run, wave, vdd, t_compare) for run, wave in zip(runs, waves)]
+    report(parts, code, vdd, cpu)
+
+
+def fidelity_run(env, vdd, folder, code):
+    """The first nanoseconds of part 0 with the fast solver and with the reference one."""
+    sent, lines = stimuli(vdd, code, FIDELITY_STOP, PARTS[0])
+    runs = []
+    for solver in SOLVERS:
+        run = Run(f"fidelity_{solver}", FIDELITY_STOP, sent)
+        run.process = start(folder, env, run.name, deck(env, lines, FIDELITY_STOP, solver, run.name))
+        runs.append(run)
+    fast, reference = (finish(folder, run) for run in runs)
+
+    # after the supplies and the clock path have started
+    t_from = T_NEIGHBOURS
+    differences = {
+        "ckd_ps": lane.crossing_difference(fast["time"], fast["v(ckd)"], reference["time"],
+                                           reference["v(ckd)"], 0.5 * vdd, t_from),
+        "pad_ps": lane.crossing_difference(fast["time"], fast["v(pad_rx)"], reference["time"],
+                                           reference["v(pad_rx)"], 0.25 * vdd, t_from),
+    }
+    levels = {
+        "pad_level_mv": lane.level_difference(fast["time"], fast["v(pad_rx)"], reference["time"],
+                                              reference["v(pad_rx)"], 0.25 * vdd, t_from),
+        "supply_mv": lane.largest_difference(fast["time"], fast["v(vdd_die)"], reference["time"],
+                                             reference["v(vdd_die)"], t_from),
+    }
+    for name, value in differences.items():
+        print(f"fidelity_{name} = {1e12 * value:.3f}")
+    for name, value in levels.items():
+        print(f"fidelity_{name} = {1e3 * value:.3f}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--fidelity", action="store_true",
+                        help="compare the fast solver with the reference on the first 4 ns")
+    options = parser.parse_args()
+
+    env = corner()
+    vdd = float(env["vdd"])
+    folder = Path(env["dir"])
+    code = codes(env["corner"])
+    if options.fidelity:
+        fidelity_run(env, vdd, folder, code)
+    else:
+        lane_run(env, vdd, folder, code)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,10 @@
 * golane lane netlist, included by benches/lane.py with its generated stimuli
 
 * supplies; the operating point of the whole lane does not converge, so the run starts from
-* zero with the rx supplies ramped and the tx die's decoupling charged, because charging 8 nF
-* through the package takes longer than the bench waits
+* zero with the rx supplies ramped. the tx die's decoupling and the reference start charged,
+* because 8 nF through the package and 2 pF through 1 kohm take longer than the bench waits
 vboard vdd_board 0 {vdd}
-.ic v(vdd_die)={vdd} v(xsupply.mid)={vdd} v(xsupply.damp)={vdd}
+.ic v(vdd_die)={vdd} v(xsupply.mid)={vdd} v(xsupply.damp)={vdd} v(ref)={vdd/4}
 xsupply vdd_board vdd_die 0 tx_supply
 vs_txd vdd_die vdd_txd 0
 vs_txc vdd_die vdd_txc 0
@@ -45,8 +45,8 @@ xser d0 d1 d2 d3 d4 d5 d6 d7 ck_tx ckb_tx rst_tx dout_tx ck1g5_tx vdd_txd 0 tx_s
 xdrv dout_tx pad_tx vdd_txd 0 tx_driver
 xpadtx pad_tx vdd_txd 0 pad
 
-* tx forwarded clock, the same cells with the serializer's inputs tied 1010
-xserc vdd_txc 0 vdd_txc 0 vdd_txc 0 vdd_txc 0 ck_tx ckb_tx rst_tx doutc_tx ck1g5c_tx vdd_txc 0 tx_serializer
+* tx forwarded clock, the serializer's last 2:1 cell with its inputs tied
+xfinalc 0 vdd_txc ck_tx ckb_tx doutc_tx vdd_txc 0 tx_final_mux
 xdrvc doutc_tx padc_tx vdd_txc 0 tx_driver
 xpadctx padc_tx vdd_txc 0 pad
 
@@ -91,10 +91,11 @@ xfo1 0 vdd_logic ck1g5 o1 fo1 DFFHQNx1_ASAP7_75t_R
 xfo2 0 vdd_logic ck1g5 o2 fo2 DFFHQNx1_ASAP7_75t_R
 xfo3 0 vdd_logic ck1g5 o3 fo3 DFFHQNx1_ASAP7_75t_R
 
-* detector path, on its own supply
-xdrx pad_rx ref train din_pd vdd_pd 0 data_receiver
-xcopy ckd ckdb train ckp ckpb vdd_pd 0 receiver_copy
+* detector path, on its own supply, enabled whenever the rx is out of reset
+xdeton 0 vdd_logic rst_rx detector_on INVx1_ASAP7_75t_R
+xdrx pad_rx ref detector_on din_pd vdd_pd 0 data_receiver
+xcopy ckd ckdb detector_on ckp ckpb vdd_pd 0 receiver_copy
 xpd din_pd ckp ckpb en_pd phase up dn vdd_pd 0 phase_detector
 xcp up dn rst_cp vup vdn vdd_pd 0 charge_pump
 xsc vup vdn clk_sc sign vdd_pd 0 sign_comparator
-xwords ckd ck3 ck1g5 train phase en_pd clk_sc rst_cp vdd_logic 0 detector_logic
+xwords ckd ck3 ck1g5 detector_on phase en_pd clk_sc rst_cp vdd_logic 0 detector_logic

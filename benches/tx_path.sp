@@ -1,5 +1,7 @@
 TX path: serializer, driver, pads and a matched line, data lane and forwarded clock
 
+.include ../circuits/tx_serializer.sp
+
 .param ui=83.333p
 .param tedge=20p
 .param tck0=20p
@@ -62,9 +64,8 @@ tline pad 0 far 0 z0=50 td=50p
 xfarpad far vdd_log 0 pad
 rload far 0 50
 
-* forwarded clock, d0 d2 d4 d6 high
-xcser vdd_cser 0 vdd_cser 0 vdd_cser 0 vdd_cser 0 ck ckb rst cdout cck1g5 vdd_cser 0 tx_serializer
-xcload 0 vdd_log cck1g5 cck1g5b INVx2_ASAP7_75t_R
+* forwarded clock, the serializer's last 2:1 cell with even low and odd high
+xcfinal 0 vdd_cser ck ckb cdout vdd_cser 0 tx_final_mux
 xcdrv cdout cpad vdd_cdrv 0 tx_driver
 xcpad cpad vdd_cdrv 0 pad
 tcline cpad 0 cfar 0 z0=50 td=50p

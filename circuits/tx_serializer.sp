@@ -317,14 +317,7 @@ Nod7 odd ck3b odd_nb vss nmos_rvt nfin=1
 Nod8 odd_nb quad3 vss vss nmos_rvt nfin=1
 
 * 2:1 on ck
-No1 out_pa even vdd vdd pmos_rvt nfin=4 $ 4 fins against 2 balance the edges of the forwarded clock
-No2 dout ckb out_pa vdd pmos_rvt nfin=4
-No3 dout ck out_na vss nmos_rvt nfin=2
-No4 out_na even vss vss nmos_rvt nfin=2
-No5 out_pb odd vdd vdd pmos_rvt nfin=4
-No6 dout ck out_pb vdd pmos_rvt nfin=4
-No7 dout ckb out_nb vss nmos_rvt nfin=2
-No8 out_nb odd vss vss nmos_rvt nfin=2
+xfinal even odd ck ckb dout vdd vss tx_final_mux
 
 * wire loads
 cw_reset_m reset_m vss {0.15f*wire}
@@ -445,10 +438,5 @@ cw_odd_na odd_na vss {0.15f*wire}
 cw_odd_pb odd_pb vss {0.15f*wire}
 cw_odd_nb odd_nb vss {0.15f*wire}
 cw_odd odd vss {0.15f*wire}
-cw_out_pa out_pa vss {0.15f*wire}
-cw_out_na out_na vss {0.15f*wire}
-cw_out_pb out_pb vss {0.15f*wire}
-cw_out_nb out_nb vss {0.15f*wire}
-cw_dout dout vss {0.15f*wire}
 
 .ends tx_serializer

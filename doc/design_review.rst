@@ -3,7 +3,9 @@ Design review
 
 The slice's plan was reviewed by reading and hand calculation before any circuit was drawn
 (findings R1 to R10), and the plan was fixed before design started. A second reading of the plan
-gave cases S1 to S4, which were checked against the first transistor lane. The table keeps each
+gave cases S1 to S4, which were checked against the first transistor lane, and a review of the
+changed plan (tracking in data mode) gave T1 to T5. T5 is in the table below, and T1 to T4 join it
+with the delay line and logic that carry their fixes. The table keeps each
 finding with its severity, its fix or the reason for none, and the test or run that covers it. A
 run that belongs to later work is named as such and listed in ``signoff/pending``.
 
@@ -90,13 +92,18 @@ run that belongs to later work is named as such and listed in ``signoff/pending`
      - Row phase_offset at every corner with the real clock receiver and delay line, later work.
    * - S1
      - major
-     - The delay code is frozen in data mode, so a supply or temperature drift after training
-       moves ``ckd`` against the data, which reaches the samplers with no matching delay.
-     - Not fixed yet. The case holds: from 0.735 V to 0.665 V at 0 C the delay line alone moves
-       by 28 to 44 ps (design notes). The fix (the detector running in data mode with
-       glitch-free code steps) changes the architecture and goes through the same review first.
-     - Pending row ``case_drift``: a bench that trains at one end of the supply and
-       temperature range and runs at the other.
+     - The delay code was frozen in data mode, so a supply or temperature drift after training
+       moved ``ckd`` against the data, which reaches the samplers with no matching delay. From
+       0.735 V to 0.665 V at 0 C the delay line alone moved by 28 to 44 ps (design notes).
+     - The architecture now keeps the detector path running in data mode, off only in reset,
+       and the logic keeps stepping the code. The steps must be hitless and the range must be
+       one UI plus twice the clock path's drift. In the lane bench the detector path is enabled
+       from the end of reset and stays on while the bits are compared, and its energy is
+       counted in the data-mode figure.
+     - Lane bench (rows lane_prbs_typical and energy, ``detector_energy_pj``). The hitless
+       steps, the longer range and the model case that trains at one end of the supply and
+       temperature range and runs at the other belong to the delay-line, logic and model work
+       and stand in ``signoff/pending`` (``case_drift``).
    * - S2
      - major
      - The TX die has no path to learn the repair map or the training state, because the link
@@ -118,3 +125,12 @@ run that belongs to later work is named as such and listed in ``signoff/pending`
        forwarded-clock energy before dividing by 16.
      - ``benches/clock_path.sp`` and the lane bench (rows lane_prbs_typical and energy), which
        has not yet run to the end, so the fix is built but not yet shown.
+   * - T5
+     - minor
+     - The lane's run cost left out each process's settle time (about 60 UI), and three
+       processes a corner oversubscribed the eight cores.
+     - The lane splits its compared bits over two ngspice processes of one thread each, each
+       with its own settle, so the four lane runs of the sign-off fill the eight cores. The
+       bench measures and prints its CPU seconds a compared bit, settles included.
+     - Lane bench (``cpu_s_per_bit``, open item ``lane_cpu``) and the CI wall time recorded in
+       the README.

@@ -28,6 +28,17 @@ def _runs(mask):
     return list(zip(np.flatnonzero(edges == 1), np.flatnonzero(edges == -1)))
 
 
+@dataclass(frozen=True)
+class Segment:
+    """One waveform of a fold: v - ref over time t, carrying bits whose bit 0 nominally
+    starts at t_first."""
+    t: np.ndarray
+    v: np.ndarray
+    ref: object
+    bits: np.ndarray
+    t_first: float
+
+
 def eye(t, v, ref, ui, bits, t_first, phases=64, search=range(-2, 3)):
     """Eye of v - ref for sent bits whose bit 0 nominally starts at t_first.
 
@@ -40,30 +51,28 @@ def eye(t, v, ref, ui, bits, t_first, phases=64, search=range(-2, 3)):
     bit k is best sampled at t_first + centre + k*ui. opening holds the whole grid, in
     the order of offsets().
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    bits = as_bits(bits)
+    return fold([Segment(t, v, ref, bits, t_first)], ui, phases, search)
+
+
+def fold(segments, ui, phases=64, search=range(-2, 3)):
+    """Eye over several waveforms on one grid of offsets from each segment's t_first, as eye()
+    describes for one: the lowest one and the highest zero are taken over every segment."""
     search = list(search)
-    if len(bits) < MIN_BITS:
-        raise ValueError(f"eye needs at least {MIN_BITS} bits, got {len(bits)}")
-    if bits.min() == bits.max():
-        raise ValueError("eye needs both ones and zeros among the sent bits")
+    if not segments:
+        raise ValueError("fold needs at least one segment")
     if not search or search != list(range(search[0], search[0] + len(search))):
         raise ValueError(f"search must be consecutive integer latencies, got {search}")
     if not isinstance(phases, (int, np.integer)) or phases < 2:
         raise ValueError(f"phases must be an integer of at least 2, got {phases!r}")
     if not ui > 0:
         raise ValueError(f"ui must be positive, got {ui}")
-    if np.ndim(ref) and np.shape(ref) != t.shape:
-        raise ValueError(f"ref has shape {np.shape(ref)}, not that of t {t.shape}")
-    signal = v - np.asarray(ref, dtype=float)
-
-    # fold over the grid
     grid = offsets(ui, phases, search)
-    times = t_first + grid[:, None] + np.arange(len(bits))[None, :] * ui
-    samples = sample(t, signal, times)
-    lowest_one = samples[:, bits == 1].min(axis=1)
-    highest_zero = samples[:, bits == 0].max(axis=1)
+    lowest_one = np.full(grid.size, np.inf)
+    highest_zero = np.full(grid.size, -np.inf)
+    for segment in segments:
+        ones, zeros = _extremes(segment, ui, grid)
+        lowest_one = np.minimum(lowest_one, ones)
+        highest_zero = np.maximum(highest_zero, zeros)
     opening = lowest_one - highest_zero
     decided = (lowest_one > 0) & (highest_zero < 0)
 
@@ -83,3 +92,20 @@ def eye(t, v, ref, ui, bits, t_first, phases=64, search=range(-2, 3)):
             raise ValueError("the open eye runs off the searched latencies, widen search")
 
     return Eye(float(opening[best]), width / phases, float(centre), opening)
+
+
+def _extremes(segment, ui, grid):
+    """Lowest sample among ones and highest among zeros at each offset of the grid."""
+    t = np.asarray(segment.t, dtype=float)
+    v = np.asarray(segment.v, dtype=float)
+    bits = as_bits(segment.bits)
+    if len(bits) < MIN_BITS:
+        raise ValueError(f"eye needs at least {MIN_BITS} bits, got {len(bits)}")
+    if bits.min() == bits.max():
+        raise ValueError("eye needs both ones and zeros among the sent bits")
+    if np.ndim(segment.ref) and np.shape(segment.ref) != t.shape:
+        raise ValueError(f"ref has shape {np.shape(segment.ref)}, not that of t {t.shape}")
+    signal = v - np.asarray(segment.ref, dtype=float)
+    times = segment.t_first + grid[:, None] + np.arange(len(bits))[None, :] * ui
+    samples = sample(t, signal, times)
+    return samples[:, bits == 1].min(axis=1), samples[:, bits == 0].max(axis=1)

@@ -136,3 +136,72 @@ def sampling_offsets(t, ckd, vdd, centre, ui, aperture, t_from, t_to):
         reference = offsets[0]
         result.append(float(reference + wrap(offsets - reference, ui).mean()))
     return tuple(result)
+
+
+def prbs_time(t_phase, index, expected, ui, period=127):
+    """Time of bit index of a periodic stream, nearest expected.
+
+    Bits whose index is a multiple of period fall at t_phase + m * period * ui for every
+    integer m; bit index falls (index mod period) bits after one of them.
+    """
+    if not ui > 0 or period < 1:
+        raise LaneError("ui and period must be positive")
+    if not all(np.isfinite([t_phase, expected])):
+        raise LaneError("times must be finite")
+    base = t_phase + index * ui
+    step = period * ui
+    return base + round((expected - base) / step) * step
+
+
+def crossings(t, v, level, t_from):
+    """Times at which v crosses level after t_from, rising and falling, interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    rising = rising_edges(t, v, level)
+    falling = rising_edges(t, 2 * level - v, level)
+    return rising[rising >= t_from], falling[falling >= t_from]
+
+
+def crossing_difference(t_a, v_a, t_b, v_b, level, t_from):
+    """Largest time between matching crossings of two runs of one waveform.
+
+    Each crossing of b is paired with the nearest crossing of a in the same direction. The
+    runs must cross equally often, so a missing or extra edge fails.
+    """
+    largest = 0.0
+    for a, b in zip(crossings(t_a, v_a, level, t_from), crossings(t_b, v_b, level, t_from)):
+        if a.size != b.size:
+            raise LaneError(f"the runs cross {a.size} and {b.size} times after {t_from:.3g} s")
+        if a.size == 0:
+            raise LaneError(f"no crossing after {t_from:.3g} s")
+        largest = max(largest, float(np.max(np.abs(a - b))))
+    return largest
+
+
+def level_difference(t_a, v_a, t_b, v_b, level, t_from):
+    """Largest difference of two runs of one waveform halfway between b's crossings, where
+    the waveform holds a bit's level."""
+    edges = np.sort(np.concatenate(crossings(t_b, v_b, level, t_from)))
+    if edges.size < 2:
+        raise LaneError(f"fewer than two crossings after {t_from:.3g} s")
+    middles = 0.5 * (edges[1:] + edges[:-1])
+    end = min(np.asarray(t_a)[-1], np.asarray(t_b)[-1])
+    middles = middles[middles <= end]
+    values_a = np.interp(middles, np.asarray(t_a, dtype=float), np.asarray(v_a, dtype=float))
+    values_b = np.interp(middles, np.asarray(t_b, dtype=float), np.asarray(v_b, dtype=float))
+    return float(np.max(np.abs(values_a - values_b)))
+
+
+def largest_difference(t_a, v_a, t_b, v_b, t_from, step=1e-12):
+    """Largest difference of two runs of one waveform on a common time grid after t_from."""
+    t_a = np.asarray(t_a, dtype=float)
+    t_b = np.asarray(t_b, dtype=float)
+    end = min(t_a[-1], t_b[-1])
+    if not t_from < end:
+        raise LaneError("the runs end before the window starts")
+    grid = np.arange(t_from, end, step)
+    difference = np.interp(grid, t_a, np.asarray(v_a, dtype=float)) - \
+        np.interp(grid, t_b, np.asarray(v_b, dtype=float))
+    if not np.all(np.isfinite(difference)):
+        raise LaneError("a waveform holds a non-finite value")
+    return float(np.max(np.abs(difference)))

@@ -26,21 +26,23 @@ from golane.codes import choose_code  # noqa: E402
 from golane.delay_table import read_table  # noqa: E402
 
 SIGNOFF_CONFIG = "signoff/slice.toml"
-LANE_CONFIG = "benches/lane.toml"
 CODES = ROOT / "benches/lane_codes.toml"
 UI_PS = 1e12 / 12e9
 MIDDLE_TRIM = 16
 
 
-def sim(config, bench, corner, extra=None):
+def sim(bench, corner, extra=None):
+    # a folder of its own, so that the procedure can run at several corners at once
+    out = f"build/signoff/codes.{corner}.{bench}"
     env = os.environ | (extra or {})
-    run = subprocess.run(["signoff", "sim", config, bench, "--corner", corner], cwd=ROOT,
-                         env=env, capture_output=True, text=True)
-    name = Path(config).stem
-    folder = ROOT / f"build/signoff/{name}.sim.{bench}/spec/{bench}/{corner}"
-    if run.returncode != 0 or not folder.is_dir():
+    run = subprocess.run(["signoff", "sim", SIGNOFF_CONFIG, bench, "--corner", corner,
+                          "--at", "wire=1", "--out", out], cwd=ROOT, env=env,
+                         capture_output=True, text=True)
+    # signoff names the run folder after the corner and the parameter set
+    folders = sorted((ROOT / out / f"spec/{bench}").glob(f"{corner}_wire_1*"))
+    if run.returncode != 0 or len(folders) != 1:
         sys.exit(f"lane_codes: {bench} at {corner} failed:\n{run.stdout}{run.stderr}")
-    return folder
+    return folders[0]
 
 
 def figures(folder):
@@ -71,8 +73,8 @@ def main():
     parser.add_argument("--start", type=int, default=64)
     options = parser.parse_args()
 
-    delays = read_table(sim(SIGNOFF_CONFIG, "delay_line", options.corner) / "delay_table.txt")
-    lane = figures(sim(LANE_CONFIG, "lane", options.corner, {"LANE_DELAY_CODE": str(options.start)}))
+    delays = read_table(sim("delay_line", options.corner) / "delay_table.txt")
+    lane = figures(sim("lane", options.corner, {"LANE_DELAY_CODE": str(options.start)}))
     offset = float(lane["sampling_offset_even_ps"])
     code = choose_code(delays, options.start, offset, UI_PS)
 

@@ -4,7 +4,7 @@ import sys
 import numpy as np
 import pytest
 
-from golane.eye import eye
+from golane.eye import Segment, eye, fold
 from golane.prbs import prbs7
 from golane.stimulus import pwl_points
 
@@ -129,6 +129,43 @@ def test_bad_input_fails():
         eye(t, v, np.full(10, REF), UI, BITS, T0)
     with pytest.raises(ValueError, match="consecutive"):
         eye(t, v, REF, UI, BITS, T0, search=[0, 2])
+
+
+def test_fold_takes_the_worst_of_every_segment():
+    t, v = waveform()
+    clean = Segment(t, v, REF, BITS, T0)
+    raised = Segment(t, bump(t, v, HIGH / 4), REF, BITS, T0)
+    for segments in ([clean, raised], [raised, clean]):
+        result = fold(segments, UI)
+        assert result.height == pytest.approx(HIGH * 3 / 4, abs=1e-12)
+        assert result.width_ui == 56 / 64
+
+
+def test_fold_aligns_each_segment_on_its_own_start():
+    t, v = waveform()
+    shifted = Segment(*waveform(shift=UI), REF, BITS, T0 + UI)
+    result = fold([Segment(t, v, REF, BITS, T0), shifted], UI)
+    assert result.height == pytest.approx(HIGH, abs=1e-12)
+    assert result.width_ui == 1.0
+    assert result.centre == pytest.approx(UI / 2, abs=1e-16)
+
+    # the same segment read one UI off closes the eye
+    wrong = Segment(*waveform(shift=UI), REF, BITS, T0)
+    assert fold([Segment(t, v, REF, BITS, T0), wrong], UI, search=range(-1, 2)).width_ui == 0
+
+
+def test_fold_over_more_bits_sees_more():
+    t, v = waveform()
+    late = T0 + 100 * UI
+    v = v + 0.06 * ((t >= late) & (t < late + UI)) * (BITS[100] == 0)
+    v = v - 0.06 * ((t >= late) & (t < late + UI)) * (BITS[100] == 1)
+    assert eye(t, v, REF, UI, BITS[:64], T0).height == pytest.approx(HIGH, abs=1e-12)
+    assert eye(t, v, REF, UI, BITS, T0).height == pytest.approx(HIGH - 0.06, abs=1e-12)
+
+
+def test_fold_needs_segments():
+    with pytest.raises(ValueError, match="at least one"):
+        fold([], UI)
 
 
 def write_wrdata(path, t, columns):

@@ -166,3 +166,81 @@ def test_sampling_offsets_without_edges_fails():
     t = np.arange(0.0, 1e-9, 1e-12)
     with pytest.raises(lane.LaneError):
         lane.sampling_offsets(t, np.zeros_like(t), VDD, 0.0, 83e-12, 0.0, 0.0, 1e-9)
+
+
+def test_prbs_time_picks_the_period_nearest_expected():
+    ui = 80e-12
+    # bits 0, 127, 254 ... fall at 1 ns + m * 127 ui; bit 130 is three bits after bit 127
+    assert lane.prbs_time(1e-9, 130, 11e-9, ui) == pytest.approx(1e-9 + 130 * ui, abs=1e-18)
+    assert lane.prbs_time(1e-9, 130, 1e-9, ui) == pytest.approx(1e-9 + 3 * ui, abs=1e-18)
+    assert lane.prbs_time(1e-9, 3, 21e-9, ui) == pytest.approx(1e-9 + 257 * ui, abs=1e-18)
+    with pytest.raises(lane.LaneError):
+        lane.prbs_time(np.nan, 3, 1e-9, ui)
+    with pytest.raises(lane.LaneError):
+        lane.prbs_time(1e-9, 3, 1e-9, 0.0)
+
+
+def clock(delay, skip=None, late=None, t_end=2e-9, period=100e-12, rise=10e-12):
+    """A clock with 10 ps ramps, first rising at delay; skip drops the pulse that rises then,
+    and late = (time, extra) moves the fall of the pulse that rises then by extra."""
+    starts = delay + period * np.arange(int(t_end / period) - 1)
+    if skip is not None:
+        starts = starts[np.abs(starts - skip) > 1e-12]
+    falls = starts + period / 2
+    if late is not None:
+        falls = falls + late[1] * (np.abs(starts - late[0]) < 1e-12)
+    times = np.concatenate([starts - rise / 2, starts + rise / 2,
+                            falls - rise / 2, falls + rise / 2])
+    levels = np.concatenate([np.zeros_like(starts), np.full_like(starts, VDD),
+                             np.full_like(starts, VDD), np.zeros_like(starts)])
+    order = np.argsort(times)
+    t = np.arange(0.0, t_end, STEP)
+    return t, np.interp(t, times[order], levels[order])
+
+
+def test_crossing_difference_known_shift_both_orders():
+    t, a = clock(30e-12)
+    _, b = clock(33e-12)
+    for first, second in ((a, b), (b, a)):
+        assert lane.crossing_difference(t, first, t, second, VDD / 2, 0.2e-9) == \
+            pytest.approx(3e-12, abs=0.01e-12)
+
+
+def test_crossing_difference_finds_one_late_edge():
+    t, a = clock(30e-12)
+    _, b = clock(30e-12, late=(1.03e-9, 5e-12))
+    assert lane.crossing_difference(t, a, t, b, VDD / 2, 0.2e-9) == pytest.approx(5e-12, abs=0.01e-12)
+
+
+def test_crossing_difference_missing_edge_fails():
+    t, a = clock(30e-12)
+    _, b = clock(30e-12, skip=1.03e-9)
+    with pytest.raises(lane.LaneError, match="cross"):
+        lane.crossing_difference(t, a, t, b, VDD / 2, 0.2e-9)
+    with pytest.raises(lane.LaneError):
+        lane.crossing_difference(t, a, t, np.zeros_like(a), VDD / 2, 0.2e-9)
+
+
+def test_level_difference_reads_settled_levels():
+    t, a = clock(30e-12)
+    b = a + 0.002
+    # an offset on the settled levels, not a shift of the edges
+    assert lane.level_difference(t, a, t, b, VDD / 2, 0.2e-9) == pytest.approx(0.002, abs=1e-9)
+    assert lane.level_difference(t, b, t, a, VDD / 2, 0.2e-9) == pytest.approx(0.002, abs=1e-9)
+    # a shifted edge moves no settled level
+    _, c = clock(33e-12)
+    assert lane.level_difference(t, a, t, c, VDD / 2, 0.2e-9) < 1e-9
+    with pytest.raises(lane.LaneError):
+        lane.level_difference(t, a, t, np.zeros_like(a), VDD / 2, 0.2e-9)
+
+
+def test_largest_difference_known_step():
+    t = np.arange(0.0, 1e-9, STEP)
+    a = np.zeros_like(t)
+    b = np.where(t > 0.5e-9, 0.003, 0.0)
+    assert lane.largest_difference(t, a, t, b, 0.1e-9) == pytest.approx(0.003)
+    assert lane.largest_difference(t, b, t, a, 0.1e-9) == pytest.approx(0.003)
+    with pytest.raises(lane.LaneError):
+        lane.largest_difference(t, a, t, b, 2e-9)
+    with pytest.raises(lane.LaneError):
+        lane.largest_difference(t, a, t, np.where(t > 0.5e-9, np.nan, 0.0), 0.1e-9)

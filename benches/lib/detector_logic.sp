@@ -1,13 +1,13 @@
-.subckt detector_logic ck ck3 ck1g5 train phase en clk rst vdd vss
+.subckt detector_logic ck ck3 ck1g5 enable phase en clk rst vdd vss
 
 * divider state retimed to ck
 xs3 vss vdd ck ck3 s3n DFFHQNx1_ASAP7_75t_R
 xs15 vss vdd ck ck1g5 s15n DFFHQNx1_ASAP7_75t_R
 xturn vss vdd s3n s15n turn NOR2xp33_ASAP7_75t_R
 
-* word clock, ck1g5 halved, starting from reset while train is low
+* word clock, ck1g5 halved, starting from reset while enable is low
 xwordd vss vdd wordn turn wordd XNOR2xp5_ASAP7_75t_R
-xword vss vdd ck wordd train vdd wordn DFFASRHQNx1_ASAP7_75t_R
+xword vss vdd ck wordd enable vdd wordn DFFASRHQNx1_ASAP7_75t_R
 
 * last ck period of the word
 xlast vss vdd s3n s15n wordn last NOR3xp33_ASAP7_75t_R
@@ -16,23 +16,23 @@ xmark vss vdd ck last markn DFFHQNx1_ASAP7_75t_R
 * enable gap, passed by a latch open while ck is low, so that it moves in mid half period
 * a flop on the falling edge had only half a period to catch markn and slipped at ss
 xgap vss vdd ck markn gapn DLLx1_ASAP7_75t_R
-xen vss vdd gapn train en AND2x2_ASAP7_75t_R
-xtrainb vss vdd train trainb INVx1_ASAP7_75t_R
+xen vss vdd gapn enable en AND2x2_ASAP7_75t_R
+xdisable vss vdd enable disable INVx1_ASAP7_75t_R
 
 * phase toggles inside the gap
 xphased vss vdd phase markn phased XOR2xp5_ASAP7_75t_R
-xphase vss vdd ck phased train vdd phase DFFASRHQNx1_ASAP7_75t_R
+xphase vss vdd ck phased enable vdd phase DFFASRHQNx1_ASAP7_75t_R
 
 * decision one ck period after the gap opens
 xckn vss vdd ck ckn INVx2_ASAP7_75t_R
 xdecide vss vdd ckn gapn decide DFFHQNx1_ASAP7_75t_R
-xclk0 vss vdd decide train clk0 AND2x2_ASAP7_75t_R
+xclk0 vss vdd decide enable clk0 AND2x2_ASAP7_75t_R
 xclk1 vss vdd clk0 clk1 BUFx2_ASAP7_75t_R
 xclk vss vdd clk1 clk BUFx2_ASAP7_75t_R
 
-* pump reset from the decision to the next rising edge of ck, held in data mode
+* pump reset from the decision to the next rising edge of ck, held while disabled
 xhold vss vdd ck markn hold DFFHQNx1_ASAP7_75t_R
 xhold1 vss vdd hold hold1 BUFx2_ASAP7_75t_R
-xrst vss vdd clk hold1 trainb rst AO21x1_ASAP7_75t_R
+xrst vss vdd clk hold1 disable rst AO21x1_ASAP7_75t_R
 
 .ends detector_logic

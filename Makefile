@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all lane fidelity check test pending signoff deps plots codes clean
+.PHONY: all kit lane fidelity check test pending signoff deps plots codes clean
 
 all: check
 
@@ -15,10 +15,16 @@ build/.deps: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-lane: deps
+kit: build/kit/.made
+
+build/kit/.made: scripts/kit_cells.py golane/kit.py signoff/slice.toml
+	$(PYTHON) scripts/kit_cells.py signoff/slice.toml
+	touch $@
+
+lane: deps kit
 	$(SIGNOFF) sim signoff/slice.toml lane --corner $(CORNER) --at wire=1
 
-fidelity: deps
+fidelity: deps kit
 	$(SIGNOFF) sim signoff/slice.toml lane_fidelity --corner tt --at wire=1
 
 check: test pending signoff
@@ -30,14 +36,14 @@ pending:
 	@echo "open items (signoff/pending):"
 	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending || echo "  none"
 
-signoff: deps
+signoff: deps kit
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 plots: deps
 	$(PYTHON) scripts/plot_channel.py
 	$(PYTHON) scripts/plot_eye.py
 
-codes: deps
+codes: deps kit
 	$(PYTHON) scripts/lane_codes.py --corner $(CORNER)
 
 clean:

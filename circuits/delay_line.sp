@@ -128,10 +128,10 @@ Na16n a16 a15 vss vss nmos_rvt nfin=2
 Na16p a16 a15 vdd vdd pmos_rvt nfin=2
 Ng1a16n gn1 a16 gn1 vss nmos_slvt nfin=16
 Ng1a16p gp1 a16 gp1 vdd pmos_slvt nfin=16
-Nayn ay a16 vss vss nmos_rvt nfin=2
-Nayp ay a16 vdd vdd pmos_rvt nfin=2
-Naon ckdb ay vss vss nmos_rvt nfin=6 $ drives 4 fF, one more p fin evens rise and fall
-Naop ckdb ay vdd vdd pmos_rvt nfin=7
+Nayn ay a16 vss vss nmos_rvt nfin=4 $ tapers into the output stage
+Nayp ay a16 vdd vdd pmos_rvt nfin=4
+Naon ckdb ay vss vss nmos_rvt nfin=12 $ about 10 fF: sampler, divider, deserializer, receiver copy, the detector's logic
+Naop ckdb ay vdd vdd pmos_rvt nfin=14 $ 7 p fins to 6 n fins evens rise and fall
 
 * ckb half, ending in ckd
 Nb0n b0 ckb vss vss nmos_rvt nfin=2
@@ -217,10 +217,10 @@ Nb16n b16 b15 vss vss nmos_rvt nfin=2
 Nb16p b16 b15 vdd vdd pmos_rvt nfin=2
 Ng1b16n gn1 b16 gn1 vss nmos_slvt nfin=16
 Ng1b16p gp1 b16 gp1 vdd pmos_slvt nfin=16
-Nbyn by b16 vss vss nmos_rvt nfin=2
-Nbyp by b16 vdd vdd pmos_rvt nfin=2
-Nbon ckd by vss vss nmos_rvt nfin=6
-Nbop ckd by vdd vdd pmos_rvt nfin=7
+Nbyn by b16 vss vss nmos_rvt nfin=4
+Nbyp by b16 vdd vdd pmos_rvt nfin=4
+Nbon ckd by vss vss nmos_rvt nfin=12
+Nbop ckd by vdd vdd pmos_rvt nfin=14
 
 * cross-coupling every fourth stage keeps the halves complementary
 Nk4an b4 a4 vss vss nmos_rvt nfin=1 $ weak against the 2-fin stage

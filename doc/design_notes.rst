@@ -32,14 +32,39 @@ Singular matrix under KLU
    KLU runs the lane about three times faster than ngspice's default solver, but it stopped on a
    singular matrix where a node floats between two off devices (the delay line's stacked decoder
    gates, a kit flip-flop's internal nodes at start-up). Every node now has 1 Gohm to ground
-   (``rshunt``), which adds 0.7 nA a node. A run whose step still collapses is repeated once at a
-   tighter tolerance.
+   (``rshunt``), which adds 0.7 nA a node.
 
-Run cost
-   The lane runs at about 110 CPU seconds for each nanosecond simulated on this machine, so a
-   256-bit run takes close to an hour, against the target of one CPU second a bit. Nearly all of
-   it is the evaluation of the BSIM-CMG devices (about 13 us a device and iteration). The cost is
-   not fixed yet and stands in ``signoff/pending``.
+Lane stopped before its stop time
+   With a 4 ps largest step the lane deck stopped with a time step too small at every corner
+   and with every integration setting that was tried, long before its end: trapezoidal
+   integration at reltol 5e-4 at 0.46 ns at ff and at 10.3 ns at tt, gear at 5e-4 at 1.3 to
+   1.8 ns at tt and ff, gear and trapezoidal at 2e-4 at 1.5 to 1.6 ns at ff, gear at 1e-3 at
+   0.8 ns (schematic, 2026-12-20). The last warnings were singular matrices at the internal
+   drain nodes of the detector logic's kit flip-flops, and the node named was the TX clock's
+   input, the TX die's supply or the reset input, each quiet at that instant. On the ff deck
+   the stop came at exactly the same instant with KLU or ngspice's own solver, with gmin at
+   1e-9 and with 100 Newton iterations a step, and runs still stopped within 2 ns without
+   ``rshunt``, without the pads' clamps, without the delay line's loads and with an ideal TX
+   supply, so no one part of the circuit was the cause. The stop moved only with the
+   integration method, the tolerance and the largest step. On the ff run at trapezoidal 5e-4
+   the step before the stop was a full 4 ps across a fast internal transition: 30 ps after
+   reset an internal node of ``rx_divider`` moved by 0.41 V in that one step while the detector
+   logic's reset gates switched, and Newton's method then found no solution at any shorter
+   step. With a largest step of 2 ps the same decks ran through the instants that
+   stopped them, with gear at 5e-4, trapezoidal at 5e-4 and (at 1 ps) trapezoidal at 1e-3.
+   The lane now runs gear at reltol 5e-4 with a 2 ps largest step, the bench makes one attempt
+   and fails if the log holds any error or the data stops short of the stop time, and
+   ``make fidelity`` compares the setting with gear at 2e-4 and a 1 ps step.
+
+Kit cells' wire resistance
+   The kit's cell netlists carry the layout's wire resistances, 0.03 to 20 ohm, with
+   capacitances down to 0.01 fF, so each flip-flop adds about 400 nodes whose time constants
+   lie far below a femtosecond. On 2.2 ns of the ff deck they took 24% of the CPU (195 against
+   149 CPU s, gear at 5e-4 with a 2 ps step, same count of time points). The kit cells now come
+   from ``scripts/kit_cells.py``, which shorts the resistors and keeps every capacitor on the
+   merged nodes. Against the kit's own netlists the crossings of ``ckd``, ``ck1g5`` and the RX
+   pad moved by at most 0.79 ps on that run, while the transistor netlists without the
+   capacitors moved them by up to 10 ps.
 
 Latency convention
    ``golane.bits.compare`` takes ``received[k] = sent[k - latency]``, while the lane's received
@@ -147,9 +172,10 @@ Dump switch
    level.
 
 Two enables
-   The receivers' en must be the static training enable; the per-word en would stop ckp every
-   word. A held rst turns the pump bias off, which is how the path saves power in data mode
-   (6 uW left).
+   The receivers' en must be the static enable of the detector path; the per-word en would
+   stop ``ckp`` every word. The path is enabled whenever the RX is out of reset, in training
+   and in data mode. A held ``rst`` turns the pump bias off, so in reset the path draws
+   leakage only (6 uW).
 
 Cases of the second review
 --------------------------

@@ -3,6 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
+WIRE ?= 1
 
 .PHONY: all kit lane fidelity check test pending signoff deps plots codes clean
 
@@ -44,7 +45,7 @@ plots: deps
 	$(PYTHON) scripts/plot_eye.py
 
 codes: deps kit
-	$(PYTHON) scripts/lane_codes.py --corner $(CORNER)
+	$(PYTHON) scripts/lane_codes.py --corner $(CORNER) --wire $(WIRE)
 
 clean:
 	rm -rf build

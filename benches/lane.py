@@ -44,14 +44,14 @@ PARTS = (
     {"data": 68, "aggressors": 59, "neighbours": 83},
 )
 
-# solver: gear at reltol 5e-4 with a 2 ps largest step, measured against gear at 2e-4 with a
-# 1 ps step by `make fidelity`. with a 4 ps step the run stopped within 2 ns at every corner,
-# whatever the method, tolerance or matrix solver (design notes). KLU stops on a singular
-# matrix where a node floats between two off devices, so every node gets 1 Gohm to ground
-# (0.7 nA, far below any figure). edges on one grid meet as breakpoints a rounding apart,
-# which minbreak merges
+# solver: trapezoidal integration at reltol 5e-4 with a 2 ps largest step, measured against
+# gear at 2e-4 with a 1 ps step by `make fidelity`. with a 4 ps step the run stopped within
+# 2 ns at every corner, whatever the method, tolerance or matrix solver (design notes). KLU
+# stops on a singular matrix where a node floats between two off devices, so every node gets
+# 1 Gohm to ground (0.7 nA, far below any figure). edges on one grid meet as breakpoints a
+# rounding apart, which minbreak merges
 SOLVERS = {
-    "fast": (".options method=gear reltol=5e-4 minbreak=0.1p rshunt=1e9 klu", 2e-12),
+    "fast": (".options method=trap reltol=5e-4 minbreak=0.1p rshunt=1e9 klu", 2e-12),
     "reference": (".options method=gear reltol=2e-4 minbreak=0.1p rshunt=1e9 klu", 1e-12),
 }
 FIDELITY_STOP = 4e-9
@@ -90,14 +90,16 @@ FAILURE_MARKS = ("Error", "error:", "aborted", "Timestep too small", "singular m
 
 
 def corner():
-    names = ["CORNER", "VDD", "DIR", "HEADER", "NETLIST"]
+    names = ["CORNER", "VDD", "DIR", "HEADER", "NETLIST", "WIRE"]
     missing = [n for n in names if not os.environ.get("SIGNOFF_" + n)]
     if missing:
         sys.exit("lane: SIGNOFF_" + ", SIGNOFF_".join(missing) + " not set")
     return {n.lower(): os.environ["SIGNOFF_" + n] for n in names}
 
 
-def codes(name):
+def codes(corner, wire):
+    """Delay and trim codes of a corner, under their own key where the wire loads differ."""
+    name = corner if wire == 1 else f"{corner}_wire{wire:g}"
     table = tomllib.loads((ROOT / "benches/lane_codes.toml").read_text())
 
     # the code procedure (scripts/lane_codes.py) runs the lane at its own start code, also at
@@ -187,7 +189,7 @@ def deck(env, lines, t_end, solver, name):
         + include
         + [f".param period={PERIOD} trst={T_RESET} tramp={T_RAMP} edge={EDGE} tck={UI - EDGE / 2}"]
         + lines
-        + [SOLVERS[solver][0], f".tran 1p {t_end:.4e} 0 {SOLVERS[solver][1]:.1e} uic"]
+        + [SOLVERS[solver][0], f".tran 1p {t_end:.9e} 0 {SOLVERS[solver][1]:.1e} uic"]
         + control
         + [".end", ""]
     )
@@ -203,7 +205,9 @@ class Run:
 
 def start(folder, env, name, text):
     (folder / f"{name}.sp").write_text(text)
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("lane: PDK_ROOT is not set")
+    osdi = Path(os.environ["PDK_ROOT"]) / "asap7/models/osdi/bsimcmg.osdi"
     (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
                                        f"osdi {osdi}\n")
     log = open(folder / f"{name}.log", "w")
@@ -343,6 +347,9 @@ def lane_run(env, vdd, folder, code):
         run = Run(f"lane{index}", t_end, sent)
         run.process = start(folder, env, run.name, deck(env, lines, t_end, "fast", run.name))
         runs.append(run)
+    # both processes end before either is judged, so that a failure leaves none running
+    for run in runs:
+        run.process.wait()
     waves = [finish(folder, run) for run in runs]
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
@@ -358,6 +365,8 @@ def fidelity_run(env, vdd, folder, code):
         run = Run(f"fidelity_{solver}", FIDELITY_STOP, sent)
         run.process = start(folder, env, run.name, deck(env, lines, FIDELITY_STOP, solver, run.name))
         runs.append(run)
+    for run in runs:
+        run.process.wait()
     fast, reference = (finish(folder, run) for run in runs)
 
     # after the supplies and the clock path have started
@@ -389,7 +398,7 @@ def main():
     env = corner()
     vdd = float(env["vdd"])
     folder = Path(env["dir"])
-    code = codes(env["corner"])
+    code = codes(env["corner"], float(env["wire"]))
     if options.fidelity:
         fidelity_run(env, vdd, folder, code)
     else:

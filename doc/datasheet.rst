@@ -14,16 +14,18 @@ Operation
 The TX logic hands the serializer eight bits at 1.5 GHz on the serializer's own ``ck1g5``. A
 tree of 2:1 cells makes the 12 Gb/s stream, and a source-series-terminated driver of 50 ohm puts
 it on the line, which ends in 50 ohm to ground on the RX die, so the line swings from 0 to about
-350 mV. The forwarded clock leaves through an identical serializer, with its inputs tied to
-1010, and an identical driver, so it is edge-aligned with the data at the TX pads.
+350 mV. The forwarded clock leaves through the serializer's last 2:1 cell (``tx_final_mux``)
+with its inputs tied and an identical driver, so it is edge-aligned with the data at the TX
+pads.
 
 On the RX die an AC-coupled clock receiver restores CMOS ``ck`` and ``ckb`` for the delay lines
 of all 18 lanes. Each lane's delay line gives ``ckd``. Two PMOS-input StrongARM samplers decide
 on the rising edges of ``ckd`` and ``ckdb`` against a reference near 175 mV, each 1:4
 deserializer hands four bits to the logic at 1.5 GHz, and ``rx_divider`` makes the 3 GHz and
-1.5 GHz clocks. During training the data receiver, its copy on the clock, the phase detector,
-the charge pump and the sign comparator give the logic one sign a word, and the logic steps the
-delay code until the signs dither. In data mode the detector path is gated off.
+1.5 GHz clocks. The data receiver, its copy on the clock, the phase detector, the charge pump
+and the sign comparator give the logic one sign a word, and the logic steps the delay code until
+the signs dither. The detector path stays on in data mode, so that the code can follow supply and
+temperature drift, and is off only while the link is held in reset.
 
 Blocks and ports
 ----------------
@@ -38,6 +40,9 @@ Blocks and ports
    * - ``tx_serializer``
      - d0 to d7, ck, ckb, rst, dout, ck1g5, vdd, vss
      - 8:1 tree with its /2 and /4, d0 sent first
+   * - ``tx_final_mux``
+     - even, odd, ck, ckb, dout, vdd, vss
+     - the serializer's last 2:1 cell, also the forwarded clock's source with its inputs tied
    * - ``tx_driver``
      - din, pad, vdd, vss
      - pre-driver and SST output, 50 ohm +-25%
@@ -107,9 +112,11 @@ bench at tt on 2026-12-19, bench model:
 TX path
 -------
 
-Figures from ``benches/tx_path.sp`` on 2026-12-19, schematic: kit flip-flops on ``ck1g5``
+Figures from ``benches/tx_path.sp`` on 2026-12-20, schematic: kit flip-flops on ``ck1g5``
 launch 64 PRBS7 bits into the serializer, the driver and pad drive an ideal 50 ohm line into a
-second pad and 50 ohm, and the forwarded-clock instance runs beside it.
+second pad and 50 ohm, and the forwarded clock runs beside it through ``tx_final_mux`` with its
+inputs tied and its own driver. The kit cells of this run were the kit's own netlists with
+their wire resistance.
 
 .. list-table::
    :header-rows: 1
@@ -125,31 +132,31 @@ second pad and 50 ohm, and the forwarded-clock instance runs beside it.
    * - far-end high level (mV)
      - 353.8
      - 299.0
-     - 414.1
+     - 414.0
    * - output resistance from the DC high level (ohm)
      - 48.9
      - 61.2
      - 38.8
    * - far-end rise and fall, 20 to 80% (ps)
      - 18.7, 18.2
-     - 25.1, 25.8
+     - 25.1, 25.9
      - 16.1, 15.1
    * - far-end eye height and width
-     - 339 mV, 79.3 ps
-     - 282 mV, 75.3 ps
-     - 406 mV, 80.0 ps
+     - 339 mV, 79.5 ps
+     - 282 mV, 75.5 ps
+     - 406 mV, 80.1 ps
    * - forwarded clock duty cycle at the far end (%)
-     - 50.20
-     - 50.02
-     - 50.42
+     - 50.09
+     - 49.81
+     - 50.37
    * - clock-to-data skew, mean and largest (ps)
-     - 0.9, 3.1
-     - 1.7, 5.3
-     - 0.8, 2.9
+     - 0.8, 2.7
+     - 1.6, 5.2
+     - 0.7, 2.7
 
 At tt the data driver takes 0.238 pJ/bit with its termination current and the serializer
-0.0019 pJ/bit (its clock load is supplied by the bench). The forwarded clock's driver and
-serializer take 0.264 pJ a UI, 0.017 pJ/bit over 16 lanes. ``ck1g5`` first rises 282 ps after
+0.0019 pJ/bit (its clock load is supplied by the bench). The forwarded clock's driver and last
+2:1 cell take 0.261 pJ a UI, 0.016 pJ/bit over 16 lanes. ``ck1g5`` first rises 281 ps after
 ``rst`` falls at tt, and a word's first bit reaches the TX pad 439 ps after the ``ck1g5`` edge
 that launches it.
 
@@ -201,7 +208,8 @@ RX clock path
 
 Figures from ``benches/delay_line.sp`` (every code on a running 6 GHz clock) and
 ``benches/clock_path.sp`` (the clock receiver behind a 4 dB stand-in for the trace, with its own
-delay line at code 64 and 17 more delay-line input stages) on 2026-12-19, schematic.
+delay line at code 64 and 17 more delay-line input stages) on 2026-12-20, schematic, with the
+delay line's enlarged output stage.
 
 .. list-table::
    :header-rows: 1
@@ -211,69 +219,108 @@ delay line at code 64 and 17 more delay-line input stages) on 2026-12-19, schema
      - ss
      - ff
    * - delay-line range (ps)
-     - 159.4
-     - 187.3
-     - 148.1
+     - 159.3
+     - 186.9
+     - 147.9
    * - largest step (ps)
-     - 2.13
-     - 2.29
-     - 2.23
+     - 2.12
+     - 2.28
+     - 2.19
    * - reversals
      - 0
      - 0
      - 0
    * - delay at code 0 and 127 (ps)
-     - 221.0, 380.5
-     - 304.9, 492.3
-     - 168.3, 316.3
+     - 219.6, 378.8
+     - 302.6, 489.6
+     - 167.2, 315.1
    * - ``ck`` and ``ckd`` duty cycle with 18 delay-line inputs (%)
-     - 50.37, 49.86
-     - 50.54, 49.69
-     - 50.33, 50.03
+     - 50.37, 49.67
+     - 50.54, 49.40
+     - 50.33, 49.88
    * - clock receiver delay (ps)
      - 30.9
      - 39.6
      - 25.4
 
 At tt the clock receiver takes 0.0075 pJ/bit, 0.00047 pJ/bit over 16 lanes, and the delay line
-0.0166 pJ/bit. From 0.735 V to 0.665 V at the ff process and 0 C the delay line's delay grows by
-28 ps at code 0 and 44 ps at code 127, which a frozen code does not follow (see the design
-review, S1).
+0.0172 pJ/bit. From 0.735 V to 0.665 V at the ff process and 0 C the delay line's delay grew by
+28 ps at code 0 and 44 ps at code 127 (2026-12-19, before the output stage was enlarged), which
+a frozen code does not follow (see the design review, S1).
 
 Lane
 ----
 
 The lane bench (``benches/lane.py`` with ``benches/lane.sp``) carries PRBS7 from kit flip-flops
-on ``ck1g5`` through both serializers, drivers, pads and channels to the samplers,
-deserializers and kit flip-flops on the RX ``ck1g5``, with both aggressors of each trace
-switching on their own PRBS7 phases with 20 ps edges, 16 neighbouring drivers switching on the
-TX die's supply from 5 ns before the first compared bit, and 17 more delay-line input stages on
-the clock receiver. It prints the errors over at least 254 compared bits, the eye at the sampler
-input, the data-mode energy with the forwarded-clock path divided by 16, the detector path's
-training energy, the TX die's supply ripple and the share of ones among the detector's signs.
-The first full run at tt (code 72, the blocks of commit e8a115e, 2026-12-19, schematic) gave:
+on ``ck1g5`` through the serializer, driver, pads and channel to the samplers, deserializers and
+kit flip-flops on the RX ``ck1g5``, and the forwarded clock through ``tx_final_mux``, its driver,
+pads and channel to the clock receiver and the delay line. Both aggressors of each trace switch
+on their own PRBS7 phases with 20 ps edges, 16 neighbouring drivers switch on the TX die's
+supply from more than 5 ns before the first compared bit, the clock receiver carries 17 more
+delay-line input stages, and the detector path runs from the end of reset, as in data mode.
+Each corner runs as two ngspice processes with their own settle and their own PRBS7 phases.
+The bench prints the errors over the compared bits, the eye at the sampler input folded over
+every compared bit, the data-mode energy with the detector path counted and the forwarded-clock
+path divided by 16, the TX die's supply ripple, the detector's sign balance and each sampler's
+decision time from eye centre.
+
+Figures from the lane bench on 2026-12-20, schematic, trapezoidal integration at reltol 5e-4
+with a 2 ps largest step, the kit cells as capacitance-only netlists:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - tt
+     - ss
+     - ff
+   * - delay code
+     - 32
+     - 70
+     - 89
    * - PRBS7 errors, bits compared
-     - 0 of 264
+     - 0 of 256
+     - 0 of 256
+     - 0 of 256
    * - eye height and width at the sampler input
-     - 208 mV, 0.83 UI
-   * - data-mode energy, forwarded-clock path over 16 lanes
-     - 0.279 pJ/bit
-   * - detector path in training
-     - 0.022 pJ/bit
-   * - ripple on the TX die's supply with 16 neighbours switching
-     - 4.5 mV peak to peak
-   * - share of detector signs reading 1
-     - 16 of 16
+     - 205.2 mV, 0.828 UI
+     - 164.1 mV, 0.703 UI
+     - 212.3 mV, 0.875 UI
+   * - even and odd decisions from eye centre (ps)
+     - +0.3, -1.1
+     - 0.0, -2.5
+     - -1.8, -2.7
+   * - data-mode energy, detector on (pJ/bit)
+     - 0.302
+     - 0.241
+     - 0.400
+   * - of it the detector path (pJ/bit)
+     - 0.022
+     - 0.015
+     - 0.033
+   * - ripple on the TX die's supply (mV peak to peak)
+     - 4.5
+     - 3.6
+     - 6.0
+   * - share of detector signs reading 1, of 14
+     - 0.29
+     - 0.64
+     - 0.57
+   * - CPU seconds a compared bit, settle included
+     - 4.97
+     - 4.83
+     - 5.26
 
-A transient run has no device noise, so 0 errors in 264 bits shows that the eye is open, not a
-low error rate. The lane bench is not yet part of the sign-off, because one run takes over an
-hour, and its rows stay in ``signoff/pending``.
+With every wire load doubled at ss the eye at the sampler input is 138.6 mV and 0.609 UI
+(stretch rows). The codes come from the transistor procedure of ``scripts/lane_codes.py``
+(``make codes``): a lane run at code 64 gives each sampler's decision time from eye centre, and
+the delay table of the same corner moves it there, modulo one UI, nearest the middle of the
+line's range. The sign balance shows where the detector's zero lies against the samplers'
+decisions. The detector's offset and gain over corners belong to the phase_detector bench,
+which is not built yet.
+
+A transient run has no device noise, so 0 errors in 256 bits shows that the eye is open, not a
+low error rate.
 
 Supply noise
 ------------

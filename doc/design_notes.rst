@@ -52,9 +52,13 @@ Lane stopped before its stop time
    logic's reset gates switched, and Newton's method then found no solution at any shorter
    step. With a largest step of 2 ps the same decks ran through the instants that
    stopped them, with gear at 5e-4, trapezoidal at 5e-4 and (at 1 ps) trapezoidal at 1e-3.
-   The lane now runs gear at reltol 5e-4 with a 2 ps largest step, the bench makes one attempt
-   and fails if the log holds any error or the data stops short of the stop time, and
-   ``make fidelity`` compares the setting with gear at 2e-4 and a 1 ps step.
+   The lane now runs trapezoidal integration at reltol 5e-4 with a 2 ps largest step, which ran
+   to the stop time at tt, ss, ff and ss with wire = 2 (eight processes of 18 ns), the bench
+   makes one attempt and fails if the log holds any error or the data stops short of the stop
+   time. Over the first 4 ns at tt the setting stays within 0.10 ps (``ckd``) and 0.08 ps (RX
+   pad) of gear at 2e-4 with a 1 ps step, and within 0.27 mV on the pad's levels
+   (``make fidelity``, 2026-12-20, schematic). Gear at 5e-4 with the same 2 ps step was 1.35 ps
+   off on ``ckd``.
 
 Kit cells' wire resistance
    The kit's cell netlists carry the layout's wire resistances, 0.03 to 20 ohm, with
@@ -65,6 +69,28 @@ Kit cells' wire resistance
    merged nodes. Against the kit's own netlists the crossings of ``ckd``, ``ck1g5`` and the RX
    pad moved by at most 0.79 ps on that run, while the transistor netlists without the
    capacitors moved them by up to 10 ps.
+
+Run cost
+   The lane runs two ngspice processes a corner, each with its own settle of about 7 ns and
+   128 to 136 compared bits. With trapezoidal integration at 5e-4, a 2 ps largest step and
+   capacitance-only kit cells it costs 4.97 CPU s a compared bit at tt (1,273 CPU s for 256
+   bits, 2026-12-20, schematic), against the target of 2. The three attempts are recorded in
+   ``doc/attempts/`` and the item stays in ``signoff/pending`` as ``lane_cpu``.
+
+Eye over half the compared bits
+   The eye was folded over the 136 bits left after a 130-bit latency search, about half of the
+   compared bits, so it met half of the crosstalk and supply patterns. An independent fold over
+   all 265 bits of a tt run gave 204 mV where the bench printed 209 mV. The bench now finds the
+   PRBS7 phase at the pad with a 16-bit fold over a whole period, places the first compared bit
+   from the bit comparison's latency, and folds the eye over every compared bit of both
+   processes (``golane.eye.fold``).
+
+Codes with doubled wire loads
+   At ss with every wire load doubled, the ss codes put the samplers 38 ps before eye centre and
+   the lane made 36 errors in 256 bits, because the heavier clock path delays ``ckd`` by more
+   than the data path (trapezoidal run of 2026-12-20, schematic; the point carries stretch rows
+   only). The code procedure now runs for each wire-load factor, and ss with wire = 2 has a
+   code of its own (``make codes CORNER=ss WIRE=2``).
 
 Latency convention
    ``golane.bits.compare`` takes ``received[k] = sent[k - latency]``, while the lane's received
@@ -150,6 +176,19 @@ Delay-line bench cost
 Operating point with the fine loads
    Load devices with source and drain joined made ngspice's default solver fail the operating
    point now and then, so every deck holding the delay line uses KLU.
+
+Delay line output stage at ss
+   In the first lane run at ss the detector's logic gave no decision at all. ``ckd`` peaked at
+   0.58 to 0.60 V of 0.665 V with rising edges of about 50 ps, so the logic's kit flip-flops on
+   ``ckd`` never captured the divider's state. The output stage had been sized for 4 fF, while
+   the lane loads ``ckd`` with about 10 fF: the sampler's 28-fin clock inverter, the divider, the
+   deserializer, the receiver copy's attenuator and the clock pins of the detector's logic. The
+   delay_line and clock_path benches load each output with one INVx6 and did not show it. The
+   output stage now has 12 and 14 fins behind a 4-fin stage. On 3.2 ns of the ss lane deck
+   ``ckd`` then swings to 0.66 V and the word logic toggles. Range, largest step and reversals
+   moved by less than 0.4 ps, and the duty cycle of ``ckd`` with the full fan-out is 49.67, 49.40
+   and 49.88% at tt, ss and ff (delay_line and clock_path benches, 2026-12-20, schematic). The
+   block benches still load ``ckd`` lighter than the lane does.
 
 No forwarded clock
    With no clock on the pad the receiver's outputs sit at mid-rail and every lane's input stage

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Writes the lane's delay and trim codes for one corner into benches/lane_codes.toml.
 
-The procedure, on transistors at the corner:
+The procedure, on transistors at the corner (with every wire load scaled by --wire):
 1. the delay_line bench gives the delay of every code;
 2. the lane bench runs at a start code and reports how late each sampler decides after the
    eye centre at the sampler input;
@@ -31,20 +31,25 @@ UI_PS = 1e12 / 12e9
 MIDDLE_TRIM = 16
 
 
-def sim(bench, corner, extra=None):
+def sim(bench, corner, wire, extra=None):
     # a folder of its own, so that the procedure can run at several corners at once
-    out = f"build/signoff/codes.{corner}.{bench}"
+    out = f"build/signoff/codes.{key(corner, wire)}.{bench}"
     env = os.environ | (extra or {})
     run = subprocess.run(["signoff", "sim", SIGNOFF_CONFIG, bench, "--corner", corner,
-                          "--at", "wire=1", "--out", out], cwd=ROOT, env=env,
+                          "--at", f"wire={wire:g}", "--out", out], cwd=ROOT, env=env,
                          capture_output=True, text=True)
     # signoff names the run folder after the corner and the parameter set. its exit code also
     # counts rows that no bench here prints yet (model_agreement), so the run is judged by the
     # figures that the procedure reads
-    folders = sorted((ROOT / out / f"spec/{bench}").glob(f"{corner}_wire_1*"))
+    folders = sorted((ROOT / out / f"spec/{bench}").glob(f"{corner}_wire_{wire:g}*"))
     if len(folders) != 1:
         sys.exit(f"lane_codes: {bench} at {corner} left no run folder:\n{run.stdout}{run.stderr}")
     return folders[0]
+
+
+def key(corner, wire):
+    """The table's key: the corner, with the wire-load factor where it is not 1."""
+    return corner if wire == 1 else f"{corner}_wire{wire:g}"
 
 
 def figures(folder):
@@ -59,7 +64,8 @@ def figures(folder):
 def write(corner, entry):
     table = tomllib.loads(CODES.read_text()) if CODES.exists() else {}
     table[corner] = entry
-    lines = ["# Written by scripts/lane_codes.py (make codes CORNER=...), one table a corner.", ""]
+    lines = ["# Written by scripts/lane_codes.py (make codes CORNER=... WIRE=...), one table a corner",
+             "# and wire-load factor.", ""]
     for name in sorted(table):
         lines.append(f"[{name}]")
         for key in ("delay_code", "trim_even", "trim_odd"):
@@ -72,20 +78,22 @@ def write(corner, entry):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", required=True)
+    parser.add_argument("--wire", type=float, default=1)
     parser.add_argument("--start", type=int, default=64)
     options = parser.parse_args()
 
-    delays = read_table(sim("delay_line", options.corner) / "delay_table.txt")
-    lane = figures(sim("lane", options.corner, {"LANE_DELAY_CODE": str(options.start)}))
+    delays = read_table(sim("delay_line", options.corner, options.wire) / "delay_table.txt")
+    lane = figures(sim("lane", options.corner, options.wire,
+                       {"LANE_DELAY_CODE": str(options.start)}))
     offset = float(lane["sampling_offset_even_ps"])
     code = choose_code(delays, options.start, offset, UI_PS)
 
     note = (f"from a lane run at code {options.start} on {date.today()}: decisions "
             f"{offset:.1f} ps after eye centre, {lane['errors']} errors; delay "
             f"{delays[options.start]:.1f} ps there and {delays[code]:.1f} ps at code {code}")
-    write(options.corner, {"delay_code": code, "trim_even": MIDDLE_TRIM, "trim_odd": MIDDLE_TRIM,
-                           "note": note})
-    print(f"{options.corner}: delay_code = {code} ({note})")
+    entry = {"delay_code": code, "trim_even": MIDDLE_TRIM, "trim_odd": MIDDLE_TRIM, "note": note}
+    write(key(options.corner, options.wire), entry)
+    print(f"{key(options.corner, options.wire)}: delay_code = {code} ({note})")
 
 
 if __name__ == "__main__":

@@ -17,7 +17,6 @@ enlarged).
 
 Result: both processes ran to their stop time of 18.07 ns. 0 errors in 272 bits, 2,093 CPU s
 for the two processes together, 7.69 CPU s a compared bit, about 21 minutes of wall time with
-the two processes side by side. The time step averages about 1.4 ps over the run, so nearly
-every step is set by the tolerance and not by the 2 ps cap; the cost is the evaluation of
-about 2,300 BSIM-CMG devices at some 700 time points a nanosecond, two to three Newton
-iterations each.
+the two processes side by side. The time step averages about 1.4 ps over the run, so most
+steps are set by the tolerance and not by the 2 ps cap. The deck holds about 2,250 BSIM-CMG
+device instances.

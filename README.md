@@ -11,7 +11,7 @@ and an estimated 0.15 fF on every local net.
  switch core die (TX)                 package                   retimer die (RX)
  d[7:0] 1.5G -> tx_serializer 8:1 -> tx_driver -> pad ~ 8 mm ~ pad, 50 ohm -+-> sampler even -> deserializer 1:4
  ck 6G ------>  (÷2, ÷4, ck1g5)                                             +-> sampler odd  -> deserializer 1:4
- ck 6G -> tx_serializer (1010) -> tx_driver -> pad ~ 8 mm ~ pad, 50 ohm -> clock_receiver -> delay_line -> ckd
+ ck 6G -> tx_final_mux (tied) -> tx_driver -> pad ~ 8 mm ~ pad, 50 ohm -> clock_receiver -> delay_line -> ckd
                                                       ckd -> rx_divider (ck3, ck1g5), receiver_copy -> detector clock
                          data pad -> data_receiver -> phase_detector -> charge_pump -> sign_comparator -> sign
 ```
@@ -20,22 +20,32 @@ and an estimated 0.15 fF on every local net.
 
 Every figure is from schematic (transistor) simulation in ngspice unless it says otherwise.
 Only the channel is a bench model; the figures of later work (the real-number model, the logic,
-the flow) are not built yet and are listed in `signoff/pending`.
+the flow) are not built yet and are listed in `signoff/pending`. The lane figures come from the
+`lane` bench with trapezoidal integration at reltol 5e-4 and a 2 ps largest step, at the codes
+of `benches/lane_codes.toml`, on 2026-12-20. A transient run has no device noise, so 0 errors
+in 256 bits shows an open eye, not a low error rate.
 
 | Figure | Limit | Value | Run |
 |---|---|---|---|
 | channel loss at 6 GHz, pads excluded | 3.9 to 4.1 dB | 3.996 dB | bench model, `channel` bench at tt, 2026-12-19 |
 | channel pulse against the inverse FFT of S21 | at most 3 % | 0.119 % | bench model, `channel` bench at tt, 2026-12-19 |
-| TX driver output resistance, tt / ss / ff | 37.5 to 62.5 ohm | 48.9 / 61.2 / 38.8 ohm | schematic, `tx_path` bench, 2026-12-19 |
-| forwarded clock duty cycle at the far end, tt / ss / ff | 49 to 51 % | 50.20 / 50.02 / 50.42 % | schematic, `tx_path` bench, 2026-12-19 |
-| RX data path wrong bits (104 bits, data at eye centre), tt / ss / ff | 0 | 0 / 0 / 0 | schematic, `rx_path` bench, 2026-12-19 |
-| PRBS7 errors through the whole lane at 12 Gb/s, tt, aggressors switching | 0 | 0 in 264 bits | schematic, `lane` bench at tt, code 72, blocks of commit e8a115e, 2026-12-19 |
-| eye height and width at the sampler input, tt | | 208 mV, 0.83 UI | same run |
-| TX plus RX energy, forwarded clock over 16 lanes, tt | at most 0.7 pJ/bit | 0.279 pJ/bit | same run |
+| TX driver output resistance, tt / ss / ff | 37.5 to 62.5 ohm | 48.9 / 61.2 / 38.8 ohm | `tx_path` bench, 2026-12-20 |
+| forwarded clock duty cycle at the far end, tt / ss / ff | 49 to 51 % | 50.09 / 49.81 / 50.37 % | `tx_path` bench, 2026-12-20 |
+| delay-line range, tt / ss / ff | at least 104 ps at ff | 159.3 / 186.9 / 147.9 ps | `delay_line` bench, 2026-12-20 |
+| PRBS7 errors through the whole lane at 12 Gb/s, aggressors switching, detector on, tt / ss / ff | 0 | 0 / 0 / 0 in 256 bits each | `lane` bench, codes 32 / 70 / 89 |
+| eye height at the sampler input, tt / ss / ff | at least 60 mV at ss | 205.2 / 164.1 / 212.3 mV | same runs |
+| eye width at the sampler input, tt / ss / ff | at least 0.45 UI at ss | 0.828 / 0.703 / 0.875 UI | same runs |
+| sampler decisions from eye centre, even and odd, tt / ss / ff | | +0.3, -1.1 / 0.0, -2.5 / -1.8, -2.7 ps | same runs |
+| TX plus RX energy in data mode, detector on, forwarded clock over 16 lanes, tt | at most 0.7 pJ/bit | 0.302 pJ/bit, of it 0.022 detector path | same run at tt |
+| TX die supply ripple, tt / ss / ff | | 4.5 / 3.6 / 6.0 mV | same runs |
+| eye at ss with every wire load doubled | stretch, 60 mV and 0.45 UI | 138.6 mV, 0.609 UI | `lane` bench at ss, wire = 2, code 70 |
+| lane CPU seconds a compared bit, tt, settle included | target 2 | 4.97 (1,273 CPU s for 256 bits) | `lane` bench at tt |
+| lane solver against gear at 2e-4 with a 1 ps step, first 4 ns at tt | aim 1 ps and 2 mV | 0.10 ps on `ckd`, 0.08 ps and 0.27 mV at the RX pad | `make fidelity` |
 
-The lane run is not yet part of the sign-off (it takes over an hour), so its rows stay in
-`signoff/pending`. The datasheet (`doc/datasheet.rst`) carries the block figures with the runs
-that made them.
+The lane runs in the sign-off at tt, ss, ff and ss with wire = 2, two ngspice processes each.
+The lane's CPU cost stays above its target after three recorded attempts (`doc/attempts/`), so
+`lane_cpu` stands in `signoff/pending`. The datasheet (`doc/datasheet.rst`) carries the block
+figures with the runs that made them.
 
 ## Set-up and use
 
@@ -44,13 +54,16 @@ with the ASAP7 kit under `$PDK_ROOT` (BSIM-CMG through OSDI), Python 3.11, and `
 sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that everything failing is listed in `signoff/pending`.
 
-Two commands do all the set-up (they install the Python packages of `requirements.txt` first):
+Two commands do all the set-up (they install the Python packages of `requirements.txt` first and
+write the kit cells' capacitance-only netlists into `build/kit/`):
 
-    make lane     # runs the lane at tt and prints its figures
+    make lane     # runs the lane at tt and prints its figures (about 15 minutes, two cores)
     make check    # runs the tests, prints signoff/pending, then the whole sign-off
 
-`make codes CORNER=tt` reruns the procedure that sets the lane's delay and trim codes (about an
-hour of CPU). `make plots` redraws the PNG plots in `doc/img/` from the last runs.
+`make codes CORNER=tt WIRE=1` reruns the procedure that sets the lane's delay code at one
+corner and wire load (a delay_line run and a lane run). `make fidelity` compares the lane's
+solver with gear at reltol 2e-4 over the first 4 ns. `make plots` redraws the PNG plots in
+`doc/img/` from the last runs.
 
 ## Layout
 
@@ -58,9 +71,9 @@ hour of CPU). `make plots` redraws the PNG plots in `doc/img/` from the last run
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, with the reasons for its sizes beside the devices |
 | `benches/` | ngspice decks and the lane's command bench; `benches/lib/` holds bench models (channel, package supply, neighbours, the logic's word timing) |
-| `golane/` | measurements in Python (bits, eye, energy, channel, delay table, codes), each with tests in `tests/` |
+| `golane/` | measurements in Python (bits, eye, energy, channel, delay table, codes, kit netlists), each with tests in `tests/` |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `doc/` | datasheet, design review, design notes, records of attempts, plots |
-| `scripts/` | the code procedure and the plot generators |
+| `scripts/` | the code procedure, the kit cells' capacitance-only netlists and the plot generators |
 
 Python packages come from PyPI: numpy, scipy, matplotlib and pytest.

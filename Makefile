@@ -42,7 +42,8 @@ signoff: deps kit
 
 plots: deps
 	$(PYTHON) scripts/plot_channel.py
-	$(PYTHON) scripts/plot_eye.py
+	$(PYTHON) scripts/plot_lane_eye.py build/signoff/slice.sim.lane/spec/lane/$(CORNER)_wire_1.0 \
+		--corner $(CORNER) -o doc/img/lane_eye_$(CORNER).png
 
 codes: deps kit
 	$(PYTHON) scripts/lane_codes.py --corner $(CORNER) --wire $(WIRE)

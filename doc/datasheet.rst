@@ -264,8 +264,10 @@ every compared bit, the data-mode energy with the detector path counted and the 
 path divided by 16, the TX die's supply ripple, the detector's sign balance and each sampler's
 decision time from eye centre.
 
-Figures from the lane bench on 2026-12-20, schematic, trapezoidal integration at reltol 5e-4
-with a 2 ps largest step, the kit cells as capacitance-only netlists:
+Figures from the lane bench in the sign-off run of ``.ci/run`` on a clean clone on 2026-12-20,
+schematic, trapezoidal integration at reltol 5e-4 with a 2 ps largest step, the kit cells as
+capacitance-only netlists, all four lane runs and the block benches side by side on eight
+cores (825 s for the whole of CI):
 
 .. list-table::
    :header-rows: 1
@@ -307,12 +309,12 @@ with a 2 ps largest step, the kit cells as capacitance-only netlists:
      - 0.64
      - 0.57
    * - CPU seconds a compared bit, settle included
-     - 4.97
-     - 4.83
-     - 5.26
+     - 5.40
+     - 5.24
+     - 5.72
 
-With every wire load doubled at ss the eye at the sampler input is 138.6 mV and 0.609 UI
-(stretch rows). The codes come from the transistor procedure of ``scripts/lane_codes.py``
+With every wire load doubled at ss (code 39) the lane made 0 errors in 256 bits, and the eye at
+the sampler input is 138.4 mV and 0.609 UI (stretch rows). The codes come from the transistor procedure of ``scripts/lane_codes.py``
 (``make codes``): a lane run at code 64 gives each sampler's decision time from eye centre, and
 the delay table of the same corner moves it there, modulo one UI, nearest the middle of the
 line's range. The sign balance shows where the detector's zero lies against the samplers'
@@ -320,7 +322,13 @@ decisions. The detector's offset and gain over corners belong to the phase_detec
 which is not built yet.
 
 A transient run has no device noise, so 0 errors in 256 bits shows that the eye is open, not a
-low error rate.
+low error rate. The plots show the eye at the sampler input over the compared bits of each run's
+first process, drawn by ``scripts/plot_lane_eye.py`` (``make plots``) from runs of the same
+deck and codes at tt and ss (attempt 3 of the run cost, whose figures equal the ones above).
+
+.. image:: img/lane_eye_tt.png
+
+.. image:: img/lane_eye_ss.png
 
 Supply noise
 ------------

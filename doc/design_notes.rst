@@ -40,7 +40,8 @@ Lane stopped before its stop time
    integration at reltol 5e-4 at 0.46 ns at ff and at 10.3 ns at tt, gear at 5e-4 at 1.3 to
    1.8 ns at tt and ff, gear and trapezoidal at 2e-4 at 1.5 to 1.6 ns at ff, gear at 1e-3 at
    0.8 ns (schematic, 2026-12-20). The last warnings were singular matrices at the internal
-   drain nodes of the detector logic's kit flip-flops, and the node named was the TX clock's
+   source and drain nodes of devices in the detector logic's kit flip-flops, the deserializers
+   or the samplers, and the node named was the TX clock's
    input, the TX die's supply or the reset input, each quiet at that instant. On the ff deck
    the stop came at exactly the same instant with KLU or ngspice's own solver, with gmin at
    1e-9 and with 100 Newton iterations a step, and runs still stopped within 2 ns without
@@ -91,6 +92,13 @@ Codes with doubled wire loads
    than the data path (trapezoidal run of 2026-12-20, schematic; the point carries stretch rows
    only). The code procedure now runs for each wire-load factor, and ss with wire = 2 has a
    code of its own (``make codes CORNER=ss WIRE=2``).
+
+Code procedure and signoff's exit code
+   ``make codes`` stopped at every corner although its lane runs had finished with 0 errors,
+   because ``signoff sim`` exits non-zero while any row of the bench is unmeasured, and the
+   lane bench prints no model agreement yet. The procedure now judges a run by the figures that
+   it reads from the run's log, and each corner runs in an output folder of its own so that the
+   corners can run at once.
 
 Latency convention
    ``golane.bits.compare`` takes ``received[k] = sent[k - latency]``, while the lane's received

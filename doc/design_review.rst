@@ -68,9 +68,9 @@ run that belongs to later work is named as such and listed in ``signoff/pending`
      - minor
      - The driver budget of 0.21 pJ/bit was below the termination's own 0.204 pJ/bit, and
        +-15% impedance could not hold with +-20% resistors.
-     - Driver 0.26 pJ/bit, impedance 50 ohm +-25% with no trim, detector path gated off in data
-       mode.
-     - Row energy (lane bench, tt), which also prints the detector path's training energy.
+     - Driver 0.26 pJ/bit, impedance 50 ohm +-25% with no trim. The detector path was gated off
+       in data mode; since the fix of S1 it runs in data mode and its energy is counted.
+     - Row energy (lane bench, tt), which prints the detector path's share beside the total.
    * - R8
      - minor
      - The run-cost table left out the wire = 2 reruns and the faults, so CI would run 34 to
@@ -123,8 +123,9 @@ run that belongs to later work is named as such and listed in ``signoff/pending`
      - The lane bench loads ``clock_receiver`` with its own delay line and 17 more delay-line
        input stages (``benches/lib/clock_fanout.sp``), and counts their drive power in the
        forwarded-clock energy before dividing by 16.
-     - ``benches/clock_path.sp`` and the lane bench (rows lane_prbs_typical and energy), which
-       has not yet run to the end, so the fix is built but not yet shown.
+     - ``benches/clock_path.sp`` (rows clock_duty_fanout and clock_receiver_duty_fanout) and the
+       lane bench (rows lane_prbs_typical, lane_prbs and energy), both in the sign-off at tt,
+       ss and ff.
    * - T5
      - minor
      - The lane's run cost left out each process's settle time (about 60 UI), and three

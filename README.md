@@ -22,8 +22,9 @@ Every figure is from schematic (transistor) simulation in ngspice unless it says
 Only the channel is a bench model; the figures of later work (the real-number model, the logic,
 the flow) are not built yet and are listed in `signoff/pending`. The lane figures come from the
 `lane` bench with trapezoidal integration at reltol 5e-4 and a 2 ps largest step, at the codes
-of `benches/lane_codes.toml`, on 2026-12-20. A transient run has no device noise, so 0 errors
-in 256 bits shows an open eye, not a low error rate.
+of `benches/lane_codes.toml`, in the sign-off run of `.ci/run` on a clean clone on 2026-12-20.
+A transient run has no device noise, so 0 errors in 256 bits shows an open eye, not a low error
+rate.
 
 | Figure | Limit | Value | Run |
 |---|---|---|---|
@@ -38,8 +39,9 @@ in 256 bits shows an open eye, not a low error rate.
 | sampler decisions from eye centre, even and odd, tt / ss / ff | | +0.3, -1.1 / 0.0, -2.5 / -1.8, -2.7 ps | same runs |
 | TX plus RX energy in data mode, detector on, forwarded clock over 16 lanes, tt | at most 0.7 pJ/bit | 0.302 pJ/bit, of it 0.022 detector path | same run at tt |
 | TX die supply ripple, tt / ss / ff | | 4.5 / 3.6 / 6.0 mV | same runs |
-| eye at ss with every wire load doubled | stretch, 60 mV and 0.45 UI | 138.6 mV, 0.609 UI | `lane` bench at ss, wire = 2, code 70 |
-| lane CPU seconds a compared bit, tt, settle included | target 2 | 4.97 (1,273 CPU s for 256 bits) | `lane` bench at tt |
+| lane at ss with every wire load doubled: errors, eye height and width | stretch, 60 mV and 0.45 UI | 0 in 256 bits, 138.4 mV, 0.609 UI | `lane` bench at ss, wire = 2, code 39 |
+| lane CPU seconds a compared bit, tt, settle included | target 2 | 4.97 in attempt 3, 5.40 in the CI run with the block benches beside it | `lane` bench at tt |
+| CI wall time, `bash .ci/run` on a clean clone, eight cores | aim 30 minutes | 825 s (13.8 minutes) | 2026-12-20 |
 | lane solver against gear at 2e-4 with a 1 ps step, first 4 ns at tt | aim 1 ps and 2 mV | 0.10 ps on `ckd`, 0.08 ps and 0.27 mV at the RX pad | `make fidelity` |
 
 The lane runs in the sign-off at tt, ss, ff and ss with wire = 2, two ngspice processes each.

@@ -165,8 +165,8 @@ def crossings(t, v, level, t_from):
 def crossing_difference(t_a, v_a, t_b, v_b, level, t_from):
     """Largest time between matching crossings of two runs of one waveform.
 
-    Each crossing of b is paired with the nearest crossing of a in the same direction. The
-    runs must cross equally often, so a missing or extra edge fails.
+    The k-th crossing of one run is paired with the k-th crossing of the other in the same
+    direction, so the runs must cross equally often and a missing or extra edge fails.
     """
     largest = 0.0
     for a, b in zip(crossings(t_a, v_a, level, t_from), crossings(t_b, v_b, level, t_from)):

@@ -64,8 +64,9 @@ Lane stopped before its stop time
 Kit cells' wire resistance
    The kit's cell netlists carry the layout's wire resistances, 0.03 to 20 ohm, with
    capacitances down to 0.01 fF, so each flip-flop adds about 400 nodes whose time constants
-   lie far below a femtosecond. On 2.2 ns of the ff deck they took 24% of the CPU (195 against
-   149 CPU s, gear at 5e-4 with a 2 ps step, same count of time points). The kit cells now come
+   lie far below a femtosecond. On 2.2 ns of the lane's ff deck (2026-12-20, schematic) they
+   took 24% of the CPU (195 against 149 CPU s, gear at 5e-4 with a 2 ps step, same count of
+   time points). The kit cells now come
    from ``scripts/kit_cells.py``, which shorts the resistors and keeps every capacitor on the
    merged nodes. Against the kit's own netlists the crossings of ``ckd``, ``ck1g5`` and the RX
    pad moved by at most 0.79 ps on that run, while the transistor netlists without the

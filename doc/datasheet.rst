@@ -267,7 +267,8 @@ decision time from eye centre.
 Figures from the lane bench in the sign-off run of ``.ci/run`` on a clean clone on 2026-12-20,
 schematic, trapezoidal integration at reltol 5e-4 with a 2 ps largest step, the kit cells as
 capacitance-only netlists, all four lane runs and the block benches side by side on eight
-cores (825 s for the whole of CI):
+cores (825 s for the whole of CI). A second CI run of the same commit gave the same figures
+and took 1,200 s, with 7.43 to 8.36 CPU s a compared bit:
 
 .. list-table::
    :header-rows: 1

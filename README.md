@@ -40,13 +40,14 @@ rate.
 | TX plus RX energy in data mode, detector on, forwarded clock over 16 lanes, tt | at most 0.7 pJ/bit | 0.302 pJ/bit, of it 0.022 detector path | same run at tt |
 | TX die supply ripple, tt / ss / ff | | 4.5 / 3.6 / 6.0 mV | same runs |
 | lane at ss with every wire load doubled: errors, eye height and width | stretch, 60 mV and 0.45 UI | 0 in 256 bits, 138.4 mV, 0.609 UI | `lane` bench at ss, wire = 2, code 39 |
-| lane CPU seconds a compared bit, tt, settle included | target 2 | 4.97 in attempt 3, 5.40 in the CI run with the block benches beside it | `lane` bench at tt |
-| CI wall time, `bash .ci/run` on a clean clone, eight cores | aim 30 minutes | 825 s (13.8 minutes) | 2026-12-20 |
+| lane CPU seconds a compared bit, tt, settle included | target 2 | 4.97 in attempt 3; 5.40 and 7.91 in two CI runs of the same deck | `lane` bench at tt |
+| CI wall time, `bash .ci/run` on a clean clone, eight cores | aim 30 minutes | 825 s and 1,200 s in two runs | 2026-12-20 |
 | lane solver against gear at 2e-4 with a 1 ps step, first 4 ns at tt | aim 1 ps and 2 mV | 0.10 ps on `ckd`, 0.08 ps and 0.27 mV at the RX pad | `make fidelity` |
 
 The lane runs in the sign-off at tt, ss, ff and ss with wire = 2, two ngspice processes each.
 The lane's CPU cost stays above its target after three recorded attempts (`doc/attempts/`), so
-`lane_cpu` stands in `signoff/pending`. The datasheet (`doc/datasheet.rst`) carries the block
+`lane_cpu` stands in `signoff/pending`. The same deck took from 4.97 to 7.91 CPU s a bit at tt
+on this machine on one day, so the figure carries that spread. The datasheet (`doc/datasheet.rst`) carries the block
 figures with the runs that made them.
 
 ## Set-up and use

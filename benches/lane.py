@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from golane import energy, eye, lane, prbs, spice, stimulus  # noqa: E402
+from golane.codes import MIDDLE_TRIM, table_key  # noqa: E402
 
 UI = 1.0 / 12e9
 PERIOD = 2 * UI
@@ -63,8 +64,6 @@ EYE_SEARCH = 130
 # the sampler decides this long after its ck rises (rx_path bench, tt: 7.7 ps even, 9.1 ps odd)
 APERTURE = 8.4e-12
 
-MIDDLE_TRIM = 16
-
 # the serializer's ck1g5 first rises this long after rst falls (first lane run at tt)
 CK1G5_AFTER_RESET = 547e-12
 
@@ -99,7 +98,7 @@ def corner():
 
 def codes(corner, wire):
     """Delay and trim codes of a corner, under their own key where the wire loads differ."""
-    name = corner if wire == 1 else f"{corner}_wire{wire:g}"
+    name = table_key(corner, wire)
     table = tomllib.loads((ROOT / "benches/lane_codes.toml").read_text())
 
     # the code procedure (scripts/lane_codes.py) runs the lane at its own start code, also at
@@ -336,9 +335,14 @@ def report(parts, code, vdd, cpu):
     print(f"cpu_s_per_bit = {cpu / bits:.2f}")
 
 
-def lane_run(env, vdd, folder, code):
+def timing():
+    """Start of the compared words at the rx flops, and the stop time of a lane process."""
     t_compare = T_NEIGHBOURS + SETTLE + RX_LATENCY_ALLOWANCE
-    t_end = t_compare + COMPARED_CYCLES * WORD_1G5 + 0.4e-9
+    return t_compare, t_compare + COMPARED_CYCLES * WORD_1G5 + 0.4e-9
+
+
+def lane_run(env, vdd, folder, code):
+    t_compare, t_end = timing()
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     runs = []

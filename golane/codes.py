@@ -3,8 +3,19 @@
 import numpy as np
 
 
+# trims stay at their middle code (10000) while the lane is simulated without mismatch
+MIDDLE_TRIM = 16
+
+
 class CodeError(ValueError):
     pass
+
+
+def table_key(corner, wire):
+    """Key of a corner's codes: the corner's name, with the wire-load factor where it is not 1."""
+    if not wire > 0:
+        raise CodeError(f"wire-load factor {wire!r} is not positive")
+    return corner if wire == 1 else f"{corner}_wire{wire:g}"
 
 
 def choose_code(delays, start, offset, ui):

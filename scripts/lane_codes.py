@@ -22,18 +22,17 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from golane.codes import choose_code  # noqa: E402
+from golane.codes import MIDDLE_TRIM, choose_code, table_key  # noqa: E402
 from golane.delay_table import read_table  # noqa: E402
 
 SIGNOFF_CONFIG = "signoff/slice.toml"
 CODES = ROOT / "benches/lane_codes.toml"
 UI_PS = 1e12 / 12e9
-MIDDLE_TRIM = 16
 
 
 def sim(bench, corner, wire, extra=None):
     # a folder of its own, so that the procedure can run at several corners at once
-    out = f"build/signoff/codes.{key(corner, wire)}.{bench}"
+    out = f"build/signoff/codes.{table_key(corner, wire)}.{bench}"
     env = os.environ | (extra or {})
     run = subprocess.run(["signoff", "sim", SIGNOFF_CONFIG, bench, "--corner", corner,
                           "--at", f"wire={wire:g}", "--out", out], cwd=ROOT, env=env,
@@ -45,11 +44,6 @@ def sim(bench, corner, wire, extra=None):
     if len(folders) != 1:
         sys.exit(f"lane_codes: {bench} at {corner} left no run folder:\n{run.stdout}{run.stderr}")
     return folders[0]
-
-
-def key(corner, wire):
-    """The table's key: the corner, with the wire-load factor where it is not 1."""
-    return corner if wire == 1 else f"{corner}_wire{wire:g}"
 
 
 def figures(folder):
@@ -92,8 +86,8 @@ def main():
             f"{offset:.1f} ps after eye centre, {lane['errors']} errors; delay "
             f"{delays[options.start]:.1f} ps there and {delays[code]:.1f} ps at code {code}")
     entry = {"delay_code": code, "trim_even": MIDDLE_TRIM, "trim_odd": MIDDLE_TRIM, "note": note}
-    write(key(options.corner, options.wire), entry)
-    print(f"{key(options.corner, options.wire)}: delay_code = {code} ({note})")
+    write(table_key(options.corner, options.wire), entry)
+    print(f"{table_key(options.corner, options.wire)}: delay_code = {code} ({note})")
 
 
 if __name__ == "__main__":

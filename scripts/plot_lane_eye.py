@@ -39,8 +39,7 @@ def main():
     code = lane.codes(options.corner, wire)
 
     # the same stimulus and alignment as the bench
-    t_compare = lane.T_NEIGHBOURS + lane.SETTLE + lane.RX_LATENCY_ALLOWANCE
-    t_end = t_compare + lane.COMPARED_CYCLES * lane.WORD_1G5 + 0.4e-9
+    t_compare, t_end = lane.timing()
     sent, _ = lane.stimuli(vdd, code, t_end, lane.PARTS[0])
     wave = spice.read_wrdata(folder / "lane0.dat")
     part = lane.analyse(lane.Run("lane0", t_end, sent), wave, vdd, t_compare)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from golane.codes import CodeError, choose_code
+from golane.codes import CodeError, choose_code, table_key
 
 UI = 83.33
 LINEAR = 40.0 + 1.0 * np.arange(128)
@@ -38,3 +38,12 @@ def test_a_table_shorter_than_one_ui_that_misses_fails():
 def test_bad_input_fails(delays, start, offset):
     with pytest.raises(CodeError):
         choose_code(delays, start, offset, UI)
+
+
+def test_table_key_names_the_wire_load_only_where_it_differs():
+    assert table_key("ss", 1) == "ss"
+    assert table_key("ss", 1.0) == "ss"
+    assert table_key("ss", 2.0) == "ss_wire2"
+    assert table_key("ff", 1.5) == "ff_wire1.5"
+    with pytest.raises(CodeError):
+        table_key("tt", 0)

@@ -28,7 +28,7 @@ xloadb 0 vload ckdb ckdbl INVx6_ASAP7_75t_R
 cwckd ckdl 0 {0.15f*wire}
 cwckdb ckdbl 0 {0.15f*wire}
 
-.option method=gear klu
+.option method=gear klu rshunt=1e9
 .tran 1p 6n
 
 .control

@@ -134,6 +134,54 @@ cpads pads 0 {150f*cscale}
 xterms pads vdd 0 rx_termination
 xss pads ref ckx 0 0 0 0 0 max qs vaux 0 sampler
 
+* calibration select edges
+* Each sampler sits on a pad of 25 ohm (50 ohm source and the termination), one low and one
+* high, with its own reference through 1 kohm onto 1 pF, the smallest decoupling, so a charge
+* shows as its largest step. The clocks are held in reset to keep kickback off those references.
+vcal srccal 0 pulse({vdd} 0 1n 20p 20p {3n-20p} 6n)
+rcal srccal cali 100
+xcal 0 vdd cali calt INVx2_ASAP7_75t_R
+cwcalt calt 0 {0.15f*wire}
+vlow srclow 0 {lo}
+vhigh srchigh 0 {hi}
+rlow srclow padlow 50
+rhigh srchigh padhigh 50
+cpadlow padlow 0 {150f*cscale}
+cpadhigh padhigh 0 {150f*cscale}
+xtermlow padlow vdd 0 rx_termination
+xtermhigh padhigh vdd 0 rx_termination
+vreflow srcreflow 0 {mid}
+vrefhigh srcrefhigh 0 {mid}
+rreflow srcreflow reflow 1k
+rrefhigh srcrefhigh refhigh 1k
+creflow reflow 0 1p
+crefhigh refhigh 0 1p
+.ic v(reflow)={mid} v(refhigh)={mid}
+xcl padlow reflow 0 calt 0 0 0 0 max qcl vaux 0 sampler
+xch padhigh refhigh 0 calt 0 0 0 0 max qch vaux 0 sampler
+
+* check of the charge measure
+* Two switches of the select's size are both on for 150 ps between a high pad and a reference
+* like the ones above, so the charge that crosses must equal what the reference takes up.
+vchk srcchk 0 pulse(0 {vdd} 2n 20p 20p 150p 6n)
+rchk srcchk chki 100
+xchk 0 vdd chki chkb INVx2_ASAP7_75t_R
+xchkb 0 vdd chkb chkon INVx2_ASAP7_75t_R
+vpchk srcpchk 0 {hi}
+rpchk srcpchk padchk 50
+cpadchk padchk 0 {150f*cscale}
+xtermchk padchk vdd 0 rx_termination
+vrchk srcrefchk 0 {mid}
+rrchk srcrefchk refchk 1k
+crchk refchk 0 1p
+.ic v(refchk)={mid}
+Nchkin ginchk chkon padchk 0 nmos_slvt nfin=16
+Nchkref ginchk chkon refchk 0 nmos_slvt nfin=16
+cwchk ginchk 0 {0.15f*wire}
+
+.save all @n.xcl.nsin[ideff] @n.xcl.nscal[ideff] @n.xch.nsin[ideff] @n.xch.nscal[ideff]
+.save @nchkin[ideff] @nchkref[ideff]
+
 .control
 compose sent values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1
 tran 1p 10.6n uic
@@ -501,6 +549,159 @@ while tckx0 + k*tck lt 10.3n
   let k = k + 1
 end
 echo cal_errors = $&cerr
+
+* calibration select edges
+* The charge counted is the smaller of the two switch currents (drain currents, without the
+* gates' own displacement currents) while both flow the same way, pad to ref or back, so only
+* charge that crosses both switches counts.
+let qedge = vector(2)*0
+let vedge = vector(2)*0
+let side = 0
+while side lt 2
+  let towards = 0
+  let onward = 0
+  if side eq 0
+    let towards = -@n.xcl.nsin[ideff]
+    let onward = @n.xcl.nscal[ideff]
+  else
+    let towards = -@n.xch.nsin[ideff]
+    let onward = @n.xch.nscal[ideff]
+  end
+  if length(towards) ne length(time) or length(onward) ne length(time)
+    echo select switch currents missing for sampler $&side
+    let fail = 1
+  end
+  let tp = (towards + abs(towards))/2
+  let op = (onward + abs(onward))/2
+  let tn = (abs(towards) - towards)/2
+  let on = (abs(onward) - onward)/2
+  let series = integ((tp + op - abs(tp - op))/2 + (tn + on - abs(tn - on))/2)
+  let dir = 0
+  while dir lt 2
+    let e = 1
+    while e le 2
+      let te = -1
+      if dir eq 0
+        meas tran te when v(calt)=$&half rise=$&e > /dev/null
+      else
+        meas tran te when v(calt)=$&half fall=$&e > /dev/null
+      end
+      if te lt 0
+        echo no cal edge $&dir $&e
+        let fail = 1
+      else
+        let t1 = te - 30p
+        let t2 = te + 300p
+        let q1 = -1
+        let q2 = -1
+        let r0 = -1
+        let rhi = -1
+        let rlo = -1
+        meas tran q1 find series at=$&t1 > /dev/null
+        meas tran q2 find series at=$&t2 > /dev/null
+        if side eq 0
+          meas tran r0 find v(reflow) at=$&t1 > /dev/null
+          meas tran rhi max v(reflow) from=$&t1 to=$&t2 > /dev/null
+          meas tran rlo min v(reflow) from=$&t1 to=$&t2 > /dev/null
+        else
+          meas tran r0 find v(refhigh) at=$&t1 > /dev/null
+          meas tran rhi max v(refhigh) from=$&t1 to=$&t2 > /dev/null
+          meas tran rlo min v(refhigh) from=$&t1 to=$&t2 > /dev/null
+        end
+        if q1 lt 0 or q2 lt 0 or r0 lt 0 or rhi lt 0 or rlo lt 0
+          echo a measure failed at cal edge $&dir $&e
+          let fail = 1
+        end
+        if q2 - q1 gt qedge[dir]
+          let qedge[dir] = q2 - q1
+        end
+        if rhi - r0 gt vedge[dir]
+          let vedge[dir] = rhi - r0
+        end
+        if r0 - rlo gt vedge[dir]
+          let vedge[dir] = r0 - rlo
+        end
+      end
+      let e = e + 1
+    end
+    let dir = dir + 1
+  end
+  let side = side + 1
+end
+let qrise = qedge[0]*1e15
+let qfall = qedge[1]*1e15
+let qcal = qrise
+if qfall gt qcal
+  let qcal = qfall
+end
+let vrise = vedge[0]*1e3
+let vfall = vedge[1]*1e3
+let vcal = vrise
+if vfall gt vcal
+  let vcal = vfall
+end
+echo cal_charge_rise_fc = $&qrise
+echo cal_charge_fall_fc = $&qfall
+echo cal_charge_fc = $&qcal
+echo cal_ref_step_rise_mv = $&vrise
+echo cal_ref_step_fall_mv = $&vfall
+echo cal_ref_step_mv = $&vcal
+
+* check of the charge measure
+* The same measure on the two forced-on switches must agree with the charge that the
+* reference network takes up, its capacitor's gain plus what leaves through its resistor.
+let towards = 0
+let onward = 0
+let towards = -@nchkin[ideff]
+let onward = @nchkref[ideff]
+if length(towards) ne length(time) or length(onward) ne length(time)
+  echo check switch currents missing
+  let fail = 1
+end
+let tp = (towards + abs(towards))/2
+let op = (onward + abs(onward))/2
+let tn = (abs(towards) - towards)/2
+let on = (abs(onward) - onward)/2
+let series = integ((tp + op - abs(tp - op))/2 + (tn + on - abs(tn - on))/2)
+let leak = (v(refchk) - v(srcrefchk))/1k
+let ton = -1
+let toff = -1
+meas tran ton when v(chkon)=$&half rise=1 > /dev/null
+meas tran toff when v(chkon)=$&half fall=1 > /dev/null
+if ton lt 0
+  echo check switches never turned on
+  let fail = 1
+end
+if toff lt ton
+  echo check switches never turned off
+  let fail = 1
+end
+let t1 = ton - 50p
+let t2 = toff + 100p
+let q1 = -1
+let q2 = -1
+let r1 = -1
+let r2 = -1
+let qleak = -1
+meas tran q1 find series at=$&t1 > /dev/null
+meas tran q2 find series at=$&t2 > /dev/null
+meas tran r1 find v(refchk) at=$&t1 > /dev/null
+meas tran r2 find v(refchk) at=$&t2 > /dev/null
+meas tran qleak integ leak from=$&t1 to=$&t2 > /dev/null
+if q1 lt 0 or q2 lt 0 or r1 lt 0 or r2 lt 0 or qleak eq -1
+  echo a measure of the check failed
+  let fail = 1
+end
+let qmeas = (q2 - q1)*1e15
+let qtaken = (1p*(r2 - r1) + qleak)*1e15
+let tonps = (toff - ton)*1e12
+echo cal_check_fc = $&qmeas
+echo cal_check_ref_fc = $&qtaken
+echo cal_check_on_ps = $&tonps
+if abs(qmeas - qtaken) gt 0.05*qtaken
+  echo charge measure disagrees with the reference network
+  let fail = 1
+end
 
 * energy per bit at 12 Gb/s over ten word clocks
 let t1 = 2n

@@ -10,7 +10,7 @@ Nin mir in tail vdd pmos_rvt nfin=8
 Nref out ref tail vdd pmos_rvt nfin=8
 
 * mirror load
-Nld mir mir vss vss nmos_rvt nfin=4
+Nld mir mir vss vss nmos_rvt nfin=2 $ mirror gain of two, so that out falls about as fast as it rises
 Nlo out mir vss vss nmos_rvt nfin=4
 Noff out enb vss vss nmos_rvt nfin=1 $ holds dout low while disabled
 

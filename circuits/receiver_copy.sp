@@ -26,25 +26,33 @@ Nbot bot en vss vss nmos_rvt nfin=16 $ keeps the divider bottom within 15 mV of 
 Ntail tail enb vdd vdd pmos_rvt nfin=12
 Nin mir att tail vdd pmos_rvt nfin=8
 Nref out mid tail vdd pmos_rvt nfin=8
-Nld mir mir vss vss nmos_rvt nfin=4
+Nld mir mir vss vss nmos_rvt nfin=2
 Nlo out mir vss vss nmos_rvt nfin=4
 Noff out enb vss vss nmos_rvt nfin=1
 Np1 outb out vdd vdd pmos_rvt nfin=3
 Nn1 outb out vss vss nmos_rvt nfin=1
-Np2 ckp outb vdd vdd pmos_rvt nfin=4
-Nn2 ckp outb vss vss nmos_rvt nfin=4
+Np2 outd outb vdd vdd pmos_rvt nfin=1 $ two small stages delay ckp by the samplers' aperture and the receiver's slower line edge
+Nn2 outd outb vss vss nmos_rvt nfin=1
+Np3 outdb outd vdd vdd pmos_rvt nfin=3
+Nn3 outdb outd vss vss nmos_rvt nfin=3
+Np4 ckp outdb vdd vdd pmos_rvt nfin=4
+Nn4 ckp outdb vss vss nmos_rvt nfin=4
 
 * comparator for ckpb
 Ntailb tailb enb vdd vdd pmos_rvt nfin=12
 Ninb mirb attb tailb vdd pmos_rvt nfin=8
 Nrefb outc mid tailb vdd pmos_rvt nfin=8
-Nldb mirb mirb vss vss nmos_rvt nfin=4
+Nldb mirb mirb vss vss nmos_rvt nfin=2
 Nlob outc mirb vss vss nmos_rvt nfin=4
 Noffb outc enb vss vss nmos_rvt nfin=1
 Np1b outcb outc vdd vdd pmos_rvt nfin=3
 Nn1b outcb outc vss vss nmos_rvt nfin=1
-Np2b ckpb outcb vdd vdd pmos_rvt nfin=4
-Nn2b ckpb outcb vss vss nmos_rvt nfin=4
+Np2b outcd outcb vdd vdd pmos_rvt nfin=1
+Nn2b outcd outcb vss vss nmos_rvt nfin=1
+Np3b outcdb outcd vdd vdd pmos_rvt nfin=3
+Nn3b outcdb outcd vss vss nmos_rvt nfin=3
+Np4b ckpb outcdb vdd vdd pmos_rvt nfin=4
+Nn4b ckpb outcdb vss vss nmos_rvt nfin=4
 
 cw_enb enb vss {0.15f*wire}
 cw_att att vss {0.15f*wire}
@@ -55,11 +63,15 @@ cw_tail tail vss {0.15f*wire}
 cw_mir mir vss {0.15f*wire}
 cw_out out vss {0.15f*wire}
 cw_outb outb vss {0.15f*wire}
+cw_outd outd vss {0.15f*wire}
+cw_outdb outdb vss {0.15f*wire}
 cw_ckp ckp vss {0.15f*wire}
 cw_tailb tailb vss {0.15f*wire}
 cw_mirb mirb vss {0.15f*wire}
 cw_outc outc vss {0.15f*wire}
 cw_outcb outcb vss {0.15f*wire}
+cw_outcd outcd vss {0.15f*wire}
+cw_outcdb outcdb vss {0.15f*wire}
 cw_ckpb ckpb vss {0.15f*wire}
 
 .ends receiver_copy

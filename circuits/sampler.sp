@@ -1,16 +1,36 @@
 .subckt sampler in ref ck cal trim0 trim1 trim2 trim3 trim4 q vdd vss
 
-* clock and select drivers
+* clock driver
 Nckp ckn ck vdd vdd pmos_rvt nfin=16 $ drives the tail and four resets in about 5 ps
 Nckn ckn ck vss vss nmos_rvt nfin=12
-Ncalp calb cal vdd vdd pmos_rvt nfin=4
-Ncaln calb cal vss vss nmos_rvt nfin=4
-Nonp refon vss vdd vdd pmos_rvt nfin=4 $ same driver as calb, so both select gates ride the kickback alike
+
+* select, break before make
+* Each nor waits for the other side's switch gate itself to fall, and two inverters follow it,
+* so a switch turns on only after the other one's gate is low and its channel has closed.
+Ncalp calb cal vdd vdd pmos_rvt nfin=2
+Ncaln calb cal vss vss nmos_rvt nfin=2
+Nnip1 nori1 cal vdd vdd pmos_rvt nfin=4 $ stack against 4 fins of pull-down trips low, once the watched gate is nearly off
+Nnip2 norin selcal nori1 vdd pmos_rvt nfin=4
+Nnin1 norin cal vss vss nmos_rvt nfin=4
+Nnin2 norin selcal vss vss nmos_rvt nfin=4
+Nncp1 norc1 calb vdd vdd pmos_rvt nfin=4
+Nncp2 norcal selin norc1 vdd pmos_rvt nfin=4
+Nncn1 norcal calb vss vss nmos_rvt nfin=4
+Nncn2 norcal selin vss vss nmos_rvt nfin=4
+Nmip midin norin vdd vdd pmos_rvt nfin=2
+Nmin midin norin vss vss nmos_rvt nfin=2
+Nmcp midcal norcal vdd vdd pmos_rvt nfin=2
+Nmcn midcal norcal vss vss nmos_rvt nfin=2
+Ngip selin midin vdd vdd pmos_rvt nfin=4 $ same driver on both switch gates and on refon, so the gates ride the kickback alike
+Ngin selin midin vss vss nmos_rvt nfin=4
+Ngcp selcal midcal vdd vdd pmos_rvt nfin=4
+Ngcn selcal midcal vss vss nmos_rvt nfin=4
+Nonp refon vss vdd vdd pmos_rvt nfin=4
 Nonn refon vss vss vss nmos_rvt nfin=4
 
 * input select
-Nsin gin calb in vss nmos_slvt nfin=16 $ slvt passes 350 mV at ss, 16 fins hold the gate against kickback
-Nscal gin cal ref vss nmos_slvt nfin=16
+Nsin gin selin in vss nmos_slvt nfin=16 $ slvt passes 350 mV at ss, 16 fins hold the gate against kickback
+Nscal gin selcal ref vss nmos_slvt nfin=16
 Nsref gref refon ref vss nmos_slvt nfin=16
 Nsdum gref vss ref vss nmos_slvt nfin=16 $ always off, matches the cal switch on gin
 
@@ -102,6 +122,14 @@ Nmc2 qc q vss vss nmos_rvt nfin=4
 * wire loads
 cw_ckn ckn vss {0.15f*wire}
 cw_calb calb vss {0.15f*wire}
+cw_nori1 nori1 vss {0.15f*wire}
+cw_norc1 norc1 vss {0.15f*wire}
+cw_norin norin vss {0.15f*wire}
+cw_norcal norcal vss {0.15f*wire}
+cw_midin midin vss {0.15f*wire}
+cw_midcal midcal vss {0.15f*wire}
+cw_selin selin vss {0.15f*wire}
+cw_selcal selcal vss {0.15f*wire}
 cw_refon refon vss {0.15f*wire}
 cw_gin gin vss {0.15f*wire}
 cw_gref gref vss {0.15f*wire}

@@ -134,9 +134,13 @@ Deserializer clocks
    architecture's ports.
 
 Calibration select overlap
-   ``calb`` lags ``cal`` by one inverter, so for a few picoseconds at each change of ``cal`` the
-   in-side gate sees both the pad and ref. This is open: a break-before-make select is needed to
-   keep the pad off ref at every instant.
+   ``calb`` lagged ``cal`` by one inverter, so at a rising ``cal`` both input switches conducted
+   for about 7 ps. The rx_path bench, with the pad on 25 ohm and ref on 1 kohm and 1 pF, measured
+   1.6 to 2.0 fC crossing from pad to ref and a ref step of 1.8 to 2.1 mV at tt, ss and ff. The
+   two switch gates now come from a cross-coupled NOR pair, each NOR watching the other switch's
+   gate and followed by two inverters, so a switch turns on only once the other is off (about
+   18 ps apart at tt at both edges). The charge is now 0.002 to 0.025 fC, the off switch's
+   leakage, and the ref step of 0.3 to 0.7 mV left is the cal-side switch's own gate coupling.
 
 Operating point with several samplers
    ngspice found no operating point with several samplers in one netlist (gmin and source
@@ -172,19 +176,69 @@ RX clock path
 Coarse steps of the delay line
    Coarse steps built as inserted inverter stages did not track the fine steps over process: the
    delay of a gate load changed by a factor of 1.2 to 1.3 from ff to ss, an inverter's by 1.8, so
-   the code broke monotonicity at the coarse and fine boundaries. Every step now adds one unit of
-   slvt gate load, the fine banks on the first stages and three thermometer groups of 32 units
-   on the later ones, so the delay can only rise. Range 159.4, 187.3 and 148.1 ps and largest
-   step 2.13, 2.29 and 2.23 ps at tt, ss and ff with no reversal (delay_line bench, schematic,
-   2026-12-19). This departs from the architecture and waits for the design review.
+   the code broke monotonicity at the coarse and fine boundaries. Every step adds the same kind
+   of unit load instead, so the delay can only rise.
+
+Code steps with an edge in flight
+   The first line held the fine banks on its first stages and the coarse groups on its last,
+   about 140 ps of line apart, under one code register. An edge in flight at a carry met the old
+   fine load and the new coarse load: on a running clock at tt the delay_line bench counted 45
+   edges off by more than a step and 2 runt pulses over every carry, the worst 37 ps off
+   (schematic, 2026-12-20, committed line). A wave of latches, each clocked at its own tap,
+   was tried first. It needed about 45 latches, the wave ran slower than the edge at low codes,
+   and at the fine-to-coarse steps the edge after the change lost the fine load near the input
+   well before it met the coarse load near the output, so pulses inside the line shrank to 24 ps
+   and ``ckd`` lost pulses at tt. The line now spreads every bank along its 16 loaded stages
+   (scripts/delay_line_netlist.py), so that at any step up every prefix of the line gains 0 to
+   2 units. All bank lines switch together, straight from the pins, with no latch. An edge
+   caught in flight meets the old loads behind it and the new ones ahead, which by itself would
+   land it within a step of either code. Measured, the coarse line leaves 4 to 9 ps after the
+   fine lines join at a carry, and 145 to 183 edges a corner still land beyond a step, the worst
+   5 to 8 ps (doc/attempts/delay_glitches_3.rst). A common strobe for the eight lines is the
+   next step.
+
+Range for drift
+   The first line's range of 148 ps at ff was short of one UI plus twice the clock path's drift,
+   mostly because its 19 stages gave 167 ps at code 0, which drifts as much as the loads do:
+   the whole path moved by 83 ps at the lock code at tt over the supply and temperature box
+   (delay_line bench, committed line). Each unit is now an slvt switch into an slvt gate
+   capacitor, which leaves only the switch's drain on the stage when off, so the range per
+   picosecond of delay at code 0 rose from about 0.9 to about 2.5, and the switched capacitor
+   drifts less than an inverter (15 to 18% over the box at ff, against 27% for a kit inverter
+   chain).
+
+Wire load per capacitor net
+   Each capacitor net carries its own 0.15 fF wire load. With single-unit devices in the fine
+   banks and four-unit devices in the coarse groups the fine side carried 15 more nets, and the
+   coarse steps reversed by 2.1 to 2.3 ps at ff with wire = 2. Every device but bank 1's now
+   holds two units, so at every carry as many nets leave as join.
+
+Edges of one parity
+   With bank 16 on odd stages only and the lower banks on even ones, ``ckd``'s duty cycle moved
+   from 50.3 to 51.9% between codes 15 and 16 at ss, because a stage's rising and falling edges
+   differ in drive. Making half of those devices p switches into p capacitors did not move it.
+   The banks now sit on odd and even stages alike, and the duty cycle stays within 50.2 to
+   51.5% at every code measured at tt, ss and ff.
+
+Carries into bank 16
+   With the placement balanced over parity, the step 15 to 16 came out at -0.24 ps at ss and
+   -0.07 ps at tt, because bank 1's device weighs nearly 1.5 units with its own net. Bank 1's
+   capacitor went from 7 to 6 fins and the devices of bank 16 and of the coarse groups from 14
+   to 15, which gives +0.64 to +0.67 ps at tt, ss and ff and keeps the coarse steps below 4 ps.
+
+Capacitor devices and the operating point
+   The capacitors are n devices with source, drain and bulk on ground, and the net between
+   switch and gate floats while the switch is off. The operating point of the clock_path bench
+   then failed with singular matrices at the capacitors' internal drain nodes. With rshunt at
+   1 Gohm, as the lane already uses, it converges. p capacitors to the supply did not help and
+   weighed less per fin.
 
 Delay-line bench cost
-   Measuring every code on a running clock takes 4.5 to 5 CPU minutes a run against the planned
-   one, because the 216 devices run for 25 ns at a 1 ps step.
-
-Operating point with the fine loads
-   Load devices with source and drain joined made ngspice's default solver fail the operating
-   point now and then, so every deck holding the delay line uses KLU.
+   The delay_line bench holds each code long enough for a whole edge of its own (one to three
+   periods), steps down through every code at 1.3 periods a code, and runs the clock path at
+   three codes and four points, about 116 ns of simulation; it took 1,285, 1,605 and 1,511 CPU s
+   at tt, ss and ff on a loaded machine, against the 6 CPU minutes planned. With doubled wire
+   loads only the table is asked for, so those runs leave out the steps down and the drift.
 
 Delay line output stage at ss
    In the first lane run at ss the detector's logic gave no decision at all. ``ckd`` peaked at
@@ -208,11 +262,32 @@ Detector path
 
 Zero crossing at ss
    The detector_path bench (one run a corner with the clock phase drifting through the run,
-   schematic, 2026-12-19) puts the zero crossing at +0.26, -5.2 and +3.2 ps from eye centre at
-   tt, ss and ff, with a gain of 4.5, 1.8 and 6.5 mV/ps a word. At ss the pump current falls by
-   about half, so the gain is below the 3 mV/ps that the budget relies on and one word's sign is
-   wrong. A larger bias or a real current reference is the likely fix; the row phase_offset
-   stays pending. The tt and ff runs used earlier versions of the logic stand-in.
+   schematic, 2026-12-19) put the zero crossing at +0.26, -5.2 and +3.2 ps from eye centre at
+   tt, ss and ff, with a gain of 4.5, 1.8 and 6.5 mV/ps a word, because the pump's bias from the
+   supply through 18 kohm lost half its current at ss. The pump is now biased from a 42 fF
+   capacitor of the pump's own kind switched once a word (I = C V f), so the current follows the
+   capacitors; the pump alone gives 0.84 and 1.18 of the tt current at ss and ff, against 0.63
+   and 1.73 before, and the phase_detector bench measures 7.69, 6.27 and 10.42 mV/ps a word.
+
+Weak fill switch
+   With a 2-fin rvt switch filling the bias capacitor, it reached only 80% of the bias voltage
+   and the current followed the switch's resistance (1.6 times the tt current at ff). An 8-fin
+   slvt switch fills it completely.
+
+Bias settling
+   The switched-capacitor bias settles with a time constant of about 3.5 ns, more than a block
+   bench can wait, so the phase_detector bench starts the pump from the level a pump-only run
+   finds. The lane bench still starts with the bias unsettled for its first 10 ns or so.
+
+Offset against the samplers
+   With the samplers on their real clock path the zero crossing sat about 15 ps late at tt. The
+   data receiver took 25 ps rising and 35 ps falling from the pad while the copy took 22 ps from
+   ``ckd``, the samplers decide about 8 ps after ``ckd`` with nothing in the detector to match
+   it, and DN lasted 74.6 ps against 83.3. Two inverter stages ahead of the copy's output add
+   about 15 ps. At ss the data receiver then fell in 55 to 66 ps and rose in 22 to 32 ps, and the
+   detector had no zero crossing at all; a mirror gain of 2 in the data receiver and its copy
+   brought it back but reversed the asymmetry. The offset stays outside 4 ps at every corner
+   (doc/attempts/phase_offset_1.rst to phase_offset_3.rst).
 
 Dump switch
    Driving the pump's dump switch from up and dn let the shared source node float between
@@ -233,6 +308,7 @@ Delay drift after training
    at code 0, 36 ps at code 64 and 44 ps at code 127 (delay_line bench at the ff process and
    0 C, run at both supplies on 2026-12-19, schematic), before the clock receiver's own share.
    The data reaches the samplers with no matching delay, so the clock moves by more than half of
-   a 0.45 UI eye (18.75 ps) and the frozen code loses the lane. The fix needs the detector to run
-   in data mode with glitch-free code steps, which changes the architecture and goes through
-   the review first; until then the case stands in ``signoff/pending``.
+   a 0.45 UI eye (18.75 ps) and the frozen code loses the lane. The detector now runs in data
+   mode and the line's range covers one UI plus twice the clock path's drift (row
+   delay_headroom); the tracking logic and the model case that trains at one end of the box and
+   runs at the other are not built, so the case stands in ``signoff/pending``.

@@ -4,8 +4,8 @@ Design review
 The slice's plan was reviewed by reading and hand calculation before any circuit was drawn
 (findings R1 to R10), and the plan was fixed before design started. A second reading of the plan
 gave cases S1 to S4, which were checked against the first transistor lane, and a review of the
-changed plan (tracking in data mode) gave T1 to T5. T5 is in the table below, and T1 to T4 join it
-with the delay line and logic that carry their fixes. The table keeps each
+changed plan (tracking in data mode) gave T1 to T5. T1 and T3 are the delay line's and are
+built; T2 and T4 belong to the logic and the model, which are not built yet. The table keeps each
 finding with its severity, its fix or the reason for none, and the test or run that covers it. A
 run that belongs to later work is named as such and listed in ``signoff/pending``.
 
@@ -24,32 +24,38 @@ run that belongs to later work is named as such and listed in ``signoff/pending`
        fired twice that delay (0.48 to 0.72 UI) after eye centre once the detector locked.
      - ``receiver_copy`` sits in the detector's clock path only, fed from ``ckd`` at the line's
        swing and edge rate. The samplers take ``ckd`` directly (``benches/lane.sp``).
-     - Lane bench at tt (row lane_prbs_typical). The phase_detector bench with the samplers on
-       their real clock path (row phase_offset) is later work.
+     - Lane bench at every corner (rows lane_prbs_typical, lane_prbs), and the phase_detector
+       bench with the samplers on their real clock path (row phase_offset, measured and not met,
+       pending with three recorded attempts).
    * - R2
      - major
      - UP then DN lasts 1.5 UI while transitions can be 1 UI apart, so pulses overlapped on half
        of PRBS7's transitions.
      - The detector accepts transitions retimed on one clock edge per word and alternates the
        edge each word, so accepted transitions are at least 2 UI apart.
-     - ``benches/detector_path.sp`` counts overlapping UP and DN intervals. A project test that
-       holds the count at zero comes with the phase_detector bench.
+     - phase_detector bench, row detector_overlaps (UP and DN intervals that overlap within a
+       quarter UI of lock) at tt, ss and ff.
    * - R3
      - major
      - Comparator offset and a 2:1 current-mirror error each move the lock point by about
        5 ps sigma, near 15 ps in the worst of 18 lanes.
      - One current source is steered onto C during UP and onto 2C during DN
-       (``circuits/charge_pump.sp``), and training adds a phase trim at the samplers' pass-range
-       midpoint.
-     - Logic bench with a detector offset in the model, and the detector's spread over fixed
-       seeds, both later work.
+       (``circuits/charge_pump.sp``), biased from a capacitor of the pump's own kind switched once
+       a word, so the gain holds over corners. Training checks each lane's margin at its lock
+       code instead of trimming the phase (architecture, Margin check in training).
+     - phase_detector bench, row detector_gain (at least 6 mV/ps a word; 7.69, 6.27 and 10.42 at
+       tt, ss and ff). The logic bench with a detector offset in the model and the detector's
+       spread over fixed seeds are later work.
    * - R4
      - major
      - The cal switch joined the 25 ohm pad to ref, pulling ref from 175 mV to about 4 mV.
      - A two-way select at each sampler's input gates takes them from the pad to ref
-       (``circuits/sampler.sp``), so the pad never meets ref.
-     - Sampler bench with its input on a 25 ohm source (rows sampler_offset and
-       sampler_seeds), later work.
+       (``circuits/sampler.sp``), so the pad never meets ref. The select breaks before it makes:
+       each switch gate comes from a NOR that watches the other one.
+     - ``benches/rx_path.sp`` prints the charge crossing from pad to ref at each cal edge with the
+       pad on 25 ohm (0.002 to 0.025 fC at tt, ss and ff, against 1.6 to 2.0 fC before the
+       break-before-make select). It runs outside CI (13 CPU minutes a corner). The sampler bench
+       with mismatch seeds (rows sampler_offset and sampler_seeds) is later work.
    * - R5
      - major
      - 0.3 nH against 3 nF with only 30 mohm of damping rang near 188 MHz with Q near 12, and the
@@ -61,9 +67,11 @@ run that belongs to later work is named as such and listed in ``signoff/pending`
      - major
      - A binary code step can pass through any code while its bits settle, and a runt pulse on
        ``ckd`` can step ``rx_divider`` and slip the word.
-     - The code moves one step at a time, only in training, and word alignment follows the last
-       change.
-     - The code-stepping glitch count on a running clock is a make target of later work.
+     - The code moves one step at a time. Since the fix of S1 it also moves in data mode, so
+       every step must be hitless (T1).
+     - delay_line bench: ``glitches`` counts ``ckd`` and ``ckdb`` edges more than a step from the
+       old or new code's delay and runt pulses, over steps up and down across every carry, row
+       delay_glitches.
    * - R7
      - minor
      - The driver budget of 0.21 pJ/bit was below the termination's own 0.204 pJ/bit, and
@@ -83,13 +91,14 @@ run that belongs to later work is named as such and listed in ``signoff/pending`
        lock by up to 1.3 ps per lane.
      - No transition is accepted in the last 2 UI of a word (``en`` low in the last ``ckd``
        period, ``benches/lib/detector_logic.sp``).
-     - The phase_detector bench with the word clock at two phases (row phase_offset), later
-       work.
+     - phase_detector bench, which runs rx_divider from both reset phases and prints the offset
+       at each (row phase_offset on the larger).
    * - R10
      - minor
      - The 4 ps detector budget left out the clock's duty cycle, worth 0.83 ps.
      - The budget holds 0.8 ps for the duty cycle of ``ckd``.
-     - Row phase_offset at every corner with the real clock receiver and delay line, later work.
+     - Row phase_offset at every corner with the real clock receiver and delay line in the
+       phase_detector bench (measured and not met, pending).
    * - S1
      - major
      - The delay code was frozen in data mode, so a supply or temperature drift after training
@@ -126,6 +135,47 @@ run that belongs to later work is named as such and listed in ``signoff/pending`
      - ``benches/clock_path.sp`` (rows clock_duty_fanout and clock_receiver_duty_fanout) and the
        lane bench (rows lane_prbs_typical, lane_prbs and energy), both in the sign-off at tt,
        ss and ff.
+   * - T1
+     - critical
+     - With one code register an edge in flight between the fine banks and the coarse groups,
+       about 140 ps of line apart, meets the old fine load and the new coarse load at a carry
+       and lands many steps late.
+     - Every bank is spread along the line's 16 loaded stages (``scripts/delay_line_netlist.py``
+       checks the placement), so at any step up every prefix of the line gains 0 to 2 units and
+       an edge caught in flight lands within a step of the old or the new code, in theory.
+       All bank lines switch together from the pins, with no latch. This replaces the wave of
+       latches that the review proposed, which was tried and lagged the edge (design notes).
+     - delay_line bench: code steps up and down across every carry and boundary on a running
+       clock, row delay_glitches at tt, ss and ff; the planted fault
+       ``tests/faults/coarse_groups_in_sequence.patch`` aimed at that row.
+   * - T2
+     - major
+     - The scrambler's start was set by a sideband handshake, which lands in either of two word
+       clocks because the RX word clock comes from ``ckd`` through a divider of arbitrary phase.
+     - Both scramblers are seeded at the alignment marker and switch to data at a word count
+       from it (architecture). This belongs to the logic, which is not built yet.
+     - Logic bench sweeping the sideband delay and the divider phase, with the logic; pending
+       rows ``case_sideband`` and ``case_alignment``.
+   * - T3
+     - major
+     - The tracking range needs one UI plus twice the clock path's drift, about 171 ps at ff,
+       against the first line's 148 ps.
+     - The line was rebuilt with switched-capacitor units, which give about 2.5 ps of range a
+       picosecond of delay at code 0 against 0.9 before, and drift less than inverters. The
+       code's clamp and the pinned-lane flag belong to the logic.
+     - delay_line bench: ``drift_ps`` (the clock receiver and the line over the four supply and
+       temperature corners of the box, at the highest lock code) and row delay_headroom at tt,
+       ss and ff. The model case that trains at one end of the box and runs at the other
+       belongs to the model (pending ``case_drift``).
+   * - T4
+     - major
+     - At ss the margin check flagged a lane more than 10.4 ps off centre while the lock budget
+       allows 15 ps, so healthy lanes would be repaired.
+     - The pass range at ss with mismatch must be at least 0.56 UI, shown by the model with
+       per-lane offsets. This belongs to the model and the logic, which are not built yet.
+     - Model case at ss with per-lane offsets, with the model (pending ``training_time`` and
+       ``model_agreement``). The phase_detector bench already prints the samplers' pass range
+       without mismatch (0.92 to 0.93 UI at tt and ss).
    * - T5
      - minor
      - The lane's run cost left out each process's settle time (about 60 UI), and three

@@ -74,11 +74,18 @@ def main():
     parser.add_argument("--corner", required=True)
     parser.add_argument("--wire", type=float, default=1)
     parser.add_argument("--start", type=int, default=64)
+    # earlier run folders of the same corner and wire load, in place of new runs
+    parser.add_argument("--delay-run", type=Path)
+    parser.add_argument("--lane-run", type=Path)
     options = parser.parse_args()
 
-    delays = read_table(sim("delay_line", options.corner, options.wire) / "delay_table.txt")
-    lane = figures(sim("lane", options.corner, options.wire,
-                       {"LANE_DELAY_CODE": str(options.start)}))
+    delay_folder = options.delay_run or sim("delay_line", options.corner, options.wire)
+    delays = read_table(delay_folder / "delay_table.txt")
+    lane_folder = options.lane_run or sim("lane", options.corner, options.wire,
+                                          {"LANE_DELAY_CODE": str(options.start)})
+    lane = figures(lane_folder)
+    if int(lane["delay_code"]) != options.start:
+        sys.exit(f"lane_codes: {lane_folder} ran at code {lane['delay_code']}, not {options.start}")
     offset = float(lane["sampling_offset_even_ps"])
     code = choose_code(delays, options.start, offset, UI_PS)
 

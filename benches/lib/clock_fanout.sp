@@ -5,18 +5,18 @@
 .subckt clock_fanout ck ckb vload vss
 Nan in ck vss vss nmos_rvt nfin=2 m=17
 Nap in ck vload vload pmos_rvt nfin=2 m=17
-Nbn out in vss vss nmos_rvt nfin=2 m=17
-Nbp out in vload vload pmos_rvt nfin=2 m=17
+Nbn out in vss vss nmos_slvt nfin=3 m=17
+Nbp out in vload vload pmos_slvt nfin=3 m=17
 Ncn inb ckb vss vss nmos_rvt nfin=2 m=17
 Ncp inb ckb vload vload pmos_rvt nfin=2 m=17
-Ndn outb inb vss vss nmos_rvt nfin=2 m=17
-Ndp outb inb vload vload pmos_rvt nfin=2 m=17
+Ndn outb inb vss vss nmos_slvt nfin=3 m=17
+Ndp outb inb vload vload pmos_slvt nfin=3 m=17
 cw_in in vss {17*0.15f*wire}
 cw_inb inb vss {17*0.15f*wire}
 cw_out out vss {17*0.15f*wire}
 cw_outb outb vss {17*0.15f*wire}
 
-* the first fine pair's gates and bank overlap at code 0
-cout out vss {17*1f*cscale}
-coutb outb vss {17*1f*cscale}
+* stage 1's off switches at code 0
+cout out vss {17*0.5f*cscale}
+coutb outb vss {17*0.5f*cscale}
 .ends clock_fanout

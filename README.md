@@ -32,7 +32,13 @@ rate.
 | channel pulse against the inverse FFT of S21 | at most 3 % | 0.119 % | bench model, `channel` bench at tt, 2026-12-19 |
 | TX driver output resistance, tt / ss / ff | 37.5 to 62.5 ohm | 48.9 / 61.2 / 38.8 ohm | `tx_path` bench, 2026-12-20 |
 | forwarded clock duty cycle at the far end, tt / ss / ff | 49 to 51 % | 50.09 / 49.81 / 50.37 % | `tx_path` bench, 2026-12-20 |
-| delay-line range, tt / ss / ff | at least 104 ps at ff | 159.3 / 186.9 / 147.9 ps | `delay_line` bench, 2026-12-20 |
+| delay-line range, tt / ss / ff | at least 104 ps at ff | 218.8 / 276.6 / 194.8 ps | `delay_line` bench, 2026-12-20 |
+| delay-line largest step and reversals, tt / ss / ff | at most 6 ps, none | 3.13 / 3.91 / 2.80 ps, none | same runs |
+| tracking headroom: range less one UI and twice the clock path's drift, tt / ss / ff | at least 0 | 31.2 / 76.1 / 20.5 ps | same runs |
+| edges more than a step off at code steps on a running clock, tt / ss / ff | 0 | 171 / 183 / 145, no runt pulse (not met) | same runs |
+| detector zero crossing from the samplers' pass-range centre, worse word phase, tt / ss / ff | within 4 ps | -10.5 / +14.5 / +6.8 ps (not met) | `phase_detector` bench, 2026-12-20 |
+| detector gain, tt / ss / ff | at least 6 mV/ps a word | 7.69 / 6.27 / 10.42 | same runs |
+| charge crossing from pad to ref at a cal edge, pad on 25 ohm, tt / ss / ff | | 0.0035 / 0.025 / 0.0020 fC | `rx_path` bench, 2026-12-20 |
 | PRBS7 errors through the whole lane at 12 Gb/s, aggressors switching, detector on, tt / ss / ff | 0 | 0 / 0 / 0 in 256 bits each | `lane` bench, codes 32 / 70 / 89 |
 | eye height at the sampler input, tt / ss / ff | at least 60 mV at ss | 205.2 / 164.1 / 212.3 mV | same runs |
 | eye width at the sampler input, tt / ss / ff | at least 0.45 UI at ss | 0.828 / 0.703 / 0.875 UI | same runs |
@@ -64,7 +70,9 @@ write the kit cells' capacitance-only netlists into `build/kit/`):
     make check    # runs the tests, prints signoff/pending, then the whole sign-off
 
 `make codes CORNER=tt WIRE=1` reruns the procedure that sets the lane's delay code at one
-corner and wire load (a delay_line run and a lane run). `make fidelity` compares the lane's
+corner and wire load (a delay_line run and a lane run); `scripts/lane_codes.py` also takes
+the folders of earlier runs (`--delay-run`, `--lane-run`). `make netlists` regenerates
+`circuits/delay_line.sp` from `scripts/delay_line_netlist.py`. `make fidelity` compares the lane's
 solver with gear at reltol 2e-4 over the first 4 ns. `make plots` redraws the PNG plots in
 `doc/img/` from the last runs.
 

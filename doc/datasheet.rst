@@ -57,10 +57,12 @@ Blocks and ports
      - AC-coupled self-biased inverter, complementary outputs for 18 delay lines
    * - ``delay_line``
      - ck, ckb, code0 to code6, ckd, ckdb, vdd, vss
-     - coarse stages with thermometer control, switched MOS-gate fine loads
+     - 16 loaded stages a half, switched-capacitor units of five binary fine banks and three
+       coarse groups, every bank spread along the line
    * - ``sampler``
      - in, ref, ck, cal, trim0 to trim4, q, vdd, vss
-     - PMOS-input StrongARM with set-reset latch, 5-bit trim, input select for calibration
+     - PMOS-input StrongARM with set-reset latch, 5-bit trim, break-before-make input select
+       for calibration
    * - ``rx_divider``
      - ck, ckb, rst, ck3, ck3b, ck1g5, vdd, vss
      - /2 and /4 of ``ckd``
@@ -78,7 +80,7 @@ Blocks and ports
      - data-delay linear detector, UP then DN, never overlapping
    * - ``charge_pump``
      - up, dn, rst, vup, vdn, vdd, vss
-     - one current onto C during UP and onto 2C during DN
+     - one current onto C during UP and onto 2C during DN, biased from a switched capacitor
    * - ``sign_comparator``
      - vup, vdn, clk, sign, vdd, vss
      - clocked comparator at the word clock

@@ -215,7 +215,8 @@ into an slvt gate capacitor. Every bank is spread along the 16 stages (generated
 prefix of the line gains 0 to 2 units on a step up, and all eight bank lines (five binary fine
 banks and a thermometer of three coarse groups of 32 units) switch together from the pins.
 
-Figures from ``benches/delay_line.py`` on 2026-12-20, schematic, wire = 1: the table from steps
+Figures from ``benches/delay_line.py`` in the sign-off run of ``.ci/run`` on a clean clone on
+2026-12-20, schematic, wire = 1: the table from steps
 up on a running 6 GHz clock, steps down at every phase of the clock, and the clock path from the
 pad (clock receiver with the 17-lane fan-out and the line) at codes 0, 64 and 127 at the four
 corners of the supply and temperature box. ``ckd`` and ``ckdb`` are loaded with the real
@@ -236,27 +237,27 @@ line at code 64 and 17 more delay-line input stages).
      - 194.8
    * - largest step (ps)
      - 3.13
-     - 3.91
+     - 3.92
      - 2.80
    * - reversals
      - 0
      - 0
      - 0
    * - clock path drift over the supply and temperature box at the lock code (ps)
-     - 52.1
+     - 52.2
      - 58.6
      - 45.5
    * - headroom, range less one UI and twice the drift (ps)
-     - 31.2
+     - 31.1
      - 76.1
      - 20.5
    * - edges more than a step off at code steps, runt pulses
-     - 171, 0
-     - 183, 0
+     - 168, 0
+     - 184, 0
      - 145, 0
    * - worst edge beyond a step (ps)
-     - 4.87
-     - 7.63
+     - 6.39
+     - 9.86
      - 5.60
    * - ``ck`` and ``ckd`` duty cycle with 18 delay-line inputs (%)
      - 50.37, 50.75
@@ -308,8 +309,12 @@ capacitor switched once a word, so its current follows the capacitors.
      - 0.016
      - 0.036
 
-The ff column is from the run before the receivers' mirror gain went from 1 to 2. The zero
-crossing misses the 4 ps of row phase_offset at every corner (pending, three recorded attempts),
+The tt column is from the sign-off run of ``.ci/run`` on 2026-12-20 with the new delay line. The
+ss column is from a run with the first delay line, and the ff column from a run with the first
+delay line before the receivers' mirror gain went from 1 to 2. With the new delay line the
+bench failed at ss (the clock walk found no zero crossing) and at ff (ngspice stopped with a time
+step too small) in the sign-off run, so rows detector_gain and detector_overlaps stand pending
+there. The zero crossing misses the 4 ps of row phase_offset (pending, three recorded attempts),
 and each fit uses three to five words, so the figure scatters by several picoseconds.
 
 Lane

@@ -193,9 +193,9 @@ Code steps with an edge in flight
    2 units. All bank lines switch together, straight from the pins, with no latch. An edge
    caught in flight meets the old loads behind it and the new ones ahead, which by itself would
    land it within a step of either code. Measured, the coarse line leaves 4 to 9 ps after the
-   fine lines join at a carry, and 145 to 183 edges a corner still land beyond a step, the worst
-   5 to 8 ps (doc/attempts/delay_glitches_3.rst). A common strobe for the eight lines is the
-   next step.
+   fine lines join at a carry, and 145 to 184 edges a corner still land beyond a step, the worst
+   5.6 to 9.9 ps (doc/attempts/delay_glitches_3.rst). Widening the coarse decoder's stacked
+   devices did not help. A common strobe for the eight lines is the next step.
 
 Range for drift
    The first line's range of 148 ps at ff was short of one UI plus twice the clock path's drift,
@@ -268,6 +268,14 @@ Zero crossing at ss
    capacitor of the pump's own kind switched once a word (I = C V f), so the current follows the
    capacitors; the pump alone gives 0.84 and 1.18 of the tt current at ss and ff, against 0.63
    and 1.73 before, and the phase_detector bench measures 7.69, 6.27 and 10.42 mV/ps a word.
+
+Phase detector bench with the new delay line
+   In the sign-off run with the new delay line the phase_detector bench measured tt as before,
+   but at ss its clock walk found no zero crossing (the net charge never turned from negative to
+   positive) and at ff ngspice stopped with a time step too small and a singular matrix. Neither
+   cause is traced. The new line's delay at code 64 is about 150 ps shorter at ss than the first
+   line's, which moves where the walk starts against the data. Rows detector_gain and
+   detector_overlaps stand pending at ss and ff.
 
 Weak fill switch
    With a 2-fin rvt switch filling the bias capacitor, it reached only 80% of the bias voltage

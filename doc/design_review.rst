@@ -43,8 +43,9 @@ run that belongs to later work is named as such and listed in ``signoff/pending`
        (``circuits/charge_pump.sp``), biased from a capacitor of the pump's own kind switched once
        a word, so the gain holds over corners. Training checks each lane's margin at its lock
        code instead of trimming the phase (architecture, Margin check in training).
-     - phase_detector bench, row detector_gain (at least 6 mV/ps a word; 7.69, 6.27 and 10.42 at
-       tt, ss and ff). The logic bench with a detector offset in the model and the detector's
+     - phase_detector bench, row detector_gain (at least 6 mV/ps a word; 7.69 at tt in the
+       sign-off run, 6.27 and 10.42 at ss and ff with the first delay line; with the new line the
+       bench failed at ss and ff, pending). The logic bench with a detector offset in the model and the detector's
        spread over fixed seeds are later work.
    * - R4
      - major

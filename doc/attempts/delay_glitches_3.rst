@@ -17,7 +17,10 @@ worst, 4.9 ps at tt and 7.6 ps at ss beyond a step, are at the carries into the 
 and into bank 16 on steps down. There the coarse line leaves 4 to 9 ps after the fine lines
 join (the coarse decoder's stacked gate is slower than the fine lines' inverters), so for a few
 picoseconds the stages an edge is crossing carry both. Widening the stacked devices moved the
-coarse line by 2 to 3 ps but slowed its other edge by as much. The static figures hold: range
+coarse line by 2 to 3 ps but slowed its other edge by as much; the line in the tree has the
+stacked devices at three times the entry size (from two), and the sign-off run of the same day
+counted 168, 184 and 145 edges at tt, ss and ff with the worst 6.4, 9.9 and 5.6 ps beyond a
+step, so the wider stack did not help. The static figures hold: range
 218.8 and 276.6 ps, largest step 3.13 and 3.91 ps, no reversal, drift 52.1 and 58.6 ps, headroom
 +31.2 and +76.1 ps.
 

@@ -32,18 +32,18 @@ rate.
 | channel pulse against the inverse FFT of S21 | at most 3 % | 0.119 % | bench model, `channel` bench at tt, 2026-12-19 |
 | TX driver output resistance, tt / ss / ff | 37.5 to 62.5 ohm | 48.9 / 61.2 / 38.8 ohm | `tx_path` bench, 2026-12-20 |
 | forwarded clock duty cycle at the far end, tt / ss / ff | 49 to 51 % | 50.09 / 49.81 / 50.37 % | `tx_path` bench, 2026-12-20 |
-| delay-line range, tt / ss / ff | at least 104 ps at ff | 218.8 / 276.6 / 194.8 ps | `delay_line` bench, 2026-12-20 |
-| delay-line largest step and reversals, tt / ss / ff | at most 6 ps, none | 3.13 / 3.91 / 2.80 ps, none | same runs |
-| tracking headroom: range less one UI and twice the clock path's drift, tt / ss / ff | at least 0 | 31.2 / 76.1 / 20.5 ps | same runs |
-| edges more than a step off at code steps on a running clock, tt / ss / ff | 0 | 171 / 183 / 145, no runt pulse (not met) | same runs |
-| detector zero crossing from the samplers' pass-range centre, worse word phase, tt / ss / ff | within 4 ps | -10.5 / +14.5 / +6.8 ps (not met) | `phase_detector` bench, 2026-12-20 |
-| detector gain, tt / ss / ff | at least 6 mV/ps a word | 7.69 / 6.27 / 10.42 | same runs |
+| delay-line range, tt / ss / ff | at least 104 ps at ff | 218.8 / 276.6 / 194.8 ps | `delay_line` bench, sign-off run of `.ci/run`, 2026-12-20 |
+| delay-line largest step and reversals, tt / ss / ff | at most 6 ps, none | 3.13 / 3.92 / 2.80 ps, none | same runs |
+| tracking headroom: range less one UI and twice the clock path's drift, tt / ss / ff | at least 0 | 31.1 / 76.1 / 20.5 ps | same runs |
+| edges more than a step off at code steps on a running clock, tt / ss / ff | 0 | 168 / 184 / 145, no runt pulse (not met) | same runs |
+| detector zero crossing from the samplers' pass-range centre, worse word phase, tt | within 4 ps | -10.5 ps (not met); the bench failed at ss and ff with the new delay line | `phase_detector` bench, sign-off run, 2026-12-20 |
+| detector gain, tt | at least 6 mV/ps a word | 7.69 (6.27 at ss and 10.42 at ff with the first delay line) | same run |
 | charge crossing from pad to ref at a cal edge, pad on 25 ohm, tt / ss / ff | | 0.0035 / 0.025 / 0.0020 fC | `rx_path` bench, 2026-12-20 |
-| PRBS7 errors through the whole lane at 12 Gb/s, aggressors switching, detector on, tt / ss / ff | 0 | 0 / 0 / 0 in 256 bits each | `lane` bench, codes 32 / 70 / 89 |
-| eye height at the sampler input, tt / ss / ff | at least 60 mV at ss | 205.2 / 164.1 / 212.3 mV | same runs |
-| eye width at the sampler input, tt / ss / ff | at least 0.45 UI at ss | 0.828 / 0.703 / 0.875 UI | same runs |
-| sampler decisions from eye centre, even and odd, tt / ss / ff | | +0.3, -1.1 / 0.0, -2.5 / -1.8, -2.7 ps | same runs |
-| TX plus RX energy in data mode, detector on, forwarded clock over 16 lanes, tt | at most 0.7 pJ/bit | 0.302 pJ/bit, of it 0.022 detector path | same run at tt |
+| PRBS7 errors through the whole lane at 12 Gb/s, aggressors switching, detector on, tt / ss / ff | 0 | 0 / 0 / 0 in 256 bits each | `lane` bench, codes 61 / 65 / 84 |
+| eye height at the sampler input, tt / ss / ff | at least 60 mV at ss | 207.2 / 164.1 / 214.0 mV | same runs |
+| eye width at the sampler input, tt / ss / ff | at least 0.45 UI at ss | 0.813 / 0.703 / 0.859 UI | same runs |
+| sampler decisions from eye centre, even and odd, tt / ss / ff | | +0.5, +0.6 / +0.7, +0.3 / +0.5, +1.1 ps | same runs |
+| TX plus RX energy in data mode, detector on, forwarded clock over 16 lanes, tt | at most 0.7 pJ/bit | 0.314 pJ/bit, of it 0.024 detector path | same run at tt |
 | TX die supply ripple, tt / ss / ff | | 4.5 / 3.6 / 6.0 mV | same runs |
 | lane at ss with every wire load doubled: errors, eye height and width | stretch, 60 mV and 0.45 UI | 0 in 256 bits, 138.4 mV, 0.609 UI | `lane` bench at ss, wire = 2, code 39 |
 | lane CPU seconds a compared bit, tt, settle included | target 2 | 4.97 in attempt 3; 5.40 and 7.91 in two CI runs of the same deck | `lane` bench at tt |

@@ -45,10 +45,17 @@ rate.
 | sampler decisions from eye centre, even and odd, tt / ss / ff | | +0.5, +0.6 / +0.7, +0.3 / +0.5, +1.1 ps | same runs |
 | TX plus RX energy in data mode, detector on, forwarded clock over 16 lanes, tt | at most 0.7 pJ/bit | 0.314 pJ/bit, of it 0.024 detector path | same run at tt |
 | TX die supply ripple, tt / ss / ff | | 4.5 / 3.6 / 6.0 mV | same runs |
-| lane at ss with every wire load doubled: errors, eye height and width | stretch, 60 mV and 0.45 UI | 0 in 256 bits, 138.4 mV, 0.609 UI | `lane` bench at ss, wire = 2, code 39 |
-| lane CPU seconds a compared bit, tt, settle included | target 2 | 4.97 in attempt 3; 5.40 and 7.91 in two CI runs of the same deck | `lane` bench at tt |
-| CI wall time, `bash .ci/run` on a clean clone, eight cores | aim 30 minutes | 825 s and 1,200 s in two runs | 2026-12-20 |
+| lane at ss with every wire load doubled: errors, eye height and width | stretch, 60 mV and 0.45 UI | 0 in 256 bits, 138.0 mV, 0.609 UI | `lane` bench at ss, wire = 2, code 80 |
+| lane CPU seconds a compared bit, tt, settle included | target 2 | 4.97 in attempt 3; 11.83 in the sign-off run of 2026-12-20, with the 384-device delay line and a load average near 15 on eight cores | `lane` bench at tt |
+| CI wall time, `bash .ci/run` on a clean clone, eight cores | aim 30 minutes | 5,168 s (commit b71fd56; 825 to 1,274 s before the delay_line and phase_detector command benches) | 2026-12-20 |
 | lane solver against gear at 2e-4 with a 1 ps step, first 4 ns at tt | aim 1 ps and 2 mV | 0.10 ps on `ckd`, 0.08 ps and 0.27 mV at the RX pad | `make fidelity` |
+
+The last whole sign-off run (`.ci/run` on a clean clone of commit b71fd56, 2026-12-20) ended
+SIGNOFF FAIL: rows detector_gain and detector_overlaps had no value at ss and ff, where the
+phase_detector bench failed with the new delay line, and they were not yet listed in
+`signoff/pending`. They are listed now; a second whole run did not fit in the same day. Every
+other failing item of that run was already in `signoff/pending`, and the planted fault was
+caught.
 
 The lane runs in the sign-off at tt, ss, ff and ss with wire = 2, two ngspice processes each.
 The lane's CPU cost stays above its target after three recorded attempts (`doc/attempts/`), so

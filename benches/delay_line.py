@@ -6,7 +6,6 @@ Run by signoff as a command bench (SIGNOFF_* in the environment) at one corner.
 
 import os
 import resource
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -55,17 +54,16 @@ PAD_SWING = 0.35
 
 SOLVER = ".options method=trap reltol=5e-4 minbreak=0.1p rshunt=1e9 klu"
 MAX_STEP = 2e-12
-FAILURE_MARKS = ("Error", "error:", "aborted", "Timestep too small", "singular matrix")
+FAILURE_MARKS = spice.FAILURE_MARKS
 RUN_END = "delay_line: transient ends"
 SWEEP_VECTORS = ["v(ck)", "v(ckd)", "v(ckdb)"] + [f"v(code{bit})" for bit in range(7)]
 
 
 def corner():
-    names = ["CORNER", "VDD", "DIR", "HEADER", "NETLIST", "WIRE"]
-    missing = [n for n in names if not os.environ.get("SIGNOFF_" + n)]
-    if missing:
-        sys.exit("delay_line: SIGNOFF_" + ", SIGNOFF_".join(missing) + " not set")
-    return {n.lower(): os.environ["SIGNOFF_" + n] for n in names}
+    try:
+        return spice.bench_environment(["CORNER", "VDD", "DIR", "HEADER", "NETLIST", "WIRE"])
+    except spice.BenchError as error:
+        sys.exit(f"delay_line: {error}")
 
 
 def fail(message):
@@ -180,15 +178,10 @@ def deck(env, title, body, t_end, runs, start=""):
 # runs
 
 def start(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    if not os.environ.get("PDK_ROOT"):
-        fail("PDK_ROOT is not set")
-    osdi = Path(os.environ["PDK_ROOT"]) / "asap7/models/osdi/bsimcmg.osdi"
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
-                                       f"osdi {osdi}\n")
-    log = open(folder / f"{name}.log", "w")
-    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                            stderr=subprocess.STDOUT)
+    try:
+        return spice.start_run(folder, name, text)
+    except spice.BenchError as error:
+        sys.exit(f"delay_line: {error}")
 
 
 class RunError(Exception):

@@ -84,16 +84,14 @@ MEASURED = [
     "i(vs_txd)", "i(vs_txc)", "i(vrxd)", "i(vrxc)", "i(vpd)",
 ]
 
-# marks of a failed run in ngspice's log
-FAILURE_MARKS = ("Error", "error:", "aborted", "Timestep too small", "singular matrix")
+FAILURE_MARKS = spice.FAILURE_MARKS
 
 
 def corner():
-    names = ["CORNER", "VDD", "DIR", "HEADER", "NETLIST", "WIRE"]
-    missing = [n for n in names if not os.environ.get("SIGNOFF_" + n)]
-    if missing:
-        sys.exit("lane: SIGNOFF_" + ", SIGNOFF_".join(missing) + " not set")
-    return {n.lower(): os.environ["SIGNOFF_" + n] for n in names}
+    try:
+        return spice.bench_environment(["CORNER", "VDD", "DIR", "HEADER", "NETLIST", "WIRE"])
+    except spice.BenchError as error:
+        sys.exit(f"lane: {error}")
 
 
 def codes(corner, wire):
@@ -203,15 +201,10 @@ class Run:
 
 
 def start(folder, env, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    if not os.environ.get("PDK_ROOT"):
-        sys.exit("lane: PDK_ROOT is not set")
-    osdi = Path(os.environ["PDK_ROOT"]) / "asap7/models/osdi/bsimcmg.osdi"
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
-                                       f"osdi {osdi}\n")
-    log = open(folder / f"{name}.log", "w")
-    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                            stderr=subprocess.STDOUT)
+    try:
+        return spice.start_run(folder, name, text)
+    except spice.BenchError as error:
+        sys.exit(f"lane: {error}")
 
 
 def finish(folder, run):

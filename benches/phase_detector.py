@@ -8,9 +8,7 @@ phase of rx_divider, and so of the word clock, after a short pump-only run that 
 level of the pump's bias.
 """
 
-import os
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -68,7 +66,7 @@ MEASURED = [
     "v(xpd.qr)", "v(xpd.qf)", "v(xpd.lck)", "i(vpd)",
 ]
 
-FAILURE_MARKS = ("Error", "error:", "aborted", "Timestep too small", "singular matrix")
+FAILURE_MARKS = spice.FAILURE_MARKS
 
 NETLIST = """
 * the deserialiser as a load: its shift-clock and load-clock inverters and its first pass gate.
@@ -147,11 +145,10 @@ xwords ckd ck3 ck1g5 detector_on phase en_pd clk_sc rst_cp vdd_logic 0 detector_
 
 
 def corner():
-    names = ["CORNER", "VDD", "DIR", "HEADER", "NETLIST"]
-    missing = [n for n in names if not os.environ.get("SIGNOFF_" + n)]
-    if missing:
-        sys.exit("phase_detector: SIGNOFF_" + ", SIGNOFF_".join(missing) + " not set")
-    return {n.lower(): os.environ["SIGNOFF_" + n] for n in names}
+    try:
+        return spice.bench_environment(["CORNER", "VDD", "DIR", "HEADER", "NETLIST"])
+    except spice.BenchError as error:
+        sys.exit(f"phase_detector: {error}")
 
 
 def tie(node, value):
@@ -238,15 +235,10 @@ def deck(env, run, vdd, bias):
 
 
 def start(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    if not os.environ.get("PDK_ROOT"):
-        sys.exit("phase_detector: PDK_ROOT is not set")
-    osdi = Path(os.environ["PDK_ROOT"]) / "asap7/models/osdi/bsimcmg.osdi"
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
-                                       f"osdi {osdi}\n")
-    log = open(folder / f"{name}.log", "w")
-    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                            stderr=subprocess.STDOUT)
+    try:
+        return spice.start_run(folder, name, text)
+    except spice.BenchError as error:
+        sys.exit(f"phase_detector: {error}")
 
 
 def finish(folder, name, process, stop=T_END):

@@ -1,10 +1,42 @@
+import os
+import subprocess
 from pathlib import Path
 
 import numpy as np
 
+# marks of a failed run in ngspice's log
+FAILURE_MARKS = ("Error", "error:", "aborted", "Timestep too small", "singular matrix")
+
 
 class WrdataError(ValueError):
     pass
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def bench_environment(names):
+    """The SIGNOFF_* settings of a command bench, by lower-case name; every one must be set."""
+    missing = [name for name in names if not os.environ.get("SIGNOFF_" + name)]
+    if missing:
+        raise BenchError("SIGNOFF_" + ", SIGNOFF_".join(missing) + " not set")
+    return {name.lower(): os.environ["SIGNOFF_" + name] for name in names}
+
+
+def start_run(folder, name, text):
+    """Writes a deck into its run folder and starts ngspice on it, one thread, with the kit's
+    BSIM-CMG model loaded; returns the process, whose output goes to NAME.log."""
+    if not os.environ.get("PDK_ROOT"):
+        raise BenchError("PDK_ROOT is not set")
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(text)
+    osdi = Path(os.environ["PDK_ROOT"]) / "asap7/models/osdi/bsimcmg.osdi"
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+                                       f"osdi {osdi}\n")
+    log = open(folder / f"{name}.log", "w")
+    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                            stderr=subprocess.STDOUT)
 
 
 def read_wrdata(path):

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from golane import spice
 from golane.spice import WrdataError, read_wrdata, sample
 
 RESISTANCE = 1e3
@@ -69,3 +70,24 @@ def test_garbled_file_fails(scratch, text, message):
 def test_missing_file_fails(scratch):
     with pytest.raises(FileNotFoundError):
         read_wrdata(scratch / "no_such_wrdata.txt")
+
+
+def test_bench_environment_reads_every_setting(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    monkeypatch.setenv("SIGNOFF_VDD", "0.665")
+    assert spice.bench_environment(["CORNER", "VDD"]) == {"corner": "ss", "vdd": "0.665"}
+
+
+def test_bench_environment_names_what_is_missing(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    monkeypatch.setenv("SIGNOFF_WIRE", "")
+    with pytest.raises(spice.BenchError, match="SIGNOFF_VDD, SIGNOFF_WIRE"):
+        spice.bench_environment(["CORNER", "VDD", "WIRE"])
+
+
+def test_start_run_needs_the_kit(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(spice.BenchError, match="PDK_ROOT"):
+        spice.start_run(tmp_path, "deck", "* title\n.end\n")
+    assert not (tmp_path / "deck.sp").exists()

@@ -15,6 +15,8 @@ sys.path.insert(0, str(ROOT))
 
 from golane import delay_drift, delay_steps, delay_table, spice  # noqa: E402
 
+LAST = delay_table.CODES - 1
+
 PERIOD = 1 / 6e9
 UI = PERIOD / 2
 EDGE = 20e-12
@@ -32,16 +34,16 @@ PIN_LEAD = delay_steps.LEAD + 5e-12
 HOLD_MARGIN = 40e-12
 
 # the delay bound at a code is this factor times the straight line between the pre-run's
-# delays at codes 0 and 127; a hold that turns out short leaves a code without a certain
+# delays at codes 0 and LAST; a hold that turns out short leaves a code without a certain
 # edge, which fails the bench
 BOUND = 1.1
 DOWN_HOLD = 1.3 * PERIOD
 
 # the up steps run as two processes, from code 0 and from this code
-HALF = 63
+HALF = 47
 
 # drift: codes, supply and temperature points, and the clock at the pad
-DRIFT_CODES = (0, 64, 127)
+DRIFT_CODES = (0, 47, LAST)
 DRIFT_POINTS = ((0.735, 0), (0.665, 0), (0.735, 105), (0.665, 105))
 DRIFT_BOUND = 1.3
 # the operating point of the line did not converge at 0 C, nor at code 63 at tt, so every
@@ -52,11 +54,16 @@ DRIFT_SETTLE = 2.0e-9
 PAD_EDGE = 25e-12
 PAD_SWING = 0.35
 
+# pins of the thermometer, each from a flop of the code register through about its output
+# resistance
+UNITS = LAST
+PIN_RESISTANCE = "1k"
+
 SOLVER = ".options method=trap reltol=5e-4 minbreak=0.1p rshunt=1e9 klu"
 MAX_STEP = 2e-12
 FAILURE_MARKS = spice.FAILURE_MARKS
 RUN_END = "delay_line: transient ends"
-SWEEP_VECTORS = ["v(ck)", "v(ckd)", "v(ckdb)"] + [f"v(code{bit})" for bit in range(7)]
+SWEEP_VECTORS = ["v(ck)", "v(ckd)", "v(ckdb)", "code"]
 
 
 def corner():
@@ -73,20 +80,53 @@ def fail(message):
 # stimuli
 
 def pins(schedule, vdd, t_end):
+    """Thermometer pins from the code register's flops, each behind its output resistance."""
     lines = []
-    for bit in range(7):
-        points = [(0.0, vdd * ((schedule[0][1] >> bit) & 1))]
+    for unit in range(1, UNITS + 1):
+        points = [(0.0, vdd * (schedule[0][1] >= unit))]
         for time, code in schedule[1:]:
-            level = vdd * ((code >> bit) & 1)
+            level = vdd * (code >= unit)
             if level != points[-1][1]:
                 points += [(time, points[-1][1]), (time + EDGE, level)]
         points.append((t_end + 1e-9, points[-1][1]))
         text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
-        lines += [f"vcode{bit} code{bit}_src 0 pwl({text})",
-                  f"rcode{bit} code{bit}_src code{bit}_in 100",
-                  f"xcode{bit} 0 vdd code{bit}_in code{bit} BUFx2_ASAP7_75t_R",
-                  f"cwcode{bit} code{bit} 0 {{0.15f*wire}}"]
+        lines += [f"vu{unit} u{unit}_src 0 pwl({text})",
+                  f"ru{unit} u{unit}_src u{unit} {PIN_RESISTANCE}"]
     return lines
+
+
+def group_pins(schedule, vdd, t_end):
+    """Pins that move together in a schedule share a kit buffer on the line's own supply, so
+    that their level follows the supply in the drift runs."""
+    codes = sorted({code for _, code in schedule})
+    lines = []
+    for low, high in zip([0] + codes, codes):
+        if high == low:
+            continue
+        name = f"g{high}"
+        points = [(0.0, vdd * (schedule[0][1] >= high))]
+        for time, code in schedule[1:]:
+            level = vdd * (code >= high)
+            if level != points[-1][1]:
+                points += [(time, points[-1][1]), (time + EDGE, level)]
+        points.append((t_end + 1e-9, points[-1][1]))
+        text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+        lines += [f"v{name} {name}_src 0 pwl({text})",
+                  f"r{name} {name}_src {name}_in 100",
+                  f"x{name} 0 vdd {name}_in {name} BUFx2_ASAP7_75t_R"]
+        lines += [f"ru{unit} {name} u{unit} {PIN_RESISTANCE}" for unit in range(low + 1, high + 1)]
+    lines += [f"ru{unit} 0 u{unit} {PIN_RESISTANCE}" for unit in range(codes[-1] + 1, UNITS + 1)]
+    return lines
+
+
+def code_vector(vdd):
+    """Control lines that set the pins' count, code = sum of the pins over the supply."""
+    sums = []
+    for start in range(1, UNITS + 1, 16):
+        terms = "+".join(f"v(u{unit})" for unit in range(start, min(start + 16, UNITS + 1)))
+        sums.append(f"let usum{start} = {terms}")
+    total = "+".join(f"usum{start}" for start in range(1, UNITS + 1, 16))
+    return sums + [f"let code = ({total})/{vdd:.6f}"]
 
 
 def pad_clock(t_end):
@@ -121,7 +161,7 @@ LOADS = [
     "cwckdbl2 ckdbl2 0 {0.15f*wire}",
 ]
 
-LINE = "xdut ck ckb code0 code1 code2 code3 code4 code5 code6 ckd ckdb vdd 0 delay_line"
+LINE = "xdut ck ckb " + " ".join(f"u{unit}" for unit in range(1, UNITS + 1)) + " ckd ckdb vdd 0 delay_line"
 
 
 def sweep_deck(env, name, schedule, t_end):
@@ -138,7 +178,7 @@ def sweep_deck(env, name, schedule, t_end):
     body = ([f"vsupply vdd 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})"] + clock
             + pins(schedule, float(env["vdd"]), t_end) + [LINE] + LOADS)
     return deck(env, f"delay line at {env['corner']}, {name}", body, t_end,
-                [([], f"{name}.dat", SWEEP_VECTORS)], "uic")
+                [([], f"{name}.dat", SWEEP_VECTORS, float(env["vdd"]))], "uic")
 
 
 def drift_deck(env, schedule, t_end):
@@ -152,9 +192,9 @@ def drift_deck(env, schedule, t_end):
         "xrx pad ck ckb vdd 0 clock_receiver",
         "xfan ck ckb vdd 0 clock_fanout",
         LINE,
-    ] + pins(schedule, float(env["vdd"]), t_end) + LOADS
+    ] + group_pins(schedule, float(env["vdd"]), t_end) + LOADS
     runs = [([f"alter @vsupply[pwl] = [ 0 0 {SUPPLY_RAMP} {vdd} ]", f"option temp={temp}"],
-             f"{drift_name(vdd, temp)}.dat", SWEEP_VECTORS + ["v(pad)"])
+             f"{drift_name(vdd, temp)}.dat", SWEEP_VECTORS + ["v(pad)"], vdd)
             for vdd, temp in DRIFT_POINTS]
     return deck(env, f"clock path drift at {env['corner']}", body, t_end, runs, "uic")
 
@@ -165,10 +205,11 @@ def drift_name(vdd, temp):
 
 def deck(env, title, body, t_end, runs, start=""):
     control = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
-    for index, (setup, file, vectors) in enumerate(runs):
+    for index, (setup, file, vectors, vdd) in enumerate(runs):
         if index:
             control.append("destroy all")
-        control += setup + ["run", f"echo {RUN_END}", f"wrdata {file} " + " ".join(vectors)]
+        control += setup + ["run", f"echo {RUN_END}"] + code_vector(vdd)
+        control.append(f"wrdata {file} " + " ".join(vectors))
     return "\n".join(
         [f"* golane {title}", f".include {env['header']}", f".include {env['netlist']}"]
         + body + [SOLVER, f".tran 1p {t_end:.9e} 0 {MAX_STEP:.1e} {start}".rstrip()]
@@ -255,8 +296,8 @@ class Clock:
         return self.edge(k) - PIN_LEAD - self.pin_lag
 
 
-def bounds_of(delay0, delay127, factor):
-    return [factor * (delay0 + code * (delay127 - delay0) / 127) for code in range(128)]
+def bounds_of(delay0, delay_last, factor):
+    return [factor * (delay0 + code * (delay_last - delay0) / LAST) for code in range(LAST + 1)]
 
 
 def hold_periods(bound):
@@ -270,9 +311,12 @@ def hold_periods(bound):
 # stop time aborted the run
 
 def bound_schedule(clock):
-    # code 127 is held for 6 periods, which is enough for a delay up to about 950 ps
-    schedule = [(0.0, 0), (clock.change(START_PERIODS), 127)]
-    return schedule, clock.edge(START_PERIODS + 6) + PERIOD / 4, 6 * PERIOD
+    # the code climbs to the last in quarters a period apart, because one jump squeezed the
+    # pulses in flight until they vanished at ss with doubled wire loads. the last code is
+    # held for 6 periods, which is enough for a delay up to about 950 ps
+    schedule = [(0.0, 0)] + [(clock.change(START_PERIODS + k), round(LAST * (k + 1) / 4))
+                             for k in range(4)]
+    return schedule, clock.edge(START_PERIODS + 9) + PERIOD / 4, 6 * PERIOD
 
 
 def up_schedule(clock, bounds, first, last):
@@ -285,13 +329,13 @@ def up_schedule(clock, bounds, first, last):
 
 
 def down_schedule(clock, bounds):
-    schedule = [(0.0, 127)]
+    schedule = [(0.0, LAST)]
     time = clock.change(START_PERIODS)
-    for code in range(126, -1, -1):
+    for code in range(LAST - 1, -1, -1):
         schedule.append((time, code))
         time += DOWN_HOLD
-    t_end = time - DOWN_HOLD + hold_periods(bounds[0]) * PERIOD + bounds[127] + PERIOD
-    return schedule, t_end, bounds[127] + PERIOD
+    t_end = time - DOWN_HOLD + hold_periods(bounds[0]) * PERIOD + bounds[LAST] + PERIOD
+    return schedule, t_end, bounds[LAST] + PERIOD
 
 
 def drift_schedule(clock, bounds):
@@ -301,7 +345,7 @@ def drift_schedule(clock, bounds):
         k += hold_periods(bounds[before])
         schedule.append((clock.change(k), code))
     k += hold_periods(bounds[DRIFT_CODES[-1]])
-    return schedule, clock.edge(k) + bounds[127] + PERIOD / 4, bounds[127] + PERIOD
+    return schedule, clock.edge(k) + bounds[LAST] + PERIOD / 4, bounds[LAST] + PERIOD
 
 
 def write_schedule(folder, name, schedule):
@@ -311,25 +355,28 @@ def write_schedule(folder, name, schedule):
 # analysis
 
 def calibrate(wave, schedule, vdd, flight):
-    """Delays at codes 0 and 127, and the lags of ck and the pins behind their sources."""
-    records, _, _ = delay_steps.edges(wave, schedule, vdd, PERIOD, CLOCK_START, flight)
+    """Delays at codes 0 and LAST, and the lags of ck and the pins behind their sources."""
+    # the jump to the last code squeezes the pulses in flight at ss, so the pre-run pairs
+    # every crossing by count, runts included
+    records, _, _ = delay_steps.edges(wave, schedule, vdd, PERIOD, CLOCK_START, flight,
+                                      keep_runts=True)
     delays = delay_steps.table(records)
     t = wave["time"]
     times, directions, _ = delay_steps.runts(t, wave["v(ck)"], vdd, PERIOD, 0.0)
     rising = times[(directions > 0) & (times > CLOCK_START)]
     ck_lag = float(sum(time - CLOCK_START - k * PERIOD for k, time in enumerate(rising[:4])) / 4)
-    changes = delay_steps.pin_changes(wave, schedule, vdd)
+    changes = delay_steps.pin_changes(wave, schedule)
     pin_lag = max(last - time for (time, _), (_, last) in zip(schedule[1:], changes))
-    if (0, "ckd", 1) not in delays or (127, "ckd", 1) not in delays:
-        raise delay_steps.StepError("the pre-run has no certain ckd edge at code 0 or 127")
-    return delays[(0, "ckd", 1)], delays[(127, "ckd", 1)], ck_lag, pin_lag
+    if (0, "ckd", 1) not in delays or (LAST, "ckd", 1) not in delays:
+        raise delay_steps.StepError(f"the pre-run has no certain ckd edge at code 0 or {LAST}")
+    return delays[(0, "ckd", 1)], delays[(LAST, "ckd", 1)], ck_lag, pin_lag
 
 
-def steps(wave, schedule, vdd, flight, delay0, delay127):
+def steps(wave, schedule, vdd, flight, delay0, delay_last):
     """Edges after the start code's settle, paired by window around the straight line
     between the pre-run's delays, so that a lost edge does not shift every later one."""
     return delay_steps.edges(wave, schedule, vdd, PERIOD, CLOCK_START + 2 * PERIOD, flight,
-                             lambda code: delay0 + code * (delay127 - delay0) / 127)
+                             lambda code: delay0 + code * (delay_last - delay0) / LAST)
 
 
 def main():
@@ -338,14 +385,14 @@ def main():
     folder = Path(env["dir"])
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    # the pre-run at codes 0 and 127 beside the down steps, which need only a wide bound,
+    # the pre-run at codes 0 and LAST beside the down steps, which need only a wide bound,
     # then the up steps in two halves and the drift runs, which take their holds from it
     # with doubled wire loads only the table is asked for (range and step), so the steps
     # down and the drift runs, which cost more than half of the bench, are left out there and
     # their figures are not printed
     full = float(env["wire"]) == 1
     guess = Clock()
-    wide = [DRIFT_BOUND * (400e-12 + code * 2e-12) for code in range(128)]
+    wide = [DRIFT_BOUND * (400e-12 + code * 3e-12) for code in range(LAST + 1)]
     plans = {"bound": bound_schedule(guess)}
     if full:
         plans["down"] = down_schedule(guess, wide)
@@ -361,14 +408,14 @@ def main():
             return []
         schedule, _, flight = plans["bound"]
         found["delays"] = calibrate(waves["bound"][0], schedule, vdd, flight)
-        delay0, delay127, ck_lag, pin_lag = found["delays"]
+        delay0, delay_last, ck_lag, pin_lag = found["delays"]
         clock = Clock(ck_lag, pin_lag)
-        bounds = bounds_of(delay0, delay127, BOUND)
-        plans["up_high"] = up_schedule(clock, bounds, HALF, 127)
+        bounds = bounds_of(delay0, delay_last, BOUND)
+        plans["up_high"] = up_schedule(clock, bounds, HALF, LAST)
         plans["up_low"] = up_schedule(clock, bounds, 0, HALF)
         if not full:
             return [sweep_job("up_high"), sweep_job("up_low")]
-        plans["drift"] = drift_schedule(clock, bounds_of(delay0, delay127, DRIFT_BOUND))
+        plans["drift"] = drift_schedule(clock, bounds_of(delay0, delay_last, DRIFT_BOUND))
         schedule, t_end, _ = plans["drift"]
         write_schedule(folder, "drift", schedule)
         files = [f"{drift_name(*point)}.dat" for point in DRIFT_POINTS]
@@ -377,13 +424,13 @@ def main():
 
     waves = run_jobs(folder, [sweep_job(name) for name in ("bound", "down") if name in plans],
                      then)
-    delay0, delay127 = found["delays"][:2]
+    delay0, delay_last = found["delays"][:2]
     try:
         records, runts, unpaired = {}, 0, []
         for name in ("up_low", "up_high", "down")[:3 if full else 2]:
             schedule, _, flight = plans[name]
             found_records, found_runts, found_unpaired = steps(
-                waves[name][0], schedule, vdd, flight, delay0, delay127)
+                waves[name][0], schedule, vdd, flight, delay0, delay_last)
             records[name] = found_records
             runts += found_runts
             unpaired += found_unpaired
@@ -445,7 +492,7 @@ def report_table(table, cpu=None):
     if delay_table.main(["delay_table", str(Path(os.environ["SIGNOFF_DIR"]) / delay_table.NAME)]) != 0:
         fail("the table could not be read back")
     print(f"delay_code0_ps = {table[0]:.2f}")
-    print(f"delay_code127_ps = {table[127]:.2f}")
+    print(f"delay_code{LAST}_ps = {table[LAST]:.2f}")
     if cpu is not None:
         print(f"cpu_s = {cpu:.1f}")
     return table[-1] - table[0]

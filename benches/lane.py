@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from golane import energy, eye, lane, prbs, spice, stimulus  # noqa: E402
-from golane.codes import MIDDLE_TRIM, table_key  # noqa: E402
+from golane.codes import MIDDLE_TRIM, table_key, thermometer  # noqa: E402
 
 UI = 1.0 / 12e9
 PERIOD = 2 * UI
@@ -160,7 +160,7 @@ def stimuli(vdd, code, t_end, part):
         lines.append(f"xnb{index} nb{index} vdd_die 0 neighbour")
 
     # codes from training, calibration off
-    lines += bus("code", code["delay_code"], 7)
+    lines += [tie(pin, on) for pin, on in thermometer(code["delay_code"])]
     lines += bus("trime", code["trim_even"], 5)
     lines += bus("trimo", code["trim_odd"], 5)
     lines.append(tie("cal", 0))

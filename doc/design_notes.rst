@@ -195,7 +195,35 @@ Code steps with an edge in flight
    land it within a step of either code. Measured, the coarse line leaves 4 to 9 ps after the
    fine lines join at a carry, and 145 to 184 edges a corner still land beyond a step, the worst
    5.6 to 9.9 ps (doc/attempts/delay_glitches_3.rst). Widening the coarse decoder's stacked
-   devices did not help. A common strobe for the eight lines is the next step.
+   devices did not help. The line is now a thermometer of equal units with one pin each from
+   the code register, so a step switches exactly one unit and no two lines have to move
+   together. An edge in flight meets part of one unit at most. The delay_line bench counted no
+   edge beyond a step and no runt at tt and ss (doc/attempts/delay_glitches_4.rst).
+
+Subcircuit node limit
+   The first thermometer line had 127 pins, 133 nodes in all. ngspice ran it without a message
+   but left the subcircuit unconnected: every stage sat at 0 V while ``ck`` toggled. Cutting the
+   pins found the limit at 100 nodes (94 units ran, 95 did not), with or without continuation
+   lines. The line takes 94 units of 10 capacitor fins and 3 switch fins, codes 0 to 94, and a
+   test holds its node count at 100.
+
+Pulses squeezed by a jump of many codes
+   The delay_line bench's pre-run jumped from code 0 to the last code to bound the delays. The
+   pulses in flight meet more new load behind their leading edge than ahead of it, so a pulse
+   shrank by a good part of the range. At ss it came out at 48 ps and was taken out as a runt,
+   which shifted the pairing of every later edge by one, and at ss with doubled wire loads the
+   pulses vanished. The pre-run now climbs in quarters a period apart and pairs its edges by
+   count with runts kept. A jump like this is no legal step, and the steps themselves move one
+   unit.
+
+Clock lost at the last code
+   The thermometer line was first built on 16 stages of six units. At ss with every wire load
+   doubled it stopped passing the clock above code 70: at code 94 the swing shrank along the
+   line to 0.11 to 0.64 V at stage 12 and none was left at stage 16, because each stage's edge
+   took most of a half period (static runs at codes 70 and 94, schematic). For a given range
+   the slew of a stage falls only with the number of stages that share the load, so the line
+   has 24 stages of at most four units. At ss with doubled wire loads it then gave 357.0 ps of
+   range with a largest step of 4.80 ps and no reversal (delay_line bench, 2026-12-20).
 
 Range for drift
    The first line's range of 148 ps at ff was short of one UI plus twice the clock path's drift,
@@ -208,7 +236,7 @@ Range for drift
    chain).
 
 Wire load per capacitor net
-   Each capacitor net carries its own 0.15 fF wire load. With single-unit devices in the fine
+   In the banked line each capacitor net carried its own 0.15 fF wire load. With single-unit devices in the fine
    banks and four-unit devices in the coarse groups the fine side carried 15 more nets, and the
    coarse steps reversed by 2.1 to 2.3 ps at ff with wire = 2. Every device but bank 1's now
    holds two units, so at every carry as many nets leave as join.
@@ -217,11 +245,12 @@ Edges of one parity
    With bank 16 on odd stages only and the lower banks on even ones, ``ckd``'s duty cycle moved
    from 50.3 to 51.9% between codes 15 and 16 at ss, because a stage's rising and falling edges
    differ in drive. Making half of those devices p switches into p capacitors did not move it.
-   The banks now sit on odd and even stages alike, and the duty cycle stays within 50.2 to
-   51.5% at every code measured at tt, ss and ff.
+   The banks then sat on odd and even stages alike, and the duty cycle stayed within 50.2 to
+   51.5% at every code measured at tt, ss and ff. In the thermometer line consecutive units
+   alternate between odd and even stages for the same reason.
 
 Carries into bank 16
-   With the placement balanced over parity, the step 15 to 16 came out at -0.24 ps at ss and
+   In the banked line, with the placement balanced over parity, the step 15 to 16 came out at -0.24 ps at ss and
    -0.07 ps at tt, because bank 1's device weighs nearly 1.5 units with its own net. Bank 1's
    capacitor went from 7 to 6 fins and the devices of bank 16 and of the coarse groups from 14
    to 15, which gives +0.64 to +0.67 ps at tt, ss and ff and keeps the coarse steps below 4 ps.

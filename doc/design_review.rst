@@ -141,14 +141,16 @@ run that belongs to later work is named as such and listed in ``signoff/pending`
      - With one code register an edge in flight between the fine banks and the coarse groups,
        about 140 ps of line apart, meets the old fine load and the new coarse load at a carry
        and lands many steps late.
-     - Every bank is spread along the line's 16 loaded stages (``scripts/delay_line_netlist.py``
-       checks the placement), so at any step up every prefix of the line gains 0 to 2 units and
-       an edge caught in flight lands within a step of the old or the new code, in theory.
-       All bank lines switch together from the pins, with no latch. This replaces the wave of
-       latches that the review proposed, which was tried and lagged the edge (design notes).
-     - delay_line bench: code steps up and down across every carry and boundary on a running
-       clock, row delay_glitches at tt, ss and ff; the planted fault
-       ``tests/faults/coarse_groups_in_sequence.patch`` aimed at that row.
+     - The line is a thermometer of 94 equal units with one pin each from the code register
+       (``scripts/delay_line_netlist.py``), so every step switches exactly one unit and an edge
+       in flight meets part of that unit at most. This is the review's second way. Spreading
+       binary banks along the line, with all bank lines switched together, was built first and
+       missed, because the lines did not move within a few picoseconds of each other; a wave of
+       latches was tried before that and lagged the edge (design notes,
+       doc/attempts/delay_glitches_1.rst to delay_glitches_4.rst).
+     - delay_line bench: code steps up and down through every code on a running clock, row
+       delay_glitches at tt, ss and ff. The planted fault ``tests/faults/unit40_p_switch.patch``
+       is aimed at the row delay_monotonic of the same bench.
    * - T2
      - major
      - The scrambler's start was set by a sideband handshake, which lands in either of two word

@@ -1,6 +1,6 @@
 """Code steps of the delay line on a running clock: misplaced edges and runt pulses.
 
-Every bank line follows the code pins directly, so an output edge can only have seen the
+Every unit follows its own thermometer pin directly, so an output edge can only have seen the
 codes that the pins held during its flight, from a little before its launch at ck until its
 arrival. It must land within one step of the delay of one of those codes.
 """
@@ -9,6 +9,8 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+
+from golane.delay_table import CODES
 
 # the first stages load the edge from this long before its launch at ck
 LEAD = 20e-12
@@ -119,7 +121,7 @@ def read_schedule(path):
         except ValueError:
             raise StepError(f"{path}:{number}: expected 'time code', "
                             f"got {line.strip()!r}") from None
-        if not 0 <= code < 128 or not math.isfinite(time):
+        if not 0 <= code < CODES or not math.isfinite(time):
             raise StepError(f"{path}:{number}: code or time out of range in {line.strip()!r}")
         if rows and time <= rows[-1][0]:
             raise StepError(f"{path}:{number}: times must increase")
@@ -131,33 +133,31 @@ def read_schedule(path):
     return rows
 
 
-def pin_changes(wave, schedule, vdd):
-    """When each change of the schedule reached the line's pins, as (first, last) mid
-    crossings of the bits it moves. Between the two the pins hold neither code cleanly,
-    and both count as held."""
-    names = [f"v(code{bit})" for bit in range(7)]
-    for name in ["time"] + names:
+def pin_changes(wave, schedule):
+    """When each change of the schedule reached the line's pins, as (first, last) times.
+
+    The waveform's "code" is the count of thermometer pins that are high (their sum over the
+    supply). A step moves one pin, and the change is where the count crosses halfway between
+    the two codes, its pin's mid crossing. Pins that move together from one driver cross
+    halfway together, so a change of several units is taken at the same level. first and last
+    are then equal; held() takes both codes as held at that instant.
+    """
+    for name in ("time", "code"):
         if name not in wave:
             raise StepError(f"the waveform lacks {name}")
     t = wave["time"]
-    bits = [crossings(t, wave[name], 0.5 * vdd) for name in names]
     changes = []
     for index in range(1, len(schedule)):
         time, code = schedule[index]
         old = schedule[index - 1][1]
-        end = schedule[index + 1][0] if index + 1 < len(schedule) else t[-1]
-        found = []
-        for bit, (times, directions) in enumerate(bits):
-            if not (code ^ old) >> bit & 1:
-                continue
-            sense = 1 if code >> bit & 1 else -1
-            hits = times[(times >= time) & (times < end) & (directions == sense)]
-            if len(hits) == 0:
-                raise StepError(f"code{bit} never follows the change to {code} at {time:.4e} s")
-            found.append(hits[0])
-        if not found:
+        if code == old:
             raise StepError(f"the change at {time:.4e} s keeps code {code}")
-        changes.append((min(found), max(found)))
+        end = schedule[index + 1][0] if index + 1 < len(schedule) else t[-1]
+        times, directions = crossings(t, wave["code"], 0.5 * (old + code))
+        hits = times[(times >= time) & (times < end) & (directions == (1 if code > old else -1))]
+        if len(hits) == 0:
+            raise StepError(f"the pins never follow the change to {code} at {time:.4e} s")
+        changes.append((hits[0], hits[0]))
     return changes
 
 
@@ -210,14 +210,17 @@ def pair_by_window(launched, arrived, due, spread, period, track=False):
     return pairs, lost, extra
 
 
-def edges(wave, schedule, vdd, period, start, flight, estimate=None, track=False):
+def edges(wave, schedule, vdd, period, start, flight, estimate=None, track=False,
+          keep_runts=False):
     """Every ckd and ckdb edge launched after start, with the codes of its flight window;
     the count of runts after start; and the launches after start whose edge was lost, or
     arrivals after start that no launch explains, as (signal, direction, time).
 
     Edges pair by count from a quiet start, or with estimate (delay at a code) by window,
     which survives a lost edge. Launches later than flight before the end may still be in
-    the line.
+    the line. Runts and unexplained arrivals count from the arrival of the first edge launched
+    after start, as the line settles from its start-up state until then. With keep_runts the outputs' runt pulses stay in as edges, as a jump over many
+    codes squeezes a pulse in flight but keeps both its edges, and none is counted.
     """
     for name in ("time", "v(ck)", "v(ckd)", "v(ckdb)"):
         if name not in wave:
@@ -225,7 +228,7 @@ def edges(wave, schedule, vdd, period, start, flight, estimate=None, track=False
     t = wave["time"]
     if t[-1] <= start + flight + 2 * period:
         raise StepError(f"the waveform ends at {t[-1]:.4e} s, before any step")
-    changes = pin_changes(wave, schedule, vdd)
+    changes = pin_changes(wave, schedule)
     launches, launch_directions, _ = runts(t, wave["v(ck)"], vdd, period, start)
 
     def spread(launch):
@@ -238,27 +241,41 @@ def edges(wave, schedule, vdd, period, start, flight, estimate=None, track=False
     unpaired = []
     runt_count = 0
     for signal, sense in OUTPUTS.items():
-        out_times, out_directions, count = runts(t, wave[f"v({signal})"], vdd, period, start)
-        runt_count += count
+        output = wave[f"v({signal})"]
+        if keep_runts:
+            out_times, out_directions = crossings(t, output, 0.5 * vdd)
+        else:
+            out_times, out_directions, _ = runts(t, output, vdd, period, start)
+        found_pairs, lost, extra = [], [], []
         for direction in (+1, -1):
             launched = launches[launch_directions == direction]
             arrived = out_times[out_directions == sense * direction]
             due = np.count_nonzero(launched < t[-1] - flight)
             if estimate is None:
-                pairs, lost, extra = pair_by_count(launched, arrived, due)
+                pairs, missing, left = pair_by_count(launched, arrived, due)
             else:
-                pairs, lost, extra = pair_by_window(launched, arrived, due, spread, period,
-                                                    track)
-            unpaired += [(signal, direction, time) for time in lost + extra if time > start]
-            for launch, arrival in pairs:
-                if launch <= start:
-                    continue
-                found = held(schedule, changes, launch - LEAD, arrival)
-                codes = tuple(sorted({schedule[k][1] for k in found}))
-                # the changes inside the window, or the one that set a certain edge's code
-                steps = found[1:] if len(found) > 1 else [k for k in found if k > 0]
-                moves = tuple((schedule[k - 1][1], schedule[k][1]) for k in steps)
-                records.append(Edge(signal, direction, launch, arrival - launch, codes, moves))
+                pairs, missing, left = pair_by_window(launched, arrived, due, spread, period,
+                                                      track)
+            found_pairs += [(direction, launch, arrival) for launch, arrival in pairs
+                            if launch > start]
+            lost += [(direction, time) for time in missing if time > start]
+            extra += [(direction, time) for time in left]
+
+        # the line settles from its start-up state until the first edge launched after start
+        # arrives, so runts and extra edges count from there
+        settled = min((arrival for _, _, arrival in found_pairs), default=start)
+        if not keep_runts:
+            runt_count += runts(t, output, vdd, period, max(start, settled))[2]
+        unpaired += [(signal, direction, time) for direction, time in lost]
+        unpaired += [(signal, direction, time) for direction, time in extra
+                     if time > max(start, settled)]
+        for direction, launch, arrival in found_pairs:
+            found = held(schedule, changes, launch - LEAD, arrival)
+            codes = tuple(sorted({schedule[k][1] for k in found}))
+            # the changes inside the window, or the one that set a certain edge's code
+            steps = found[1:] if len(found) > 1 else [k for k in found if k > 0]
+            moves = tuple((schedule[k - 1][1], schedule[k][1]) for k in steps)
+            records.append(Edge(signal, direction, launch, arrival - launch, codes, moves))
     return records, runt_count, unpaired
 
 
@@ -295,8 +312,8 @@ def misplaced(records, delays):
 
 def delay_list(delays, signal="ckd", direction=+1):
     """Delay in s of every code, in code order, for one output and launch direction."""
-    missing = [code for code in range(128) if (code, signal, direction) not in delays]
+    missing = [code for code in range(CODES) if (code, signal, direction) not in delays]
     if missing:
         shown = ", ".join(map(str, missing[:8])) + (" ..." if len(missing) > 8 else "")
         raise StepError(f"{len(missing)} codes have no delay at {signal}: {shown}")
-    return [delays[(code, signal, direction)] for code in range(128)]
+    return [delays[(code, signal, direction)] for code in range(CODES)]

@@ -10,7 +10,8 @@ import os
 import sys
 from pathlib import Path
 
-CODES = 128
+# codes of the delay line, 0 to 94, one thermometer unit a step
+CODES = 95
 NAME = "delay_table.txt"
 
 
@@ -18,8 +19,9 @@ class TableError(ValueError):
     pass
 
 
-def read_table(path):
-    """Delays in ps indexed by code. Every code from 0 to CODES - 1 must appear exactly once."""
+def read_table(path, codes=CODES):
+    """Delays in ps indexed by code. Every code from 0 to codes - 1 must appear exactly once;
+    with codes None, every code from 0 to the largest in the file."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: no such file")
@@ -35,8 +37,9 @@ def read_table(path):
             delay = float(words[1])
         except ValueError:
             raise TableError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if code != int(code) or not 0 <= code < CODES:
-            raise TableError(f"{path}:{number}: code {words[0]} is not one of 0 to {CODES - 1}")
+        if code != int(code) or not 0 <= code < (codes or math.inf):
+            raise TableError(f"{path}:{number}: code {words[0]} is not one of 0 to "
+                             f"{(codes or math.inf) - 1}")
         if not math.isfinite(delay):
             raise TableError(f"{path}:{number}: delay {words[1]} is not finite")
         if int(code) in found:
@@ -44,11 +47,12 @@ def read_table(path):
         found[int(code)] = delay
     if not found:
         raise TableError(f"{path}: the table is empty")
-    missing = [code for code in range(CODES) if code not in found]
+    codes = codes or max(found) + 1
+    missing = [code for code in range(codes) if code not in found]
     if missing:
         shown = ", ".join(map(str, missing[:8])) + (" ..." if len(missing) > 8 else "")
         raise TableError(f"{path}: {len(missing)} codes missing: {shown}")
-    return [found[code] for code in range(CODES)]
+    return [found[code] for code in range(codes)]
 
 
 def figures(delays):

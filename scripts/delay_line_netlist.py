@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Writes circuits/delay_line.sp (make netlists).
 
-The line's loads are spread so that every prefix of the line gains or loses at most one unit at
-any code step. The placement is checked here before the file is written.
+The line is a thermometer of 94 equal units, one pin each, so that a code step switches
+exactly one unit. The placement is checked here before the file is written.
 """
 
 import argparse
@@ -10,71 +10,62 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from golane.delay_table import CODES  # noqa: E402
+
 OUT = ROOT / "circuits/delay_line.sp"
 
-STAGES = 16
+# 24 stages hold at most four units each, few enough that the clock still passes at ss with
+# doubled wire loads at the last code; 16 stages of six units lost it there
+STAGES = 24
 
-# units a bank puts on each loaded stage (1 to 16). every device but bank 1's holds two units,
-# so at every carry as many capacitor nets leave as join and their wire loads cancel at any
-# wire load. at a carry the joining bank sits on the stages of the leaving ones or ahead of
-# them, so an edge caught between them lands late rather than early. banks 4 to 16 sit on odd
-# and even stages alike, because a stage's rising and falling edges differ in drive
-PLACEMENT = {
-    "f0": {16: 1},
-    "f1": {9: 2},
-    "f2": {5: 2, 12: 2},
-    "f3": {3: 2, 7: 2, 10: 2, 14: 2},
-    "f4": {stage: 2 for stage in (2, 4, 6, 8, 9, 11, 13, 15)},
-    "g1": {stage: 2 for stage in range(1, STAGES + 1)},
-    "g2": {stage: 2 for stage in range(1, STAGES + 1)},
-    "g3": {stage: 2 for stage in range(1, STAGES + 1)},
-}
-SWITCH = 2
-STACK = 3
-CAPACITOR = 7
-# capacitor fins a device, where they differ from CAPACITOR a unit. bank 1's device weighed
-# nearly 1.5 units with its own wire load, and the steps into bank 16 and the coarse groups came
-# out near zero at tt and ss, so those devices carry one fin more
-CAPACITOR_FINS = {"f0": 6, "f4": 15, "g1": 15, "g2": 15, "g3": 15}
+# ngspice joins at most 100 nodes to a subcircuit, so with the clocks and supplies the line
+# takes 94 pins; larger units keep the range
+UNITS = CODES - 1
+
+# unit k loads stage ORDER[(k - 1) % STAGES]. consecutive units alternate between odd and even
+# stages, because a stage's rising and falling edges differ in drive and ckd's duty cycle
+# would move with the code
+ORDER = list(range(1, STAGES + 1))
+
+SWITCH = 3
+CAPACITOR = 10
 STAGE_FINS = 3
 
 
-def lines_on(code):
-    """Bank lines that a code turns on: binary fine banks, thermometer of coarse groups."""
-    on = {f"f{bit}" for bit in range(5) if code >> bit & 1}
-    groups = code >> 5
-    on |= {f"g{group}" for group in range(1, 4) if groups >= group}
-    return on
+def stage_of(unit):
+    return ORDER[(unit - 1) % STAGES]
+
+
+def pins():
+    return [f"u{unit}" for unit in range(1, UNITS + 1)]
 
 
 def units(code, stage):
-    return sum(PLACEMENT[line].get(stage, 0) for line in lines_on(code))
+    """Units that a code switches in on a stage: units 1 to code."""
+    return sum(1 for unit in range(1, code + 1) if stage_of(unit) == stage)
 
 
-def prefix_changes():
-    """Smallest and largest change of load, in units, over any prefix of the line at any step up.
-
-    An edge that has passed a prefix when the pins move one code up lands at the old delay plus
-    one unit less the prefix's change, so it stays within a step of the old or the new code
-    while every prefix moves by -1 to +2 units (a step down is the same step reversed).
-    """
-    low = high = 0
-    for code in range(127):
-        change = 0
-        for stage in range(1, STAGES + 1):
-            change += units(code + 1, stage) - units(code, stage)
-            low, high = min(low, change), max(high, change)
-    return low, high
+def parity_spread():
+    """Largest difference, over every code, between the units on odd and on even stages."""
+    spread = 0
+    for code in range(UNITS + 1):
+        odd = sum(units(code, stage) for stage in range(1, STAGES + 1, 2))
+        even = sum(units(code, stage) for stage in range(2, STAGES + 1, 2))
+        spread = max(spread, abs(odd - even))
+    return spread
 
 
 def check():
-    for code in range(128):
+    if sorted(ORDER) != list(range(1, STAGES + 1)):
+        sys.exit("delay_line_netlist: the order must name every stage once")
+    for code in range(UNITS + 1):
         total = sum(units(code, stage) for stage in range(1, STAGES + 1))
         if total != code:
             sys.exit(f"delay_line_netlist: code {code} switches in {total} units")
-    low, high = prefix_changes()
-    if low < -1 or high > 2:
-        sys.exit(f"delay_line_netlist: a step moves a prefix by {low} to {high} units")
+    if parity_spread() > 1:
+        sys.exit("delay_line_netlist: odd and even stages differ by more than one unit")
 
 
 def netlist():
@@ -92,12 +83,16 @@ def netlist():
         device(f"{name}p", output, input, "vdd", "vdd", f"pmos_{flavour}", p)
 
     out.append("* generated by scripts/delay_line_netlist.py (make netlists), edit the script")
-    out.append(".subckt delay_line ck ckb code0 code1 code2 code3 code4 code5 code6 ckd ckdb vdd vss")
+    ports = ["ck", "ckb"] + pins() + ["ckd", "ckdb", "vdd", "vss"]
+    out.append(".subckt delay_line " + " ".join(ports[:12]))
+    for start in range(12, len(ports), 12):
+        out.append("+ " + " ".join(ports[start:start + 12]))
     out.append("")
 
     for half, start, end in (("a", "ck", "ckdb"), ("b", "ckb", "ckd")):
         first = half == "a"
-        out.append("* ck half, 19 inversions to ckdb" if first else "* ckb half, ending in ckd")
+        out.append(f"* ck half, {STAGES + 3} inversions to ckdb" if first
+                   else "* ckb half, ending in ckd")
         inverter(f"{half}0", f"{half}0", start, 2, 2, "rvt",
                  "input stage, one of 18 on the clock receiver" if first else "")
         for stage in range(1, STAGES + 1):
@@ -115,7 +110,7 @@ def netlist():
         out.append("")
 
     out.append("* cross-coupling keeps the halves complementary")
-    for stage in (4, 8, 12, 16):
+    for stage in range(4, STAGES + 1, 4):
         device(f"k{stage}an", f"b{stage}", f"a{stage}", "vss", "vss", "nmos_rvt", 1,
                "weak against the 3-fin stage" if stage == 4 else "")
         device(f"k{stage}ap", f"b{stage}", f"a{stage}", "vdd", "vdd", "pmos_rvt", 1)
@@ -124,68 +119,27 @@ def netlist():
     out.append("")
 
     out.append("* loads")
-    out.append("* each unit is an slvt switch into an slvt gate capacitor. every bank is spread along")
-    out.append("* the line, so an edge in flight at a code step meets the old loads behind it and the")
-    out.append("* new ones ahead and still lands within a step of either code. a line holding the")
-    out.append("* fine banks ahead of the coarse groups would land such an edge up to 31 steps off")
-    first_unit = True
-    for half in "ab":
-        for stage in range(1, STAGES + 1):
+    out.append("* each unit is an slvt switch into an slvt gate capacitor on both halves, with a pin")
+    out.append("* of its own from the code register. a step moves one pin, so an edge in flight")
+    out.append("* meets at most part of one unit and lands within a step of either code")
+    for unit in range(1, UNITS + 1):
+        stage = stage_of(unit)
+        out.append(f"* unit {unit}")
+        for half in "ab":
             node = f"{half}{stage}"
-            if half == "a":
-                out.append(f"* stage {stage}")
-            for line, share in PLACEMENT.items():
-                count = share.get(stage, 0)
-                if not count:
-                    continue
-                cap = f"{node}{line}"
-                comment = ""
-                if first_unit:
-                    comment = "two units; an n switch alone, as rise and fall alternate over 16 stages"
-                    first_unit = False
-                device(f"{cap}s", node, line, cap, "vss", "nmos_slvt", SWITCH * count, comment)
-                device(f"{cap}c", "vss", cap, "vss", "vss", "nmos_slvt",
-                       CAPACITOR_FINS.get(line, CAPACITOR * count),
-                       "about 3.5 fins a switch fin for most range per fin of off load"
-                       if comment else "")
-                nets.append(cap)
-        out.append("")
-
-    out.append("* bank lines, shared by both halves, whose edges coincide. every line is two gates")
-    out.append("* from the pins with a fan-out near 8, so all lines move together at a carry")
-    def switch_fins(line):
-        return 2 * SWITCH * sum(PLACEMENT[line].values())
-
-    for bit in range(5):
-        line = f"f{bit}"
-        final = max(1, round(switch_fins(line) / 8))
-        inverter(f"{line}i", f"{line}b", f"code{bit}", max(1, round(final / 4)),
-                 max(1, round(final / 4)), "rvt")
-        inverter(f"{line}d", line, f"{line}b", final, final, "rvt",
-                 f"{switch_fins(line)} switch fins" if bit == 4 else "")
-    loads = {line: switch_fins(line) for line in ("g1", "g2", "g3")}
-    final = round(loads["g1"] / 8)
-    entry = max(1, round(final / 4))
-    # g1 for codes from 32: nor then inverter
-    device("g1ia", "g1b", "code5", "vss", "vss", "nmos_rvt", entry)
-    device("g1ib", "g1b", "code6", "vss", "vss", "nmos_rvt", entry)
-    device("g1ic", "g1s", "code5", "vdd", "vdd", "pmos_rvt", STACK * entry,
-           "stacked, and wide enough that g1 leaves as the fine lines join at a carry")
-    device("g1id", "g1b", "code6", "g1s", "vdd", "pmos_rvt", STACK * entry)
-    inverter("g1d", "g1", "g1b", final, final, "rvt", f"{loads['g1']} switch fins")
-    # g2 for codes from 64
-    inverter("g2i", "g2b", "code6", entry, entry, "rvt")
-    inverter("g2d", "g2", "g2b", final, final, "rvt")
-    # g3 for codes from 96: nand then inverter
-    device("g3ia", "g3b", "code5", "g3s", "vss", "nmos_rvt", STACK * entry)
-    device("g3ib", "g3s", "code6", "vss", "vss", "nmos_rvt", STACK * entry)
-    device("g3ic", "g3b", "code5", "vdd", "vdd", "pmos_rvt", entry)
-    device("g3id", "g3b", "code6", "vdd", "vdd", "pmos_rvt", entry)
-    inverter("g3d", "g3", "g3b", final, final, "rvt")
+            cap = f"{node}u{unit}"
+            first = unit == 1 and half == "a"
+            device(f"{cap}s", node, f"u{unit}", cap, "vss", "nmos_slvt", SWITCH,
+                   "an n switch alone, as rise and fall alternate from unit to unit"
+                   if first else "")
+            device(f"{cap}c", "vss", cap, "vss", "vss", "nmos_slvt", CAPACITOR,
+                   "about 3.5 fins a switch fin for most range per fin of off load"
+                   if first else "")
+            nets.append(cap)
     out.append("")
 
     out.append("* wire load")
-    for net in nets:
+    for net in nets + pins():
         out.append(f"cw_{net} {net} vss {{0.15f*wire}}")
     out.append("cw_ckdb ckdb vss {0.15f*wire}")
     out.append("cw_ckd ckd vss {0.15f*wire}")

@@ -73,10 +73,12 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", required=True)
     parser.add_argument("--wire", type=float, default=1)
-    parser.add_argument("--start", type=int, default=64)
+    parser.add_argument("--start", type=int, default=47)
     # earlier run folders of the same corner and wire load, in place of new runs
     parser.add_argument("--delay-run", type=Path)
     parser.add_argument("--lane-run", type=Path)
+    # the delay_line run of the line that the lane run used, where the line has changed since
+    parser.add_argument("--lane-delay-run", type=Path)
     options = parser.parse_args()
 
     delay_folder = options.delay_run or sim("delay_line", options.corner, options.wire)
@@ -87,11 +89,16 @@ def main():
     if int(lane["delay_code"]) != options.start:
         sys.exit(f"lane_codes: {lane_folder} ran at code {lane['delay_code']}, not {options.start}")
     offset = float(lane["sampling_offset_even_ps"])
-    code = choose_code(delays, options.start, offset, UI_PS)
+    start_delay = delays[options.start] if options.start < len(delays) else None
+    if options.lane_delay_run:
+        start_delay = read_table(options.lane_delay_run / "delay_table.txt",
+                                 codes=None)[options.start]
+    code = choose_code(delays, options.start, offset, UI_PS, start_delay)
 
-    note = (f"from a lane run at code {options.start} on {date.today()}: decisions "
+    line = " of the earlier line" if options.lane_delay_run else ""
+    note = (f"from a lane run at code {options.start}{line} on {date.today()}: decisions "
             f"{offset:.1f} ps after eye centre, {lane['errors']} errors; delay "
-            f"{delays[options.start]:.1f} ps there and {delays[code]:.1f} ps at code {code}")
+            f"{start_delay:.1f} ps there and {delays[code]:.1f} ps at code {code}")
     entry = {"delay_code": code, "trim_even": MIDDLE_TRIM, "trim_odd": MIDDLE_TRIM, "note": note}
     write(table_key(options.corner, options.wire), entry)
     print(f"{table_key(options.corner, options.wire)}: delay_code = {code} ({note})")

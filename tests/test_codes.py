@@ -47,3 +47,26 @@ def test_table_key_names_the_wire_load_only_where_it_differs():
     assert table_key("ff", 1.5) == "ff_wire1.5"
     with pytest.raises(CodeError):
         table_key("tt", 0)
+
+
+def test_start_delay_of_another_line():
+    # the run used a line 20 ps slower at its code 60, so the target is 120 - 10 ps
+    code = choose_code(LINEAR, 60, 10.0, UI, start_delay=120.0)
+    assert LINEAR[code] == pytest.approx(110.0)
+    # a start code beyond this table is fine when the start delay is given
+    code = choose_code(LINEAR[:95], 120, -10.0, UI, start_delay=100.0)
+    assert LINEAR[code] == pytest.approx(110.0)
+    with pytest.raises(CodeError):
+        choose_code(LINEAR, 60, 10.0, UI, start_delay=float("inf"))
+
+
+def test_thermometer_pins():
+    from golane.codes import thermometer
+    pins = thermometer(3)
+    assert len(pins) == 94
+    assert pins[:4] == [("u1", True), ("u2", True), ("u3", True), ("u4", False)]
+    assert not any(on for _, on in thermometer(0))
+    assert all(on for _, on in thermometer(94))
+    for bad in (-1, 95, 2.5):
+        with pytest.raises(CodeError):
+            thermometer(bad)

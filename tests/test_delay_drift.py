@@ -8,10 +8,10 @@ PERIOD = 1 / 6e9
 UI = PERIOD / 2
 STEP = 1e-12
 VDD = 0.7
-CODES = (0, 64, 127)
-SCHEDULE = [(0.0, 0), (1.2e-9, 64), (2.2e-9, 127)]
+CODES = (0, 47, 94)
+SCHEDULE = [(0.0, 0), (1.2e-9, 47), (2.2e-9, 94)]
 # over a period above code 40 or so, so that edges pair by count
-TABLE = [100.0 + 2.0 * code for code in range(128)]
+TABLE = [100.0 + 2.0 * code for code in range(95)]
 PIN_LAG = 30e-12
 START = 0.5e-9
 FLIGHT = 600e-12
@@ -43,11 +43,10 @@ def point(receiver_ps, scale, supply=VDD):
             "v(ck)": square(t, ck, ck + PERIOD / 2, supply),
             "v(ckd)": square(t, ckd_rises, ckd_falls, supply),
             "v(ckdb)": square(t, ckd_falls, ckd_rises, supply)}
-    for bit in range(7):
-        # codes only rise here, so each bit rises once at most
-        rises = [time + PIN_LAG for (_, old), (time, new) in zip(SCHEDULE, SCHEDULE[1:])
-                 if (new >> bit & 1) and not (old >> bit & 1)]
-        wave[f"v(code{bit})"] = square(t, rises, [], supply)
+    count = np.full_like(t, float(SCHEDULE[0][1]))
+    for (_, old), (time, new) in zip(SCHEDULE, SCHEDULE[1:]):
+        count += (new - old) * np.clip((t - time - PIN_LAG) / 20e-12 + 0.5, 0, 1)
+    wave["code"] = count
     return wave
 
 
@@ -61,7 +60,7 @@ def test_path_delays_known_answer():
     assert found.delays_ps[0] == pytest.approx([30 + TABLE[c] for c in CODES], abs=0.1)
     assert found.delays_ps[1] == pytest.approx([40 + 1.15 * TABLE[c] for c in CODES], abs=0.1)
     # the slow point is more than a period later at the top code
-    assert found.spread_ps[-1] == pytest.approx(10 + 0.15 * TABLE[127], abs=0.1)
+    assert found.spread_ps[-1] == pytest.approx(10 + 0.15 * TABLE[94], abs=0.1)
 
 
 @pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0]])
@@ -74,29 +73,29 @@ def test_spread_takes_largest_and_smallest_in_either_order(order):
 def test_faster_point_gives_the_same_spread():
     # a point faster than the table, so the drift's sign does not matter
     found = paths([point(30, 1.0), point(25, 0.8)])
-    assert found.spread_ps[1] == pytest.approx(5 + 0.2 * TABLE[64], abs=0.1)
+    assert found.spread_ps[1] == pytest.approx(5 + 0.2 * TABLE[47], abs=0.1)
 
 
 def test_drift_at_lock():
     found = delay_drift.Paths(np.zeros((2, 3)), np.array([20.0, 60.0, 100.0]))
     drift = delay_drift.drift_at_lock(found, CODES, TABLE, UI)
-    # middle 227 ps, plus 41.67 ps, is code 84.3
-    assert drift.lock_code == pytest.approx(84.333, abs=0.01)
-    assert drift.drift_ps == pytest.approx(60 + 40 * (drift.lock_code - 64) / 63, abs=0.01)
+    # middle 194 ps, plus 41.67 ps, is code 67.8
+    assert drift.lock_code == pytest.approx(67.833, abs=0.01)
+    assert drift.drift_ps == pytest.approx(60 + 40 * (drift.lock_code - 47) / 47, abs=0.01)
 
 
 def test_short_range_fails():
     found = delay_drift.Paths(np.zeros((2, 3)), np.ones(3))
     with pytest.raises(DriftError, match="under one UI"):
-        delay_drift.drift_at_lock(found, CODES, [100 + 0.5 * c for c in range(128)], UI)
+        delay_drift.drift_at_lock(found, CODES, [100 + 0.5 * c for c in range(95)], UI)
 
 
 def test_lock_code_is_the_first_to_reach_the_target():
     # a reversal above the target leaves the lock code where it was
     table = list(TABLE)
-    table[100] = table[99] - 1
+    table[80] = table[79] - 1
     drift = delay_drift.drift_at_lock(delay_drift.Paths(None, np.ones(3)), CODES, table, UI)
-    assert drift.lock_code == pytest.approx(84.333, abs=0.01)
+    assert drift.lock_code == pytest.approx(67.833, abs=0.01)
 
 
 def test_slipped_edge_count_fails():

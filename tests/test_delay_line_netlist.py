@@ -15,27 +15,47 @@ def test_committed_netlist_is_the_generated_one():
 
 
 def test_every_code_switches_in_its_own_number_of_units():
-    for code in (0, 1, 31, 32, 95, 127):
+    for code in (0, 1, 16, 17, 47, netlist.UNITS):
         assert sum(netlist.units(code, stage) for stage in range(1, netlist.STAGES + 1)) == code
 
 
-def test_prefix_changes_of_the_placement():
-    assert netlist.prefix_changes() == (0, 2)
+def test_every_step_moves_one_unit_on_one_stage():
+    for code in range(netlist.UNITS):
+        moved = [netlist.units(code + 1, stage) - netlist.units(code, stage)
+                 for stage in range(1, netlist.STAGES + 1)]
+        assert sorted(moved) == [0] * (netlist.STAGES - 1) + [1]
 
 
-def test_groups_in_sequence_are_refused(monkeypatch):
-    placement = dict(netlist.PLACEMENT)
-    placement["g1"] = {stage: 4 for stage in range(9, 17)}
-    monkeypatch.setattr(netlist, "PLACEMENT", placement)
-    low, high = netlist.prefix_changes()
-    assert low < -1 or high > 2
+def test_one_pin_and_two_switches_a_unit():
+    text = netlist.netlist()
+    for unit in (1, 47, 94):
+        switches = [line for line in text.splitlines()
+                    if line.startswith("N") and line.split()[2] == f"u{unit}"]
+        assert len(switches) == 2
+    header = text.split("\n\n")[0].replace("\n+", "").splitlines()[-1].split()
+    assert header[-6:] == ["u93", "u94", "ckd", "ckdb", "vdd", "vss"] and "u95" not in text
+
+
+def test_ports_within_the_simulator_limit():
+    # ngspice left a subcircuit of 101 nodes unconnected without a message
+    header = netlist.netlist().split("\n\n")[0].replace("\n+", "").splitlines()[-1]
+    assert header.startswith(".subckt delay_line ")
+    assert len(header.split()) - 2 == 100
+
+
+def test_odd_and_even_stages_stay_balanced():
+    assert netlist.parity_spread() == 1
+
+
+def test_odd_stages_first_are_refused(monkeypatch):
+    stages = netlist.STAGES
+    monkeypatch.setattr(netlist, "ORDER", list(range(1, stages + 1, 2)) + list(range(2, stages + 1, 2)))
+    assert netlist.parity_spread() > 1
     with pytest.raises(SystemExit):
         netlist.check()
 
 
-def test_a_bank_short_of_units_is_refused(monkeypatch):
-    placement = dict(netlist.PLACEMENT)
-    placement["f4"] = {stage: 1 for stage in (2, 4, 6, 8, 9, 11, 13, 15)}
-    monkeypatch.setattr(netlist, "PLACEMENT", placement)
+def test_a_stage_named_twice_is_refused(monkeypatch):
+    monkeypatch.setattr(netlist, "ORDER", [1] + list(range(1, netlist.STAGES)))
     with pytest.raises(SystemExit):
         netlist.check()

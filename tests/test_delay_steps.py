@@ -24,20 +24,12 @@ def square(t, rises, falls, high=VDD):
 
 
 def pins(t, schedule):
-    """Code pins crossing the middle PIN_LAG after each change of the schedule."""
-    wave = {}
-    for bit in range(7):
-        rises, falls = [], []
-        for (_, old), (time, new) in zip(schedule, schedule[1:]):
-            if (old ^ new) >> bit & 1:
-                (rises if new >> bit & 1 else falls).append(time + PIN_LAG)
-        if rises or falls:
-            wave[f"v(code{bit})"] = square(t, rises, falls)
-            if not schedule[0][1] >> bit & 1 and sorted(rises + falls)[0] in falls:
-                raise AssertionError("test schedule out of order")
-        else:
-            wave[f"v(code{bit})"] = np.full_like(t, VDD * (schedule[0][1] >> bit & 1))
-    return wave
+    """The count of high thermometer pins, each change ramped over EDGE and centred
+    PIN_LAG after its time in the schedule."""
+    count = np.full_like(t, float(schedule[0][1]))
+    for (_, old), (time, new) in zip(schedule, schedule[1:]):
+        count += (new - old) * np.clip((t - time - PIN_LAG) / EDGE + 0.5, 0, 1)
+    return {"code": count}
 
 
 def linear(code):
@@ -129,9 +121,28 @@ def test_clean_down_steps_at_sweeping_phases():
     assert delay_steps.misplaced(records, steep)
 
 
+def test_a_change_of_many_units_at_its_mid_crossing():
+    wave = clock_run(DOWN)
+    first, last = delay_steps.pin_changes(wave, DOWN)[0]
+    assert first == last == pytest.approx(DOWN[1][0] + PIN_LAG, abs=0.1e-12)
+    # a step down crosses half a unit below the old count
+    step, same = delay_steps.pin_changes(wave, DOWN)[1]
+    assert step == same == pytest.approx(DOWN[2][0] + PIN_LAG, abs=0.1e-12)
+    # pins that stop short of the new code still cross halfway
+    wave["code"] = np.minimum(wave["code"], 16.0)
+    assert delay_steps.pin_changes(wave, DOWN[:2])[0][0] == pytest.approx(first, abs=0.1e-12)
+
+
+def test_pins_that_move_the_wrong_way_fail():
+    wave = clock_run(UP)
+    wave["code"] = 20.0 - wave["code"]
+    with pytest.raises(StepError, match="never follow"):
+        delay_steps.pin_changes(wave, UP)
+
+
 def test_pins_and_flight_window():
     wave = clock_run(UP)
-    changes = delay_steps.pin_changes(wave, UP, VDD)
+    changes = delay_steps.pin_changes(wave, UP)
     assert changes[2] == pytest.approx((UP[3][0] + PIN_LAG,) * 2, abs=0.1e-12)
     change = changes[2][0]
     assert delay_steps.held(UP, changes, change + 1e-12, change + 300e-12) == [3]
@@ -288,7 +299,7 @@ def test_bad_schedules_fail(cases, name, message):
         delay_steps.read_schedule(cases / name)
 
 
-@pytest.mark.parametrize("name", ["v(ck)", "v(ckdb)", "v(code3)"])
+@pytest.mark.parametrize("name", ["v(ck)", "v(ckdb)", "code"])
 def test_missing_vector_fails(name):
     wave = clock_run(UP)
     del wave[name]
@@ -298,11 +309,47 @@ def test_missing_vector_fails(name):
 
 def test_pins_that_do_not_follow_fail():
     wave = clock_run(UP)
-    wave["v(code0)"] = np.zeros_like(wave["time"])
-    with pytest.raises(StepError, match="never follows"):
+    wave["code"] = np.full_like(wave["time"], 10.0)
+    with pytest.raises(StepError, match="never follow"):
         analyse(wave)
 
 
 def test_short_run_fails():
     with pytest.raises(StepError, match="before any step"):
         analyse(clock_run(UP, periods=2))
+
+
+def test_squeezed_pulse_pairs_by_count_with_runts_kept():
+    # the 20th ckd rising edge lands 50 ps late, leaving a pulse of 33 ps
+    def squeeze(rises, falls):
+        rises[19] += 50e-12
+
+    wave = clock_run(UP, shift=squeeze)
+    records, runts, _ = delay_steps.edges(wave, UP, VDD, PERIOD, START, FLIGHT, keep_runts=True)
+    assert runts == 0
+    late = [r for r in records if r.signal == "ckd" and r.direction > 0
+            and r.delay > r.codes[-1] * 2e-12 + 200e-12 + 10e-12]
+    assert len(late) == 1
+    assert late[0].delay == pytest.approx(linear(late[0].codes[0]) + 50e-12, abs=0.5e-12)
+    # without, the runt goes and the count no longer pairs
+    with pytest.raises(StepError, match="cannot be paired"):
+        delay_steps.edges(wave, UP, VDD, PERIOD, START, FLIGHT)
+
+
+def notch(wave, signal, centre, width=20e-12):
+    """A pulse of the other level, width long, at centre."""
+    t = wave["time"]
+    inside = np.abs(t - centre) < width / 2
+    level = wave[signal][np.searchsorted(t, centre)]
+    wave[signal] = np.where(inside, VDD - level, wave[signal])
+
+
+def test_runt_before_the_line_settles_is_not_counted():
+    # the first ckd edge launched after START arrives after 0.6 ns
+    wave = clock_run(UP)
+    notch(wave, "v(ckd)", 0.45e-9)
+    assert analyse(wave)[1] == 0
+    times, _ = delay_steps.crossings(wave["time"], wave["v(ckd)"], VDD / 2)
+    later = times[times > 3e-9]
+    notch(wave, "v(ckd)", 0.5 * (later[0] + later[1]))
+    assert analyse(wave)[1] == 1

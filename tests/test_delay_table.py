@@ -15,7 +15,7 @@ def run(*args, env=None):
 
 def test_linear(cases):
     result = figures(read_table(cases / "delay_linear.txt"))
-    assert result["range_ps"] == pytest.approx(127 * 1.25, abs=1e-9)
+    assert result["range_ps"] == pytest.approx(94 * 1.25, abs=1e-9)
     assert result["largest_step_ps"] == pytest.approx(1.25, abs=1e-9)
     assert result["reversals"] == 0
 
@@ -24,13 +24,13 @@ def test_one_reversal(cases):
     result = figures(read_table(cases / "delay_one_reversal.txt"))
     assert result["reversals"] == 1
     assert result["largest_step_ps"] == pytest.approx(1.75, abs=1e-9)
-    assert result["range_ps"] == pytest.approx(157.5, abs=1e-9)
+    assert result["range_ps"] == pytest.approx(116.25, abs=1e-9)
 
 
 def test_large_step(cases):
     result = figures(read_table(cases / "delay_large_step.txt"))
     assert result["largest_step_ps"] == pytest.approx(8.25, abs=1e-9)
-    assert result["range_ps"] == pytest.approx(127 * 1.25 + 7, abs=1e-9)
+    assert result["range_ps"] == pytest.approx(94 * 1.25 + 7, abs=1e-9)
     assert result["reversals"] == 0
 
 
@@ -38,20 +38,20 @@ def test_large_step(cases):
 def test_largest_of_unequal_steps(cases, name):
     result = figures(read_table(cases / name))
     assert result["largest_step_ps"] == pytest.approx(5.0, abs=1e-9)
-    assert result["range_ps"] == pytest.approx(133.0, abs=1e-9)
+    assert result["range_ps"] == pytest.approx(100.0, abs=1e-9)
 
 
 def test_flat_step_counts_as_reversal():
-    delays = [100.0 + k for k in range(128)]
+    delays = [100.0 + k for k in range(95)]
     delays[90] = delays[89]
     delays[91:] = [d - 1 for d in delays[91:]]
     assert figures(delays)["reversals"] == 1
 
 
 def test_falling_table_gives_negative_range():
-    result = figures([300.0 - 2 * k for k in range(128)])
-    assert result["range_ps"] == pytest.approx(-254.0, abs=1e-9)
-    assert result["reversals"] == 127
+    result = figures([300.0 - 2 * k for k in range(95)])
+    assert result["range_ps"] == pytest.approx(-188.0, abs=1e-9)
+    assert result["reversals"] == 94
 
 
 @pytest.mark.parametrize("name, message", [
@@ -73,7 +73,7 @@ def test_bad_tables_fail(cases, name, message):
 def test_prints_figures(cases):
     done = run(cases / "delay_linear.txt")
     assert done.returncode == 0, done.stderr
-    assert done.stdout.split("\n")[:3] == ["range_ps = 158.7500", "largest_step_ps = 1.2500", "reversals = 0"]
+    assert done.stdout.split("\n")[:3] == ["range_ps = 117.5000", "largest_step_ps = 1.2500", "reversals = 0"]
 
 
 def test_reads_run_folder(cases, scratch):
@@ -87,3 +87,14 @@ def test_no_table_given():
     done = run(env={"PATH": "/usr/bin:/bin"})
     assert done.returncode != 0
     assert "SIGNOFF_DIR" in done.stderr
+
+
+def test_table_of_another_length(cases, scratch):
+    longer = scratch / "longer.txt"
+    longer.write_text("".join(f"{k} {150 + 1.25 * k:.4f}\n" for k in range(128)))
+    assert len(read_table(longer, codes=None)) == 128
+    with pytest.raises(TableError, match="not one of 0 to 94"):
+        read_table(longer)
+    assert len(read_table(cases / "delay_linear.txt", codes=None)) == 95
+    with pytest.raises(TableError, match="1 codes missing: 40"):
+        read_table(cases / "delay_missing_code.txt", codes=None)

@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from golane import detector, energy, prbs, spice, stimulus  # noqa: E402
-from golane.codes import MIDDLE_TRIM  # noqa: E402
+from golane.codes import MIDDLE_TRIM, thermometer  # noqa: E402
 
 UI = 1.0 / 12e9
 EDGE = 25e-12
@@ -40,7 +40,7 @@ T_END = SETTLE + WORDS * WORD + 0.2e-9
 TRACKING = 0.25
 
 # middle of the delay line's range
-DELAY_CODE = 64
+DELAY_CODE = 47
 
 # each process starts its data at another PRBS7 phase, so that the samplers meet other
 # patterns at each clock phase; the second releases rx_divider one ckd period later
@@ -123,7 +123,13 @@ xrstrx 0 vdd_logic rst_in rst_rx BUFx2_ASAP7_75t_R
 * clock receiver with 17 more lanes' inputs, the lane's delay line at a fixed code
 xckrx padc_rx ck_rx ckb_rx vdd_rx 0 clock_receiver
 xfan ck_rx ckb_rx vdd_load 0 clock_fanout
-xdl ck_rx ckb_rx code0 code1 code2 code3 code4 code5 code6 ckd ckdb vdd_rx 0 delay_line
+xdl ck_rx ckb_rx u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16
++ u17 u18 u19 u20 u21 u22 u23 u24 u25 u26 u27 u28 u29 u30 u31 u32
++ u33 u34 u35 u36 u37 u38 u39 u40 u41 u42 u43 u44 u45 u46 u47 u48
++ u49 u50 u51 u52 u53 u54 u55 u56 u57 u58 u59 u60 u61 u62 u63 u64
++ u65 u66 u67 u68 u69 u70 u71 u72 u73 u74 u75 u76 u77 u78 u79 u80
++ u81 u82 u83 u84 u85 u86 u87 u88 u89 u90 u91 u92 u93 u94
++ ckd ckdb vdd_rx 0 delay_line
 
 * samplers straight from ckd and ckdb, the divider, and the deserialisers' input stages
 xse pad_rx ref ckd cal trime0 trime1 trime2 trime3 trime4 qe vdd_rx 0 sampler
@@ -206,7 +212,7 @@ def deck(env, run, vdd, bias):
     include += [f".include {ROOT / path}" for path in LIBRARY]
     lines = [f"vdata data_src 0 {source}",
              f".ic v(xcp.bias)={bias['bias']:.6f} v(xcp.biasf)={bias['biasf']:.6f}"]
-    lines += bus("code", DELAY_CODE, 7)
+    lines += [tie(pin, on) for pin, on in thermometer(DELAY_CODE)]
     lines += bus("trime", MIDDLE_TRIM, 5)
     lines += bus("trimo", MIDDLE_TRIM, 5)
     lines.append(tie("cal", 0))

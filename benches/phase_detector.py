@@ -25,14 +25,15 @@ EDGE = 25e-12
 SWING = 0.35
 
 # timing. the clock period is 2 UI plus DRIFT, so the phase walks DRIFT a ckd period; the
-# detector and the samplers are judged after SETTLE, over more than one UI of walk
+# detector and the samplers are judged after SETTLE. The walk covers 1.5 UI, so whatever the
+# start phase the detector's zero has a quarter of a UI of walk on both sides somewhere
 T_RAMP = 0.1e-9
 T_RESET = 5 * UI
 T_DATA = 4 * UI
 SETTLE = 3.0e-9
-WORDS = 11
+WORDS = 12
 WORD = 16 * UI
-SWEEP_UI = 1.1
+SWEEP_UI = 1.5
 DRIFT = SWEEP_UI * UI / (8 * WORDS)
 T_END = SETTLE + WORDS * WORD + 0.2e-9
 
@@ -173,10 +174,11 @@ def data_bits(offset):
 
 # the pump's switched-capacitor bias settles over about 10 ns, longer than the rest of the
 # bench needs, so a pump-only run of BIAS_WORDS words at the corner finds its level and the
-# sweep starts from it, as in a link that has run since reset
+# sweep starts from it, as in a link that has run since reset. rst is driven through an
+# inverter, so its source is low for the 2 UI of each word's reset
 BIAS_WORDS = 30
 BIAS_DECK = """
-vrst rst_src 0 pulse(0 {vdd} 0 20p 20p {2*ui-20p} {16*ui})
+vrst rst_src 0 pulse({vdd} 0 0 20p 20p {2*ui-20p} {16*ui})
 rrst rst_src rst_in 100
 xrst 0 vdd_pd rst_in rst_cp INVx2_ASAP7_75t_R
 vpd vdd_pd 0 {vdd}

@@ -23,13 +23,20 @@ Nbgn ckpbn0 vdd ckpbn vss nmos_rvt nfin=2
 Nbgp ckpbn0 vss ckpbn vdd pmos_rvt nfin=2
 
 * latch clocks
-Nlmp lckm ckp vdd vdd pmos_rvt nfin=2
-Nlmn lckm ckp vss vss nmos_rvt nfin=2
+* two inverters hold the latches open a few ps after up closes, so that a transition just
+* before the closing edge is still caught by the other set's latch and does not wrap to a
+* whole-ui up pulse
+Nldp lckd ckp vdd vdd pmos_rvt nfin=2 $ loads ckp as the spare loads ckpb
+Nldn lckd ckp vss vss nmos_rvt nfin=2
+Nlep lcke lckd vdd vdd pmos_rvt nfin=1
+Nlen lcke lckd vss vss nmos_rvt nfin=1
+Nlmp lckm lcke vdd vdd pmos_rvt nfin=2
+Nlmn lckm lcke vss vss nmos_rvt nfin=2
 Nlcp lck lckm vdd vdd pmos_rvt nfin=6 $ clocks ten latches
 Nlcn lck lckm vss vss nmos_rvt nfin=6
 Nlbp lckb lck vdd vdd pmos_rvt nfin=6
 Nlbn lckb lck vss vss nmos_rvt nfin=6
-Nspp spare ckpb vdd vdd pmos_rvt nfin=2 $ loads ckpb as the lck inverter loads ckp
+Nspp spare ckpb vdd vdd pmos_rvt nfin=2 $ loads ckpb as the latch clock inverter loads ckp
 Nspn spare ckpb vss vss nmos_rvt nfin=2
 
 * retiming latches
@@ -247,18 +254,37 @@ Nupn0 up upan up0 vss nmos_rvt nfin=3
 Nupn1 up0 upbn vss vss nmos_rvt nfin=3
 
 * dn
-Ndap0 dnan dncka vdd vdd pmos_rvt nfin=1 $ weak against the large dn gate, so that dn opens about 10 ps after up closes
-Ndap1 dnan reta vdd vdd pmos_rvt nfin=1
-Ndan0 dnan dncka dnan0 vss nmos_rvt nfin=1
-Ndan1 dnan0 reta vss vss nmos_rvt nfin=1
-Ndbp0 dnbn dnckb vdd vdd pmos_rvt nfin=1
-Ndbp1 dnbn retb vdd vdd pmos_rvt nfin=1
-Ndbn0 dnbn dnckb dnbn0 vss nmos_rvt nfin=1
-Ndbn1 dnbn0 retb vss vss nmos_rvt nfin=1
-Ndnp0 dn dnan vdd vdd pmos_rvt nfin=7
-Ndnp1 dn dnbn vdd vdd pmos_rvt nfin=7
-Ndnn0 dn dnan dn0 vss nmos_rvt nfin=7
-Ndnn1 dn0 dnbn vss vss nmos_rvt nfin=7
+* dn is sized as up, so that both pulses lose alike to the gates' unequal rise and fall
+* delays. Its window and transition flag both pass two inverters, which delay its edges
+* alike and keep it clear of the up pulse it follows when ckp falls with ckpb rising
+Nwap0 dnckai dncka vdd vdd pmos_rvt nfin=1
+Nwan0 dnckai dncka vss vss nmos_rvt nfin=1
+Nwap1 dnckad dnckai vdd vdd pmos_rvt nfin=2
+Nwan1 dnckad dnckai vss vss nmos_rvt nfin=2
+Nwbp0 dnckbi dnckb vdd vdd pmos_rvt nfin=1
+Nwbn0 dnckbi dnckb vss vss nmos_rvt nfin=1
+Nwbp1 dnckbd dnckbi vdd vdd pmos_rvt nfin=2
+Nwbn1 dnckbd dnckbi vss vss nmos_rvt nfin=2
+Nrap0 retai reta vdd vdd pmos_rvt nfin=1
+Nran0 retai reta vss vss nmos_rvt nfin=1
+Nrap1 retad retai vdd vdd pmos_rvt nfin=2
+Nran1 retad retai vss vss nmos_rvt nfin=2
+Nrbp0 retbi retb vdd vdd pmos_rvt nfin=1
+Nrbn0 retbi retb vss vss nmos_rvt nfin=1
+Nrbp1 retbd retbi vdd vdd pmos_rvt nfin=2
+Nrbn1 retbd retbi vss vss nmos_rvt nfin=2
+Ndap0 dnan dnckad vdd vdd pmos_rvt nfin=2
+Ndap1 dnan retad vdd vdd pmos_rvt nfin=2
+Ndan0 dnan dnckad dnan0 vss nmos_rvt nfin=2
+Ndan1 dnan0 retad vss vss nmos_rvt nfin=2
+Ndbp0 dnbn dnckbd vdd vdd pmos_rvt nfin=2
+Ndbp1 dnbn retbd vdd vdd pmos_rvt nfin=2
+Ndbn0 dnbn dnckbd dnbn0 vss nmos_rvt nfin=2
+Ndbn1 dnbn0 retbd vss vss nmos_rvt nfin=2
+Ndnp0 dn dnan vdd vdd pmos_rvt nfin=3 $ drives the pump
+Ndnp1 dn dnbn vdd vdd pmos_rvt nfin=3
+Ndnn0 dn dnan dn0 vss nmos_rvt nfin=3
+Ndnn1 dn0 dnbn vss vss nmos_rvt nfin=3
 
 cw_dinn dinn vss {0.15f*wire}
 cw_dinb dinb vss {0.15f*wire}
@@ -268,6 +294,8 @@ cw_ckpn0 ckpn0 vss {0.15f*wire}
 cw_ckpn ckpn vss {0.15f*wire}
 cw_ckpbn0 ckpbn0 vss {0.15f*wire}
 cw_ckpbn ckpbn vss {0.15f*wire}
+cw_lckd lckd vss {0.15f*wire}
+cw_lcke lcke vss {0.15f*wire}
 cw_lckm lckm vss {0.15f*wire}
 cw_lck lck vss {0.15f*wire}
 cw_lckb lckb vss {0.15f*wire}
@@ -394,6 +422,14 @@ cw_dnan0 dnan0 vss {0.15f*wire}
 cw_dnbn dnbn vss {0.15f*wire}
 cw_dnbn0 dnbn0 vss {0.15f*wire}
 cw_dn0 dn0 vss {0.15f*wire}
+cw_dnckai dnckai vss {0.15f*wire}
+cw_dnckad dnckad vss {0.15f*wire}
+cw_dnckbi dnckbi vss {0.15f*wire}
+cw_dnckbd dnckbd vss {0.15f*wire}
+cw_retai retai vss {0.15f*wire}
+cw_retad retad vss {0.15f*wire}
+cw_retbi retbi vss {0.15f*wire}
+cw_retbd retbd vss {0.15f*wire}
 cw_up up vss {0.15f*wire}
 cw_dn dn vss {0.15f*wire}
 

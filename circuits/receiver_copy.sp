@@ -26,11 +26,11 @@ Nbot bot en vss vss nmos_rvt nfin=16 $ keeps the divider bottom within 15 mV of 
 Ntail tail enb vdd vdd pmos_rvt nfin=12
 Nin mir att tail vdd pmos_rvt nfin=8
 Nref out mid tail vdd pmos_rvt nfin=8
-Nld mir mir vss vss nmos_rvt nfin=2
-Nlo out mir vss vss nmos_rvt nfin=4
+Nld mir mir vss vss nmos_rvt nfin=5 $ mirror as data_receiver's
+Nlo out mir vss vss nmos_rvt nfin=6
 Noff out enb vss vss nmos_rvt nfin=1
-Np1 outb out vdd vdd pmos_rvt nfin=3
-Nn1 outb out vss vss nmos_rvt nfin=1
+Np1 outb out vdd vdd pmos_rvt nfin=2 $ as data_receiver, so that ckp keeps its duty cycle
+Nn1 outb out vss vss nmos_rvt nfin=2
 Np2 outd outb vdd vdd pmos_rvt nfin=1 $ two small stages delay ckp by the samplers' aperture and the receiver's slower line edge
 Nn2 outd outb vss vss nmos_rvt nfin=1
 Np3 outdb outd vdd vdd pmos_rvt nfin=3
@@ -42,11 +42,11 @@ Nn4 ckp outdb vss vss nmos_rvt nfin=4
 Ntailb tailb enb vdd vdd pmos_rvt nfin=12
 Ninb mirb attb tailb vdd pmos_rvt nfin=8
 Nrefb outc mid tailb vdd pmos_rvt nfin=8
-Nldb mirb mirb vss vss nmos_rvt nfin=2
-Nlob outc mirb vss vss nmos_rvt nfin=4
+Nldb mirb mirb vss vss nmos_rvt nfin=5
+Nlob outc mirb vss vss nmos_rvt nfin=6
 Noffb outc enb vss vss nmos_rvt nfin=1
-Np1b outcb outc vdd vdd pmos_rvt nfin=3
-Nn1b outcb outc vss vss nmos_rvt nfin=1
+Np1b outcb outc vdd vdd pmos_rvt nfin=2
+Nn1b outcb outc vss vss nmos_rvt nfin=2
 Np2b outcd outcb vdd vdd pmos_rvt nfin=1
 Nn2b outcd outcb vss vss nmos_rvt nfin=1
 Np3b outcdb outcd vdd vdd pmos_rvt nfin=3

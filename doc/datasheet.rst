@@ -219,14 +219,14 @@ odd and even stages, which keeps ``ckd``'s duty cycle from moving with the code.
 units load a stage, so the clock still passes the line at the last code at ss with every wire
 load doubled.
 
-Figures from ``benches/delay_line.py`` in the sign-off run of ``.ci/run`` on a clean clone on
-2026-12-20, schematic, wire = 1: the table from steps
+Figures from ``benches/delay_line.py`` run at each corner on 2026-12-20 (schematic, wire = 1,
+the line of 24 stages a half; the sign-off run's figures are in the README): the table from steps
 up on a running 6 GHz clock, steps down at every phase of the clock, and the clock path from the
-pad (clock receiver with the 17-lane fan-out and the line) at codes 0, 64 and 127 at the four
+pad (clock receiver with the 17-lane fan-out and the line) at codes 0, 47 and 94 at the four
 corners of the supply and temperature box. ``ckd`` and ``ckdb`` are loaded with the real
 ``rx_divider`` and kit inverters, about 10 fF each. The duty cycles come from
 ``benches/clock_path.sp`` (the clock receiver behind a 4 dB stand-in for the trace, its own delay
-line at code 64 and 17 more delay-line input stages).
+line at code 47 and 17 more delay-line input stages).
 
 .. list-table::
    :header-rows: 1
@@ -236,54 +236,51 @@ line at code 64 and 17 more delay-line input stages).
      - ss
      - ff
    * - delay-line range (ps)
-     - 218.8
-     - 276.6
-     - 194.8
+     - 231.5
+     - 297.9
+     - 203.3
    * - largest step (ps)
-     - 3.13
-     - 3.92
-     - 2.80
+     - 2.95
+     - 3.86
+     - 2.64
    * - reversals
      - 0
      - 0
      - 0
    * - clock path drift over the supply and temperature box at the lock code (ps)
-     - 52.2
-     - 58.6
-     - 45.5
+     - 59.2
+     - 67.2
+     - 51.3
    * - headroom, range less one UI and twice the drift (ps)
-     - 31.1
-     - 76.1
-     - 20.5
+     - 29.8
+     - 80.3
+     - 17.3
    * - edges more than a step off at code steps, runt pulses
-     - 168, 0
-     - 184, 0
-     - 145, 0
-   * - worst edge beyond a step (ps)
-     - 6.39
-     - 9.86
-     - 5.60
+     - 0, 0
+     - 0, 0
+     - 0, 0
    * - ``ck`` and ``ckd`` duty cycle with 18 delay-line inputs (%)
-     - 50.37, 50.75
-     - 50.53, 50.86
-     - 50.33, 50.71
+     - 50.37, 50.66
+     - 50.53, 50.93
+     - 50.33, 50.52
 
-The code-step figures are not met (row delay_glitches, pending). Most misplaced edges are at
-fine carries, about half a picosecond beyond a local step of 0.6 to 0.7 ps; the worst are at the
-carries into the coarse groups, where the coarse line leaves a few picoseconds after the fine
-lines join. The first line, with one code register and the fine banks ahead of the coarse
-groups, gave 47 glitches with the worst 37 ps off and a headroom of -91 ps at tt in the same
-bench. At ss the delay line takes 0.021 pJ/bit (clock_path bench).
+No code step on a running clock moved an edge further than a step or left a runt pulse at
+rx_divider's input, over every step up and down (row delay_glitches). The banked line before it
+(a code register, fine banks and coarse groups) misplaced 145 to 184 edges at the carries, the
+worst 5.6 to 9.9 ps beyond a step, and the first line, with one code register, 47 with the worst
+37 ps off (design notes). At ss with every wire load doubled the 24-stage line spans 357.0 ps,
+largest step 4.80 ps, no reversal. At ss the delay line at code 47 takes 0.025 pJ/bit (clock_path bench, 2026-12-20).
 
 Detector path
 -------------
 
-Figures from ``benches/phase_detector.py`` on 2026-12-20, schematic, wire = 1: the clock from a
-50 ohm source at the pad through the clock receiver with its fan-out, the delay line at code 64,
-both samplers on ``ckd`` and ``ckdb``, the receiver copy, ``rx_divider`` and the detector's word
-logic; PRBS7 through the coupled channel; the clock walking 0.87 ps a period against the data
-over 11 words, once for each reset phase of the divider. The charge pump is biased from a 42 fF
-capacitor switched once a word, so its current follows the capacitors.
+Figures from ``benches/phase_detector.py`` run through ``signoff sim`` at each corner on
+2026-12-20, schematic, wire = 1: the clock from a 50 ohm source at the pad through the clock
+receiver with its fan-out, the thermometer delay line at code 47, both samplers on ``ckd`` and
+``ckdb``, the receiver copy, ``rx_divider`` and the detector's word logic; PRBS7 through the
+coupled channel; the clock walking 1.5 UI against the data over 12 words, once for each reset
+phase of the divider. The charge pump is biased from a 42 fF capacitor switched once a word, so
+its current follows the capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -293,33 +290,30 @@ capacitor switched once a word, so its current follows the capacitors.
      - ss
      - ff
    * - zero crossing from the samplers' pass-range centre, two word phases (ps)
-     - +5.49, -10.51
-     - +11.62, +14.50
-     - +5.97, +6.76
+     - +8.12, +8.81
+     - +4.68, +5.52
+     - +8.80, -0.77
    * - gain (mV/ps a word)
-     - 7.69
-     - 6.27
-     - 10.42
-   * - overlapping UP and DN within a quarter UI of lock
+     - 11.21
+     - 6.59
+     - 9.69
+   * - overlapping UP and DN within a quarter UI of the zero
      - 0
-     - 0
+     - 2
      - 0
    * - samplers' pass range (UI)
-     - 0.92
-     - 0.93
-     - 0.82
+     - 0.94
+     - 0.94
+     - 0.81
    * - detector path energy (pJ/bit)
-     - 0.023
-     - 0.016
-     - 0.036
+     - 0.026
+     - 0.019
+     - 0.037
 
-The tt column is from the sign-off run of ``.ci/run`` on 2026-12-20 with the new delay line. The
-ss column is from a run with the first delay line, and the ff column from a run with the first
-delay line before the receivers' mirror gain went from 1 to 2. With the new delay line the
-bench failed at ss (the clock walk found no zero crossing) and at ff (ngspice stopped with a time
-step too small) in the sign-off run, so rows detector_gain and detector_overlaps stand pending
-there. The zero crossing misses the 4 ps of row phase_offset (pending, three recorded attempts),
-and each fit uses three to five words, so the figure scatters by several picoseconds.
+The zero crossing misses the 4 ps of row phase_offset (pending, four recorded attempts), and
+at ss two UP and DN intervals overlap near the zero (row detector_overlaps, pending). Each fit
+uses four to seven words, so the figure scatters by several picoseconds between the two
+word-clock phases. The sign-off run's figures, wire = 2 included, are in the README.
 
 Lane
 ----

@@ -299,12 +299,43 @@ Zero crossing at ss
    and 1.73 before, and the phase_detector bench measures 7.69, 6.27 and 10.42 mV/ps a word.
 
 Phase detector bench with the new delay line
-   In the sign-off run with the new delay line the phase_detector bench measured tt as before,
-   but at ss its clock walk found no zero crossing (the net charge never turned from negative to
-   positive) and at ff ngspice stopped with a time step too small and a singular matrix. Neither
-   cause is traced. The new line's delay at code 64 is about 150 ps shorter at ss than the first
-   line's, which moves where the walk starts against the data. Rows detector_gain and
-   detector_overlaps stand pending at ss and ff.
+   In the sign-off run with the banked delay line the phase_detector bench measured tt, but at
+   ss its clock walk found no zero crossing (the net charge never turned from negative to
+   positive) and at ff ngspice stopped with a time step too small. With the thermometer line at
+   code 47 the same detector failed at all three corners (phase_detector bench, 2026-12-20):
+   the net a transition was positive over nearly the whole walk. Three causes were found, below;
+   with all three mended the bench measures every corner at wire = 1, and the ff run went
+   through with the trapezoidal solver at a 2 ps step.
+
+Pump reset at ss
+   The word logic resets the pump from the comparator's decision to the next rising edge of
+   ``ck``, and at ss that left a pulse of 38 to 43 ps; ``rstd`` reached only 0.50 V of 0.665 V
+   and vup and vdn kept most of the last word's charge (vup never fell below 0.45 V in later
+   words), so every word's net carried the words before it. ``hold`` now passes three buffers
+   instead of one (``benches/lib/detector_logic.sp``), which lengthens the reset by about
+   40 ps at ss. The bench's pump-only pre-run had its reset source inverted as well, holding
+   the pump in reset for 14 UI of every 16; its source is now low for 2 UI a word, as the
+   inverter behind it expects.
+
+Data receiver threshold
+   Through the channel, the data receiver's rising edges reached ``din_pd`` 35 to 44 ps after the
+   pad crossed ref and its falling edges 14 to 32 ps after (tt, ss, ff), and the rising delay
+   spread over 12 ps at ff with the pattern. The mirror gain of 2 sets the switching point where
+   the ref side carries two thirds of the tail, above ref, so rising inputs switch late and
+   falling ones early. A mirror of 5 and 6 fins (gain 1.2) and a 2:2 first inverter bring the
+   two within 6 ps at all three corners (skew +0.8, -5.8 and +5.0 ps, rising spread 2 to 3 ps)
+   in a deck of the receiver alone behind the channel, and the receiver copy takes the same
+   mirror. At gain 1 ``out`` stayed high.
+
+Latch clock and DN
+   A transition just before UP's closing edge could be missed by the other set's retiming
+   latch and wrap to a whole-UI UP pulse. Two inverters now hold the latches open a few ps after
+   UP closes. DN was driven by a 1-fin gate into a 7-fin output so that it opened about 10 ps
+   after UP closed; it is now sized as UP, and its window and transition flag pass two
+   inverters each, so that UP and DN lose alike to the gates' unequal rise and fall delays.
+   With these alone, at tt the net a transition turned from negative to positive about 8 to
+   13 ps after the samplers' centre instead of staying positive (a fit made by hand to the
+   words of that run; the bench's own fit found too few words near the zero).
 
 Weak fill switch
    With a 2-fin rvt switch filling the bias capacitor, it reached only 80% of the bias voltage

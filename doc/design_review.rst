@@ -26,7 +26,7 @@ run that belongs to later work is named as such and listed in ``signoff/pending`
        swing and edge rate. The samplers take ``ckd`` directly (``benches/lane.sp``).
      - Lane bench at every corner (rows lane_prbs_typical, lane_prbs), and the phase_detector
        bench with the samplers on their real clock path (row phase_offset, measured and not met,
-       pending with three recorded attempts).
+       pending with four recorded attempts).
    * - R2
      - major
      - UP then DN lasts 1.5 UI while transitions can be 1 UI apart, so pulses overlapped on half
@@ -34,7 +34,8 @@ run that belongs to later work is named as such and listed in ``signoff/pending`
      - The detector accepts transitions retimed on one clock edge per word and alternates the
        edge each word, so accepted transitions are at least 2 UI apart.
      - phase_detector bench, row detector_overlaps (UP and DN intervals that overlap within a
-       quarter UI of lock) at tt, ss and ff.
+       quarter UI of the zero) at tt, ss and ff: 0 except 2 at ss with wire = 1, not traced yet
+       (pending).
    * - R3
      - major
      - Comparator offset and a 2:1 current-mirror error each move the lock point by about
@@ -43,9 +44,9 @@ run that belongs to later work is named as such and listed in ``signoff/pending`
        (``circuits/charge_pump.sp``), biased from a capacitor of the pump's own kind switched once
        a word, so the gain holds over corners. Training checks each lane's margin at its lock
        code instead of trimming the phase (architecture, Margin check in training).
-     - phase_detector bench, row detector_gain (at least 6 mV/ps a word; 7.69 at tt in the
-       sign-off run, 6.27 and 10.42 at ss and ff with the first delay line; with the new line the
-       bench failed at ss and ff, pending). The logic bench with a detector offset in the model and the detector's
+     - phase_detector bench, row detector_gain (at least 6 mV/ps a word): 11.21, 6.59 and
+       9.69 at tt, ss and ff with wire = 1, 13.71, 8.64 and 6.46 with wire = 2 (runs of
+       2026-12-20, schematic). The logic bench with a detector offset in the model and the detector's
        spread over fixed seeds are later work.
    * - R4
      - major

@@ -234,17 +234,18 @@ def words(t, ckd, dn, vup, vdn, clk, vdd, t_from, grid):
     return Words(np.array(phase), np.array(net), np.array(pulses))
 
 
-def zero_crossing(found, ui, window=0.25, side=2):
+def zero_crossing(found, ui, window=0.25, least=4):
     """Phase, modulo one UI, at which the net per transition turns from negative to positive.
 
-    Words with accepted transitions are folded onto one UI and ordered by phase. The crossing
-    is the negative-to-positive change of sign with the longest runs of negative words before
-    it and positive words after it; a rise across most of the range is the wrap, where UP
-    jumps from a whole UI to none, and is not taken. A straight line through the two words
-    around it and up to side more on each side within window UI gives the zero and the gain.
-    Earlier words count only while their net lies below the first negative one's, because a
-    word whose transitions straddle the wrap lies above it. gain_pulse and gain_word are in volts a second of phase; gain_word scales the
-    gain a transition by the mean count of accepted transitions a word.
+    Words with accepted transitions are folded onto one UI and ordered by phase, so a walk of
+    more than one UI adds words around every phase. The crossing is the negative-to-positive
+    change of sign with the longest runs of negative words before it and positive words after
+    it; a rise across most of the range is the wrap, where UP jumps from a whole UI to none,
+    and is not taken. Every word within window UI of it is fitted with a straight line, and
+    the fit is repeated once around the zero of the first. Fewer than least words in the
+    window is an error, because two or three scattered words give no usable slope.
+    gain_pulse and gain_word are in volts a second of phase; gain_word scales the gain a
+    transition by the mean count of accepted transitions a word.
     """
     phase = np.asarray(found.phase, dtype=float)
     net = np.asarray(found.net, dtype=float)
@@ -256,7 +257,7 @@ def zero_crossing(found, ui, window=0.25, side=2):
     used = pulses > 0
     if np.any(~np.isfinite(phase[used])):
         raise DetectorError("a word with transitions has no phase")
-    if used.sum() < 4:
+    if used.sum() < least:
         raise DetectorError(f"only {int(used.sum())} words with transitions")
     x = phase[used] % 1.0
     y = net[used] / pulses[used]
@@ -282,30 +283,22 @@ def zero_crossing(found, ui, window=0.25, side=2):
     if best is None:
         raise DetectorError("the net charge never turns from negative to positive")
     _, k, j = best
-    guess = x[k] + ((x[j] - x[k]) % 1.0) * (-y[k]) / (y[j] - y[k])
+    zero = x[k] + ((x[j] - x[k]) % 1.0) * (-y[k]) / (y[j] - y[k])
 
-    chosen = [k, j]
-    for start, step in ((k, -1), (j, 1)):
-        here = start
-        for _ in range(side):
-            there = (here + step) % count
-            if step < 0:
-                # toward the wrap the net falls further; a word that straddles it does not
-                inside = y[there] <= y[k]
-            else:
-                inside = y[there] >= 0
-            if there in chosen or not inside or abs(wrap(x[there] - guess)) > window:
-                break
-            chosen.append(there)
-            here = there
-    offsets = wrap(x[chosen] - guess)
-    slope, intercept = np.polyfit(offsets, y[chosen], 1)
-    if not slope > 0:
-        raise DetectorError("the net charge falls with phase near its zero crossing")
-    zero = (guess - intercept / slope) % 1.0
+    for _ in range(2):
+        offsets = wrap(x - zero)
+        chosen = np.abs(offsets) <= window
+        if chosen.sum() < least:
+            raise DetectorError(f"only {int(chosen.sum())} words within {window} UI of the zero")
+        slope, intercept = np.polyfit(offsets[chosen], y[chosen], 1)
+        if not slope > 0:
+            raise DetectorError("the net charge falls with phase near its zero crossing")
+        zero = (zero - intercept / slope) % 1.0
+    offsets = wrap(x - zero)
+    chosen = np.abs(offsets) <= window
     gain_pulse = slope / ui
     return Crossing(float(zero), float(gain_pulse), float(gain_pulse * pulses.mean()),
-                    len(chosen), offsets, y[chosen], float(pulses.mean()))
+                    int(chosen.sum()), offsets[chosen], y[chosen], float(pulses.mean()))
 
 
 def pooled_gain(crossings, ui):

@@ -225,3 +225,24 @@ def test_words_missing_clock_fails():
     dn = square(t, 2 * UI, 0.2e-9, 0.7)
     with pytest.raises(detector.DetectorError, match="ckd edges"):
         detector.words(t, flat, dn, flat, flat, clk, 0.7, 0.0, detector.Grid(0.0, UI))
+
+
+def test_zero_crossing_fits_every_word_near_the_zero_of_a_long_walk():
+    phases = sweep(24, 0.1, 1.5)
+    pulses = np.full(24, 3)
+    words = sawtooth(phases, 0.42, 0.09, pulses)
+    # alternate words pulled up and down, as pattern jitter does
+    words.net[:] += 0.006 * pulses * np.where(np.arange(24) % 2, 1.0, -1.0)
+    found = detector.zero_crossing(words, UI)
+    assert found.words > 4
+    assert found.zero == pytest.approx(0.42, abs=0.01)
+    assert found.gain_pulse == pytest.approx(0.09 / UI, rel=0.15)
+    backward = detector.Words(words.phase[::-1], words.net[::-1], words.pulses[::-1])
+    assert detector.zero_crossing(backward, UI).zero == pytest.approx(found.zero)
+
+
+def test_zero_crossing_with_no_words_near_the_zero_fails():
+    phases = np.array([0.0, 0.05, 0.1, 0.36, 0.48, 0.8, 0.85, 0.9])
+    words = sawtooth(phases, 0.42, 0.09, np.full(8, 2))
+    with pytest.raises(detector.DetectorError, match="within"):
+        detector.zero_crossing(words, UI)

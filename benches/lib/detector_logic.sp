@@ -30,9 +30,14 @@ xclk0 vss vdd decide enable clk0 AND2x2_ASAP7_75t_R
 xclk1 vss vdd clk0 clk1 BUFx2_ASAP7_75t_R
 xclk vss vdd clk1 clk BUFx2_ASAP7_75t_R
 
-* pump reset from the decision to the next rising edge of ck, held while disabled
+* pump reset from the decision until a little after the next rising edge of ck, held while
+* disabled. hold passes three buffers, so that the reset lasts about 80 ps at ss: with one, it
+* lasted 38 to 43 ps there, rstd reached only 0.50 V of 0.665 V, and the pump kept most of the
+* last word's charge
 xhold vss vdd ck markn hold DFFHQNx1_ASAP7_75t_R
-xhold1 vss vdd hold hold1 BUFx2_ASAP7_75t_R
+xhold1 vss vdd hold hold2 BUFx2_ASAP7_75t_R
+xhold2 vss vdd hold2 hold3 BUFx2_ASAP7_75t_R
+xhold3 vss vdd hold3 hold1 BUFx2_ASAP7_75t_R
 xrst vss vdd clk hold1 disable rst AO21x1_ASAP7_75t_R
 
 .ends detector_logic

@@ -32,12 +32,13 @@ rate.
 | channel pulse against the inverse FFT of S21 | at most 3 % | 0.119 % | bench model, `channel` bench at tt, 2026-12-19 |
 | TX driver output resistance, tt / ss / ff | 37.5 to 62.5 ohm | 48.9 / 61.2 / 38.8 ohm | `tx_path` bench, 2026-12-20 |
 | forwarded clock duty cycle at the far end, tt / ss / ff | 49 to 51 % | 50.09 / 49.81 / 50.37 % | `tx_path` bench, 2026-12-20 |
-| delay-line range, tt / ss / ff | at least 104 ps at ff | 218.8 / 276.6 / 194.8 ps | `delay_line` bench, sign-off run of `.ci/run`, 2026-12-20 |
-| delay-line largest step and reversals, tt / ss / ff | at most 6 ps, none | 3.13 / 3.92 / 2.80 ps, none | same runs |
-| tracking headroom: range less one UI and twice the clock path's drift, tt / ss / ff | at least 0 | 31.1 / 76.1 / 20.5 ps | same runs |
-| edges more than a step off at code steps on a running clock, tt / ss / ff | 0 | 168 / 184 / 145, no runt pulse (not met) | same runs |
-| detector zero crossing from the samplers' pass-range centre, worse word phase, tt | within 4 ps | -10.5 ps (not met); the bench failed at ss and ff with the new delay line | `phase_detector` bench, sign-off run, 2026-12-20 |
-| detector gain, tt | at least 6 mV/ps a word | 7.69 (6.27 at ss and 10.42 at ff with the first delay line) | same run |
+| delay-line range, tt / ss / ff | at least 104 ps at ff | 231.5 / 297.9 / 203.3 ps | `delay_line` bench (thermometer line, 24 stages a half) at each corner, 2026-12-20 |
+| delay-line largest step and reversals, tt / ss / ff | at most 6 ps, none | 2.95 / 3.86 / 2.64 ps, none | same runs |
+| tracking headroom: range less one UI and twice the clock path's drift, tt / ss / ff | at least 0 | 29.8 / 80.3 / 17.3 ps | same runs |
+| edges more than a step off at code steps on a running clock, and runt pulses, tt / ss / ff | 0 | 0 / 0 / 0 | same runs |
+| detector zero crossing from the samplers' pass-range centre, worse word phase, tt / ss / ff | within 4 ps | +8.8 / +5.5 / +8.8 ps; +3.6 / +9.6 / +7.0 ps with wire = 2 (not met) | `phase_detector` bench at each corner and wire load through `signoff sim`, 2026-12-20 |
+| detector gain, tt / ss / ff | at least 6 mV/ps a word | 11.21 / 6.59 / 9.69; 13.71 / 8.64 / 6.46 with wire = 2 | same runs |
+| overlapping UP and DN intervals within a quarter UI of the zero, tt / ss / ff | 0 | 0 / 2 / 0 (not met at ss); 0 at every corner with wire = 2 | same runs |
 | charge crossing from pad to ref at a cal edge, pad on 25 ohm, tt / ss / ff | | 0.0035 / 0.025 / 0.0020 fC | `rx_path` bench, 2026-12-20 |
 | PRBS7 errors through the whole lane at 12 Gb/s, aggressors switching, detector on, tt / ss / ff | 0 | 0 / 0 / 0 in 256 bits each | `lane` bench, codes 61 / 65 / 84 |
 | eye height at the sampler input, tt / ss / ff | at least 60 mV at ss | 207.2 / 164.1 / 214.0 mV | same runs |

@@ -331,11 +331,11 @@ every compared bit, the data-mode energy with the detector path counted and the 
 path divided by 16, the TX die's supply ripple, the detector's sign balance and each sampler's
 decision time from eye centre.
 
-Figures from the lane bench in the sign-off run of ``.ci/run`` on a clean clone on 2026-12-20,
-schematic, trapezoidal integration at reltol 5e-4 with a 2 ps largest step, the kit cells as
-capacitance-only netlists, all four lane runs and the block benches side by side on eight
-cores (825 s for the whole of CI). A second CI run of the same commit gave the same figures
-and took 1,200 s, with 7.43 to 8.36 CPU s a compared bit:
+Figures from the lane bench in the sign-off run of ``.ci/run`` on a clean clone of commit d30fb49
+on 2026-12-20, schematic, trapezoidal integration at reltol 5e-4 with a 2 ps largest step, the
+kit cells as capacitance-only netlists, the thermometer delay line, all four lane runs and the
+block benches side by side on eight cores (about 16 ngspice processes at once, so the CPU
+seconds a bit carry that load):
 
 .. list-table::
    :header-rows: 1
@@ -345,54 +345,57 @@ and took 1,200 s, with 7.43 to 8.36 CPU s a compared bit:
      - ss
      - ff
    * - delay code
-     - 32
-     - 70
-     - 89
+     - 65
+     - 61
+     - 51
    * - PRBS7 errors, bits compared
      - 0 of 256
      - 0 of 256
      - 0 of 256
    * - eye height and width at the sampler input
-     - 205.2 mV, 0.828 UI
-     - 164.1 mV, 0.703 UI
-     - 212.3 mV, 0.875 UI
+     - 205.8 mV, 0.828 UI
+     - 164.1 mV, 0.688 UI
+     - 213.9 mV, 0.859 UI
    * - even and odd decisions from eye centre (ps)
-     - +0.3, -1.1
-     - 0.0, -2.5
-     - -1.8, -2.7
+     - +0.79, +1.05
+     - -0.40, -0.33
+     - +0.42, +0.72
    * - data-mode energy, detector on (pJ/bit)
-     - 0.302
-     - 0.241
-     - 0.400
+     - 0.327
+     - 0.261
+     - 0.420
    * - of it the detector path (pJ/bit)
-     - 0.022
-     - 0.015
-     - 0.033
+     - 0.027
+     - 0.021
+     - 0.037
    * - ripple on the TX die's supply (mV peak to peak)
      - 4.5
      - 3.6
      - 6.0
-   * - share of detector signs reading 1, of 14
-     - 0.29
-     - 0.64
-     - 0.57
+   * - share of detector signs reading 1
+     - 1.00 of 14
+     - 0.53 of 15
+     - 1.00 of 14
    * - CPU seconds a compared bit, settle included
-     - 5.40
-     - 5.24
-     - 5.72
+     - 12.76
+     - 12.45
+     - 13.13
 
-With every wire load doubled at ss (code 39) the lane made 0 errors in 256 bits, and the eye at
-the sampler input is 138.4 mV and 0.609 UI (stretch rows). The codes come from the transistor procedure of ``scripts/lane_codes.py``
-(``make codes``): a lane run at code 64 gives each sampler's decision time from eye centre, and
-the delay table of the same corner moves it there, modulo one UI, nearest the middle of the
-line's range. The sign balance shows where the detector's zero lies against the samplers'
-decisions. The detector's offset and gain over corners belong to the phase_detector bench,
-which is not built yet.
+With every wire load doubled at ss (code 44) the lane made 0 errors in 256 bits, the eye at
+the sampler input is 138.1 mV and 0.609 UI (stretch rows), and the decisions sit +0.93 and
++1.01 ps from eye centre (same sign-off run). The codes come from the transistor procedure of ``scripts/lane_codes.py``
+(``make codes``): a lane run at one code gives each sampler's decision time from eye centre,
+and the delay table of the same corner moves it there, modulo one UI, nearest the middle of the
+line's range. The codes above were placed from lane runs on the banked line and the thermometer
+line's tables (``--lane-delay-run``), and the lane runs above confirm them within 1.1 ps. The
+sign balance shows where the detector's zero lies against the samplers' decisions; the
+phase_detector bench measures that offset (Detector path).
 
 A transient run has no device noise, so 0 errors in 256 bits shows that the eye is open, not a
 low error rate. The plots show the eye at the sampler input over the compared bits of each run's
-first process, drawn by ``scripts/plot_lane_eye.py`` (``make plots``) from runs of the same
-deck and codes at tt and ss (attempt 3 of the run cost, whose figures equal the ones above).
+first process, drawn by ``scripts/plot_lane_eye.py`` (``make plots``) from the tt and ss runs
+of the table above (one process's 128 bits, so the height printed in a plot can exceed the
+table's, which folds both processes).
 
 .. image:: img/lane_eye_tt.png
 

@@ -337,6 +337,15 @@ Latch clock and DN
    13 ps after the samplers' centre instead of staying positive (a fit made by hand to the
    words of that run; the bench's own fit found too few words near the zero).
 
+Overlaps at ss
+   With DN's window and flag behind two inverters, DN opens 12 to 32 ps (median 24 ps) after UP
+   closes at ss and lasts 78.7 ps (phase_detector bench in the sign-off run, 2026-12-20). At
+   0.235 UI from the zero UP lasts about 0.74 UI, and the next accepted transition, 2 UI after
+   the last, opens its UP 1 to 3 ps before that DN ends: two overlaps within a quarter UI of the
+   zero at ss with wire = 1 (row detector_overlaps, pending). Not mended yet: DN's lag after UP
+   has to stay short of about 27 ps at ss over every phase of the quarter UI, for example with
+   one inverter instead of two.
+
 Weak fill switch
    With a 2-fin rvt switch filling the bias capacitor, it reached only 80% of the bias voltage
    and the current followed the switch's resistance (1.6 times the tt current at ff). An 8-fin

@@ -18,9 +18,10 @@ Result: zero crossing from the samplers' pass-range centre at the two word-clock
 +8.12 and +8.81 ps at tt, +4.68 and +5.52 ps at ss, +8.80 and -0.77 ps at ff; gain 11.21,
 6.59 and 9.69 mV/ps a word; overlapping UP and DN within a quarter UI of the zero 0, 2 and 0.
 With wire = 2: +1.12 and +3.61 ps at tt, +2.63 and +9.64 ps at ss, -2.17 and +7.04 ps at ff;
-gain 13.71, 8.64 and 6.46 mV/ps a word; no overlaps. The worst offset over both wire loads,
-+9.6 ps at ss with wire = 2, is the row's best figure so far, against 4 ps (attempt 3's worst
-was +14.5 ps at wire = 1). This is the design in the tree.
+gain 13.71, 8.64 and 6.46 mV/ps a word; no overlaps. The row is judged at wire = 1, where the
+worst offset, +8.8 ps at tt, is its best figure so far, against 4 ps (attempt 3's worst was
++14.5 ps); the stretch row at wire = 2 reads +9.6 ps at ss. The sign-off run of 2026-12-20
+gave the same figures. This is the design in the tree.
 
 What the run shows: the zero now lies after the samplers' centre at every corner, by 5 to 9 ps
 at the worse phase, so most of what is left is a fixed lead of the samplers over the

@@ -32,31 +32,30 @@ rate.
 | channel pulse against the inverse FFT of S21 | at most 3 % | 0.119 % | bench model, `channel` bench at tt, 2026-12-19 |
 | TX driver output resistance, tt / ss / ff | 37.5 to 62.5 ohm | 48.9 / 61.2 / 38.8 ohm | `tx_path` bench, 2026-12-20 |
 | forwarded clock duty cycle at the far end, tt / ss / ff | 49 to 51 % | 50.09 / 49.81 / 50.37 % | `tx_path` bench, 2026-12-20 |
-| delay-line range, tt / ss / ff | at least 104 ps at ff | 231.5 / 297.9 / 203.3 ps | `delay_line` bench (thermometer line, 24 stages a half) at each corner, 2026-12-20 |
+| delay-line range, tt / ss / ff | at least 104 ps at ff | 231.5 / 297.9 / 203.3 ps | `delay_line` bench (thermometer line, 24 stages a half), sign-off run of `.ci/run` on commit d30fb49, 2026-12-20 |
 | delay-line largest step and reversals, tt / ss / ff | at most 6 ps, none | 2.95 / 3.86 / 2.64 ps, none | same runs |
 | tracking headroom: range less one UI and twice the clock path's drift, tt / ss / ff | at least 0 | 29.8 / 80.3 / 17.3 ps | same runs |
 | edges more than a step off at code steps on a running clock, and runt pulses, tt / ss / ff | 0 | 0 / 0 / 0 | same runs |
-| detector zero crossing from the samplers' pass-range centre, worse word phase, tt / ss / ff | within 4 ps | +8.8 / +5.5 / +8.8 ps; +3.6 / +9.6 / +7.0 ps with wire = 2 (not met) | `phase_detector` bench at each corner and wire load through `signoff sim`, 2026-12-20 |
+| detector zero crossing from the samplers' pass-range centre, worse word phase, tt / ss / ff | within 4 ps | +8.8 / +5.5 / +8.8 ps; +3.6 / +9.6 / +7.0 ps with wire = 2 (not met) | `phase_detector` bench, same sign-off run |
 | detector gain, tt / ss / ff | at least 6 mV/ps a word | 11.21 / 6.59 / 9.69; 13.71 / 8.64 / 6.46 with wire = 2 | same runs |
 | overlapping UP and DN intervals within a quarter UI of the zero, tt / ss / ff | 0 | 0 / 2 / 0 (not met at ss); 0 at every corner with wire = 2 | same runs |
 | charge crossing from pad to ref at a cal edge, pad on 25 ohm, tt / ss / ff | | 0.0035 / 0.025 / 0.0020 fC | `rx_path` bench, 2026-12-20 |
-| PRBS7 errors through the whole lane at 12 Gb/s, aggressors switching, detector on, tt / ss / ff | 0 | 0 / 0 / 0 in 256 bits each | `lane` bench, codes 61 / 65 / 84 |
-| eye height at the sampler input, tt / ss / ff | at least 60 mV at ss | 207.2 / 164.1 / 214.0 mV | same runs |
-| eye width at the sampler input, tt / ss / ff | at least 0.45 UI at ss | 0.813 / 0.703 / 0.859 UI | same runs |
-| sampler decisions from eye centre, even and odd, tt / ss / ff | | +0.5, +0.6 / +0.7, +0.3 / +0.5, +1.1 ps | same runs |
-| TX plus RX energy in data mode, detector on, forwarded clock over 16 lanes, tt | at most 0.7 pJ/bit | 0.314 pJ/bit, of it 0.024 detector path | same run at tt |
+| PRBS7 errors through the whole lane at 12 Gb/s, aggressors switching, detector on, tt / ss / ff | 0 | 0 / 0 / 0 in 256 bits each | `lane` bench, codes 65 / 61 / 51 on the thermometer line |
+| eye height at the sampler input, tt / ss / ff | at least 60 mV at ss | 205.8 / 164.1 / 213.9 mV | same runs |
+| eye width at the sampler input, tt / ss / ff | at least 0.45 UI at ss | 0.828 / 0.688 / 0.859 UI | same runs |
+| sampler decisions from eye centre, even and odd, tt / ss / ff | | +0.8, +1.1 / -0.4, -0.3 / +0.4, +0.7 ps | same runs |
+| TX plus RX energy in data mode, detector on, forwarded clock over 16 lanes, tt | at most 0.7 pJ/bit | 0.327 pJ/bit, of it 0.027 detector path | same run at tt |
 | TX die supply ripple, tt / ss / ff | | 4.5 / 3.6 / 6.0 mV | same runs |
-| lane at ss with every wire load doubled: errors, eye height and width | stretch, 60 mV and 0.45 UI | 0 in 256 bits, 138.0 mV, 0.609 UI | `lane` bench at ss, wire = 2, code 80 |
-| lane CPU seconds a compared bit, tt, settle included | target 2 | 4.97 in attempt 3; 11.83 in the sign-off run of 2026-12-20, with the 384-device delay line and a load average near 15 on eight cores | `lane` bench at tt |
-| CI wall time, `bash .ci/run` on a clean clone, eight cores | aim 30 minutes | 5,168 s (commit b71fd56; 825 to 1,274 s before the delay_line and phase_detector command benches) | 2026-12-20 |
+| lane at ss with every wire load doubled: errors, eye height and width | stretch, 60 mV and 0.45 UI | 0 in 256 bits, 138.1 mV, 0.609 UI | `lane` bench at ss, wire = 2, code 44 |
+| lane CPU seconds a compared bit, tt, settle included | target 2 | 4.97 in attempt 3; 12.76 in the sign-off run of commit d30fb49, 2026-12-20, with the 508-device thermometer line and about 16 ngspice processes on eight cores | `lane` bench at tt |
+| CI wall time, `bash .ci/run` on a clean clone, eight cores | aim 30 minutes | 5,666 s (commit d30fb49; 5,168 s for b71fd56, 825 to 1,274 s before the delay_line and phase_detector command benches) | 2026-12-20 |
 | lane solver against gear at 2e-4 with a 1 ps step, first 4 ns at tt | aim 1 ps and 2 mV | 0.10 ps on `ckd`, 0.08 ps and 0.27 mV at the RX pad | `make fidelity` |
 
-The last whole sign-off run (`.ci/run` on a clean clone of commit b71fd56, 2026-12-20) ended
-SIGNOFF FAIL: rows detector_gain and detector_overlaps had no value at ss and ff, where the
-phase_detector bench failed with the new delay line, and they were not yet listed in
-`signoff/pending`. They are listed now; a second whole run did not fit in the same day. Every
-other failing item of that run was already in `signoff/pending`, and the planted fault was
-caught.
+The last whole sign-off run (`.ci/run` on a clean clone of commit d30fb49 with an empty HOME,
+2026-12-20) ended SIGNOFF OPEN: 250 tests passed, every failing item is listed in
+`signoff/pending`, and the planted fault (`tests/faults/unit40_p_switch.patch`) was caught by
+row delay_monotonic. The commit after it changes only documents, comments in
+`circuits/phase_detector.sp` and the reasons in `signoff/pending`.
 
 The lane runs in the sign-off at tt, ss, ff and ss with wire = 2, two ngspice processes each.
 The lane's CPU cost stays above its target after three recorded attempts (`doc/attempts/`), so
@@ -74,7 +73,7 @@ OPEN means that everything failing is listed in `signoff/pending`.
 Two commands do all the set-up (they install the Python packages of `requirements.txt` first and
 write the kit cells' capacitance-only netlists into `build/kit/`):
 
-    make lane     # runs the lane at tt and prints its figures (about 15 minutes, two cores)
+    make lane     # runs the lane at tt and prints its figures (about 25 minutes on two free cores)
     make check    # runs the tests, prints signoff/pending, then the whole sign-off
 
 `make codes CORNER=tt WIRE=1` reruns the procedure that sets the lane's delay code at one

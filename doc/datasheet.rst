@@ -310,7 +310,7 @@ its current follows the capacitors.
      - 0.019
      - 0.037
 
-The zero crossing misses the 4 ps of row phase_offset (pending, four recorded attempts), and
+The zero crossing misses the 4 ps of row phase_offset (pending, five recorded attempts), and
 at ss two UP and DN intervals overlap near the zero (row detector_overlaps, pending). Each fit
 uses four to seven words, so the figure scatters by several picoseconds between the two
 word-clock phases. The sign-off run's figures, wire = 2 included, are in the README.

@@ -342,9 +342,12 @@ Overlaps at ss
    closes at ss and lasts 78.7 ps (phase_detector bench in the sign-off run, 2026-12-20). At
    0.235 UI from the zero UP lasts about 0.74 UI, and the next accepted transition, 2 UI after
    the last, opens its UP 1 to 3 ps before that DN ends: two overlaps within a quarter UI of the
-   zero at ss with wire = 1 (row detector_overlaps, pending). Not mended yet: DN's lag after UP
-   has to stay short of about 27 ps at ss over every phase of the quarter UI, for example with
-   one inverter instead of two.
+   zero at ss with wire = 1 (row detector_overlaps, pending). DN's lag after UP has to stay
+   short of about 27 ps at ss over every phase of the quarter UI. A trial with both delay
+   stages of DN's window and flag at 2 fins (phase_detector bench through ``signoff sim`` at tt,
+   ss and ff, wire = 1, 2026-12-20; not in the tree, because no whole sign-off run of it fitted
+   in the day) gave no overlap at any corner, gains of 11.26, 6.61 and 9.64 mV/ps a word and
+   offsets of +8.4, +5.0 and +8.3 ps (doc/attempts/phase_offset_5.rst).
 
 Weak fill switch
    With a 2-fin rvt switch filling the bias capacitor, it reached only 80% of the bias voltage

@@ -26,7 +26,7 @@ run that belongs to later work is named as such and listed in ``signoff/pending`
        swing and edge rate. The samplers take ``ckd`` directly (``benches/lane.sp``).
      - Lane bench at every corner (rows lane_prbs_typical, lane_prbs), and the phase_detector
        bench with the samplers on their real clock path (row phase_offset, measured and not met,
-       pending with four recorded attempts).
+       pending with five recorded attempts).
    * - R2
      - major
      - UP then DN lasts 1.5 UI while transitions can be 1 UI apart, so pulses overlapped on half

@@ -54,7 +54,7 @@ rate.
 The last whole sign-off run (`.ci/run` on a clean clone of commit d30fb49 with an empty HOME,
 2026-12-20) ended SIGNOFF OPEN: 250 tests passed, every failing item is listed in
 `signoff/pending`, and the planted fault (`tests/faults/unit40_p_switch.patch`) was caught by
-row delay_monotonic. The commit after it changes only documents, comments in
+row delay_monotonic. The commits after it change only documents, comments in
 `circuits/phase_detector.sp` and the reasons in `signoff/pending`.
 
 The lane runs in the sign-off at tt, ss, ff and ss with wire = 2, two ngspice processes each.

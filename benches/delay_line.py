@@ -79,18 +79,22 @@ def fail(message):
 
 # stimuli
 
+def _pwl(schedule, vdd, t_end, unit):
+    """PWL text of a pin that is high at every code from unit, stepping with EDGE edges."""
+    points = [(0.0, vdd * (schedule[0][1] >= unit))]
+    for time, code in schedule[1:]:
+        level = vdd * (code >= unit)
+        if level != points[-1][1]:
+            points += [(time, points[-1][1]), (time + EDGE, level)]
+    points.append((t_end + 1e-9, points[-1][1]))
+    return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+
+
 def pins(schedule, vdd, t_end):
     """Thermometer pins from the code register's flops, each behind its output resistance."""
     lines = []
     for unit in range(1, UNITS + 1):
-        points = [(0.0, vdd * (schedule[0][1] >= unit))]
-        for time, code in schedule[1:]:
-            level = vdd * (code >= unit)
-            if level != points[-1][1]:
-                points += [(time, points[-1][1]), (time + EDGE, level)]
-        points.append((t_end + 1e-9, points[-1][1]))
-        text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
-        lines += [f"vu{unit} u{unit}_src 0 pwl({text})",
+        lines += [f"vu{unit} u{unit}_src 0 pwl({_pwl(schedule, vdd, t_end, unit)})",
                   f"ru{unit} u{unit}_src u{unit} {PIN_RESISTANCE}"]
     return lines
 
@@ -104,14 +108,7 @@ def group_pins(schedule, vdd, t_end):
         if high == low:
             continue
         name = f"g{high}"
-        points = [(0.0, vdd * (schedule[0][1] >= high))]
-        for time, code in schedule[1:]:
-            level = vdd * (code >= high)
-            if level != points[-1][1]:
-                points += [(time, points[-1][1]), (time + EDGE, level)]
-        points.append((t_end + 1e-9, points[-1][1]))
-        text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
-        lines += [f"v{name} {name}_src 0 pwl({text})",
+        lines += [f"v{name} {name}_src 0 pwl({_pwl(schedule, vdd, t_end, high)})",
                   f"r{name} {name}_src {name}_in 100",
                   f"x{name} 0 vdd {name}_in {name} BUFx2_ASAP7_75t_R"]
         lines += [f"ru{unit} {name} u{unit} {PIN_RESISTANCE}" for unit in range(low + 1, high + 1)]

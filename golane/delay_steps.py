@@ -219,8 +219,9 @@ def edges(wave, schedule, vdd, period, start, flight, estimate=None, track=False
     Edges pair by count from a quiet start, or with estimate (delay at a code) by window,
     which survives a lost edge. Launches later than flight before the end may still be in
     the line. Runts and unexplained arrivals count from the arrival of the first edge launched
-    after start, as the line settles from its start-up state until then. With keep_runts the outputs' runt pulses stay in as edges, as a jump over many
-    codes squeezes a pulse in flight but keeps both its edges, and none is counted.
+    after start, as the line settles from its start-up state until then. With keep_runts the
+    outputs' runt pulses stay in as edges, as a jump over many codes squeezes a pulse in
+    flight but keeps both its edges, and none is counted.
     """
     for name in ("time", "v(ck)", "v(ckd)", "v(ckdb)"):
         if name not in wave:

@@ -383,7 +383,7 @@ seconds a bit carry that load):
 
 With every wire load doubled at ss (code 44) the lane made 0 errors in 256 bits, the eye at
 the sampler input is 138.1 mV and 0.609 UI (stretch rows), and the decisions sit +0.93 and
-+1.01 ps from eye centre (same sign-off run). The codes come from the transistor procedure of ``scripts/lane_codes.py``
++1.01 ps from eye centre, at 12.36 CPU s a compared bit (same sign-off run). The codes come from the transistor procedure of ``scripts/lane_codes.py``
 (``make codes``): a lane run at one code gives each sampler's decision time from eye centre,
 and the delay table of the same corner moves it there, modulo one UI, nearest the middle of the
 line's range. The codes above were placed from lane runs on the banked line and the thermometer

@@ -55,7 +55,9 @@ The last whole sign-off run (`.ci/run` on a clean clone of commit d30fb49 with a
 2026-12-20) ended SIGNOFF OPEN: 250 tests passed, every failing item is listed in
 `signoff/pending`, and the planted fault (`tests/faults/unit40_p_switch.patch`) was caught by
 row delay_monotonic. The commits after it change only documents, comments in
-`circuits/phase_detector.sp` and the reasons in `signoff/pending`.
+`circuits/phase_detector.sp`, the reasons in `signoff/pending`, and the delay_line bench's
+pin stimulus code, rewritten with one helper; that bench's decks were compared before and after
+for several schedules and are identical, but no sign-off run followed.
 
 The lane runs in the sign-off at tt, ss, ff and ss with wire = 2, two ngspice processes each.
 The lane's CPU cost stays above its target after three recorded attempts (`doc/attempts/`), so

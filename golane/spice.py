@@ -1,5 +1,6 @@
 import os
 import subprocess
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -24,16 +25,39 @@ def bench_environment(names):
     return {name.lower(): os.environ["SIGNOFF_" + name] for name in names}
 
 
+def init_text():
+    """ngspice's start-up file for a run folder: one thread a run and the kit's BSIM-CMG model."""
+    if not os.environ.get("PDK_ROOT"):
+        raise BenchError("PDK_ROOT is not set")
+    osdi = Path(os.environ["PDK_ROOT"]) / "asap7/models/osdi/bsimcmg.osdi"
+    return f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {osdi}\n"
+
+
+def prepare_folder(folder):
+    """Writes the folder's .spiceinit before any process starts there.
+
+    ngspice reads the file as it starts, so a file rewritten in place under a starting process
+    left it without the kit's model. An existing file with the right text is left untouched, and
+    any other is replaced by a rename, so a reader sees either the old file or the new one whole.
+    """
+    folder = Path(folder)
+    text = init_text()
+    path = folder / ".spiceinit"
+    if path.is_file() and path.read_text() == text:
+        return path
+    handle, temporary = tempfile.mkstemp(dir=folder, prefix=".spiceinit.")
+    with os.fdopen(handle, "w") as file:
+        file.write(text)
+    os.replace(temporary, path)
+    return path
+
+
 def start_run(folder, name, text):
     """Writes a deck into its run folder and starts ngspice on it, one thread, with the kit's
     BSIM-CMG model loaded; returns the process, whose output goes to NAME.log."""
-    if not os.environ.get("PDK_ROOT"):
-        raise BenchError("PDK_ROOT is not set")
     folder = Path(folder)
+    prepare_folder(folder)
     (folder / f"{name}.sp").write_text(text)
-    osdi = Path(os.environ["PDK_ROOT"]) / "asap7/models/osdi/bsimcmg.osdi"
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
-                                       f"osdi {osdi}\n")
     log = open(folder / f"{name}.log", "w")
     return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                             stderr=subprocess.STDOUT)

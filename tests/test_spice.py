@@ -1,3 +1,5 @@
+import os
+
 import numpy as np
 import pytest
 
@@ -91,3 +93,46 @@ def test_start_run_needs_the_kit(monkeypatch, tmp_path):
     with pytest.raises(spice.BenchError, match="PDK_ROOT"):
         spice.start_run(tmp_path, "deck", "* title\n.end\n")
     assert not (tmp_path / "deck.sp").exists()
+
+
+def _no_ngspice(monkeypatch, started):
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+
+    class Process:
+        def __init__(self, command, cwd, stdout, stderr):
+            started.append((command, cwd))
+            stdout.close()
+
+    monkeypatch.setattr(spice.subprocess, "Popen", Process)
+
+
+def test_second_start_leaves_the_init_file_untouched(monkeypatch, tmp_path):
+    started = []
+    _no_ngspice(monkeypatch, started)
+    spice.start_run(tmp_path, "word0", "* first\n.end\n")
+    init = tmp_path / ".spiceinit"
+    os.utime(init, ns=(1_000_000_000, 1_000_000_000))
+    before = init.stat()
+
+    # a rewrite in place, even of the same text, would move the time stamp
+    spice.start_run(tmp_path, "word1", "* second\n.end\n")
+    after = init.stat()
+    assert (after.st_ino, after.st_mtime_ns, after.st_size) == \
+        (before.st_ino, before.st_mtime_ns, before.st_size)
+    assert "osdi /nokit/asap7/models/osdi/bsimcmg.osdi" in init.read_text()
+    assert [command[-1] for command, _ in started] == ["word0.sp", "word1.sp"]
+
+
+def test_stale_init_file_is_replaced_whole(monkeypatch, tmp_path):
+    _no_ngspice(monkeypatch, [])
+    init = tmp_path / ".spiceinit"
+    init.write_text("set num_threads=8\n")
+    inode = init.stat().st_ino
+    keep = open(init)  # a process still reading the old file keeps all of it
+    spice.start_run(tmp_path, "deck", "* title\n.end\n")
+    assert keep.read() == "set num_threads=8\n"
+    keep.close()
+    assert init.read_text().startswith("set num_threads=1\n")
+    assert init.stat().st_ino != inode
+    assert [path.name for path in tmp_path.iterdir() if path.name.startswith(".spiceinit")] == \
+        [".spiceinit"]

@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 WIRE ?= 1
 
-.PHONY: all kit netlists lane fidelity check test pending signoff deps plots codes clean
+.PHONY: all kit lane fidelity check test pending signoff deps plots codes clean
 
 all: check
 
@@ -21,9 +21,6 @@ kit: build/kit/.made
 build/kit/.made: scripts/kit_cells.py golane/kit.py signoff/slice.toml
 	$(PYTHON) scripts/kit_cells.py signoff/slice.toml
 	touch $@
-
-netlists:
-	$(PYTHON) scripts/delay_line_netlist.py
 
 lane: deps kit
 	$(SIGNOFF) sim signoff/slice.toml lane --corner $(CORNER) --at wire=1

@@ -4,6 +4,24 @@ Design notes
 Each design failure met while building the slice is kept here: what was seen, the cause and the
 fix. Figures are from schematic (transistor) simulation unless a note says otherwise.
 
+Run start
+---------
+
+Init file rewritten under a starting process
+   A command bench starts its ngspice processes a few milliseconds apart in one run folder,
+   and every start rewrote the folder's ``.spiceinit`` in place (truncate, then write). A
+   process that was still reading the file at that moment started without the ``osdi`` line,
+   every kit device then failed with "Unknown model type bsimcmg_va", and the run was void.
+   Two processes started in one folder on a loaded machine failed 3 times in 120 starts. The
+   phase_detector bench at tt (process word0) was lost this way in one sign-off run, so row
+   detector_gain had no figure there, and attempt 5's tt run of the phase offset was lost the
+   same way. ``golane.spice.prepare_folder`` now writes the file once per folder before any
+   process starts: an existing file with the right text is left untouched, and any other is
+   replaced by a rename, so a starting process reads either the old file or the new one whole.
+   Two tests in ``tests/test_spice.py`` fail on the old behaviour: a second start must leave
+   the file's inode and time stamp alone, and a stale file must be replaced whole while a
+   reader keeps the old text.
+
 Lane bench
 ----------
 
@@ -189,7 +207,7 @@ Code steps with an edge in flight
    and at the fine-to-coarse steps the edge after the change lost the fine load near the input
    well before it met the coarse load near the output, so pulses inside the line shrank to 24 ps
    and ``ckd`` lost pulses at tt. The line now spreads every bank along its 16 loaded stages
-   (scripts/delay_line_netlist.py), so that at any step up every prefix of the line gains 0 to
+   (then written by a netlist script), so that at any step up every prefix of the line gains 0 to
    2 units. All bank lines switch together, straight from the pins, with no latch. An edge
    caught in flight meets the old loads behind it and the new ones ahead, which by itself would
    land it within a step of either code. Measured, the coarse line leaves 4 to 9 ps after the
@@ -206,6 +224,19 @@ Subcircuit node limit
    pins found the limit at 100 nodes (94 units ran, 95 did not), with or without continuation
    lines. The line takes 94 units of 10 capacitor fins and 3 switch fins, codes 0 to 94, and a
    test holds its node count at 100.
+
+Delay line written by hand
+   The thermometer line was first a 962-line flat netlist written by a script, the one block
+   without its reasons beside the devices. It is now written by hand as a unit subcircuit
+   (both halves' switch and capacitor, with the wire loads of its pin and capacitor nets), a
+   stage subcircuit (one inverter a half) and the line that places 24 stages and 94 units, and
+   the script is gone. Flattened, the two netlists hold the same 100 ports in order and the same
+   844 elements (508 transistors by model and fins, 336 wire-load capacitors on the same nets).
+   The static code table of the delay_line bench at tt (2026-12-20, schematic) is the same
+   within 0.0001 ps at every code, range 229.88 ps and largest step 2.983 ps for both, and the
+   clock_path bench at tt gives the same figures. ``tests/test_delay_line_circuit.py`` holds the
+   port count within the simulator's limit and checks the units' pins, stages and parity and
+   the wire loads on the flattened file.
 
 Pulses squeezed by a jump of many codes
    The delay_line bench's pre-run jumped from code 0 to the last code to bound the delays. The

@@ -20,7 +20,10 @@ Result:
   overlapping UP and DN within a quarter UI of the zero at any corner. Worst offset +8.4 ps.
 - AB: at ss +3.44 and +6.21 ps with the gain down to 2.99 mV/ps a word and one overlap; at ff
   -0.15 and -4.87 ps, gain 9.90. The tt run did not start: ngspice did not load the device
-  models in that run folder, so it gives no circuit result.
+  models in that run folder, so it gives no circuit result. The cause was later found in the
+  benches' run start, which rewrote the folder's ``.spiceinit`` while the run's other process
+  was still reading it (design notes, Init file rewritten under a starting process), so the
+  tt run of AB was lost to the bench, not to the circuit.
 
 What the runs show: a shorter DN lag removes the overlaps and moves the offset by less than
 1 ps, so A is the next change for row detector_overlaps once a whole sign-off run can carry it.

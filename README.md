@@ -75,13 +75,18 @@ OPEN means that everything failing is listed in `signoff/pending`.
 Two commands do all the set-up (they install the Python packages of `requirements.txt` first and
 write the kit cells' capacitance-only netlists into `build/kit/`):
 
-    make lane     # runs the lane at tt and prints its figures (about 25 minutes on two free cores)
+    make lane     # runs the lane at tt and prints its figures (about 20 minutes on two free cores)
     make check    # runs the tests, prints signoff/pending, then the whole sign-off
+
+`make lane` ends with make's "Error 1" even when the lane passes, until the real-number model
+is built: `signoff sim` exits non-zero whenever a row that the bench feeds has no figure, and
+row model_agreement (the model's eye width against the lane's) has none yet. The lane's
+figures and rows are printed above that line: a passing lane reads `errors=0` on its figures'
+line and "met" on every row line but model_agreement's, which reads "not measured".
 
 `make codes CORNER=tt WIRE=1` reruns the procedure that sets the lane's delay code at one
 corner and wire load (a delay_line run and a lane run); `scripts/lane_codes.py` also takes
-the folders of earlier runs (`--delay-run`, `--lane-run`). `make netlists` regenerates
-`circuits/delay_line.sp` from `scripts/delay_line_netlist.py`. `make fidelity` compares the lane's
+the folders of earlier runs (`--delay-run`, `--lane-run`). `make fidelity` compares the lane's
 solver with gear at reltol 2e-4 over the first 4 ns. `make plots` redraws the PNG plots in
 `doc/img/` from the last runs.
 
@@ -89,7 +94,7 @@ solver with gear at reltol 2e-4 over the first 4 ns. `make plots` redraws the PN
 
 | Folder | What it holds |
 |---|---|
-| `circuits/` | one SPICE subcircuit a block, with the reasons for its sizes beside the devices |
+| `circuits/` | one SPICE file a block (the delay line holds its unit and stage subcircuits too), with the reasons for its sizes beside the devices |
 | `benches/` | ngspice decks and the lane's command bench; `benches/lib/` holds bench models (channel, package supply, neighbours, the logic's word timing) |
 | `golane/` | measurements in Python (bits, eye, energy, channel, delay table, codes, kit netlists), each with tests in `tests/` |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |

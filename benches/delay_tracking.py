@@ -1,0 +1,243 @@
+#!/usr/bin/env python3
+"""Tracking bench: code steps on a running clock, and the clock path's drift and headroom.
+
+Run by signoff as a command bench (SIGNOFF_* in the environment) at one corner.
+"""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from golane import delay_bench, delay_drift, delay_steps  # noqa: E402
+from golane.delay_bench import EDGE, LAST, PERIOD  # noqa: E402
+from golane.delay_schedule import (CLOCK_START, DRIFT_CODES, DRIFT_SETTLE, Clock,  # noqa: E402
+                                   bound_schedule, bounds_of, down_schedule, drift_schedule,
+                                   up_schedule)
+
+UI = PERIOD / 2
+
+# rx_divider leaves reset after two periods of clock
+RELEASE = CLOCK_START + 2 * PERIOD
+
+# the delay bound at a code is this factor times the straight line between the pre-run's
+# delays at codes 0 and LAST; a hold that turns out short leaves a code without a certain
+# edge, which fails the bench
+BOUND = 1.1
+
+# the up steps run as two processes, from code 0 and from this code
+HALF = 47
+
+# drift: supply and temperature points, and the clock at the pad
+DRIFT_POINTS = ((0.735, 0), (0.665, 0), (0.735, 105), (0.665, 105))
+DRIFT_BOUND = 1.3
+PAD_EDGE = 25e-12
+PAD_SWING = 0.35
+
+
+def fail(message):
+    sys.exit(f"delay_tracking: {message}")
+
+
+# stimuli
+
+def group_pins(schedule, vdd, t_end):
+    """Pins that move together in a schedule share a kit buffer on the line's own supply, so
+    that their level follows the supply in the drift runs."""
+    codes = sorted({code for _, code in schedule})
+    lines = []
+    for low, high in zip([0] + codes, codes):
+        if high == low:
+            continue
+        name = f"g{high}"
+        points = delay_bench.pin_pwl(schedule, vdd, t_end, high)
+        lines += [f"v{name} {name}_src 0 pwl({delay_bench.points_text(points)})",
+                  f"r{name} {name}_src {name}_in 100",
+                  f"x{name} 0 vdd {name}_in {name} BUFx2_ASAP7_75t_R"]
+        lines += [f"ru{unit} {name} u{unit} {delay_bench.PIN_RESISTANCE}"
+                  for unit in range(low + 1, high + 1)]
+    lines += [f"ru{unit} 0 u{unit} {delay_bench.PIN_RESISTANCE}"
+              for unit in range(codes[-1] + 1, delay_bench.UNITS + 1)]
+    return lines
+
+
+def pad_clock(t_end):
+    """Source for 350 mV at the pad over 50 ohm, from the mean level, so that the coupling
+    capacitor charges to its running level in the supply ramp."""
+    high = 2 * PAD_SWING
+    points = [(0.0, high / 2), (CLOCK_START, high / 2), (CLOCK_START + PAD_EDGE / 2, 0.0)]
+    rise = CLOCK_START + PERIOD / 2
+    while rise < t_end + PERIOD:
+        fall = rise + PERIOD / 2
+        points += [(rise, 0.0), (rise + PAD_EDGE, high), (fall, high), (fall + PAD_EDGE, 0.0)]
+        rise += PERIOD
+    return f"vpadsrc padsrc 0 pwl({delay_bench.points_text(points)})"
+
+
+def sweep_job(env, name, schedule, t_end):
+    clock = delay_bench.clock_inputs(
+        f"vclk clks 0 pulse({{vdd}} 0 {CLOCK_START} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
+        f"vclkb clkbs 0 pulse(0 {{vdd}} {CLOCK_START} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})")
+    vdd = float(env["vdd"])
+    body = ([delay_bench.supply()] + clock + delay_bench.pins(schedule, vdd, t_end)
+            + [delay_bench.LINE] + delay_bench.loads(RELEASE))
+    text = delay_bench.deck(env, f"delay line at {env['corner']}, {name}", body, t_end,
+                            [([], f"{name}.dat", delay_bench.VECTORS, vdd)])
+    delay_bench.write_schedule(env["dir"], name, schedule)
+    return name, text, [f"{name}.dat"], t_end
+
+
+def drift_job(env, schedule, t_end):
+    body = [
+        f".include {ROOT / 'benches/lib/clock_fanout.sp'}",
+        delay_bench.supply(),
+        pad_clock(t_end),
+        "rpadsrc padsrc pad 50",
+        "xpad pad vdd 0 pad",
+        "xterm pad vdd 0 rx_termination",
+        "xrx pad ck ckb vdd 0 clock_receiver",
+        "xfan ck ckb vdd 0 clock_fanout",
+        delay_bench.LINE,
+    ] + group_pins(schedule, float(env["vdd"]), t_end) + delay_bench.loads(RELEASE)
+    files = [f"{drift_name(vdd, temp)}.dat" for vdd, temp in DRIFT_POINTS]
+    runs = [([f"alter @vsupply[pwl] = [ 0 0 {delay_bench.SUPPLY_RAMP} {vdd} ]",
+              f"option temp={temp}"], file, delay_bench.VECTORS + ["v(pad)"], vdd)
+            for (vdd, temp), file in zip(DRIFT_POINTS, files)]
+    text = delay_bench.deck(env, f"clock path drift at {env['corner']}", body, t_end, runs)
+    delay_bench.write_schedule(env["dir"], "drift", schedule)
+    return "drift", text, files, t_end
+
+
+def drift_name(vdd, temp):
+    return f"drift_{1000 * vdd:.0f}mv_{temp}c"
+
+
+# analysis
+
+def calibrate(wave, schedule, vdd, flight):
+    """Delays at codes 0 and LAST, and the lags of ck and the pins behind their sources."""
+    # the jump to the last code squeezes the pulses in flight at ss, so the pre-run pairs
+    # every crossing by count, runts included
+    records, _, _ = delay_steps.edges(wave, schedule, vdd, PERIOD, CLOCK_START, flight,
+                                      keep_runts=True)
+    delays = delay_steps.table(records)
+    times, directions, _ = delay_steps.runts(wave["time"], wave["v(ck)"], vdd, PERIOD, 0.0)
+    lags = []
+    for sense, first in ((+1, CLOCK_START), (-1, CLOCK_START + PERIOD / 2)):
+        found = times[(directions == sense) & (times > CLOCK_START)][:4]
+        lags.append(float(sum(time - first - k * PERIOD for k, time in enumerate(found)) / 4))
+    changes = delay_steps.pin_changes(wave, schedule)
+    pin_lag = max(last - time for (time, _), (_, last) in zip(schedule[1:], changes))
+    if (0, "ckd", 1) not in delays or (LAST, "ckd", 1) not in delays:
+        raise delay_steps.StepError(f"the pre-run has no certain ckd edge at code 0 or {LAST}")
+    return delays[(0, "ckd", 1)], delays[(LAST, "ckd", 1)], Clock(*lags, pin_lag)
+
+
+def steps(wave, schedule, vdd, flight, delay0, delay_last):
+    """Edges after the start code's settle, paired by window around the straight line
+    between the pre-run's delays, so that a lost edge does not shift every later one."""
+    return delay_steps.edges(wave, schedule, vdd, PERIOD, CLOCK_START + 2 * PERIOD, flight,
+                             lambda code: delay0 + code * (delay_last - delay0) / LAST)
+
+
+def measure(env):
+    """Runs the pre-run, then the steps up in two halves, the steps down and the drift runs,
+    two processes at a time, and returns the plans and waveforms."""
+    vdd = float(env["vdd"])
+    guess = Clock()
+    wide = [DRIFT_BOUND * (400e-12 + code * 3e-12) for code in range(LAST + 1)]
+    plans = {"bound": bound_schedule(guess), "down": down_schedule(guess, wide)}
+    found = {}
+
+    def job(name):
+        schedule, t_end, _ = plans[name]
+        return sweep_job(env, name, schedule, t_end)
+
+    # the up steps and the drift runs take their holds from the pre-run; the down steps need
+    # only a wide bound and run beside it
+    def then(name, waves):
+        if name != "bound":
+            return []
+        schedule, _, flight = plans["bound"]
+        delay0, delay_last, clock = calibrate(waves["bound"][0], schedule, vdd, flight)
+        found["delays"] = delay0, delay_last
+        bounds = bounds_of(delay0, delay_last, BOUND)
+        plans["up_high"] = up_schedule(clock, bounds, HALF, LAST)
+        plans["up_low"] = up_schedule(clock, bounds, 0, HALF)
+        plans["drift"] = drift_schedule(clock, bounds_of(delay0, delay_last, DRIFT_BOUND))
+        return [job("up_high"), job("up_low"), drift_job(env, *plans["drift"][:2])]
+
+    waves = delay_bench.run_jobs(env["dir"], [job("bound"), job("down")], then,
+                                 failures=(delay_steps.StepError,))
+    return plans, waves, found["delays"]
+
+
+def main():
+    try:
+        env = delay_bench.environment()
+        before = delay_bench.cpu_seconds()
+        plans, waves, (delay0, delay_last) = measure(env)
+    except delay_bench.RunError as error:
+        fail(str(error))
+    vdd = float(env["vdd"])
+    folder = Path(env["dir"])
+
+    # steps on the running clock, judged against this run's own table
+    try:
+        records, runts, unpaired = {}, 0, []
+        for name in ("up_low", "up_high", "down"):
+            schedule, _, flight = plans[name]
+            found_records, found_runts, found_unpaired = steps(
+                waves[name][0], schedule, vdd, flight, delay0, delay_last)
+            records[name] = found_records
+            runts += found_runts
+            unpaired += found_unpaired
+        # code HALF ends the lower half and starts the upper one; the lower half's is used
+        delays = delay_steps.table(records["up_high"])
+        delays |= delay_steps.table(records["up_low"])
+        table = [1e12 * d for d in delay_steps.delay_list(delays)]
+        wrong = sum((delay_steps.misplaced(found_records, delays)
+                     for found_records in records.values()), [])
+    except delay_steps.StepError as error:
+        fail(str(error))
+    (folder / "tracking_table.txt").write_text(
+        "".join(f"{c} {d:.4f}\n" for c, d in enumerate(table)))
+    # a lost edge, or one no launch explains, is misplaced too, and has no excess of its own
+    (folder / "misplaced.txt").write_text("".join(
+        f"{r.signal} launch {r.direction:+d} at {1e9 * r.launch:.4f} ns, codes {r.codes}, "
+        f"delay {1e12 * r.delay:.2f} ps, {1e12 * excess:.2f} ps beyond one step\n"
+        for r, excess in wrong) + "".join(
+        f"{signal} launch {direction:+d}, unpaired edge at {1e9 * time:.4f} ns\n"
+        for signal, direction, time in unpaired))
+
+    # drift of the clock path from the pad
+    drift_start = CLOCK_START + DRIFT_SETTLE - PERIOD
+    try:
+        paths = delay_drift.path_delays(waves["drift"], [point[0] for point in DRIFT_POINTS],
+                                        plans["drift"][0], DRIFT_CODES, table, PERIOD,
+                                        drift_start, plans["drift"][2])
+        drift = delay_drift.drift_at_lock(paths, DRIFT_CODES, table, UI)
+    except delay_drift.DriftError as error:
+        fail(str(error))
+    cpu = delay_bench.cpu_seconds() - before
+
+    # figures
+    range_ps = table[-1] - table[0]
+    print(f"glitches = {len(wrong) + len(unpaired) + runts}")
+    print(f"glitches_misplaced = {len(wrong) + len(unpaired)}")
+    print(f"glitches_unpaired = {len(unpaired)}")
+    print(f"glitches_runts = {runts}")
+    print(f"worst_step_error_ps = {max([0.0] + [1e12 * e for _, e in wrong]):.2f}")
+    print(f"edges_checked = {sum(len(found_records) for found_records in records.values())}")
+    print(f"range_ps = {range_ps:.2f}")
+    for code, spread in zip(DRIFT_CODES, paths.spread_ps):
+        print(f"drift_code{code}_ps = {spread:.2f}")
+    print(f"lock_code = {drift.lock_code:.1f}")
+    print(f"drift_ps = {drift.drift_ps:.2f}")
+    print(f"headroom_ps = {range_ps - 1e12 * UI - 2 * drift.drift_ps:.2f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,197 @@
+"""Deck pieces and ngspice runs shared by the delay_line and delay_tracking benches."""
+
+import resource
+import time
+from pathlib import Path
+
+from golane import spice
+from golane.delay_table import CODES
+
+LAST = CODES - 1
+UNITS = LAST
+PERIOD = 1 / 6e9
+EDGE = 20e-12
+SUPPLY_RAMP = 100e-12
+PIN_RESISTANCE = "1k"
+
+SOLVER = ".options method=trap reltol=5e-4 minbreak=0.1p rshunt=1e9 klu"
+MAX_STEP = 2e-12
+RUN_END = "transient ends"
+VECTORS = ["v(ck)", "v(ckd)", "v(ckdb)", "code"]
+
+LINE = ("xdut ck ckb " + " ".join(f"u{unit}" for unit in range(1, UNITS + 1))
+        + " ckd ckdb vdd 0 delay_line")
+
+
+class RunError(Exception):
+    pass
+
+
+def environment():
+    try:
+        return spice.bench_environment(["CORNER", "VDD", "DIR", "HEADER", "NETLIST", "WIRE"])
+    except spice.BenchError as error:
+        raise RunError(str(error)) from None
+
+
+# stimuli
+
+def points_text(points):
+    return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+
+
+def level_pwl(levels, t_end):
+    """PWL points of a source stepping between (time, level) pairs with EDGE edges; each
+    level holds from its time until the next one starts to move."""
+    points = [(0.0, levels[0][1])]
+    for time, level in levels[1:]:
+        if level != points[-1][1]:
+            points += [(time, points[-1][1]), (time + EDGE, level)]
+    points.append((t_end + 1e-9, points[-1][1]))
+    return points
+
+
+def pin_pwl(schedule, vdd, t_end, unit):
+    """PWL points of a pin that is high at every code from unit on."""
+    return level_pwl([(time, vdd * (code >= unit)) for time, code in schedule], t_end)
+
+
+def pins(schedule, vdd, t_end):
+    """Thermometer pins from the code register's flops, each behind its output resistance."""
+    lines = []
+    for unit in range(1, UNITS + 1):
+        lines += [f"vu{unit} u{unit}_src 0 pwl({points_text(pin_pwl(schedule, vdd, t_end, unit))})",
+                  f"ru{unit} u{unit}_src u{unit} {PIN_RESISTANCE}"]
+    return lines
+
+
+def code_vector(vdd):
+    """Control lines that set the pins' count, code = sum of the pins over the supply."""
+    sums = []
+    for start in range(1, UNITS + 1, 16):
+        terms = "+".join(f"v(u{unit})" for unit in range(start, min(start + 16, UNITS + 1)))
+        sums.append(f"let usum{start} = {terms}")
+    total = "+".join(f"usum{start}" for start in range(1, UNITS + 1, 16))
+    return sums + [f"let code = ({total})/{vdd:.6f}"]
+
+
+def clock_inputs(clock, clock_bar):
+    """ck and ckb from kit inverters behind 100 ohm; clock and clock_bar are source lines on
+    clks and clkbs."""
+    return [clock, clock_bar,
+            "rclk clks clki 100",
+            "rclkb clkbs clkbi 100",
+            "xclk 0 vdd clki ck INVx2_ASAP7_75t_R",
+            "xclkb 0 vdd clkbi ckb INVx2_ASAP7_75t_R",
+            "cwck ck 0 {0.15f*wire}",
+            "cwckb ckb 0 {0.15f*wire}"]
+
+
+def loads(release):
+    """rx_divider, out of reset at release, and two INVx8 on each output for the samplers,
+    deserializers and receiver copy, about 10 fF on each."""
+    return [
+        f"vrst rstsrc 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + EDGE:.6e} 0)",
+        "rrst rstsrc rst_in 100",
+        "xrst 0 vdd rst_in rst BUFx2_ASAP7_75t_R",
+        "xdivider ckd ckdb rst ck3 ck3b ck1g5 vdd 0 rx_divider",
+        "xload1 0 vdd ckd ckdl1 INVx8_ASAP7_75t_R",
+        "xload2 0 vdd ckd ckdl2 INVx8_ASAP7_75t_R",
+        "xloadb1 0 vdd ckdb ckdbl1 INVx8_ASAP7_75t_R",
+        "xloadb2 0 vdd ckdb ckdbl2 INVx8_ASAP7_75t_R",
+        "cwrst rst 0 {0.15f*wire}",
+        "cwckdl1 ckdl1 0 {0.15f*wire}",
+        "cwckdl2 ckdl2 0 {0.15f*wire}",
+        "cwckdbl1 ckdbl1 0 {0.15f*wire}",
+        "cwckdbl2 ckdbl2 0 {0.15f*wire}",
+    ]
+
+
+# every run starts from zero with the supply ramped, because operating points of the line
+# failed at 0 C and at some codes
+def supply():
+    return f"vsupply vdd 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})"
+
+
+def deck(env, title, body, t_end, runs):
+    """Deck text; runs are (setup lines, wrdata file, vectors, supply) in order, each one
+    transient from zero."""
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
+    for index, (setup, file, vectors, vdd) in enumerate(runs):
+        if index:
+            control.append("destroy all")
+        control += setup + ["run", f"echo {RUN_END}"] + code_vector(vdd)
+        control.append(f"wrdata {file} " + " ".join(vectors))
+    return "\n".join(
+        [f"* golane {title}", f".include {env['header']}", f".include {env['netlist']}"]
+        + body + [SOLVER, f".tran 1p {t_end:.9e} 0 {MAX_STEP:.1e} uic"]
+        + control + ["quit", ".endc", ".end", ""])
+
+
+# runs
+
+def finish(folder, name, process, files, t_end):
+    """Waveforms of one ngspice process. Any error mark in its log or a short waveform fails
+    it; singular matrices that gmin stepping resolves in an operating point are left out,
+    and any in a transient fails it."""
+    code = process.wait()
+    log = (folder / f"{name}.log").read_text(errors="replace")
+    transients = [part.split(RUN_END, 1)[0] for part in log.split("Doing analysis at TEMP")[1:]]
+    marks = [mark for mark in spice.FAILURE_MARKS
+             if (mark in log and mark != "singular matrix") or any(mark in t for t in transients)]
+    runs = log.count("Doing analysis at TEMP")
+    if code != 0 or marks or runs != len(files):
+        raise RunError(f"{name} failed (exit {code}, {runs} of {len(files)} runs; "
+                       f"{', '.join(marks) or 'no mark'}), see {folder / name}.log")
+    waves = []
+    for file in files:
+        try:
+            wave = spice.read_wrdata(folder / file)
+        except (OSError, ValueError) as error:
+            raise RunError(str(error)) from None
+        if wave["time"][-1] < t_end * (1 - 1e-6):
+            raise RunError(f"{file} stops at {wave['time'][-1]:.4e} s of {t_end:.4e} s")
+        waves.append(wave)
+    return waves
+
+
+def run_jobs(folder, jobs, then, parallel=2, failures=()):
+    """Runs ngspice jobs (name, deck, files, stop time) in order, parallel processes at a time,
+    and returns their waveforms by name. then(name, waves) gives the jobs that a finished job
+    makes possible; it may raise RunError or one of failures. Any failure stops the others
+    and is raised as RunError."""
+    folder = Path(folder)
+    pending, running, waves = list(jobs), {}, {}
+    try:
+        while pending or running:
+            while pending and len(running) < parallel:
+                name, text, files, t_end = pending.pop(0)
+                try:
+                    process = spice.start_run(folder, name, text)
+                except spice.BenchError as error:
+                    raise RunError(str(error)) from None
+                running[name] = (process, files, t_end)
+            done = [name for name, (process, _, _) in running.items() if process.poll() is not None]
+            if not done:
+                time.sleep(0.5)
+                continue
+            process, files, t_end = running.pop(done[0])
+            try:
+                waves[done[0]] = finish(folder, done[0], process, files, t_end)
+                pending += then(done[0], waves)
+            except failures as error:
+                raise RunError(str(error)) from None
+    finally:
+        for process, _, _ in running.values():
+            process.kill()
+            process.wait()
+    return waves
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def write_schedule(folder, name, schedule):
+    (Path(folder) / f"{name}.schedule").write_text("".join(f"{t:.6e} {c}\n" for t, c in schedule))

@@ -1,0 +1,95 @@
+import shutil
+
+import pytest
+
+from golane import delay_bench
+from golane.delay_bench import EDGE, RunError
+
+T_END = 200e-12  # of wrdata_tran.txt
+
+
+class Finished:
+    def __init__(self, code=0):
+        self.code = code
+
+    def wait(self):
+        return self.code
+
+
+def test_level_pwl_moves_only_on_a_change():
+    points = delay_bench.level_pwl([(0.0, 0.0), (1e-9, 0.7), (2e-9, 0.7), (3e-9, 0.0)], 4e-9)
+    assert points == [(0.0, 0.0), (1e-9, 0.0), (1e-9 + EDGE, 0.7), (3e-9, 0.7),
+                      (3e-9 + EDGE, 0.0), (5e-9, 0.0)]
+
+
+def test_pin_is_high_from_its_own_code():
+    schedule = [(0.0, 3), (1e-9, 5), (2e-9, 4)]
+    assert delay_bench.pin_pwl(schedule, 0.7, 3e-9, 5) == [
+        (0.0, 0.0), (1e-9, 0.0), (1e-9 + EDGE, 0.7), (2e-9, 0.7), (2e-9 + EDGE, 0.0),
+        (4e-9, 0.0)]
+    # unit 3 stays high throughout, unit 6 stays low
+    assert [v for _, v in delay_bench.pin_pwl(schedule, 0.7, 3e-9, 3)] == [0.7, 0.7]
+    assert [v for _, v in delay_bench.pin_pwl(schedule, 0.7, 3e-9, 6)] == [0.0, 0.0]
+
+
+def test_code_vector_sums_every_pin_once():
+    text = " ".join(delay_bench.code_vector(0.7))
+    for unit in range(1, delay_bench.UNITS + 1):
+        assert text.count(f"v(u{unit})") == 1
+    assert text.endswith("/0.700000")
+
+
+@pytest.fixture
+def folder(scratch, cases):
+    path = scratch / "delay_bench"
+    shutil.rmtree(path, ignore_errors=True)
+    path.mkdir()
+    shutil.copy(cases / "wrdata_tran.txt", path / "sweep.dat")
+    return path
+
+
+def use_log(folder, cases, name):
+    shutil.copy(cases / name, folder / "sweep.log")
+
+
+@pytest.mark.parametrize("log", ["delay_run_clean.log", "delay_run_point_singular.log"])
+def test_clean_run_passes(folder, cases, log):
+    use_log(folder, cases, log)
+    waves = delay_bench.finish(folder, "sweep", Finished(), ["sweep.dat"], T_END)
+    assert waves[0]["time"][-1] == pytest.approx(T_END)
+
+
+@pytest.mark.parametrize("log", ["delay_run_timestep.log", "delay_run_transient_singular.log"])
+def test_failure_marks_fail(folder, cases, log):
+    use_log(folder, cases, log)
+    with pytest.raises(RunError, match="sweep failed"):
+        delay_bench.finish(folder, "sweep", Finished(), ["sweep.dat"], T_END)
+
+
+def test_nonzero_exit_fails(folder, cases):
+    use_log(folder, cases, "delay_run_clean.log")
+    with pytest.raises(RunError, match="exit 1"):
+        delay_bench.finish(folder, "sweep", Finished(1), ["sweep.dat"], T_END)
+
+
+def test_run_short_of_its_stop_time_fails(folder, cases):
+    use_log(folder, cases, "delay_run_clean.log")
+    with pytest.raises(RunError, match="stops at"):
+        delay_bench.finish(folder, "sweep", Finished(), ["sweep.dat"], 2 * T_END)
+
+
+def test_missing_run_or_waveform_fails(folder, cases):
+    use_log(folder, cases, "delay_run_clean.log")
+    # one analysis in the log for two expected runs
+    with pytest.raises(RunError, match="1 of 2 runs"):
+        delay_bench.finish(folder, "sweep", Finished(), ["sweep.dat", "other.dat"], T_END)
+    (folder / "sweep.dat").unlink()
+    with pytest.raises(RunError, match="no such"):
+        delay_bench.finish(folder, "sweep", Finished(), ["sweep.dat"], T_END)
+
+
+def test_garbled_waveform_fails(folder, cases):
+    use_log(folder, cases, "delay_run_clean.log")
+    shutil.copy(cases / "delay_garbled.txt", folder / "sweep.dat")
+    with pytest.raises(RunError):
+        delay_bench.finish(folder, "sweep", Finished(), ["sweep.dat"], T_END)

@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
-"""Phase detector bench: the detector's zero crossing against the samplers' own pass range.
+"""Phase detector bench: the detector's zero crossing against the eye centre at the sampler input.
 
-Run by signoff as a command bench (SIGNOFF_* in the environment) at one corner. The forwarded
-clock runs slightly slower than the data, so the clock phase walks through more than one UI
-while PRBS7 crosses the channel. Two ngspice processes run side by side, one for each start
-phase of rx_divider, and so of the word clock, after a short pump-only run that finds the
-level of the pump's bias.
+Run by signoff as a command bench (SIGNOFF_* in the environment) at one corner, one ngspice
+process at a time. The clock is held at three fixed phases near the detector's zero, each for
+one period of the bench's pattern, in one long run; short runs before it find the pump's bias,
+the channel's delay, the clock's phase and word timing, and the samplers' aperture.
 """
 
 import resource
@@ -21,38 +20,41 @@ from golane import detector, energy, prbs, spice, stimulus  # noqa: E402
 from golane.codes import MIDDLE_TRIM, thermometer  # noqa: E402
 
 UI = 1.0 / 12e9
+PERIOD = 2 * UI
+WORD = 16 * UI
 EDGE = 25e-12
 SWING = 0.35
-
-# timing. the clock period is 2 UI plus DRIFT, so the phase walks DRIFT a ckd period; the
-# detector and the samplers are judged after SETTLE. The walk covers 1.5 UI, so whatever the
-# start phase the detector's zero has a quarter of a UI of walk on both sides somewhere
 T_RAMP = 0.1e-9
 T_RESET = 5 * UI
-T_DATA = 4 * UI
-SETTLE = 3.0e-9
-WORDS = 12
-WORD = 16 * UI
-SWEEP_UI = 1.5
-DRIFT = SWEEP_UI * UI / (8 * WORDS)
-T_END = SETTLE + WORDS * WORD + 0.2e-9
-
-# phases within this many UI of the detector's zero are the loop's tracking range
-TRACKING = 0.25
 
 # middle of the delay line's range
 DELAY_CODE = 47
 
-# each process starts its data at another PRBS7 phase, so that the samplers meet other
-# patterns at each clock phase; the second releases rx_divider one ckd period later
-RUNS = (
-    {"name": "word0", "data": 0, "reset": T_RESET},
-    {"name": "word1", "data": 61, "reset": T_RESET + 2 * UI},
-)
+# PRBS7 with one more zero in its longest run of zeros, so that a period is eight words and
+# every word of a point meets the same bits at every point. The word boundary sits inside the
+# run of seven zeros, where a point's phase and word phase change without moving an edge
+PATTERN = np.concatenate([[0], prbs.prbs7(127)]).astype(np.uint8)
+POINT_WORDS = len(PATTERN) // 16
 
-# trapezoidal integration at reltol 5e-4 with a 2 ps largest step, as the lane runs
+# the three points: ckd's phase from the nominal lock, and the word phase. Word phase 1 starts
+# its words one bit later in the pattern, so it accepts the transitions that word phase 0
+# leaves out and moves every word's end by one UI
+POINTS = ((-0.12, 0), (0.0, 1), (0.12, 0))
+FIRST_BIT = {0: 3, 1: 4}
+
+# a placement guess; the measured aperture replaces it in every figure
+APERTURE_GUESS = 10e-12
+
+# trapezoidal integration at reltol 5e-4 with a 2 ps largest step, as the lane runs; larger
+# steps stopped with a time step too small
 SOLVER = ".options method=trap reltol=5e-4 minbreak=0.1p rshunt=1e9 klu"
 MAX_STEP = 2e-12
+
+# the aperture runs take gear and a 1 ps largest step: at a clock's falling edge, where the
+# sampler resets, trapezoidal integration and gear at 2 ps each stopped a run with a time step
+# too small
+APERTURE_SOLVER = SOLVER.replace("trap", "gear")
+APERTURE_STEP = 1e-12
 
 LIBRARY = [
     "benches/lib/channel.sp",
@@ -61,31 +63,47 @@ LIBRARY = [
     "benches/lib/detector_logic.sp",
 ]
 
-MEASURED = [
-    "v(ckd)", "v(ckdb)", "v(qe)", "v(qo)", "v(up)", "v(dn)", "v(vup)", "v(vdn)",
-    "v(clk_sc)", "v(sign)", "v(pad_rx)", "v(ref)", "v(din_pd)", "v(ckp)", "v(ckpb)",
-    "v(xpd.qr)", "v(xpd.qf)", "v(xpd.lck)", "i(vpd)",
-]
-
 FAILURE_MARKS = spice.FAILURE_MARKS
 
-NETLIST = """
-* the deserialiser as a load: its shift-clock and load-clock inverters and its first pass gate.
-* the whole block would add 280 devices that nothing here reads
-.subckt deserializer_input din ck ck1g5 vdd vss
+# CPU seconds of each kind of run
+CPU = {}
+
+# the samplers and deserialisers as the loads they put on pad_rx, ref, ckd, ckdb and ck1g5;
+# the samplers' aperture comes from runs of the whole sampler, so their regeneration, latch,
+# select and trim logic, which load nothing the detector sees, stay out of the long run
+LOADS = """
+.subckt sampler_input in ref ck vdd vss
+Nckp ckn ck vdd vdd pmos_rvt nfin=16
+Nckn ckn ck vss vss nmos_rvt nfin=12
+Ntail tail ckn vdd vdd pmos_rvt nfin=64
+Nsin gin vdd in vss nmos_slvt nfin=16
+Nscal gin vss ref vss nmos_slvt nfin=16
+Nsref gref vdd ref vss nmos_slvt nfin=16
+Nsdum gref vss ref vss nmos_slvt nfin=16
+Nin xn gin tail vdd pmos_lvt nfin=30 $ pair and trim segments on at the middle code
+Nref xp gref tail vdd pmos_lvt nfin=30
+Nino xn gin sno vdd pmos_lvt nfin=16 $ trim segments off at the middle code
+Nrefo xp gref spo vdd pmos_lvt nfin=16
+Nrxn xn ckn vss vss nmos_rvt nfin=8 $ the pair's reset and the regeneration's on ckn
+Nrxp xp ckn vss vss nmos_rvt nfin=8
+cw_ckn ckn vss {0.15f*wire}
+cw_tail tail vss {0.15f*wire}
+cw_gin gin vss {0.15f*wire}
+cw_gref gref vss {0.15f*wire}
+cw_xn xn vss {0.15f*wire}
+cw_xp xp vss {0.15f*wire}
+.ends sampler_input
+.subckt deserializer_clocks ck ck1g5 vdd vss
 Nsp sck ck vdd vdd pmos_rvt nfin=2
 Nsn sck ck vss vss nmos_rvt nfin=2
 Nlp lck ck1g5 vdd vdd pmos_rvt nfin=2
 Nln lck ck1g5 vss vss nmos_rvt nfin=2
-Ngn din sck stage vss nmos_rvt nfin=1
-Ngp din ck stage vdd pmos_rvt nfin=1
-Nmp latch stage vdd vdd pmos_rvt nfin=1
-Nmn latch stage vss vss nmos_rvt nfin=1
 cw_sck sck vss {0.15f*wire}
 cw_lck lck vss {0.15f*wire}
-cw_stage stage vss {0.15f*wire}
-cw_latch latch vss {0.15f*wire}
-.ends deserializer_input
+.ends deserializer_clocks
+"""
+
+CLOCK = """
 * supplies, ramped from zero because the operating point of the kit flip-flops does not converge
 .ic v(ref)={vdd/4}
 vrx vdd_rx 0 pwl(0 0 {tramp} {vdd})
@@ -94,24 +112,15 @@ vlogic vdd_logic 0 pwl(0 0 {tramp} {vdd})
 vload vdd_load 0 pwl(0 0 {tramp} {vdd})
 vtx vdd_tx 0 {vdd}
 
-* forwarded clock, 350 mV at the pad from 50 ohm, 25 ps edges, 2 ui plus drift a period
-vck ck_src 0 pulse(0 {2*swing} {tck} {edge} {edge} {period/2-edge} {period})
+* forwarded clock, 350 mV at the pad from 50 ohm, 25 ps edges
+vck ck_src 0 pulse(0 {2*swing} {ui} {edge} {edge} {ui-edge} {2*ui})
 rck ck_src padc_rx 50
 xpadc padc_rx vdd_rx 0 pad
 xtermc padc_rx vdd_rx 0 rx_termination
 
-* data from 50 ohm through the tx pad and the coupled trace, aggressors quiet behind 50 ohm
-rdata data_src pad_tx 50
-xpadtx pad_tx vdd_tx 0 pad
-xch agd_a pad_tx agd_b agd_af pad_rx agd_bf channel
-raga agd_a 0 50
-ragb agd_b 0 50
-xfara agd_af 0 aggressor_end
-xfarb agd_bf 0 aggressor_end
+* receiving pad, and the reference through 1 kohm
 xpadrx pad_rx vdd_rx 0 pad
 xterm pad_rx vdd_rx 0 rx_termination
-
-* reference through 1 kohm
 vrefsrc ref_src 0 {vdd/4}
 rref ref_src ref 1k
 cref ref 0 2p
@@ -132,23 +141,77 @@ xdl ck_rx ckb_rx u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16
 + u81 u82 u83 u84 u85 u86 u87 u88 u89 u90 u91 u92 u93 u94
 + ckd ckdb vdd_rx 0 delay_line
 
-* samplers straight from ckd and ckdb, the divider, and the deserialisers' input stages
-xse pad_rx ref ckd cal trime0 trime1 trime2 trime3 trime4 qe vdd_rx 0 sampler
-xso pad_rx ref ckdb cal trimo0 trimo1 trimo2 trimo3 trimo4 qo vdd_rx 0 sampler
+* sampler and deserialiser loads, the divider, the receiver copy and the word logic
+xse pad_rx ref ckd vdd_rx 0 sampler_input
+xso pad_rx ref ckdb vdd_rx 0 sampler_input
 xdiv ckd ckdb rst_rx ck3 ck3b ck1g5 vdd_rx 0 rx_divider
-xdese qe ckd ck1g5 vdd_rx 0 deserializer_input
-xdeso qo ckdb ck1g5 vdd_rx 0 deserializer_input
-
-* detector path on its own supply, on whenever the rx is out of reset
+xdese ckd ck1g5 vdd_rx 0 deserializer_clocks
+xdeso ckdb ck1g5 vdd_rx 0 deserializer_clocks
 xdeton 0 vdd_logic rst_rx detector_on INVx1_ASAP7_75t_R
-xdrx pad_rx ref detector_on din_pd vdd_pd 0 data_receiver
 xcopy ckd ckdb detector_on ckp ckpb vdd_pd 0 receiver_copy
+xwords ckd ck3 ck1g5 detector_on phase en_pd clk_sc rst_cp vdd_logic 0 detector_logic
+"""
+
+DATA = """
+* data from 50 ohm through the tx pad and the coupled trace, aggressors quiet behind 50 ohm
+rdata data_src pad_tx 50
+xpadtx pad_tx vdd_tx 0 pad
+xch agd_a pad_tx agd_b agd_af pad_rx agd_bf channel
+raga agd_a 0 50
+ragb agd_b 0 50
+xfara agd_af 0 aggressor_end
+xfarb agd_bf 0 aggressor_end
+"""
+
+DETECTOR = """
+* detector path on its own supply, on whenever the rx is out of reset
+xdrx pad_rx ref detector_on din_pd vdd_pd 0 data_receiver
 xpd din_pd ckp ckpb en_pd phase up dn vdd_pd 0 phase_detector
 xcp up dn rst_cp vup vdn vdd_pd 0 charge_pump
 xsc vup vdn clk_sc sign vdd_pd 0 sign_comparator
 xsignld 0 vdd_logic sign signn INVx1_ASAP7_75t_R
-xwords ckd ck3 ck1g5 detector_on phase en_pd clk_sc rst_cp vdd_logic 0 detector_logic
 """
+
+MEASURED = ["v(ckd)", "v(ckdb)", "v(up)", "v(dn)", "v(vup)", "v(vdn)", "v(clk_sc)",
+            "v(pad_rx)", "v(ref)", "i(vpd)"]
+
+# the clock's phase and the word timing come from the clock path and word logic alone, which
+# run the same in the long run, up to a little past the first decision after SETTLE_MIN. The
+# first word after reset ends 0.7 to 1.6 ns after it, with the corner and the logic's delays
+SETTLE_MIN = T_RESET + 7 * UI
+LOCATE_STOP = SETTLE_MIN + WORD + 2 * UI
+
+# the pump's switched-capacitor bias settles over about 10 ns, longer than the rest of the
+# bench needs, so a pump-only run of BIAS_WORDS words at the corner finds its level and the
+# long run starts from it, as in a link that has run since reset. rst is driven through an
+# inverter, so its source is low for the 2 UI of each word's reset
+BIAS_WORDS = 15
+BIAS_DECK = """
+vrst rst_src 0 pulse({vdd} 0 0 20p 20p {2*ui-20p} {16*ui})
+rrst rst_src rst_in 100
+xrst 0 vdd_pd rst_in rst_cp INVx2_ASAP7_75t_R
+vpd vdd_pd 0 {vdd}
+rup up 0 100
+rdn dn 0 100
+xcp up dn rst_cp vup vdn vdd_pd 0 charge_pump
+xsc vup vdn 0 sign vdd_pd 0 sign_comparator
+"""
+
+# channel alone with PRBS7 for the delay and eye centre that place the long run's data
+CHANNEL_BITS = 32
+CHANNEL_T0 = 4 * UI
+
+# aperture: the even and odd samplers whole, each met once a clock period by a test edge
+# through 25 ohm (the pad's impedance), rising and falling in turn, at an offset from its
+# clock's edge. The first run spans APERTURE_RANGE and each later one the bracket that the runs
+# before left. Each clock is a sum of HARMONICS sines fitted to one period of ckd or ckdb from
+# the locating run, so that its edges are the delay line's own; a pwl replay made a breakpoint
+# of every point and cost four times as many steps
+APERTURE_RANGE = (-5e-12, 37e-12)
+APERTURE_TRIES = (7, 4, 4)
+APERTURE_START = 2 * PERIOD
+HARMONICS = 25
+SAMPLERS = (("even", "ckd"), ("odd", "ckdb"))
 
 
 def corner():
@@ -163,95 +226,41 @@ def tie(node, value):
     return f"rtie_{node} {node} {rail} 100"
 
 
-def bus(prefix, value, width):
-    return [tie(f"{prefix}{bit}", (value >> bit) & 1) for bit in range(width)]
+def bus(prefix, value, width, rail):
+    return [f"rtie_{prefix}{bit} {prefix}{bit} {rail if (value >> bit) & 1 else '0'} 100"
+            for bit in range(width)]
 
 
-def data_bits(offset):
-    count = int(np.ceil((T_END - T_DATA) / UI)) + 2
-    return np.roll(prbs.prbs7(count + 127), -offset)[:count]
+def pwl_text(times, levels):
+    pairs = [f"{time:.12g} {level:.6g}" for time, level in zip(times, levels)]
+    return "pwl(" + "\n+ ".join(" ".join(pairs[k:k + 4]) for k in range(0, len(pairs), 4)) + ")"
 
 
-# the pump's switched-capacitor bias settles over about 10 ns, longer than the rest of the
-# bench needs, so a pump-only run of BIAS_WORDS words at the corner finds its level and the
-# sweep starts from it, as in a link that has run since reset. rst is driven through an
-# inverter, so its source is low for the 2 UI of each word's reset
-BIAS_WORDS = 30
-BIAS_DECK = """
-vrst rst_src 0 pulse({vdd} 0 0 20p 20p {2*ui-20p} {16*ui})
-rrst rst_src rst_in 100
-xrst 0 vdd_pd rst_in rst_cp INVx2_ASAP7_75t_R
-vpd vdd_pd 0 {vdd}
-rup up 0 100
-rdn dn 0 100
-xcp up dn rst_cp vup vdn vdd_pd 0 charge_pump
-xsc vup vdn 0 sign vdd_pd 0 sign_comparator
-"""
+def stream(bits, starts, rise, low, high):
+    """Corner points of an NRZ stream whose bit k starts at starts[k], each edge 0 to 100 %
+    over rise and centred on its boundary."""
+    times, levels = [0.0], [low]
+    for bit, start in zip(bits, starts):
+        level = high if bit else low
+        if level != levels[-1]:
+            times += [start - rise / 2, start + rise / 2]
+            levels += [levels[-1], level]
+    times.append(starts[-1] + UI)
+    levels.append(levels[-1])
+    return times, levels
 
 
-def bias_deck(env):
-    include = [f".include {env['header']}", f".include {env['netlist']}"]
-    stop = BIAS_WORDS * WORD
-    return "\n".join(
-        [f"* golane charge pump bias at {env['corner']}"]
-        + include
-        + [f".param ui={UI:.9e}", BIAS_DECK, SOLVER, f".tran 1p {stop:.9e} 0 {MAX_STEP:.1e} uic",
-           ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "run",
-           "wrdata bias.dat v(xcp.bias) v(xcp.biasf)", "quit", ".endc", ".end", ""])
-
-
-def bias_levels(wave):
-    """Mean levels of the pump's bias nodes over the last two words of the pump-only run."""
-    t = wave["time"]
-    last = t >= t[-1] - 2 * WORD
-    return {node: float(wave[f"v(xcp.{node})"][last].mean()) for node in ("bias", "biasf")}
-
-
-def deck(env, run, vdd, bias):
-    bits = data_bits(run["data"])
-    source = stimulus.pwl(bits, UI, T_DATA, EDGE, 0.0, 2 * SWING)
-    include = [f".include {env['header']}", f".include {env['netlist']}"]
-    include += [f".include {ROOT / path}" for path in LIBRARY]
-    lines = [f"vdata data_src 0 {source}",
-             f".ic v(xcp.bias)={bias['bias']:.6f} v(xcp.biasf)={bias['biasf']:.6f}"]
-    lines += [tie(pin, on) for pin, on in thermometer(DELAY_CODE)]
-    lines += bus("trime", MIDDLE_TRIM, 5)
-    lines += bus("trimo", MIDDLE_TRIM, 5)
-    lines.append(tie("cal", 0))
-    control = [
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=12",
-        "run",
-        f"wrdata {run['name']}.dat " + " ".join(MEASURED),
-        "quit",
-        ".endc",
-    ]
-    period = 2 * UI + DRIFT
-    return bits, "\n".join(
-        [f"* golane phase detector sweep at {env['corner']}, {run['name']}"]
-        + include
-        + [f".param period={period:.9e} tck={UI:.9e} edge={EDGE} swing={SWING} "
-           f"tramp={T_RAMP} trst={run['reset']:.9e}"]
-        + [NETLIST]
-        + lines
-        + [SOLVER, f".tran 1p {T_END:.9e} 0 {MAX_STEP:.1e} uic"]
-        + control
-        + [".end", ""]
-    )
-
-
-def start(folder, name, text):
-    try:
-        return spice.start_run(folder, name, text)
-    except spice.BenchError as error:
-        sys.exit(f"phase_detector: {error}")
-
-
-def finish(folder, name, process, stop=T_END):
-    """Waveforms of one run; an error in the log or a run that stopped short ends the bench."""
+def reap(name, process):
+    """Waits for one run and books the CPU time of that process alone under its name."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     code = process.wait()
+    CPU[name] = CPU.get(name, 0.0) + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    return code
+
+
+def finish(folder, name, process, stop):
+    """Waveforms of one run; an error in the log or a run that stopped short ends the bench."""
+    code = reap(name, process)
     log = (folder / f"{name}.log").read_text(errors="replace")
     marks = [mark for mark in FAILURE_MARKS if mark in log]
     if code != 0 or marks:
@@ -263,53 +272,397 @@ def finish(folder, name, process, stop=T_END):
     return wave
 
 
-def analyse(waves, sent, vdd):
-    """Figures of the two runs: pass range from both, zero crossing and gain of each."""
-    grid = detector.Grid(T_DATA, UI)
-    decisions = []
-    results = {}
-    overlaps = 0
-    overlaps_sweep = 0
-    joules = 0.0
-    for run in RUNS:
-        name = run["name"]
-        wave = waves[name]
-        t = wave["time"]
-        decisions.append(detector.decisions(t, wave["v(ckd)"], wave["v(ckdb)"], wave["v(qe)"],
-                                            wave["v(qo)"], vdd, SETTLE, sent[name], grid))
-        found = detector.words(t, wave["v(ckd)"], wave["v(dn)"], wave["v(vup)"], wave["v(vdn)"],
-                               wave["v(clk_sc)"], vdd, SETTLE, grid)
-        results[name] = detector.zero_crossing(found, UI)
+def start(folder, name, text):
+    try:
+        return spice.start_run(folder, name, text)
+    except spice.BenchError as error:
+        sys.exit(f"phase_detector: {error}")
 
-        # overlaps within the tracking range, where the loop holds the clock. Half a UI from
-        # the zero, UP lasts a whole UI and touches the DN before it by design
-        times = detector.overlaps(t, wave["v(up)"], wave["v(dn)"], 0.5 * vdd, SETTLE)
-        if times.size:
-            phases = detector.phase_at(t, wave["v(ckd)"], vdd, grid, times)
-            near = np.abs(detector.wrap(phases - results[name].zero)) <= TRACKING
-            overlaps += int(near.sum())
-            overlaps_sweep += int(times.size)
-        joules += energy.energy(t, -wave["i(vpd)"], vdd, SETTLE, T_END)
-    passing = detector.pass_range(decisions)
 
-    # positive offset: the detector's zero lies after the pass range's centre, so it locks late
-    offsets = {name: 1e12 * UI * float(detector.wrap(found.zero - passing.centre))
-               for name, found in results.items()}
-    bits = len(RUNS) * int(round((T_END - SETTLE) / UI))
-    figures = {"offset_ps": max(offsets.values(), key=abs)}
-    for index, run in enumerate(RUNS):
-        found = results[run["name"]]
-        figures[f"offset_word_phase{index}_ps"] = offsets[run["name"]]
-        figures[f"gain_word_phase{index}_mv_per_ps"] = 1e-9 * found.gain_word
-        figures[f"words_fitted_word_phase{index}"] = found.words
-    figures["gain_mv_per_ps"] = 1e-9 * detector.pooled_gain(results.values(), UI)
-    figures["overlaps"] = overlaps
-    figures["overlaps_whole_sweep"] = overlaps_sweep
-    figures["pass_early_ps"] = 1e12 * UI * (passing.early % 1.0)
-    figures["pass_late_ps"] = 1e12 * UI * (passing.late % 1.0)
-    figures["pass_width_ui"] = passing.width
-    figures["pass_edge_resolution_ps"] = 1e12 * UI * passing.resolution
-    figures["decisions"] = passing.count
+def deck(env, title, body, stop, vectors, name, library=(), solver=SOLVER, step=MAX_STEP):
+    include = [f".include {env['header']}", f".include {env['netlist']}"]
+    include += [f".include {ROOT / path}" for path in library]
+    return "\n".join(
+        [f"* golane phase detector bench at {env['corner']}, {title}"] + include + body
+        + [solver, f".tran 1p {stop:.9e} 0 {step:.1e} uic",
+           ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "run",
+           f"wrdata {name}.dat " + " ".join(vectors), "quit", ".endc", ".end", ""])
+
+
+def parameters(**values):
+    return ".param " + " ".join(f"{name}={value:.9e}" for name, value in values.items())
+
+
+def code_ties():
+    return [tie(pin, on) for pin, on in thermometer(DELAY_CODE)]
+
+
+def bias_deck(env):
+    body = [parameters(ui=UI), BIAS_DECK]
+    return deck(env, "pump bias", body, BIAS_WORDS * WORD, ["v(xcp.bias)", "v(xcp.biasf)"],
+                "bias")
+
+
+def bias_levels(wave):
+    """Mean levels of the pump's bias nodes over the last two words of the pump-only run."""
+    t = wave["time"]
+    last = t >= t[-1] - 2 * WORD
+    return {node: float(wave[f"v(xcp.{node})"][last].mean()) for node in ("bias", "biasf")}
+
+
+def channel_deck(env):
+    bits = PATTERN[72:72 + CHANNEL_BITS]
+    source = stimulus.pwl(bits, UI, CHANNEL_T0, EDGE, 0.0, 2 * SWING)
+    body = [parameters(swing=SWING), "vtx vdd_tx 0 {vdd}", "vrx vdd_rx 0 {vdd}",
+            f"vdata data_src 0 {source}", DATA, "xpadrx pad_rx vdd_rx 0 pad",
+            "xterm pad_rx vdd_rx 0 rx_termination"]
+    stop = CHANNEL_T0 + CHANNEL_BITS * UI
+    text = deck(env, "channel", body, stop, ["v(pad_rx)"], "channel",
+                ["benches/lib/channel.sp", "benches/lib/aggressor.sp"])
+    return bits, stop, text
+
+
+def channel_timing(wave, bits, vdd):
+    """Delay from a source boundary to the pad's crossing of ref, the eye centre on the source's
+    bit grid, and the pad's slope at ref, from the channel alone."""
+    times, _ = detector.crossings(wave["time"], wave["v(pad_rx)"], vdd / 4)
+    changes = np.flatnonzero(np.diff(np.concatenate([[0], bits]).astype(int)))
+    boundaries = CHANNEL_T0 + UI * changes
+    if times.size != boundaries.size:
+        raise detector.DetectorError(f"{times.size} pad crossings for {boundaries.size} "
+                                     "transitions through the channel")
+    delay = float(np.mean(times - boundaries))
+    centre = detector.open_eye((times - CHANNEL_T0) / UI).centre
+    slope = np.abs(np.gradient(wave["v(pad_rx)"], wave["time"]))
+    steepness = float(np.median(np.interp(times, wave["time"], slope)))
+    return delay, centre, steepness
+
+
+def locate_deck(env):
+    body = [parameters(ui=UI, edge=EDGE, swing=SWING, tramp=T_RAMP, trst=T_RESET), LOADS, CLOCK]
+    body += code_ties()
+    vectors = ["v(ckd)", "v(ckdb)", "v(clk_sc)", "v(en_pd)"]
+    return deck(env, "clock and word timing", body, LOCATE_STOP, vectors, "locate",
+                ["benches/lib/clock_fanout.sp", "benches/lib/detector_logic.sp"])
+
+
+def word_timing(wave, vdd):
+    """ckd's last rising edges, and the first decision after SETTLE_MIN with the middle of the
+    enable gap before it, from the locating run."""
+    t = wave["time"]
+    level = 0.5 * vdd
+    rising = detector.edges(t, wave["v(ckd)"], level)
+    decided = detector.edges(t, wave["v(clk_sc)"], level)
+    decided = decided[decided > SETTLE_MIN]
+    if decided.size == 0:
+        raise detector.DetectorError("no word decided in the locating run")
+    gap_open = detector.edges(t, wave["v(en_pd)"], level, rising=False)
+    gap_close = detector.edges(t, wave["v(en_pd)"], level)
+    opened = gap_open[gap_open < decided[0]]
+    closed = gap_close[gap_close > opened[-1]] if opened.size else gap_close[:0]
+    if opened.size == 0 or closed.size == 0:
+        raise detector.DetectorError("no enable gap before the first decision")
+    rising = rising[rising > LOCATE_STOP - 6 * PERIOD]
+    return rising, float(decided[0]), 0.5 * float(opened[-1] + closed[0])
+
+
+def clock_harmonics(wave, name, vdd):
+    """Mean and harmonics (amplitude, phase in degrees of a sine) of one period of a clock of
+    the locating run, timed so that the clock rises half a UI into each period."""
+    t = wave["time"]
+    rising = detector.edges(t, wave[name], 0.5 * vdd)
+    if rising.size < 3:
+        raise detector.DetectorError(f"fewer than three rising edges of {name}")
+    samples = 512
+    grid = rising[-2] - 0.5 * UI + np.arange(samples) * PERIOD / samples
+    spectrum = np.fft.rfft(np.interp(grid, t, wave[name])) / samples
+    terms = [(2 * float(np.abs(value)), float(np.degrees(np.angle(value))) + 90.0)
+             for value in spectrum[1:HARMONICS + 1]]
+    return float(spectrum[0].real), terms
+
+
+def aperture_deck(env, clocks, offsets, steepness, name):
+    """The two samplers, each clocked by its clock's harmonics and met in turn by a rising test
+    edge at offsets[sampler][0][k] and a falling one at offsets[sampler][1][k] from the
+    period's rising clock edge."""
+    ramp = SWING / steepness
+    body = [parameters(ui=UI, tramp=T_RAMP), "vrx vdd_rx 0 pwl(0 0 {tramp} {vdd})",
+            "vlogic vdd_logic 0 {vdd}", ".subckt deserializer_input din ck ck1g5 vdd vss",
+            "Nsp sck ck vdd vdd pmos_rvt nfin=2", "Nsn sck ck vss vss nmos_rvt nfin=2",
+            "Nlp lck ck1g5 vdd vdd pmos_rvt nfin=2", "Nln lck ck1g5 vss vss nmos_rvt nfin=2",
+            "Ngn din sck stage vss nmos_rvt nfin=1", "Ngp din ck stage vdd pmos_rvt nfin=1",
+            "Nmp latch stage vdd vdd pmos_rvt nfin=1", "Nmn latch stage vss vss nmos_rvt nfin=1",
+            ".ends deserializer_input", "rck1g5 ck1g5 0 100"]
+    tries = 2 * len(offsets[SAMPLERS[0][0]][0])
+    stop = APERTURE_START + (tries + 1) * PERIOD
+    for sampler, clock in SAMPLERS:
+        mean, terms = clocks[clock]
+        node = f"ck_{sampler}_src"
+        for k, (amplitude, phase) in enumerate(terms):
+            low = f"{node}{k + 1}" if k + 1 < len(terms) else "0"
+            level = mean if k == 0 else 0.0
+            body.append(f"vck_{sampler}{k} {node if k == 0 else f'{node}{k}'} {low} "
+                        f"sin({level:.6g} {amplitude:.6g} {(k + 1) / PERIOD:.9e} 0 0 {phase:.6f})")
+        # 10 ohm, so that the pin follows ckd's own edge; at 100 ohm and 1 kohm gear at 2 ps
+        # stopped at a falling clock edge with a time step too small
+        body.append(f"rck_{sampler} {node} ck_{sampler} 10")
+
+        # input low before a rising test and high before a falling one
+        points_t, points_v = [0.0], [0.0]
+        for k in range(tries):
+            rising = k % 2 == 0
+            middle = APERTURE_START + k * PERIOD + 0.5 * UI + offsets[sampler][k % 2][k // 2]
+            points_t += [middle - ramp / 2, middle + ramp / 2]
+            points_v += [0.0, SWING] if rising else [SWING, 0.0]
+        points_t.append(stop)
+        points_v.append(points_v[-1])
+        body.append(f"vin_{sampler} in_{sampler}_src 0 {pwl_text(points_t, points_v)}")
+        body.append(f"rin_{sampler} in_{sampler}_src in_{sampler} 25")
+        body += [f"vref_{sampler} ref_{sampler}_src 0 {{vdd/4}}",
+                 f"rref_{sampler} ref_{sampler}_src ref_{sampler} 1k",
+                 f"cref_{sampler} ref_{sampler} 0 2p"]
+        trims = " ".join(f"trim_{sampler}{bit}" for bit in range(5))
+        body.append(f"x{sampler} in_{sampler} ref_{sampler} ck_{sampler} cal_{sampler} {trims} "
+                    f"q_{sampler} vdd_rx 0 sampler")
+        body.append(f"xload_{sampler} q_{sampler} ck_{sampler} ck1g5 vdd_rx 0 deserializer_input")
+        body += bus(f"trim_{sampler}", MIDDLE_TRIM, 5, "vdd_logic")
+        body.append(f"rtie_cal_{sampler} cal_{sampler} 0 100")
+    body.append(".ic " + " ".join(f"v(ref_{sampler})={{vdd/4}}" for sampler, _ in SAMPLERS))
+    vectors = [f"v({kind}_{sampler})" for sampler, _ in SAMPLERS
+               for kind in ("ck", "in", "ref", "q")]
+    return stop, deck(env, "sampler aperture", body, stop, vectors, name,
+                      solver=APERTURE_SOLVER, step=APERTURE_STEP)
+
+
+def aperture_decisions(wave, vdd, tries):
+    """Measured offset and decision of every rising and every falling test of each sampler."""
+    t = wave["time"]
+    found = {}
+    for sampler, _ in SAMPLERS:
+        clock = detector.edges(t, wave[f"v(ck_{sampler})"], 0.5 * vdd)
+        clock = clock[clock > APERTURE_START][:tries]
+        if clock.size != tries or clock[-1] + UI > t[-1]:
+            raise detector.DetectorError(f"sampler {sampler} has {clock.size} clock edges "
+                                         f"for {tries} tests")
+        signal = wave[f"v(in_{sampler})"] - wave[f"v(ref_{sampler})"]
+        values = detector.logic_levels(t, wave[f"v(q_{sampler})"], clock + UI, vdd)
+        found[sampler] = []
+        for direction, rising in ((0, True), (1, False)):
+            tests = detector.edges(t, signal, 0.0, rising=rising)
+            own = clock[direction::2]
+            paired = np.array([tests[np.argmin(np.abs(tests - edge))] for edge in own])
+            found[sampler].append((paired - own, values[direction::2]))
+    return found
+
+
+def aperture(env, folder, clocks, steepness, vdd):
+    """Sampling instant of each sampler after its clock's edge (the mean of where rising and
+    falling test edges turn its decision), half the sum of the last brackets as its
+    interpolation bound, and half the difference of the two turns."""
+    low, high = APERTURE_RANGE
+    directions = (0, 1)
+    brackets = {(sampler, way): (low, high) for sampler, _ in SAMPLERS for way in directions}
+    shift = {key: 0.0 for key in brackets}
+    tried = {key: ([], []) for key in brackets}
+    flips = {}
+    for run, count in enumerate(APERTURE_TRIES):
+        offsets = {}
+        for sampler, _ in SAMPLERS:
+            offsets[sampler] = []
+            for way in directions:
+                lower, upper = brackets[(sampler, way)]
+                if run == 0:
+                    offsets[sampler].append(np.linspace(lower, upper, count))
+                else:
+                    inner = np.linspace(lower, upper, count + 2)[1:-1]
+                    offsets[sampler].append(inner - shift[(sampler, way)])
+        name = f"aperture{run}"
+        stop, text = aperture_deck(env, clocks, offsets, steepness, name)
+        wave = finish(folder, name, start(folder, name, text), stop)
+        CPU["aperture"] = CPU.get("aperture", 0.0) + CPU.pop(name)
+        for sampler, results in aperture_decisions(wave, vdd, 2 * count).items():
+            for way, (measured, values) in zip(directions, results):
+                key = (sampler, way)
+                shift[key] = float(np.mean(measured - offsets[sampler][way]))
+                tried[key][0].extend(measured)
+                tried[key][1].extend(values)
+
+                # a test edge well before the sampling instant is decided at its new level
+                middle, half = detector.flip(*tried[key], early=1 - way)
+                brackets[key] = (middle - half, middle + half)
+                flips[key] = (middle, half)
+    result = {}
+    for sampler, _ in SAMPLERS:
+        rise, fall = flips[(sampler, 0)], flips[(sampler, 1)]
+        result[sampler] = (0.5 * (rise[0] + fall[0]), 0.5 * (rise[1] + fall[1]),
+                           0.5 * (rise[0] - fall[0]))
+    return result
+
+
+def plan(channel, located):
+    """Bits and bit start times of the long run; for each point its grid (the source time of its
+    first bit), the index of that bit, its span at the pad and the window in which its words
+    are decided; the stop.
+
+    The data's grid is placed so that ckd sits at each point's phase from the nominal lock
+    (the eye centre less the aperture guess), and so that each point starts at a word
+    boundary inside the run of zeros.
+    """
+    delay, centre, _ = channel
+    rising, first_decision, gap = located
+    nominal = centre - APERTURE_GUESS / UI
+
+    # the boundary between words, as a pad crossing time, lies about a UI before the gap's
+    # middle: a transition reaches the detector's latches half a UI and the receiver's delay
+    # after the pad. The run of zeros leaves three UI of room on either side
+    boundary = gap - UI
+    bits_before = int((boundary - delay - 4 * UI) // UI)
+    base = boundary - delay - bits_before * UI
+
+    # settle bits lead into the first point's first bit as the pattern does
+    first = FIRST_BIT[POINTS[0][1]]
+    bits = [PATTERN[(first - bits_before + k) % len(PATTERN)] for k in range(bits_before)]
+    # one wrap for all three, so that no point's bits slip by a whole UI against the others
+    phase, _ = detector.clock_phase(rising, base, UI)
+    middle = float(detector.wrap(phase - nominal))
+    shifts = [(middle - offset) * UI for offset, _ in POINTS]
+    starts = [base + k * UI + shifts[0] for k in range(bits_before)]
+    grids, heads = [], []
+    for (offset, word_phase), shift in zip(POINTS, shifts):
+        head = len(bits)
+        heads.append(head)
+        grids.append(base + head * UI + shift)
+        for k in range(len(PATTERN)):
+            bits.append(PATTERN[(FIRST_BIT[word_phase] + k) % len(PATTERN)])
+            starts.append(base + (head + k) * UI + shift)
+
+    # a few more bits carry the last point's pattern past its last decision
+    last_first = FIRST_BIT[POINTS[-1][1]]
+    head = len(bits)
+    for k in range(8):
+        bits.append(PATTERN[(last_first + k) % len(PATTERN)])
+        starts.append(base + (head + k) * UI + shifts[-1])
+
+    # a point's words are those decided from half a word after its first boundary's decision
+    length = len(PATTERN) * UI
+    windows = [(first_decision + 8 * UI + k * length, first_decision + 8 * UI + (k + 1) * length)
+               for k in range(len(POINTS))]
+    spans = [(grid + delay, grid + delay + length) for grid in grids]
+    stop = first_decision + len(POINTS) * length + 0.1e-9
+    return np.array(bits), np.array(starts), grids, heads, spans, windows, stop
+
+
+def main_deck(env, bias, bits, starts, stop):
+    times, levels = stream(bits, starts, EDGE, 0.0, 2 * SWING)
+    body = [parameters(ui=UI, edge=EDGE, swing=SWING, tramp=T_RAMP, trst=T_RESET), LOADS, CLOCK,
+            DATA, DETECTOR, f"vdata data_src 0 {pwl_text(times, levels)}",
+            f".ic v(xcp.bias)={bias['bias']:.6f} v(xcp.biasf)={bias['biasf']:.6f}"]
+    body += code_ties()
+    return deck(env, "points", body, stop, MEASURED, "points", LIBRARY)
+
+
+def analyse(wave, bits, grids, heads, spans, windows, apertures, vdd):
+    t = wave["time"]
+    level = 0.5 * vdd
+    rising = {name: detector.edges(t, wave[f"v({name})"], level) for name in ("ckd", "ckdb")}
+    found = detector.words(t, wave["v(dn)"], wave["v(vup)"], wave["v(vdn)"], wave["v(clk_sc)"],
+                           vdd, windows[0][0])
+    crossing, bounds = detector.crossings(t, wave["v(pad_rx)"] - wave["v(ref)"], 0.0)
+    opened = detector.edges(t, wave["v(dn)"], level)
+    changes = np.flatnonzero(np.diff(bits.astype(int))) + 1
+
+    points, segments, phases, odd_lag, accepted = [], [], [], [], {}
+    for (_, word_phase), grid, head, (first, last), (begin, end) in zip(POINTS, grids, heads,
+                                                                         spans, windows):
+        chosen = (found.decided > begin) & (found.decided <= end)
+        if np.count_nonzero(chosen) != POINT_WORDS:
+            raise detector.DetectorError(f"{np.count_nonzero(chosen)} words decided in a point "
+                                         f"of {POINT_WORDS}")
+
+        # the pattern's transitions that the point's DN pulses answer
+        pulses = opened[(opened > begin - 0.5 * WORD) & (opened <= end - 0.5 * WORD)]
+        if pulses.size != found.pulses[chosen].sum():
+            raise detector.DetectorError("DN pulses of a point and of its words differ")
+        sources = detector.pulse_sources((pulses - grid) / UI, changes - head)
+        positions = frozenset((FIRST_BIT[word_phase] + sources) % len(PATTERN))
+        if accepted.setdefault(word_phase, positions) != positions:
+            raise detector.DetectorError(f"the points of word phase {word_phase} accepted "
+                                         "different transitions")
+
+        edges = {name: times[(times > first) & (times <= last)] for name, times in rising.items()}
+        phase, _ = detector.clock_phase(edges["ckd"], grid, UI)
+        phases.append(phase)
+        points.append(detector.Point(phase, word_phase, found.nets[chosen], found.pulses[chosen]))
+        odd_lag.append(detector.clock_phase(edges["ckdb"], grid, UI)[0])
+        inside = (crossing > first) & (crossing <= last)
+        segments.append(((crossing[inside] - grid) / UI, bounds[inside] / UI))
+
+    # phases near each other, so that the fit sees no wrap
+    reference = phases[len(phases) // 2]
+    for point in points:
+        point.phase = reference + float(detector.wrap(point.phase - reference))
+    zero = detector.zero_fit(points)
+
+    # the words hold most of the pattern's transitions, not a sample of an endless stream, so
+    # the words' jackknife error is scaled for the share of them that the word phases accept
+    population = int(np.count_nonzero(PATTERN != np.roll(PATTERN, 1)))
+    union = len(frozenset().union(*accepted.values()))
+    pooled_error = detector.finite_population(zero.pooled_error, union, population)
+    errors = {group: detector.finite_population(error, len(accepted[group]), population)
+              for group, error in zero.errors.items()}
+    eye = detector.eye_centre(segments)
+    ckdb_lag = float(np.mean([detector.wrap(odd - phase) for odd, phase in zip(odd_lag, phases)]))
+
+    # positive offset: the samplers decide after the eye centre, so the detector locks late.
+    # The loop meets every alignment of the pattern with the words, so it locks at the zero
+    # of every transition, both word phases pooled; each word phase is printed as well
+    ps = 1e12 * UI
+    figures, offsets = {}, {}
+    zeros = [("", zero.pooled, pooled_error)]
+    zeros += [(f"_word_phase{group}", zero.zeros[group], errors[group])
+              for group in sorted(zero.zeros)]
+    for label, zero_phase, error in zeros:
+        for side, lag in (("even", 0.0), ("odd", ckdb_lag)):
+            instant, bound, _ = apertures[side]
+            value = ps * float(detector.wrap(zero_phase + lag + instant / UI - eye.centre))
+            spread = float(np.hypot(ps * np.hypot(error, eye.uncertainty), 1e12 * bound))
+            offsets[(label, side)] = (value, spread)
+    worst = detector.worst(offsets[("", side)][0] for side in ("even", "odd"))
+    figures["offset_ps"] = worst
+    figures["offset_uncertainty_ps"] = max(offsets[("", side)][1] for side in ("even", "odd")
+                                           if offsets[("", side)][0] == worst)
+    for (label, side), (value, spread) in offsets.items():
+        figures[f"offset{label}_{side}_ps"] = value
+    figures["zero_uncertainty_ps"] = ps * pooled_error
+    figures["zero_jackknife_ps"] = ps * zero.pooled_error
+    figures["eye_centre_uncertainty_ps"] = ps * eye.uncertainty
+    figures["eye_centre_spread_ps"] = ps * eye.spread
+    figures["eye_centre_interpolation_ps"] = ps * eye.interpolation
+    figures["eye_width_ui"] = eye.width
+    for label, zero_phase, error in zeros:
+        figures[f"zero{label}_from_eye_centre_ps"] = ps * float(detector.wrap(zero_phase
+                                                                              - eye.centre))
+        figures[f"zero{label}_uncertainty_ps"] = ps * error
+    for group, count in sorted(zero.transitions.items()):
+        figures[f"transitions_word_phase{group}"] = count
+    figures["transitions_accepted"] = union
+    figures["transitions_in_pattern"] = population
+    figures["gain_mv_per_ps"] = 1e3 * zero.gain_word / ps
+    figures["gain_uncertainty_mv_per_ps"] = 1e3 * zero.gain_error / ps
+    for side in ("even", "odd"):
+        instant, bound, skew = apertures[side]
+        figures[f"aperture_{side}_ps"] = 1e12 * instant
+        figures[f"aperture_{side}_bound_ps"] = 1e12 * bound
+        figures[f"aperture_{side}_rise_fall_ps"] = 1e12 * skew
+    figures["ckdb_lag_ps"] = ps * ckdb_lag
+    figures["point_distance_ui"] = max(abs(point.phase - zero.pooled) for point in points)
+
+    # overlaps at every point
+    times = detector.overlaps(t, wave["v(up)"], wave["v(dn)"], level, windows[0][0] - WORD,
+                              windows[-1][1])
+    figures["overlaps"] = int(times.size)
+    joules = energy.energy(t, -wave["i(vpd)"], vdd, windows[0][0] - WORD, windows[-1][1] - WORD)
+    bits = int(round((windows[-1][1] - windows[0][0]) / UI))
     figures["detector_energy_pj"] = energy.per_bit({"detector": (joules, 1.0)}, bits)
     return figures
 
@@ -318,30 +671,44 @@ def main():
     env = corner()
     vdd = float(env["vdd"])
     folder = Path(env["dir"])
-
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    process = start(folder, "bias", bias_deck(env))
-    bias = bias_levels(finish(folder, "bias", process, BIAS_WORDS * WORD))
 
-    processes = []
-    sent = {}
-    for run in RUNS:
-        bits, text = deck(env, run, vdd, bias)
-        sent[run["name"]] = bits
-        processes.append((run["name"], start(folder, run["name"], text)))
-    # both processes end before either is judged, so that a failure leaves none running
-    for _, process in processes:
-        process.wait()
-    waves = {name: finish(folder, name, process) for name, process in processes}
+    # pump bias, channel, clock and word timing
+    channel_bits, channel_stop, channel_text = channel_deck(env)
+    runs = {"bias": (BIAS_WORDS * WORD, bias_deck(env)), "channel": (channel_stop, channel_text),
+            "locate": (LOCATE_STOP, locate_deck(env))}
+    waves = {name: finish(folder, name, start(folder, name, text), stop)
+             for name, (stop, text) in runs.items()}
+    try:
+        bias = bias_levels(waves["bias"])
+        channel = channel_timing(waves["channel"], channel_bits, vdd)
+        located = word_timing(waves["locate"], vdd)
+        clocks = {name: clock_harmonics(waves["locate"], f"v({name})", vdd)
+                  for name in ("ckd", "ckdb")}
+        bits, starts, grids, heads, spans, windows, stop = plan(channel, located)
+    except detector.DetectorError as error:
+        sys.exit(f"phase_detector: {error}")
+
+    # the aperture runs, then the long run
+    try:
+        apertures = aperture(env, folder, clocks, channel[2], vdd)
+    except detector.DetectorError as error:
+        sys.exit(f"phase_detector: {error}")
+    text = main_deck(env, bias, bits, starts, stop)
+    wave = finish(folder, "points", start(folder, "points", text), stop)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     try:
-        figures = analyse(waves, sent, vdd)
+        figures = analyse(wave, bits, grids, heads, spans, windows, apertures, vdd)
     except detector.DetectorError as error:
         sys.exit(f"phase_detector: {error}")
     print(f"pump_bias_v = {bias['bias']:.4f}")
+    print(f"channel_delay_ps = {1e12 * channel[0]:.2f}")
+    print(f"pad_slope_mv_per_ps = {1e-9 * channel[2]:.3f}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    for name, seconds in CPU.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -257,20 +257,20 @@ Nupn1 up0 upbn vss vss nmos_rvt nfin=3
 * dn is sized as up, so that both pulses lose alike to the gates' unequal rise and fall
 * delays. Its window and transition flag both pass two inverters, which delay its edges
 * alike and keep it clear of the up pulse it follows when ckp falls with ckpb rising
-Nwap0 dnckai dncka vdd vdd pmos_rvt nfin=1 $ 1 fin, a delay stage
-Nwan0 dnckai dncka vss vss nmos_rvt nfin=1
+Nwap0 dnckai dncka vdd vdd pmos_rvt nfin=2 $ 2 fins: at 1 fin dn lagged up by up to 32 ps at ss and overlapped the next up
+Nwan0 dnckai dncka vss vss nmos_rvt nfin=2
 Nwap1 dnckad dnckai vdd vdd pmos_rvt nfin=2 $ drives two dn gate inputs
 Nwan1 dnckad dnckai vss vss nmos_rvt nfin=2
-Nwbp0 dnckbi dnckb vdd vdd pmos_rvt nfin=1
-Nwbn0 dnckbi dnckb vss vss nmos_rvt nfin=1
+Nwbp0 dnckbi dnckb vdd vdd pmos_rvt nfin=2
+Nwbn0 dnckbi dnckb vss vss nmos_rvt nfin=2
 Nwbp1 dnckbd dnckbi vdd vdd pmos_rvt nfin=2
 Nwbn1 dnckbd dnckbi vss vss nmos_rvt nfin=2
-Nrap0 retai reta vdd vdd pmos_rvt nfin=1 $ as the window's delay, so window and flag move alike
-Nran0 retai reta vss vss nmos_rvt nfin=1
+Nrap0 retai reta vdd vdd pmos_rvt nfin=2 $ as the window's delay, so window and flag move alike
+Nran0 retai reta vss vss nmos_rvt nfin=2
 Nrap1 retad retai vdd vdd pmos_rvt nfin=2
 Nran1 retad retai vss vss nmos_rvt nfin=2
-Nrbp0 retbi retb vdd vdd pmos_rvt nfin=1
-Nrbn0 retbi retb vss vss nmos_rvt nfin=1
+Nrbp0 retbi retb vdd vdd pmos_rvt nfin=2
+Nrbn0 retbi retb vss vss nmos_rvt nfin=2
 Nrbp1 retbd retbi vdd vdd pmos_rvt nfin=2
 Nrbn1 retbd retbi vss vss nmos_rvt nfin=2
 Ndap0 dnan dnckad vdd vdd pmos_rvt nfin=2 $ 2 fins as the up gate

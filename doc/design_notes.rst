@@ -294,11 +294,48 @@ Capacitor devices and the operating point
    weighed less per fin.
 
 Delay-line bench cost
-   The delay_line bench holds each code long enough for a whole edge of its own (one to three
-   periods), steps down through every code at 1.3 periods a code, and runs the clock path at
-   three codes and four points, about 116 ns of simulation; it took 1,285, 1,605 and 1,511 CPU s
-   at tt, ss and ff on a loaded machine, against the 6 CPU minutes planned. With doubled wire
-   loads only the table is asked for, so those runs leave out the steps down and the drift.
+   The first delay_line bench held each code long enough for a whole edge of its own (one to
+   three periods), stepped down through every code at 1.3 periods a code, and ran the clock
+   path at three codes and four points, about 116 ns of simulation; it took 1,285, 1,605 and
+   1,511 CPU s at tt, ss and ff on a loaded machine, and it ran nine times in every CI run. It
+   is now two benches. The static delay_line bench (range, largest step, reversals, and the
+   fault's three reruns) steps through every code with the clock held between codes, and the
+   delay_tracking bench steps the code on a running clock and runs the drift points. Its up
+   steps now hold each code for half periods, just long enough for one certain edge of each
+   clock direction, in place of two certain rising edges: the up steps' simulated time fell
+   from 54.4 to 43.8 ns at tt and their CPU from 388 to 309 s, the steps checked in flight are
+   the same (456 and 457 edges), and each code's table entry moved by -0.13 to +0.23 ps
+   (2026-12-21, schematic). The static bench costs 10 to 12 CPU minutes a corner against its
+   budget of 4, because the code delays alone add up to 20.9 ns at tt (doc/attempts/
+   delay_line_cpu_1.rst to delay_line_cpu_3.rst, open item ``delay_line_cpu``).
+
+   Both benches read as the single bench did (schematic, wire = 1, tt / ss / ff). The running
+   clock's figures before the split: range 231.5 / 297.9 / 203.3 ps, largest step 2.95 / 3.86 /
+   2.64 ps, no reversal, glitches 0 / 0 / 0, drift 59.2 / 67.2 / 51.3 ps and headroom 29.8 /
+   80.3 / 17.3 ps. The static delay_line bench after it: range 231.56 / 297.78 / 203.25 ps,
+   largest step 2.943 / 3.849 / 2.560 ps, no reversal, every code within -0.18 to +0.27 ps of
+   the running clock's table. The delay_tracking bench: glitches 0 / 0 / 0 over 1,546, 1,708
+   and 1,472 edges, drift 59.17 / 67.15 / 51.32 ps at lock codes 66.5 / 62.6 / 68.9, headroom
+   29.78 / 80.28 / 17.33 ps (runs of 2026-12-20 and 2026-12-21 on the generated line, which
+   the hand-written one matches).
+
+Static table after a rest
+   With one half-period pulse of ``ck`` a code, the static table read 1.6, 11.8 and 0.9 ps
+   short of the running clock's at code 94 at tt, ss and ff (ss: 429.2 against 441.0 ps). The
+   pulse's falling edge follows the rest between codes, during which the capacitor nets on
+   high stage nodes charge further through their switches, most at 105 C, so that edge runs
+   slower and the measured rising edge follows it closely down the line. A rising edge straight
+   after the rest read 16 ps late at code 94 at tt. Each code now gets two pulses a half period
+   apart and the second is measured, which reads within -0.18 to +0.27 ps of the running clock
+   at every code. The same history moves a delay measured after a rest, which matters for any
+   block run that holds the clock between codes.
+
+First pulse lost with doubled wire loads
+   At ss with every wire load doubled the static bench's pre-run failed to pair its edges at
+   code 94, and from code 79 up the first pulse of a code vanished in the line, for the same
+   slow first edge. The measured edges are now each output's last crossings in a code's slot,
+   with a runt check on the measured pulse. Code 94 then reads 523.0 ps against 525.3 ps on the
+   running clock (2026-12-21, schematic).
 
 Delay line output stage at ss
    In the first lane run at ss the detector's logic gave no decision at all. ``ckd`` peaked at
@@ -369,16 +406,45 @@ Latch clock and DN
    words of that run; the bench's own fit found too few words near the zero).
 
 Overlaps at ss
-   With DN's window and flag behind two inverters, DN opens 12 to 32 ps (median 24 ps) after UP
-   closes at ss and lasts 78.7 ps (phase_detector bench in the sign-off run, 2026-12-20). At
+   With DN's window and flag behind two inverters, DN opened 12 to 32 ps (median 24 ps) after UP
+   closed at ss and lasted 78.7 ps (phase_detector bench in the sign-off run, 2026-12-20). At
    0.235 UI from the zero UP lasts about 0.74 UI, and the next accepted transition, 2 UI after
-   the last, opens its UP 1 to 3 ps before that DN ends: two overlaps within a quarter UI of the
-   zero at ss with wire = 1 (row detector_overlaps, pending). DN's lag after UP has to stay
-   short of about 27 ps at ss over every phase of the quarter UI. A trial with both delay
-   stages of DN's window and flag at 2 fins (phase_detector bench through ``signoff sim`` at tt,
-   ss and ff, wire = 1, 2026-12-20; not in the tree, because no whole sign-off run of it fitted
-   in the day) gave no overlap at any corner, gains of 11.26, 6.61 and 9.64 mV/ps a word and
-   offsets of +8.4, +5.0 and +8.3 ps (doc/attempts/phase_offset_5.rst).
+   the last, opened its UP 1 to 3 ps before that DN ended: two overlaps within a quarter UI of
+   the zero at ss. The first delay stages of DN's window and transition flag now have 2 fins
+   (attempt 5's variant A), which shortens DN's lag after UP, and the bench counts no overlap
+   at tt, ss or ff (2026-12-21, schematic).
+
+Pass range as the reference
+   The bench judged the zero against the centre of the samplers' pass range, found from 384
+   single decisions while the clock walked; at ss it read 0.94 UI where the lane's eye is
+   0.69 UI wide, and each zero was a fit of four to eight words, so the two word phases differed
+   by up to 9.6 ps. The bench now holds the clock at three phases near the zero for one period
+   of a 128-bit pattern each (PRBS7 with one zero added, so that a period is exactly eight
+   words and every point meets the same transitions), takes the eye centre from ``pad_rx``
+   against ``ref`` folded over every bit, and measures each sampler's aperture in short runs
+   of the whole sampler. The middle point runs at the other word phase, which accepts the
+   transitions that the first word phase leaves out. In the long run the samplers and
+   deserializers are their input loads, because their decisions are no longer read there.
+
+ckd loaded by the word logic
+   The even sampler decided 4 to 7 ps after the odd one: ``ckdb`` rose 2.3 to 4.4 ps short of a
+   UI after ``ckd``, and the even sampler's aperture was 1.4 to 3.0 ps longer. The word logic's
+   eight clock pins sat on ``ckd`` and none on ``ckdb``, so at tt ``ckd`` rose in 12.6 ps (20
+   to 80%) against 6.9 ps for ``ckdb``. The logic now takes its clock through one kit buffer,
+   and the two samplers decide within 1 ps of each other (doc/attempts/phase_offset_6.rst).
+   Behind the buffer the flops that retime ``ck3`` sampled it exactly as it changed and the
+   logic made no decision, so ``ck3`` and ``ck1g5`` pass two buffers each before them.
+
+Aperture runs stopping
+   The sampler's aperture runs stopped with a time step too small at the sampler's reset, under
+   trapezoidal integration and under gear at a 2 ps step, with the clock pin behind 100 ohm or
+   1 kohm. They now run gear with a 1 ps largest step and 10 ohm on the clock pin.
+
+Word phases at ss and ff
+   The zeros of the two word phases differ by up to 4 ps at ss and ff (phase_detector bench,
+   2026-12-21), against the 1.3 ps that the dead time at a word's end could cause. The two
+   phases accept different transitions, so the difference holds pattern effects as well. The
+   bench pools both.
 
 Weak fill switch
    With a 2-fin rvt switch filling the bias capacitor, it reached only 80% of the bias voltage

@@ -5,9 +5,13 @@ The slice's plan was reviewed by reading and hand calculation before any circuit
 (findings R1 to R10), and the plan was fixed before design started. A second reading of the plan
 gave cases S1 to S4, which were checked against the first transistor lane, and a review of the
 changed plan (tracking in data mode) gave T1 to T5. T1 and T3 are the delay line's and are
-built; T2 and T4 belong to the logic and the model, which are not built yet. The table keeps each
-finding with its severity, its fix or the reason for none, and the test or run that covers it. A
-run that belongs to later work is named as such and listed in ``signoff/pending``.
+built; T2 and T4 belong to the logic and the model, which are not built yet. A review of the
+tracking blocks and the benches, with one CI run of the landed tree, gave U1 to U4, which are
+built, and a reading of the plan as they changed it gave V1 to V5. V1 to V4 are rules for the
+logic, the flow and the model, so their covering runs belong to that work; V5 is covered by the
+CI run recorded in the README. The table keeps each finding with its severity, its fix or the
+reason for none, and the test or run that covers it. A run that belongs to later work is named
+as such and listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -71,9 +75,9 @@ run that belongs to later work is named as such and listed in ``signoff/pending`
        ``ckd`` can step ``rx_divider`` and slip the word.
      - The code moves one step at a time. Since the fix of S1 it also moves in data mode, so
        every step must be hitless (T1).
-     - delay_line bench: ``glitches`` counts ``ckd`` and ``ckdb`` edges more than a step from the
-       old or new code's delay and runt pulses, over steps up and down across every carry, row
-       delay_glitches.
+     - delay_tracking bench: ``glitches`` counts ``ckd`` and ``ckdb`` edges more than a step from
+       the old or new code's delay and runt pulses, over steps up and down through every code on
+       a running clock, row delay_glitches.
    * - R7
      - minor
      - The driver budget of 0.21 pJ/bit was below the termination's own 0.204 pJ/bit, and
@@ -143,15 +147,15 @@ run that belongs to later work is named as such and listed in ``signoff/pending`
        about 140 ps of line apart, meets the old fine load and the new coarse load at a carry
        and lands many steps late.
      - The line is a thermometer of 94 equal units with one pin each from the code register
-       (``scripts/delay_line_netlist.py``), so every step switches exactly one unit and an edge
+       (``circuits/delay_line.sp``, one unit subcircuit placed 94 times), so every step switches exactly one unit and an edge
        in flight meets part of that unit at most. This is the review's second way. Spreading
        binary banks along the line, with all bank lines switched together, was built first and
        missed, because the lines did not move within a few picoseconds of each other; a wave of
        latches was tried before that and lagged the edge (design notes,
        doc/attempts/delay_glitches_1.rst to delay_glitches_4.rst).
-     - delay_line bench: code steps up and down through every code on a running clock, row
+     - delay_tracking bench: code steps up and down through every code on a running clock, row
        delay_glitches at tt, ss and ff. The planted fault ``tests/faults/unit40_p_switch.patch``
-       is aimed at the row delay_monotonic of the same bench.
+       is aimed at the row delay_monotonic of the static delay_line bench.
    * - T2
      - major
      - The scrambler's start was set by a sideband handshake, which lands in either of two word
@@ -167,7 +171,7 @@ run that belongs to later work is named as such and listed in ``signoff/pending`
      - The line was rebuilt with switched-capacitor units, which give about 2.5 ps of range a
        picosecond of delay at code 0 against 0.9 before, and drift less than inverters. The
        code's clamp and the pinned-lane flag belong to the logic.
-     - delay_line bench: ``drift_ps`` (the clock receiver and the line over the four supply and
+     - delay_tracking bench: ``drift_ps`` (the clock receiver and the line over the four supply and
        temperature corners of the box, at the highest lock code) and row delay_headroom at tt,
        ss and ff. The model case that trains at one end of the box and runs at the other
        belongs to the model (pending ``case_drift``).
@@ -189,3 +193,91 @@ run that belongs to later work is named as such and listed in ``signoff/pending`
        bench measures and prints its CPU seconds a compared bit, settles included.
      - Lane bench (``cpu_s_per_bit``, open item ``lane_cpu``) and the CI wall time recorded in
        the README.
+   * - U1
+     - critical
+     - Every run start rewrote its folder's ``.spiceinit`` in place while the process started
+       just before could still be reading it, which then ran without the kit's BSIM-CMG model.
+       It voided the phase_detector bench at tt in one CI run and attempt 5's tt run.
+     - ``golane.spice.prepare_folder`` writes the file once per folder before any process
+       starts, leaves a right one untouched and replaces any other by a rename (design notes,
+       Init file rewritten under a starting process).
+     - ``tests/test_spice.py``: a second start must leave the file's inode and time stamp alone,
+       and a stale file is replaced whole while a reader keeps the old text; both fail on the
+       old code. Every command bench's runs in the sign-off.
+   * - U2
+     - major
+     - CI took 73 minutes (94 in an earlier recorded run) against the 120 at which it is cut,
+       with the delay-line bench run nine times at 21 CPU minutes, the phase_detector bench six
+       times and the lane four times, and more benches still to come.
+     - The wire = 2 rows left the lock and their runs left CI. The delay-line bench is split
+       into a static code table (``delay_line``, rows delay_range, delay_step, delay_monotonic
+       and the fault's reruns) and a running-clock bench (``delay_tracking``, rows
+       delay_glitches and delay_headroom). The static bench stays over its budget of 4 CPU
+       minutes a corner at 10 to 12 (three recorded attempts, open item ``delay_line_cpu``).
+     - CI wall time and each bench's CPU minutes a corner in the README, from the sign-off run
+       of a fresh clone.
+   * - U3
+     - major
+     - phase_offset was judged against the centre of a pass range found from 384 single
+       decisions while the clock walked, uncertain by a few picoseconds, and each zero was a fit
+       of four to eight words, so the two word-clock phases differed by up to 9.6 ps.
+     - The phase_detector bench holds the clock at fixed phases near the zero for one whole
+       PRBS7 period each, takes the eye centre from the sampler input folded over every bit, and
+       measures the samplers' aperture in a short run of its own; it prints the uncertainty of
+       the eye centre and of the zero beside the offset.
+     - phase_detector bench, rows phase_offset and detector_gain at tt, ss and ff.
+   * - U4
+     - minor
+     - The delay line was a 962-line flat netlist written by a script.
+     - Written by hand as a unit and a stage subcircuit in the block's file, the script gone.
+       Flattened, both hold the same 844 elements, and the static code table at tt agrees within
+       0.0001 ps at every code (design notes, Delay line written by hand).
+     - delay_line bench (rows delay_range, delay_step, delay_monotonic and the unit-40 fault),
+       ``tests/test_delay_line_circuit.py``.
+   * - V1
+     - major
+     - Each of the 18 serializers' dividers leaves reset on its own ``ck6`` edge, so the lanes'
+       ``ck1g5`` differ by 0, 2, 4 or 6 UI, and TX logic on one serializer's ``ck1g5`` loads a
+       later lane's byte on a hold race or 167 ps after launch.
+     - Each ``tx_lane`` runs on its own serializer's ``ck1g5`` and takes its words through a
+       4-entry buffer from the common TX word clock, as on the RX side (architecture, Logic and
+       model).
+     - Logic bench, with every TX and RX divider's start phase swept. The logic is not built
+       yet, so this run belongs to that work (pending ``slice:spec:logic_failures``,
+       ``slice:spec:logic_cases``).
+   * - V2
+     - major
+     - With the logic hardened in lane slices, the 288 word bits from the 18 ``rx_lane``
+       buffers into lane repair and the common word clock's tree lie in no netlist that any
+       run times.
+     - Every slice boundary is registered on both sides with port budgets in each slice's
+       constraints, and each die's assembly is timed at slow and fast with the 5% derate and
+       judged with the slices.
+     - Flow bench, assembly slack among the flow rows. The flow is not run yet, so this belongs
+       to that work (pending ``slice:spec:flow_*``).
+   * - V3
+     - major
+     - The model's block runs, costed from the plan's own figures, need about 8 CPU minutes a
+       corner, not 4, and no block run gave the model its supply noise.
+     - The delay table at nine codes, interpolated, the trim table at five codes, the detector
+       at isolated edges at three phases in one run, and a short run of the TX supply network
+       with the driver and the 16 neighbours for the ripple.
+     - Model bench's CPU minutes, recorded with each CI run. The model is not built yet, so this
+       belongs to that work (pending ``slice:spec:training_time``, ``slice:spec:model_agreement``).
+   * - V4
+     - major
+     - A margin guard written in codes is 0.1 UI at ff but 0.15 UI at ss, because a code is
+       2.2 ps at ff and 3.2 ps at ss, so about half of all links would lose a spare at ss.
+     - Training measures one UI in codes (lock code to the next lock point) and sets the guard
+       from it, at 0.07 UI. The pass range needed at ss becomes about 0.63 UI against the
+       0.69 UI measured on the transistor lane.
+     - Model case at ss with per-lane offsets and the code steps modelled. This belongs to the
+       logic and model work (pending ``slice:spec:training_time``).
+   * - V5
+     - major
+     - The run-cost table left out the lane's own block runs, keyed its fallback to CPU over
+       eight cores, and let the lane run 1 CPU minute over its budget.
+     - Wall time is budgeted at 7 busy cores, the lane's wire = 2 run left CI with the wire = 2
+       rows, and the phase_detector bench holds the clock at fixed phases instead of walking it.
+     - CI wall time and each bench's CPU minutes a corner, recorded in the README from the
+       sign-off run of a fresh clone.

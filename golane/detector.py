@@ -1,8 +1,8 @@
-"""Phase detector sweep: the samplers' pass range, the detector's zero crossing and gain, and
-overlapping UP and DN pulses.
+"""Phase detector bench: the eye centre at the sampler input, the detector's zero and gain from
+words held at fixed clock phases, the samplers' aperture, and overlapping UP and DN pulses.
 
-Phases are in UI, measured from the data source's bit grid to a clock's crossing of half the
-supply, so a larger phase is a later clock.
+Phases are in UI on a bit grid: bit n spans t0 + n * ui to t0 + (n + 1) * ui, so a larger phase
+is a later clock.
 """
 
 from dataclasses import dataclass
@@ -14,51 +14,6 @@ class DetectorError(ValueError):
     pass
 
 
-@dataclass
-class Grid:
-    """Bit n of the sent stream spans t0 + n * ui to t0 + (n + 1) * ui at the source."""
-    t0: float
-    ui: float
-
-    def phase(self, times):
-        return (np.asarray(times, dtype=float) - self.t0) / self.ui
-
-
-@dataclass
-class Decisions:
-    phase: np.ndarray
-    value: np.ndarray
-    sent: np.ndarray
-
-
-@dataclass
-class PassRange:
-    early: float
-    late: float
-    centre: float
-    width: float
-    count: int
-    resolution: float
-
-
-@dataclass
-class Words:
-    phase: np.ndarray
-    net: np.ndarray
-    pulses: np.ndarray
-
-
-@dataclass
-class Crossing:
-    zero: float
-    gain_pulse: float
-    gain_word: float
-    words: int
-    offsets: np.ndarray
-    values: np.ndarray
-    transitions: float
-
-
 def wrap(phase):
     """Phase folded into [-0.5, 0.5)."""
     return (np.asarray(phase, dtype=float) + 0.5) % 1.0 - 0.5
@@ -66,9 +21,9 @@ def wrap(phase):
 
 def _check_wave(t, *waves):
     t = np.asarray(t, dtype=float)
-    if t.ndim != 1 or t.size < 2:
+    if t.ndim != 1 or t.size < 3:
         raise DetectorError("waveform too short")
-    if np.any(np.diff(t) <= 0):
+    if not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0):
         raise DetectorError("time does not increase")
     result = []
     for wave in waves:
@@ -91,7 +46,292 @@ def edges(t, v, level, rising=True):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
-def _levels(t, v, times, vdd):
+def crossings(t, v, level):
+    """Times at which v crosses level either way, linearly interpolated, and a bound on the
+    interpolation error of each: its distance from the crossing of the parabola through the two
+    samples around it and the sample before them (after them, for a crossing in the first step).
+    """
+    t, (v,) = _check_wave(t, v)
+    y = v - level
+    index = np.nonzero(((y[:-1] < 0) & (y[1:] >= 0)) | ((y[:-1] >= 0) & (y[1:] < 0)))[0]
+    x0, x1 = t[index], t[index + 1]
+    y0, y1 = y[index], y[index + 1]
+    linear = x0 + (x1 - x0) * y0 / (y0 - y1)
+
+    other = np.where(index > 0, index - 1, index + 2)
+    x2, y2 = t[other], y[other]
+    slope01 = (y1 - y0) / (x1 - x0)
+    slope12 = (y2 - y1) / (x2 - x1)
+    curve = (slope12 - slope01) / (x2 - x0)
+
+    # root of y0 + slope01 u + curve u (u - h) nearest the linear one, in its stable form
+    h = x1 - x0
+    b = slope01 - curve * h
+    disc = b * b - 4.0 * curve * y0
+    quadratic = linear.copy()
+    usable = disc >= 0
+    q = -0.5 * (b + np.copysign(np.sqrt(np.where(usable, disc, 0.0)), b))
+    usable &= q != 0
+    root = np.divide(y0, q, out=np.zeros_like(q), where=usable)
+    quadratic[usable] = x0[usable] + root[usable]
+    outside = (quadratic < x0) | (quadratic > x1)
+    bound = np.where(outside, h, np.abs(quadratic - linear))
+    return linear, bound
+
+
+@dataclass
+class Eye:
+    centre: float
+    width: float
+    early: float
+    late: float
+    count: int
+
+
+def open_eye(phases, least_width=0.2):
+    """Widest span of phase, modulo one UI, that no crossing enters; early and late are the
+    crossings that bound it, and centre its middle, each in [0, 1)."""
+    phases = np.sort(np.asarray(phases, dtype=float) % 1.0)
+    if phases.size < 2 or not np.all(np.isfinite(phases)):
+        raise DetectorError("fewer than two crossings to fold")
+    gaps = np.diff(np.append(phases, phases[0] + 1.0))
+    k = int(np.argmax(gaps))
+    width = float(gaps[k])
+    if width < least_width:
+        raise DetectorError(f"the eye is closed: its widest opening is {width:.3f} UI")
+    early = float(phases[k])
+    return Eye(float((early + 0.5 * width) % 1.0), width, early,
+               float((early + width) % 1.0), int(phases.size))
+
+
+@dataclass
+class EyeCentre:
+    centre: float
+    width: float
+    segments: np.ndarray
+    spread: float
+    interpolation: float
+    uncertainty: float
+
+
+def eye_centre(segments, least_width=0.2):
+    """Eye centre over every crossing of several segments of one bit pattern, each given as
+    (phases, bounds): crossing phases on its own bit grid and their interpolation bounds, in UI.
+
+    spread is the standard error of the mean of the segments' own centres, interpolation half
+    the sum of the bounds of the two crossings that close the eye, and uncertainty the two
+    added in quadrature.
+    """
+    segments = [(np.asarray(phases, dtype=float), np.asarray(bounds, dtype=float))
+                for phases, bounds in segments]
+    if len(segments) < 2:
+        raise DetectorError("the eye centre needs at least two segments")
+    for phases, bounds in segments:
+        if phases.shape != bounds.shape or phases.ndim != 1:
+            raise DetectorError("crossing phases and bounds of unequal length")
+        if not (np.all(np.isfinite(bounds)) and np.all(bounds >= 0)):
+            raise DetectorError("an interpolation bound is not a finite, non-negative number")
+    phases = np.concatenate([phases for phases, _ in segments])
+    bounds = np.concatenate([bounds for _, bounds in segments])
+    eye = open_eye(phases, least_width)
+
+    folded = phases % 1.0
+    closing = [int(np.argmin(np.abs(wrap(folded - edge)))) for edge in (eye.early, eye.late)]
+    interpolation = 0.5 * float(bounds[closing].sum())
+
+    centres = np.array([open_eye(phases, least_width).centre for phases, _ in segments])
+    deviation = wrap(centres - eye.centre)
+    spread = float(deviation.std(ddof=1) / np.sqrt(deviation.size))
+    return EyeCentre(eye.centre, eye.width, centres, spread, interpolation,
+                     float(np.hypot(spread, interpolation)))
+
+
+def clock_phase(times, t0, ui):
+    """Mean phase in [0, 1) of clock edges at times on the bit grid from t0, and its standard
+    error."""
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or times.size < 2 or not np.all(np.isfinite(times)):
+        raise DetectorError("fewer than two clock edges")
+    phases = (times - t0) / ui
+    start = phases[0] % 1.0
+    deviation = wrap(phases - start)
+    mean = (start + deviation.mean()) % 1.0
+    return float(mean), float(deviation.std(ddof=1) / np.sqrt(deviation.size))
+
+
+@dataclass
+class Words:
+    decided: np.ndarray
+    nets: np.ndarray
+    pulses: np.ndarray
+
+
+def words(t, dn, vup, vdn, clk, vdd, t_from):
+    """Every word decided after t_from: the time of its decision (a rising edge of the
+    comparator clock), its net vup - vdn there, and the DN pulses that opened since the
+    decision before. Every accepted transition opens exactly one DN pulse, while its UP pulse
+    can be too short to cross half the supply, so transitions are counted on DN."""
+    t, (dn, vup, vdn, clk) = _check_wave(t, dn, vup, vdn, clk)
+    decided = edges(t, clk, 0.5 * vdd)
+    starts = edges(t, dn, 0.5 * vdd)
+    begins = decided[:-1]
+    ends = decided[1:]
+    chosen = ends > t_from
+    begins, ends = begins[chosen], ends[chosen]
+    if ends.size == 0:
+        raise DetectorError("no word decided after the settle time")
+    pulses = np.array([np.count_nonzero((starts > begin) & (starts <= end))
+                       for begin, end in zip(begins, ends)])
+    return Words(ends, np.interp(ends, t, vup - vdn), pulses)
+
+
+@dataclass
+class Point:
+    phase: float
+    group: int
+    nets: np.ndarray
+    pulses: np.ndarray
+
+
+@dataclass
+class Zero:
+    zeros: dict
+    errors: dict
+    pooled: float
+    pooled_error: float
+    slope: float
+    gain_word: float
+    gain_error: float
+    transitions: dict
+
+
+def _check_points(points):
+    points = list(points)
+    if len(points) < 2:
+        raise DetectorError("the zero needs at least two points")
+    count = None
+    for point in points:
+        nets = np.asarray(point.nets, dtype=float)
+        pulses = np.asarray(point.pulses)
+        if nets.ndim != 1 or nets.shape != pulses.shape:
+            raise DetectorError("word nets and pulse counts of unequal length")
+        if count is None:
+            count = nets.size
+        if nets.size != count or count < 2:
+            raise DetectorError("every point needs the same number of words, at least two")
+        if not (np.all(np.isfinite(nets)) and np.isfinite(point.phase)):
+            raise DetectorError("a word net or a point's phase is not finite")
+        if np.any(pulses < 0) or pulses.sum() == 0:
+            raise DetectorError("a point has no accepted transition")
+    for group in {point.group for point in points}:
+        members = [np.asarray(point.pulses) for point in points if point.group == group]
+        if any(not np.array_equal(members[0], other) for other in members[1:]):
+            raise DetectorError(f"the points of word phase {group} accepted different transitions")
+    return points, count
+
+
+def _estimate(points, keep):
+    groups = sorted({point.group for point in points})
+    means, phases, transitions = {}, {}, {}
+    covariance = variance = 0.0
+    for group in groups:
+        members = [point for point in points if point.group == group]
+        phase = np.array([point.phase for point in members], dtype=float)
+        mean = np.array([np.asarray(point.nets, dtype=float)[keep].sum()
+                         / np.asarray(point.pulses)[keep].sum() for point in members])
+        covariance += float(np.sum((phase - phase.mean()) * (mean - mean.mean())))
+        variance += float(np.sum((phase - phase.mean()) ** 2))
+        means[group], phases[group] = float(mean.mean()), float(phase.mean())
+        transitions[group] = int(np.asarray(members[0].pulses)[keep].sum())
+    if not variance > 0:
+        raise DetectorError("no word phase has points at two clock phases")
+    slope = covariance / variance
+    if not slope > 0:
+        raise DetectorError("the net charge does not rise with phase")
+    zeros = {group: phases[group] - means[group] / slope for group in groups}
+    total = sum(transitions.values())
+    pooled = sum(transitions[group] * zeros[group] for group in groups) / total
+    gain_word = slope * total / (len(groups) * int(np.count_nonzero(keep)))
+    return zeros, pooled, slope, gain_word, transitions
+
+
+def _jackknife(values):
+    values = np.asarray(values, dtype=float)
+    n = values.size
+    return float(np.sqrt((n - 1) / n * np.sum((values - values.mean()) ** 2)))
+
+
+def zero_fit(points):
+    """Zero of the net charge a transition against clock phase, for points that hold the clock
+    at fixed phases, each over the same words of one bit pattern.
+
+    A point gives its net a transition (the nets of its words over their accepted
+    transitions). One slope a transition is fitted to every word phase (group) at once, each
+    group keeping its own intercept, so a group with a single point takes its zero from that
+    slope. The pooled zero weighs each group's zero by its transitions, and gain_word is the
+    slope times the mean transitions a word. Errors are jackknife standard errors over the
+    words: the fit is repeated with word k left out of every point, for each k.
+    Phases in UI, nets in volts, slope and gain in volts a UI.
+    """
+    points, count = _check_points(points)
+    everything = np.ones(count, dtype=bool)
+    zeros, pooled, slope, gain_word, transitions = _estimate(points, everything)
+
+    repeats = []
+    for k in range(count):
+        keep = everything.copy()
+        keep[k] = False
+        if any(np.asarray(point.pulses)[keep].sum() == 0 for point in points):
+            raise DetectorError("a point has transitions in one word only")
+        repeats.append(_estimate(points, keep))
+    errors = {group: _jackknife([repeat[0][group] for repeat in repeats]) for group in zeros}
+    return Zero(zeros, errors, pooled, _jackknife([repeat[1] for repeat in repeats]), slope,
+                gain_word, _jackknife([repeat[3] for repeat in repeats]), transitions)
+
+
+def pulse_sources(pulses, changes, least=1.0, most=3.5, spread=0.4):
+    """Bit index of the data transition behind each DN pulse, on the point's bit grid: pulses
+    are DN rising edges in UI from the grid's origin, changes the indices of the bits that
+    start with a transition. A pulse follows its transition by least to most UI; where two
+    transitions fit, the one nearer the median delay of the others is taken, and every pulse
+    must then lie within spread UI of that median."""
+    pulses = np.asarray(pulses, dtype=float)
+    changes = np.asarray(changes, dtype=float)
+    if pulses.ndim != 1 or pulses.size == 0 or not np.all(np.isfinite(pulses)):
+        raise DetectorError("no DN pulses to trace")
+    candidates = [changes[(pulse - changes >= least) & (pulse - changes <= most)]
+                  for pulse in pulses]
+    if any(found.size == 0 for found in candidates):
+        raise DetectorError("a DN pulse follows no transition of the pattern")
+    single = [pulse - found[0] for pulse, found in zip(pulses, candidates) if found.size == 1]
+    if not single:
+        raise DetectorError("no DN pulse follows a single transition")
+    delay = float(np.median(single))
+    sources = np.array([found[np.argmin(np.abs(pulse - found - delay))]
+                        for pulse, found in zip(pulses, candidates)])
+    if np.any(np.abs(pulses - sources - delay) > spread):
+        raise DetectorError("DN pulses follow their transitions by unequal delays")
+    return sources.astype(int)
+
+
+def finite_population(error, sampled, population):
+    """A standard error scaled for a sample of sampled members drawn without replacement from
+    a population of population members: all of them leave no error."""
+    if not (isinstance(sampled, (int, np.integer)) and isinstance(population, (int, np.integer))
+            and 0 < sampled <= population and population > 1):
+        raise DetectorError(f"{sampled} sampled of {population} is not a sample")
+    if not (np.isfinite(error) and error >= 0):
+        raise DetectorError("the standard error is not a finite, non-negative number")
+    return float(error * np.sqrt((population - sampled) / (population - 1)))
+
+
+def logic_levels(t, v, times, vdd):
+    """Logic value of v at times; a value between a quarter and three quarters of the supply
+    is an error."""
+    t, (v,) = _check_wave(t, v)
+    times = np.asarray(times, dtype=float)
+    if times.size and (times.min() < t[0] or times.max() > t[-1]):
+        raise DetectorError("a decision lies outside the waveform")
     values = np.interp(times, t, v)
     undecided = (values > 0.25 * vdd) & (values < 0.75 * vdd)
     if np.any(undecided):
@@ -99,246 +339,53 @@ def _levels(t, v, times, vdd):
     return (values >= 0.5 * vdd).astype(int)
 
 
-def decisions(t, ckd, ckdb, qe, qo, vdd, t_from, sent, grid):
-    """Both samplers' decisions after t_from, each at the phase of its own clock's rising edge.
-
-    Each output is read one UI after its clock edge, when the set-reset latch has settled and
-    before the next decision.
-    """
-    t, (ckd, ckdb, qe, qo) = _check_wave(t, ckd, ckdb, qe, qo)
-    sent = np.asarray(sent)
-    if sent.ndim != 1 or sent.size == 0 or not np.all((sent == 0) | (sent == 1)):
-        raise DetectorError("sent bits must be a non-empty sequence of 0 and 1")
-    phases, values = [], []
-    for clock, q in ((ckd, qe), (ckdb, qo)):
-        rises = edges(t, clock, 0.5 * vdd)
-        rises = rises[(rises >= t_from) & (rises + grid.ui <= t[-1])]
-        if rises.size < 2:
-            raise DetectorError("fewer than two sampler clock edges after the settle time")
-        phases.append(grid.phase(rises))
-        values.append(_levels(t, q, rises + grid.ui, vdd))
-    order = np.argsort(np.concatenate(phases))
-    return Decisions(np.concatenate(phases)[order], np.concatenate(values)[order], sent)
+def flip(offsets, values, early):
+    """Where a sampler's decision turns, for test edges at offsets from its clock edge, with
+    early the decision of an edge well before its sampling instant: the middle of the last
+    early decision and the first other one, and half their distance. The decisions, ordered by
+    offset, must turn exactly once."""
+    offsets = np.asarray(offsets, dtype=float)
+    values = np.asarray(values)
+    if offsets.ndim != 1 or offsets.shape != values.shape or offsets.size < 2:
+        raise DetectorError("offsets and decisions of unequal length, or fewer than two")
+    if not np.all(np.isfinite(offsets)) or not np.all((values == 0) | (values == 1)):
+        raise DetectorError("an offset is not finite or a decision is not 0 or 1")
+    order = np.argsort(offsets)
+    offsets, late = offsets[order], values[order] != early
+    turns = np.count_nonzero(np.diff(late.astype(int)))
+    if late[0] or not late[-1] or turns != 1:
+        raise DetectorError("the decisions do not turn exactly once over the offsets")
+    k = int(np.argmax(late))
+    return 0.5 * float(offsets[k - 1] + offsets[k]), 0.5 * float(offsets[k] - offsets[k - 1])
 
 
-def _compare(run, shift, latency):
-    index = np.floor(run.phase - shift).astype(int) - latency
-    valid = (index >= 0) & (index < run.sent.size)
-    correct = np.zeros(run.phase.size, dtype=bool)
-    correct[valid] = run.value[valid] == run.sent[index[valid]]
-    return correct, valid
+def worst(values):
+    """The value of largest magnitude, the first of equals."""
+    values = [float(value) for value in values]
+    if not values or not all(np.isfinite(values)):
+        raise DetectorError("no finite values to choose the worst from")
+    return max(values, key=abs)
 
 
-def pass_range(runs, latencies=range(16), shifts=64):
-    """Range of clock phase, modulo one UI, in which every decision of every run is correct.
-
-    The bit a decision belongs to is not known beforehand: bit floor(phase - shift) - latency
-    is tried for every latency and for shifts on a grid of 1/shifts UI, with one pair for all
-    runs, and the pair that makes most decisions correct is kept. Its bit boundary then lies
-    where the eye is closed. Each edge of the range lies halfway between the last failing and
-    the first passing decision; resolution is the larger of those two gaps.
-    """
-    runs = list(runs)
-    if not runs:
-        raise DetectorError("no decisions")
-    best = None
-    for shift in np.arange(shifts) / shifts:
-        for latency in latencies:
-            score = 0
-            for run in runs:
-                correct, valid = _compare(run, shift, latency)
-                score += int(correct.sum()) - int((~valid).sum())
-            if best is None or score > best[0]:
-                best = (score, shift, latency)
-    _, shift, latency = best
-
-    folded, correct = [], []
-    for run in runs:
-        good, valid = _compare(run, shift, latency)
-        folded.append(((run.phase - shift) % 1.0)[valid])
-        correct.append(good[valid])
-    folded = np.concatenate(folded)
-    correct = np.concatenate(correct)
-    if folded.size < 8:
-        raise DetectorError("too few decisions")
-    order = np.lexsort((correct, folded))
-    folded, correct = folded[order], correct[order]
-    gaps = np.diff(np.concatenate([folded, [folded[0] + 1.0]]))
-    if gaps.max() > 0.05:
-        raise DetectorError(f"the sweep leaves {gaps.max():.3f} UI of phase without a decision")
-    if correct.all():
-        raise DetectorError("no decision failed, so the sweep did not reach the pass range's edges")
-    if not correct.any():
-        raise DetectorError("no decision passed")
-
-    # longest circular run of correct decisions, starting after a failure
-    first_fail = int(np.argmin(correct))
-    rolled = np.roll(correct, -first_fail)
-    phases = np.roll(folded, -first_fail)
-    phases[phases < phases[0]] += 1.0
-    best_start, best_length, start = 0, 0, None
-    for k, good in enumerate(np.append(rolled, False)):
-        if good and start is None:
-            start = k
-        elif not good and start is not None:
-            if k - start > best_length:
-                best_start, best_length = start, k - start
-            start = None
-    stop = best_start + best_length
-    before = phases[best_start - 1]
-    after = phases[stop] if stop < phases.size else phases[0] + 1.0
-    early = 0.5 * (before + phases[best_start])
-    late = 0.5 * (phases[stop - 1] + after)
-    resolution = max(phases[best_start] - before, after - phases[stop - 1])
-    centre = 0.5 * (early + late)
-    return PassRange(early + shift, late + shift, centre + shift, late - early, int(folded.size),
-                     float(resolution))
-
-
-def phase_at(t, ckd, vdd, grid, times):
-    """Phase of ckd's rising edges, unwrapped over the run, at the given times."""
-    clock = edges(t, ckd, 0.5 * vdd)
-    if clock.size < 4:
-        raise DetectorError("fewer than four ckd edges")
-    times = np.asarray(times, dtype=float)
-    if times.size and (times.min() < clock[0] or times.max() > clock[-1]):
-        raise DetectorError("a time lies outside the ckd edges")
-    return np.interp(times, clock, np.unwrap(grid.phase(clock) % 1.0, period=1.0))
-
-
-def words(t, ckd, dn, vup, vdn, clk, vdd, t_from, grid):
-    """Net pump voltage, accepted transitions and clock phase of each word decided after t_from.
-
-    A word runs from one rising edge of the comparator clock to the next, and its net is
-    vup - vdn at the second edge. Every accepted transition opens exactly one DN pulse, while
-    its UP pulse can be too short to cross half the supply, so transitions are counted on DN.
-    The word's phase is that of ckd at its DN pulses' rising edges, averaged, taken from a
-    phase unwrapped over the run.
-    """
-    t, (ckd, dn, vup, vdn, clk) = _check_wave(t, ckd, dn, vup, vdn, clk)
-    level = 0.5 * vdd
-    decided = edges(t, clk, level)
-    decided = decided[decided >= t_from]
-    if decided.size < 3:
-        raise DetectorError("fewer than three decisions after the settle time")
-    starts = edges(t, dn, level)
-    phase, net, pulses = [], [], []
-    for begin, end in zip(decided[:-1], decided[1:]):
-        inside = starts[(starts > begin) & (starts < end)]
-        pulses.append(inside.size)
-        net.append(float(np.interp(end, t, vup - vdn)))
-        if inside.size:
-            phase.append(float(phase_at(t, ckd, vdd, grid, inside).mean()))
-        else:
-            phase.append(np.nan)
-    return Words(np.array(phase), np.array(net), np.array(pulses))
-
-
-def zero_crossing(found, ui, window=0.25, least=4):
-    """Phase, modulo one UI, at which the net per transition turns from negative to positive.
-
-    Words with accepted transitions are folded onto one UI and ordered by phase, so a walk of
-    more than one UI adds words around every phase. The crossing is the negative-to-positive
-    change of sign with the longest runs of negative words before it and positive words after
-    it; a rise across most of the range is the wrap, where UP jumps from a whole UI to none,
-    and is not taken. Every word within window UI of it is fitted with a straight line, and
-    the fit is repeated once around the zero of the first. Fewer than least words in the
-    window is an error, because two or three scattered words give no usable slope.
-    gain_pulse and gain_word are in volts a second of phase; gain_word scales the gain a
-    transition by the mean count of accepted transitions a word.
-    """
-    phase = np.asarray(found.phase, dtype=float)
-    net = np.asarray(found.net, dtype=float)
-    pulses = np.asarray(found.pulses)
-    if not (phase.shape == net.shape == pulses.shape) or phase.ndim != 1:
-        raise DetectorError("word arrays of unequal length")
-    if np.any(pulses < 0) or not np.all(np.isfinite(net)):
-        raise DetectorError("word net or pulse count is not valid")
-    used = pulses > 0
-    if np.any(~np.isfinite(phase[used])):
-        raise DetectorError("a word with transitions has no phase")
-    if used.sum() < least:
-        raise DetectorError(f"only {int(used.sum())} words with transitions")
-    x = phase[used] % 1.0
-    y = net[used] / pulses[used]
-    order = np.argsort(x)
-    x, y = x[order], y[order]
-    count = x.size
-    jump = 0.5 * (y.max() - y.min())
-
-    def run(start, step, negative):
-        length, k = 0, start
-        while length < count and (y[k] < 0) == negative:
-            length += 1
-            k = (k + step) % count
-        return length
-
-    best = None
-    for k in range(count):
-        j = (k + 1) % count
-        if y[k] < 0 <= y[j] and y[j] - y[k] <= jump:
-            support = min(run(k, -1, True), run(j, 1, False))
-            if best is None or support > best[0]:
-                best = (support, k, j)
-    if best is None:
-        raise DetectorError("the net charge never turns from negative to positive")
-    _, k, j = best
-    zero = x[k] + ((x[j] - x[k]) % 1.0) * (-y[k]) / (y[j] - y[k])
-
-    for _ in range(2):
-        offsets = wrap(x - zero)
-        chosen = np.abs(offsets) <= window
-        if chosen.sum() < least:
-            raise DetectorError(f"only {int(chosen.sum())} words within {window} UI of the zero")
-        slope, intercept = np.polyfit(offsets[chosen], y[chosen], 1)
-        if not slope > 0:
-            raise DetectorError("the net charge falls with phase near its zero crossing")
-        zero = (zero - intercept / slope) % 1.0
-    offsets = wrap(x - zero)
-    chosen = np.abs(offsets) <= window
-    gain_pulse = slope / ui
-    return Crossing(float(zero), float(gain_pulse), float(gain_pulse * pulses.mean()),
-                    int(chosen.sum()), offsets[chosen], y[chosen], float(pulses.mean()))
-
-
-def pooled_gain(crossings, ui):
-    """Gain a word, in volts a second of phase, from one slope fitted to the words of every
-    run around its own zero, each run keeping its own intercept."""
-    crossings = list(crossings)
-    if not crossings:
-        raise DetectorError("no zero crossings to pool")
-    covariance = variance = 0.0
-    for found in crossings:
-        x = np.asarray(found.offsets, dtype=float)
-        y = np.asarray(found.values, dtype=float)
-        if x.size < 2 or x.shape != y.shape:
-            raise DetectorError("a crossing holds fewer than two words")
-        covariance += float(np.sum((x - x.mean()) * (y - y.mean())))
-        variance += float(np.sum((x - x.mean()) ** 2))
-    if not variance > 0:
-        raise DetectorError("the pooled words share one phase")
-    transitions = np.mean([found.transitions for found in crossings])
-    return covariance / variance / ui * transitions
-
-
-def _intervals(t, v, level, t_from):
+def _intervals(t, v, level, t_from, t_to):
     rises = edges(t, v, level)
     falls = edges(t, v, level, rising=False)
     result = []
     for rise in rises:
         later = falls[falls > rise]
         end = later[0] if later.size else t[-1]
-        if end > t_from:
+        if end > t_from and rise < t_to:
             result.append((rise, end))
     return result
 
 
-def overlaps(t, up, dn, level, t_from):
-    """Times at which an UP and a DN interval (above level) that end after t_from begin to
-    overlap, one for each overlapping pair."""
+def overlaps(t, up, dn, level, t_from, t_to=np.inf):
+    """Times at which an UP and a DN interval (above level) that reach into t_from to t_to
+    begin to overlap, one for each overlapping pair."""
     t, (up, dn) = _check_wave(t, up, dn)
-    ups = _intervals(t, up, level, t_from)
-    dns = _intervals(t, dn, level, t_from)
+    ups = _intervals(t, up, level, t_from, t_to)
+    dns = _intervals(t, dn, level, t_from, t_to)
     if not ups or not dns:
-        raise DetectorError("no UP or no DN pulse after the settle time")
-    return np.array([max(a[0], b[0]) for a in ups for b in dns if max(a[0], b[0]) < min(a[1], b[1])])
+        raise DetectorError("no UP or no DN pulse in the window")
+    return np.array([max(a[0], b[0]) for a in ups for b in dns
+                     if max(a[0], b[0]) < min(a[1], b[1])])

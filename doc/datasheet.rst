@@ -220,14 +220,17 @@ odd and even stages, which keeps ``ckd``'s duty cycle from moving with the code.
 units load a stage, so the clock still passes the line at the last code at ss with every wire
 load doubled.
 
-Figures from ``benches/delay_line.py`` run at each corner on 2026-12-20 (schematic, wire = 1,
-the line of 24 stages a half; the sign-off run's figures are in the README): the table from steps
-up on a running 6 GHz clock, steps down at every phase of the clock, and the clock path from the
-pad (clock receiver with the 17-lane fan-out and the line) at codes 0, 47 and 94 at the four
-corners of the supply and temperature box. ``ckd`` and ``ckdb`` are loaded with the real
-``rx_divider`` and kit inverters, about 10 fF each. The duty cycles come from
-``benches/clock_path.sp`` (the clock receiver behind a 4 dB stand-in for the trace, its own delay
-line at code 47 and 17 more delay-line input stages).
+The line is measured by two benches (schematic, wire = 1, ``signoff sim`` at each corner on
+2026-12-20 and 2026-12-21; the sign-off run's figures are in the README). The delay_line bench
+steps through every code with the clock held between codes: each code gets two pulses of ``ck``
+from kit inverters behind 100 ohm, a half period apart, and the second is measured, because a
+rising edge straight after a rest runs late. The delay_tracking bench steps the code up and down
+through every code on a running 6 GHz clock and runs the clock path from the pad (clock receiver
+with the 17-lane fan-out and the line) at codes 0, 47 and 94 at the four corners of the supply
+and temperature box. ``ckd`` and ``ckdb`` are loaded with the real ``rx_divider`` and kit
+inverters, about 10 fF each. The duty cycles come from ``benches/clock_path.sp`` (the clock
+receiver behind a 4 dB stand-in for the trace, its own delay line at code 47 and 17 more
+delay-line input stages).
 
 .. list-table::
    :header-rows: 1
@@ -236,26 +239,30 @@ line at code 47 and 17 more delay-line input stages).
      - tt
      - ss
      - ff
-   * - delay-line range (ps)
-     - 231.5
-     - 297.9
-     - 203.3
+   * - delay-line range, clock held between codes (ps)
+     - 231.56
+     - 297.78
+     - 203.25
    * - largest step (ps)
-     - 2.95
-     - 3.86
-     - 2.64
+     - 2.943
+     - 3.849
+     - 2.560
    * - reversals
      - 0
      - 0
      - 0
+   * - range on a running clock (ps)
+     - 231.46
+     - 297.91
+     - 203.30
    * - clock path drift over the supply and temperature box at the lock code (ps)
-     - 59.2
-     - 67.2
-     - 51.3
+     - 59.17
+     - 67.15
+     - 51.32
    * - headroom, range less one UI and twice the drift (ps)
-     - 29.8
-     - 80.3
-     - 17.3
+     - 29.78
+     - 80.28
+     - 17.33
    * - edges more than a step off at code steps, runt pulses
      - 0, 0
      - 0, 0
@@ -265,23 +272,35 @@ line at code 47 and 17 more delay-line input stages).
      - 50.53, 50.93
      - 50.33, 50.52
 
-No code step on a running clock moved an edge further than a step or left a runt pulse at
-rx_divider's input, over every step up and down (row delay_glitches). The banked line before it
-(a code register, fine banks and coarse groups) misplaced 145 to 184 edges at the carries, the
-worst 5.6 to 9.9 ps beyond a step, and the first line, with one code register, 47 with the worst
-37 ps off (design notes). At ss with every wire load doubled the 24-stage line spans 357.0 ps,
-largest step 4.80 ps, no reversal. At ss the delay line at code 47 takes 0.025 pJ/bit (clock_path bench, 2026-12-20).
+The two tables agree within -0.18 to +0.27 ps at every code. No code step on a running clock
+moved an edge further than a step or left a runt pulse at rx_divider's input, over every step
+up and down (row delay_glitches). The banked line before the thermometer (a code register, fine
+banks and coarse groups) misplaced 145 to 184 edges at the carries, the worst 5.6 to 9.9 ps
+beyond a step, and the first line, with one code register, 47 with the worst 37 ps off (design
+notes). At ss with every wire load doubled the static table spans 354.60 ps, largest step
+4.68 ps, no reversal (delay_line bench, 2026-12-21). At ss the delay line at code 47 takes
+0.025 pJ/bit (clock_path bench, 2026-12-20).
 
 Detector path
 -------------
 
 Figures from ``benches/phase_detector.py`` run through ``signoff sim`` at each corner on
-2026-12-20, schematic, wire = 1: the clock from a 50 ohm source at the pad through the clock
-receiver with its fan-out, the thermometer delay line at code 47, both samplers on ``ckd`` and
-``ckdb``, the receiver copy, ``rx_divider`` and the detector's word logic; PRBS7 through the
-coupled channel; the clock walking 1.5 UI against the data over 12 words, once for each reset
-phase of the divider. The charge pump is biased from a 42 fF capacitor switched once a word, so
-its current follows the capacitors.
+2026-12-21, schematic, wire = 1: the clock from a 50 ohm source at the pad through the clock
+receiver with its fan-out, the thermometer delay line at code 47, the samplers' and
+deserializers' input loads on ``ckd`` and ``ckdb``, the receiver copy, ``rx_divider`` and the
+detector's word logic behind its clock buffer; data through the coupled channel. The clock is
+held at three phases near the expected zero (-0.12, 0 and +0.12 UI) for one period of a
+128-bit pattern each (PRBS7 with one zero added, exactly eight words), the middle point at the
+other word-clock phase. The eye centre comes from ``pad_rx`` against ``ref`` folded over every
+bit, and each sampler's aperture (how long after its clock edge it effectively samples) from
+short runs of the whole sampler at the corner. The offset is the detector's zero plus the
+aperture against the eye centre, positive when the detector locks late, for the worse of the
+two samplers with both word phases pooled. The zero's uncertainty is the jackknife standard
+error over the eight word positions, scaled for the 50 to 55 of the pattern's 64 transitions
+that the words hold; without that scaling it is 1.02, 0.37 and 0.67 ps. Two tt runs of
+different bench states gave zeros 0.75 ps apart, so the printed uncertainty covers the
+pattern, not changes of the bench. The charge pump is biased from a 42 fF capacitor switched
+once a word, so its current follows the capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -290,31 +309,46 @@ its current follows the capacitors.
      - tt
      - ss
      - ff
-   * - zero crossing from the samplers' pass-range centre, two word phases (ps)
-     - +8.12, +8.81
-     - +4.68, +5.52
-     - +8.80, -0.77
+   * - zero crossing from the eye centre, worse sampler, word phases pooled (ps)
+     - +3.09 +- 0.42
+     - +4.96 +- 0.22
+     - +4.73 +- 0.35
+   * - the other sampler (ps)
+     - +2.73
+     - +4.03
+     - +4.47
+   * - even sampler at word phase 0 and 1 (ps)
+     - +3.25, +2.95
+     - +6.80, +2.73
+     - +7.08, +2.89
+   * - eye centre uncertainty (ps)
+     - 0.020
+     - 0.016
+     - 0.017
+   * - eye width at the sampler input (UI)
+     - 0.898
+     - 0.863
+     - 0.757
    * - gain (mV/ps a word)
-     - 11.21
-     - 6.59
-     - 9.69
+     - 10.34 +- 0.75
+     - 9.58 +- 0.68
+     - 12.37 +- 1.30
+   * - sampler aperture, even and odd (ps)
+     - 10.20, 10.07
+     - 13.58, 13.28
+     - 7.93, 7.85
    * - overlapping UP and DN within a quarter UI of the zero
      - 0
-     - 2
      - 0
-   * - samplers' pass range (UI)
-     - 0.94
-     - 0.94
-     - 0.81
-   * - detector path energy (pJ/bit)
-     - 0.026
-     - 0.019
-     - 0.037
+     - 0
+   * - CPU s a corner
+     - 1151
+     - 1100
+     - 1153
 
-The zero crossing misses the 4 ps of row phase_offset (pending, five recorded attempts), and
-at ss two UP and DN intervals overlap near the zero (row detector_overlaps, pending). Each fit
-uses four to seven words, so the figure scatters by several picoseconds between the two
-word-clock phases. The sign-off run's figures, wire = 2 included, are in the README.
+The zero crossing meets the 4 ps of row phase_offset at tt and misses it at ss and ff (pending,
+six recorded attempts). The block bench's eye has no aggressors or supply noise, so it is wider
+than the lane's.
 
 Lane
 ----
@@ -332,11 +366,11 @@ every compared bit, the data-mode energy with the detector path counted and the 
 path divided by 16, the TX die's supply ripple, the detector's sign balance and each sampler's
 decision time from eye centre.
 
-Figures from the lane bench in the sign-off run of ``.ci/run`` on a clean clone of commit d30fb49
-on 2026-12-20, schematic, trapezoidal integration at reltol 5e-4 with a 2 ps largest step, the
-kit cells as capacitance-only netlists, the thermometer delay line, all four lane runs and the
-block benches side by side on eight cores (about 16 ngspice processes at once, so the CPU
-seconds a bit carry that load):
+Figures from the lane bench in the sign-off run of ``.ci/run`` on a clean clone of commit e4428ed
+on 2026-12-21, schematic, trapezoidal integration at reltol 5e-4 with a 2 ps largest step, the
+kit cells as capacitance-only netlists, the hand-written thermometer delay line and the
+detector's word logic behind its clock buffer, all three lane runs and the block benches side
+by side on eight cores (so the CPU seconds a bit carry that load):
 
 .. list-table::
    :header-rows: 1
@@ -354,17 +388,17 @@ seconds a bit carry that load):
      - 0 of 256
      - 0 of 256
    * - eye height and width at the sampler input
-     - 205.8 mV, 0.828 UI
-     - 164.1 mV, 0.688 UI
-     - 213.9 mV, 0.859 UI
+     - 206.3 mV, 0.828 UI
+     - 164.0 mV, 0.688 UI
+     - 213.5 mV, 0.844 UI
    * - even and odd decisions from eye centre (ps)
-     - +0.79, +1.05
-     - -0.40, -0.33
-     - +0.42, +0.72
+     - -2.54, -2.17
+     - -4.15, -3.66
+     - -1.05, -0.76
    * - data-mode energy, detector on (pJ/bit)
      - 0.327
-     - 0.261
-     - 0.420
+     - 0.260
+     - 0.419
    * - of it the detector path (pJ/bit)
      - 0.027
      - 0.021
@@ -374,23 +408,24 @@ seconds a bit carry that load):
      - 3.6
      - 6.0
    * - share of detector signs reading 1
-     - 1.00 of 14
-     - 0.53 of 15
+     - 1.00 of 16
+     - 0.33 of 15
      - 1.00 of 14
    * - CPU seconds a compared bit, settle included
-     - 12.76
-     - 12.45
-     - 13.13
+     - 10.60
+     - 10.42
+     - 11.17
 
-With every wire load doubled at ss (code 44) the lane made 0 errors in 256 bits, the eye at
-the sampler input is 138.1 mV and 0.609 UI (stretch rows), and the decisions sit +0.93 and
-+1.01 ps from eye centre, at 12.36 CPU s a compared bit (same sign-off run). The codes come from the transistor procedure of ``scripts/lane_codes.py``
-(``make codes``): a lane run at one code gives each sampler's decision time from eye centre,
-and the delay table of the same corner moves it there, modulo one UI, nearest the middle of the
-line's range. The codes above were placed from lane runs on the banked line and the thermometer
-line's tables (``--lane-delay-run``), and the lane runs above confirm them within 1.1 ps. The
-sign balance shows where the detector's zero lies against the samplers' decisions; the
-phase_detector bench measures that offset (Detector path).
+The decisions moved 1.5 to 3.8 ps earlier than in the sign-off run of commit d30fb49 (+0.79,
+-0.40 and +0.42 ps for the even sampler), because the word logic's clock buffer took seven
+clock pins off ``ckd``. In that earlier run, at ss with every wire load doubled (code 44), the
+lane made 0 errors in 256 bits with an eye of 138.1 mV and 0.609 UI; wire = 2 runs have left CI
+for the wire-load make target. The codes come from the transistor procedure of
+``scripts/lane_codes.py`` (``make codes``): a lane run at one code gives each sampler's
+decision time from eye centre, and the delay table of the same corner moves it there, modulo
+one UI, nearest the middle of the line's range. The sign balance shows where the detector's
+zero lies against the samplers' decisions; the phase_detector bench measures that offset
+(Detector path).
 
 A transient run has no device noise, so 0 errors in 256 bits shows that the eye is open, not a
 low error rate. The plots show the eye at the sampler input over the compared bits of each run's

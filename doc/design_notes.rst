@@ -319,6 +319,15 @@ Delay-line bench cost
    29.78 / 80.28 / 17.33 ps (runs of 2026-12-20 and 2026-12-21 on the generated line, which
    the hand-written one matches).
 
+Sign-off run over 45 minutes
+   The sign-off run of a clean clone of commit e4428ed took 52.9 minutes on eight cores
+   (2026-12-21), against 45. Its spec stage took 2,516 s, set by the three lane corners (44 to
+   48 CPU minutes each in two processes) and a phase_detector corner that started late, and
+   signoff reran the unit-40 fault on the static delay_line bench only after every bench had
+   finished, 648 s more at about 10 CPU minutes a corner. No fix is in the tree yet: the static
+   bench stays over its budget (open item ``delay_line_cpu``), and the phase_detector bench and
+   the lane at ff are a little over theirs (``bench_cpu``).
+
 Static table after a rest
    With one half-period pulse of ``ck`` a code, the static table read 1.6, 11.8 and 0.9 ps
    short of the running clock's at code 94 at tt, ss and ff (ss: 429.2 against 441.0 ps). The

@@ -38,8 +38,8 @@ as such and listed in ``signoff/pending``.
      - The detector accepts transitions retimed on one clock edge per word and alternates the
        edge each word, so accepted transitions are at least 2 UI apart.
      - phase_detector bench, row detector_overlaps (UP and DN intervals that overlap within a
-       quarter UI of the zero) at tt, ss and ff: 0 except 2 at ss with wire = 1, not traced yet
-       (pending).
+       quarter UI of the zero) at tt, ss and ff: 0 at every corner since DN's first delay stages
+       have 2 fins (design notes, Overlaps at ss).
    * - R3
      - major
      - Comparator offset and a 2:1 current-mirror error each move the lock point by about
@@ -48,9 +48,8 @@ as such and listed in ``signoff/pending``.
        (``circuits/charge_pump.sp``), biased from a capacitor of the pump's own kind switched once
        a word, so the gain holds over corners. Training checks each lane's margin at its lock
        code instead of trimming the phase (architecture, Margin check in training).
-     - phase_detector bench, row detector_gain (at least 6 mV/ps a word): 11.21, 6.59 and
-       9.69 at tt, ss and ff with wire = 1, 13.71, 8.64 and 6.46 with wire = 2 (runs of
-       2026-12-20, schematic). The logic bench with a detector offset in the model and the detector's
+     - phase_detector bench, row detector_gain (at least 6 mV/ps a word): 10.34, 9.58 and
+       12.37 at tt, ss and ff (sign-off run of commit e4428ed, schematic). The logic bench with a detector offset in the model and the detector's
        spread over fixed seeds are later work.
    * - R4
      - major
@@ -182,8 +181,8 @@ as such and listed in ``signoff/pending``.
      - The pass range at ss with mismatch must be at least 0.56 UI, shown by the model with
        per-lane offsets. This belongs to the model and the logic, which are not built yet.
      - Model case at ss with per-lane offsets, with the model (pending ``training_time`` and
-       ``model_agreement``). The phase_detector bench already prints the samplers' pass range
-       without mismatch (0.92 to 0.93 UI at tt and ss).
+       ``model_agreement``). The lane bench prints the eye width at the sampler input without
+       mismatch (0.688 UI at ss in the sign-off run of commit e4428ed).
    * - T5
      - minor
      - The lane's run cost left out each process's settle time (about 60 UI), and three
@@ -215,7 +214,8 @@ as such and listed in ``signoff/pending``.
        delay_glitches and delay_headroom). The static bench stays over its budget of 4 CPU
        minutes a corner at 10 to 12 (three recorded attempts, open item ``delay_line_cpu``).
      - CI wall time and each bench's CPU minutes a corner in the README, from the sign-off run
-       of a fresh clone.
+       of a fresh clone of commit e4428ed: 52.9 minutes, not met, open items
+       ``delay_line_cpu`` and ``bench_cpu``.
    * - U3
      - major
      - phase_offset was judged against the centre of a pass range found from 384 single
@@ -225,7 +225,10 @@ as such and listed in ``signoff/pending``.
        PRBS7 period each, takes the eye centre from the sampler input folded over every bit, and
        measures the samplers' aperture in a short run of its own; it prints the uncertainty of
        the eye centre and of the zero beside the offset.
-     - phase_detector bench, rows phase_offset and detector_gain at tt, ss and ff.
+     - phase_detector bench, rows phase_offset and detector_gain at tt, ss and ff: zero
+       uncertainty 0.38, 0.17 and 0.32 ps and eye-centre uncertainty under 0.02 ps; offset
+       +3.09, +4.96 and +4.73 ps (met at tt only, pending with six recorded attempts); gain 10.34,
+       9.58 and 12.37 mV/ps a word (sign-off run of commit e4428ed).
    * - U4
      - minor
      - The delay line was a 962-line flat netlist written by a script.

@@ -20,11 +20,11 @@ and an estimated 0.15 fF on every local net.
 
 Every figure is from schematic (transistor) simulation in ngspice unless it says otherwise.
 Only the channel is a bench model; the figures of later work (the real-number model, the logic,
-the flow) are not built yet and are listed in `signoff/pending`. The lane figures come from the
-`lane` bench with trapezoidal integration at reltol 5e-4 and a 2 ps largest step, at the codes
-of `benches/lane_codes.toml`, in the sign-off run of `.ci/run` on a clean clone on 2026-12-20.
-A transient run has no device noise, so 0 errors in 256 bits shows an open eye, not a low error
-rate.
+the flow) are not built yet and are listed in `signoff/pending`. Unless a row says otherwise,
+the figures come from the sign-off run of `.ci/run` on a clean clone of commit e4428ed on
+2026-12-21 with an empty HOME on eight cores; the lane ran there with trapezoidal integration at
+reltol 5e-4 and a 2 ps largest step, at the codes of `benches/lane_codes.toml`. A transient run
+has no device noise, so 0 errors in 256 bits shows an open eye, not a low error rate.
 
 | Figure | Limit | Value | Run |
 |---|---|---|---|
@@ -32,38 +32,51 @@ rate.
 | channel pulse against the inverse FFT of S21 | at most 3 % | 0.119 % | bench model, `channel` bench at tt, 2026-12-19 |
 | TX driver output resistance, tt / ss / ff | 37.5 to 62.5 ohm | 48.9 / 61.2 / 38.8 ohm | `tx_path` bench, 2026-12-20 |
 | forwarded clock duty cycle at the far end, tt / ss / ff | 49 to 51 % | 50.09 / 49.81 / 50.37 % | `tx_path` bench, 2026-12-20 |
-| delay-line range, tt / ss / ff | at least 104 ps at ff | 231.5 / 297.9 / 203.3 ps | `delay_line` bench (thermometer line, 24 stages a half), sign-off run of `.ci/run` on commit d30fb49, 2026-12-20 |
-| delay-line largest step and reversals, tt / ss / ff | at most 6 ps, none | 2.95 / 3.86 / 2.64 ps, none | same runs |
-| tracking headroom: range less one UI and twice the clock path's drift, tt / ss / ff | at least 0 | 29.8 / 80.3 / 17.3 ps | same runs |
-| edges more than a step off at code steps on a running clock, and runt pulses, tt / ss / ff | 0 | 0 / 0 / 0 | same runs |
-| detector zero crossing from the samplers' pass-range centre, worse word phase, tt / ss / ff | within 4 ps | +8.8 / +5.5 / +8.8 ps; +3.6 / +9.6 / +7.0 ps with wire = 2 (not met) | `phase_detector` bench, same sign-off run |
-| detector gain, tt / ss / ff | at least 6 mV/ps a word | 11.21 / 6.59 / 9.69; 13.71 / 8.64 / 6.46 with wire = 2 | same runs |
-| overlapping UP and DN intervals within a quarter UI of the zero, tt / ss / ff | 0 | 0 / 2 / 0 (not met at ss); 0 at every corner with wire = 2 | same runs |
+| delay-line range with the clock held between codes, tt / ss / ff | at least 104 ps at ff | 231.56 / 297.78 / 203.25 ps | `delay_line` bench, sign-off run |
+| delay-line largest step and reversals, tt / ss / ff | at most 6 ps, none | 2.943 / 3.849 / 2.560 ps, none | same runs |
+| edges more than a step off at code steps on a running clock, and runt pulses, tt / ss / ff | 0 | 0 / 0 / 0 over 1,546 / 1,708 / 1,472 edges | `delay_tracking` bench, sign-off run |
+| clock path drift over the supply and temperature box at the lock code, tt / ss / ff | | 59.17 / 67.15 / 51.32 ps | same runs |
+| tracking headroom: running-clock range less one UI and twice the drift, tt / ss / ff | at least 0 | 29.78 / 80.28 / 17.33 ps | same runs |
+| detector zero crossing from the eye centre at the sampler input, worse sampler, word phases pooled, tt / ss / ff | within 4 ps | +3.09 +- 0.42 / +4.96 +- 0.22 / +4.73 +- 0.35 ps (not met at ss and ff) | `phase_detector` bench, sign-off run |
+| uncertainty of the zero and of the eye centre, tt / ss / ff | below 1 ps | 0.38, 0.020 / 0.17, 0.016 / 0.32, 0.017 ps (zero's jackknife before the pattern scaling 1.02 / 0.37 / 0.67 ps) | same runs |
+| detector gain, tt / ss / ff | at least 6 mV/ps a word | 10.34 +- 0.75 / 9.58 +- 0.68 / 12.37 +- 1.30 | same runs |
+| overlapping UP and DN intervals within a quarter UI of the zero, tt / ss / ff | 0 | 0 / 0 / 0 | same runs |
 | charge crossing from pad to ref at a cal edge, pad on 25 ohm, tt / ss / ff | | 0.0035 / 0.025 / 0.0020 fC | `rx_path` bench, 2026-12-20 |
-| PRBS7 errors through the whole lane at 12 Gb/s, aggressors switching, detector on, tt / ss / ff | 0 | 0 / 0 / 0 in 256 bits each | `lane` bench, codes 65 / 61 / 51 on the thermometer line |
-| eye height at the sampler input, tt / ss / ff | at least 60 mV at ss | 205.8 / 164.1 / 213.9 mV | same runs |
-| eye width at the sampler input, tt / ss / ff | at least 0.45 UI at ss | 0.828 / 0.688 / 0.859 UI | same runs |
-| sampler decisions from eye centre, even and odd, tt / ss / ff | | +0.8, +1.1 / -0.4, -0.3 / +0.4, +0.7 ps | same runs |
+| PRBS7 errors through the whole lane at 12 Gb/s, aggressors switching, detector on, tt / ss / ff | 0 | 0 / 0 / 0 in 256 bits each | `lane` bench, codes 65 / 61 / 51, sign-off run |
+| eye height at the sampler input, tt / ss / ff | at least 60 mV at ss | 206.3 / 164.0 / 213.5 mV | same runs |
+| eye width at the sampler input, tt / ss / ff | at least 0.45 UI at ss | 0.828 / 0.688 / 0.844 UI | same runs |
+| sampler decisions from eye centre, even and odd, tt / ss / ff | | -2.5, -2.2 / -4.2, -3.7 / -1.1, -0.8 ps | same runs |
 | TX plus RX energy in data mode, detector on, forwarded clock over 16 lanes, tt | at most 0.7 pJ/bit | 0.327 pJ/bit, of it 0.027 detector path | same run at tt |
 | TX die supply ripple, tt / ss / ff | | 4.5 / 3.6 / 6.0 mV | same runs |
-| lane at ss with every wire load doubled: errors, eye height and width | stretch, 60 mV and 0.45 UI | 0 in 256 bits, 138.1 mV, 0.609 UI | `lane` bench at ss, wire = 2, code 44 |
-| lane CPU seconds a compared bit, tt, settle included | target 2 | 4.97 in attempt 3; 12.76 in the sign-off run of commit d30fb49, 2026-12-20, with the 508-device thermometer line and about 16 ngspice processes on eight cores | `lane` bench at tt |
-| CI wall time, `bash .ci/run` on a clean clone, eight cores | aim 30 minutes | 5,666 s (commit d30fb49; 5,168 s for b71fd56, 825 to 1,274 s before the delay_line and phase_detector command benches) | 2026-12-20 |
-| lane solver against gear at 2e-4 with a 1 ps step, first 4 ns at tt | aim 1 ps and 2 mV | 0.10 ps on `ckd`, 0.08 ps and 0.27 mV at the RX pad | `make fidelity` |
+| lane CPU seconds a compared bit, tt, settle included | target 2 | 10.60 in the sign-off run (10.42 at ss, 11.17 at ff); 13.12 in `make lane` at tt on 2026-12-21 with other runs on most cores; 4.97 in attempt 3 on the line before the thermometer | `lane` bench |
+| CI wall time, `bash .ci/run` on a clean clone, eight cores | at most 45 minutes | 3,176 s, 52.9 minutes (not met; commit e4428ed; 5,666 s for d30fb49) | 2026-12-21 |
+| lane solver against gear at 2e-4 with a 1 ps step, first 4 ns at tt | aim 1 ps and 2 mV | 0.10 ps on `ckd`, 0.08 ps and 0.27 mV at the RX pad | `make fidelity`, 2026-12-20 |
 
-The last whole sign-off run (`.ci/run` on a clean clone of commit d30fb49 with an empty HOME,
-2026-12-20) ended SIGNOFF OPEN: 250 tests passed, every failing item is listed in
+CPU minutes a corner of each bench in that sign-off run, against the budgets of the
+architecture's run-cost table. The lane runs as two ngspice processes a corner and the others
+as one; every figure is the bench's own `cpu_s` over the ngspice processes it started.
+
+| Bench | Runs in CI | CPU minutes a corner, tt / ss / ff | Budget |
+|---|---|---|---|
+| lane | tt, ss, ff | 45.2 / 44.4 / 47.7 | 46, not met at ff (`bench_cpu`) |
+| delay_line | tt, ss, ff, and the unit-40 fault's three | 10.5 / 11.5 / 10.4 (fault reruns 10.0 / 10.8 / 9.8) | 4, not met (`delay_line_cpu`) |
+| delay_tracking | tt, ss, ff | 18.9 / 20.9 / 20.3 | 21 |
+| phase_detector | tt, ss, ff | 19.1 / 19.0 / 20.6 | 18, not met (`bench_cpu`) |
+| clock_path, channel | tt, ss, ff; tt | not printed by the decks; 2.2 to 2.3 at tt for clock_path in two runs of 2026-12-20 | under 2, not shown |
+
+The sign-off's spec stage took 2,516 s and the fault's three reruns 648 s more, because signoff
+runs the faults after every bench has finished; the three lane corners and the late
+phase_detector corner set the first, and the static bench's 10 CPU minutes set the second.
+
+The run ended SIGNOFF OPEN: 307 tests passed, every failing item is listed in
 `signoff/pending`, and the planted fault (`tests/faults/unit40_p_switch.patch`) was caught by
-row delay_monotonic. The commits after it change only documents, comments in
-`circuits/phase_detector.sp`, the reasons in `signoff/pending`, and the delay_line bench's
-pin stimulus code, rewritten with one helper; that bench's decks were compared before and after
-for several schedules and are identical, but no sign-off run followed.
+row delay_monotonic on the static delay_line bench. The commits after it change only documents
+and the reasons in `signoff/pending`.
 
-The lane runs in the sign-off at tt, ss, ff and ss with wire = 2, two ngspice processes each.
 The lane's CPU cost stays above its target after three recorded attempts (`doc/attempts/`), so
-`lane_cpu` stands in `signoff/pending`. The same deck took from 4.97 to 7.91 CPU s a bit at tt
-on this machine on one day, so the figure carries that spread. The datasheet (`doc/datasheet.rst`) carries the block
-figures with the runs that made them.
+`lane_cpu` stands in `signoff/pending`. The same deck's CPU time varies by half from run to run
+on this machine, so each figure carries that spread. The datasheet (`doc/datasheet.rst`)
+carries the block figures with the runs that made them.
 
 ## Set-up and use
 

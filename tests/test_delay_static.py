@@ -3,6 +3,7 @@ import pytest
 
 from golane import delay_static, delay_steps
 from golane.delay_static import Lags, StaticError
+from waves import square
 
 PERIOD = 1 / 6e9
 WIDTH = PERIOD / 2
@@ -13,16 +14,6 @@ FIRST = 400e-12
 QUIET = 300e-12
 LAGS = Lags(pin=11e-12, fall=17e-12, rise=14e-12)
 CODES = [0, 1, 2, 3, 4, 5]
-
-
-def square(t, rises, falls, high=VDD):
-    """Trapezoidal wave crossing the middle at the given times."""
-    events = sorted([(r, 1) for r in rises] + [(f, -1) for f in falls])
-    v = np.full_like(t, 0.0 if events[0][1] > 0 else high)
-    for time, sense in events:
-        ramp = np.clip((t - time) / EDGE + 0.5, 0, 1)
-        v = np.where(t >= time - EDGE / 2, high * ramp if sense > 0 else high * (1 - ramp), v)
-    return v
 
 
 def linear(code, signal="ckd", direction=+1):

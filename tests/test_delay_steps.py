@@ -3,6 +3,7 @@ import pytest
 
 from golane import delay_steps
 from golane.delay_steps import StepError
+from waves import square
 
 PERIOD = 1 / 6e9
 VDD = 0.7
@@ -11,16 +12,6 @@ EDGE = 20e-12
 PIN_LAG = 30e-12
 START = 0.3e-9
 FLIGHT = 400e-12
-
-
-def square(t, rises, falls, high=VDD):
-    """Trapezoidal wave crossing the middle at the given times."""
-    events = sorted([(r, 1) for r in rises] + [(f, -1) for f in falls])
-    v = np.full_like(t, 0.0 if events[0][1] > 0 else high)
-    for time, sense in events:
-        ramp = np.clip((t - time) / EDGE + 0.5, 0, 1)
-        v = np.where(t >= time - EDGE / 2, high * ramp if sense > 0 else high * (1 - ramp), v)
-    return v
 
 
 def pins(t, schedule):

@@ -70,8 +70,9 @@ phase_detector corner set the first, and the static bench's 10 CPU minutes set t
 
 The run ended SIGNOFF OPEN: 307 tests passed, every failing item is listed in
 `signoff/pending`, and the planted fault (`tests/faults/unit40_p_switch.patch`) was caught by
-row delay_monotonic on the static delay_line bench. The commits after it change only documents
-and the reasons in `signoff/pending`.
+row delay_monotonic on the static delay_line bench. The commits after it change only documents,
+the reasons in `signoff/pending`, the lane eye plots (redrawn from that run) and one wave helper
+that three test files now share (307 tests pass); no sign-off run followed them.
 
 The lane's CPU cost stays above its target after three recorded attempts (`doc/attempts/`), so
 `lane_cpu` stands in `signoff/pending`. The same deck's CPU time varies by half from run to run

@@ -443,6 +443,9 @@ ckd loaded by the word logic
    and the two samplers decide within 1 ps of each other (doc/attempts/phase_offset_6.rst).
    Behind the buffer the flops that retime ``ck3`` sampled it exactly as it changed and the
    logic made no decision, so ``ck3`` and ``ck1g5`` pass two buffers each before them.
+   The word logic is a bench model until the logic is built, so the rule belongs to the lane
+   slice's clock tree too: ``ckd`` and ``ckdb`` must carry equal loads, one buffer input for
+   the logic's clock on ``ckd``.
 
 Aperture runs stopping
    The sampler's aperture runs stopped with a time step too small at the sampler's reset, under

@@ -444,8 +444,8 @@ ckd loaded by the word logic
    Behind the buffer the flops that retime ``ck3`` sampled it exactly as it changed and the
    logic made no decision, so ``ck3`` and ``ck1g5`` pass two buffers each before them.
    The word logic is a bench model until the logic is built, so the rule belongs to the lane
-   slice's clock tree too: ``ckd`` and ``ckdb`` must carry equal loads, one buffer input for
-   the logic's clock on ``ckd``.
+   slice's clock tree too: beyond the load that ``ckdb`` also carries, ``ckd`` may carry only
+   the one buffer input of the logic's clock.
 
 Aperture runs stopping
    The sampler's aperture runs stopped with a time step too small at the sampler's reset, under

@@ -20,7 +20,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from golane import energy, eye, lane, prbs, spice, stimulus  # noqa: E402
-from golane.codes import MIDDLE_TRIM, table_key, thermometer  # noqa: E402
+from golane.codes import MIDDLE_TRIM, table_key  # noqa: E402
+from golane.held_line import HeldLineError, held_line  # noqa: E402
 
 UI = 1.0 / 12e9
 PERIOD = 2 * UI
@@ -130,7 +131,7 @@ def t_launch():
     return UI * round((first_edge - 0.5 * WORD_1G5) / UI)
 
 
-def stimuli(vdd, code, t_end, part):
+def stimuli(env, vdd, code, t_end, part):
     lines = []
     words = int(np.ceil(t_end / WORD_1G5)) + 2
     sent = np.roll(prbs.prbs7(8 * words + 127), -part["data"])[:8 * words]
@@ -160,7 +161,11 @@ def stimuli(vdd, code, t_end, part):
         lines.append(f"xnb{index} nb{index} vdd_die 0 neighbour")
 
     # codes from training, calibration off
-    lines += [tie(pin, on) for pin, on in thermometer(code["delay_code"])]
+    try:
+        netlist = Path(env["netlist"]).read_text()
+        lines.append(held_line(netlist, code["delay_code"]))
+    except (OSError, HeldLineError) as error:
+        sys.exit(f"lane: {error}")
     lines += bus("trime", code["trim_even"], 5)
     lines += bus("trimo", code["trim_odd"], 5)
     lines.append(tie("cal", 0))
@@ -340,7 +345,7 @@ def lane_run(env, vdd, folder, code):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     runs = []
     for index, part in enumerate(PARTS):
-        sent, lines = stimuli(vdd, code, t_end, part)
+        sent, lines = stimuli(env, vdd, code, t_end, part)
         run = Run(f"lane{index}", t_end, sent)
         run.process = start(folder, env, run.name, deck(env, lines, t_end, "fast", run.name))
         runs.append(run)
@@ -356,7 +361,7 @@ def lane_run(env, vdd, folder, code):
 
 def fidelity_run(env, vdd, folder, code):
     """The first nanoseconds of part 0 with the fast solver and with the reference one."""
-    sent, lines = stimuli(vdd, code, FIDELITY_STOP, PARTS[0])
+    sent, lines = stimuli(env, vdd, code, FIDELITY_STOP, PARTS[0])
     runs = []
     for solver in SOLVERS:
         run = Run(f"fidelity_{solver}", FIDELITY_STOP, sent)

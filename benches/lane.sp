@@ -69,16 +69,12 @@ vrefsrc ref_src 0 {vdd/4}
 rref ref_src ref 1k
 cref ref 0 2p
 
-* forwarded clock receiver, its lane's delay line and 17 more lanes' inputs
+* forwarded clock receiver, its lane's delay line and 17 more lanes' inputs. the bench writes
+* delay_line_held, the line with its units merged at the lane's code and its pins tied through
+* 100 ohm to vdd_logic or ground
 xckrx padc_rx ck_rx ckb_rx vdd_rxc 0 clock_receiver
 xfan ck_rx ckb_rx vdd_load 0 clock_fanout
-xdl ck_rx ckb_rx u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16
-+ u17 u18 u19 u20 u21 u22 u23 u24 u25 u26 u27 u28 u29 u30 u31 u32
-+ u33 u34 u35 u36 u37 u38 u39 u40 u41 u42 u43 u44 u45 u46 u47 u48
-+ u49 u50 u51 u52 u53 u54 u55 u56 u57 u58 u59 u60 u61 u62 u63 u64
-+ u65 u66 u67 u68 u69 u70 u71 u72 u73 u74 u75 u76 u77 u78 u79 u80
-+ u81 u82 u83 u84 u85 u86 u87 u88 u89 u90 u91 u92 u93 u94
-+ ckd ckdb vdd_rxd 0 delay_line
+xdl ck_rx ckb_rx ckd ckdb vdd_rxd 0 vdd_logic 0 delay_line_held
 
 * samplers, divider, deserialisers
 xse pad_rx ref ckd cal trime0 trime1 trime2 trime3 trime4 qe vdd_rxd 0 sampler

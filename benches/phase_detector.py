@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
 """Phase detector bench: the detector's zero crossing against the eye centre at the sampler input.
 
-Run by signoff as a command bench (SIGNOFF_* in the environment) at one corner, one ngspice
-process at a time. The clock is held at three fixed phases near the detector's zero, each for
-one period of the bench's pattern, in one long run; short runs before it find the pump's bias,
-the channel's delay, the clock's phase and word timing, and the samplers' aperture.
+Run by signoff as a command bench (SIGNOFF_* in the environment) at one corner. The clock is
+held at three fixed phases near the detector's zero, each for one period of the bench's pattern
+in a run of its own after its own settle, the three side by side; short runs before them, one at
+a time, find the pump's bias, the channel's delay, the clock's phase and word timing, and the
+samplers' aperture.
 """
 
 import resource
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -17,7 +19,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from golane import detector, energy, prbs, spice, stimulus  # noqa: E402
-from golane.codes import MIDDLE_TRIM, thermometer  # noqa: E402
+from golane.codes import MIDDLE_TRIM  # noqa: E402
+from golane.held_line import HeldLineError, held_line  # noqa: E402
 
 UI = 1.0 / 12e9
 PERIOD = 2 * UI
@@ -70,7 +73,7 @@ CPU = {}
 
 # the samplers and deserialisers as the loads they put on pad_rx, ref, ckd, ckdb and ck1g5;
 # the samplers' aperture comes from runs of the whole sampler, so their regeneration, latch,
-# select and trim logic, which load nothing the detector sees, stay out of the long run
+# select and trim logic, which load nothing the detector sees, stay out of the point runs
 LOADS = """
 .subckt sampler_input in ref ck vdd vss
 Nckp ckn ck vdd vdd pmos_rvt nfin=16
@@ -103,6 +106,14 @@ cw_lck lck vss {0.15f*wire}
 .ends deserializer_clocks
 """
 
+CLOCK_INPUT = """
+* forwarded clock, 350 mV at the pad from 50 ohm, 25 ps edges
+vck ck_src 0 pulse(0 {2*swing} {ui} {edge} {edge} {ui-edge} {2*ui})
+rck ck_src padc_rx 50
+xpadc padc_rx vdd_rx 0 pad
+xtermc padc_rx vdd_rx 0 rx_termination
+"""
+
 CLOCK = """
 * supplies, ramped from zero because the operating point of the kit flip-flops does not converge
 .ic v(ref)={vdd/4}
@@ -111,13 +122,7 @@ vpd vdd_pd 0 pwl(0 0 {tramp} {vdd})
 vlogic vdd_logic 0 pwl(0 0 {tramp} {vdd})
 vload vdd_load 0 pwl(0 0 {tramp} {vdd})
 vtx vdd_tx 0 {vdd}
-
-* forwarded clock, 350 mV at the pad from 50 ohm, 25 ps edges
-vck ck_src 0 pulse(0 {2*swing} {ui} {edge} {edge} {ui-edge} {2*ui})
-rck ck_src padc_rx 50
-xpadc padc_rx vdd_rx 0 pad
-xtermc padc_rx vdd_rx 0 rx_termination
-
+""" + CLOCK_INPUT + """
 * receiving pad, and the reference through 1 kohm
 xpadrx pad_rx vdd_rx 0 pad
 xterm pad_rx vdd_rx 0 rx_termination
@@ -130,16 +135,10 @@ vrst rst_src 0 pwl(0 {vdd} {trst-edge/2} {vdd} {trst+edge/2} 0)
 rrst rst_src rst_in 100
 xrstrx 0 vdd_logic rst_in rst_rx BUFx2_ASAP7_75t_R
 
-* clock receiver with 17 more lanes' inputs, the lane's delay line at a fixed code
+* clock receiver with 17 more lanes' inputs, the lane's delay line held at a fixed code
 xckrx padc_rx ck_rx ckb_rx vdd_rx 0 clock_receiver
 xfan ck_rx ckb_rx vdd_load 0 clock_fanout
-xdl ck_rx ckb_rx u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16
-+ u17 u18 u19 u20 u21 u22 u23 u24 u25 u26 u27 u28 u29 u30 u31 u32
-+ u33 u34 u35 u36 u37 u38 u39 u40 u41 u42 u43 u44 u45 u46 u47 u48
-+ u49 u50 u51 u52 u53 u54 u55 u56 u57 u58 u59 u60 u61 u62 u63 u64
-+ u65 u66 u67 u68 u69 u70 u71 u72 u73 u74 u75 u76 u77 u78 u79 u80
-+ u81 u82 u83 u84 u85 u86 u87 u88 u89 u90 u91 u92 u93 u94
-+ ckd ckdb vdd_rx 0 delay_line
+xdl ck_rx ckb_rx ckd ckdb vdd_rx 0 vdd_logic 0 delay_line_held
 
 * sampler and deserialiser loads, the divider, the receiver copy and the word logic
 xse pad_rx ref ckd vdd_rx 0 sampler_input
@@ -176,14 +175,14 @@ MEASURED = ["v(ckd)", "v(ckdb)", "v(up)", "v(dn)", "v(vup)", "v(vdn)", "v(clk_sc
             "v(pad_rx)", "v(ref)", "i(vpd)"]
 
 # the clock's phase and the word timing come from the clock path and word logic alone, which
-# run the same in the long run, up to a little past the first decision after SETTLE_MIN. The
+# run the same in the point runs, up to a little past the first decision after SETTLE_MIN. The
 # first word after reset ends 0.7 to 1.6 ns after it, with the corner and the logic's delays
 SETTLE_MIN = T_RESET + 7 * UI
 LOCATE_STOP = SETTLE_MIN + WORD + 2 * UI
 
 # the pump's switched-capacitor bias settles over about 10 ns, longer than the rest of the
 # bench needs, so a pump-only run of BIAS_WORDS words at the corner finds its level and the
-# long run starts from it, as in a link that has run since reset. rst is driven through an
+# point runs start from it, as in a link that has run since reset. rst is driven through an
 # inverter, so its source is low for the 2 UI of each word's reset
 BIAS_WORDS = 15
 BIAS_DECK = """
@@ -197,7 +196,26 @@ xcp up dn rst_cp vup vdn vdd_pd 0 charge_pump
 xsc vup vdn 0 sign vdd_pd 0 sign_comparator
 """
 
-# channel alone with PRBS7 for the delay and eye centre that place the long run's data
+# the clock receiver's coupling capacitor charges over several nanoseconds, which moved ckd's
+# phase by 0.9 ps at ss where the point runs begin. A run of the receiver and its loads alone
+# finds the settled charge, and every run that holds the receiver starts from it
+RECEIVER_STOP = 8e-9
+RECEIVER_MEAN = 6 * PERIOD
+RECEIVER_DECK = """
+vrx vdd_rx 0 pwl(0 0 {tramp} {vdd})
+vload vdd_load 0 pwl(0 0 {tramp} {vdd})
+""" + CLOCK_INPUT + """
+xckrx padc_rx ck_rx ckb_rx vdd_rx 0 clock_receiver
+xfan ck_rx ckb_rx vdd_load 0 clock_fanout
+
+* input stage of the lane's own delay line
+Nlan linea ck_rx 0 0 nmos_rvt nfin=2
+Nlap linea ck_rx vdd_rx vdd_rx pmos_rvt nfin=2
+Nlbn lineb ckb_rx 0 0 nmos_rvt nfin=2
+Nlbp lineb ckb_rx vdd_rx vdd_rx pmos_rvt nfin=2
+"""
+
+# channel alone with PRBS7 for the delay and eye centre that place the point runs' data
 CHANNEL_BITS = 32
 CHANNEL_T0 = 4 * UI
 
@@ -219,11 +237,6 @@ def corner():
         return spice.bench_environment(["CORNER", "VDD", "DIR", "HEADER", "NETLIST"])
     except spice.BenchError as error:
         sys.exit(f"phase_detector: {error}")
-
-
-def tie(node, value):
-    rail = "vdd_logic" if value else "0"
-    return f"rtie_{node} {node} {rail} 100"
 
 
 def bus(prefix, value, width, rail):
@@ -259,8 +272,12 @@ def reap(name, process):
 
 
 def finish(folder, name, process, stop):
-    """Waveforms of one run; an error in the log or a run that stopped short ends the bench."""
-    code = reap(name, process)
+    return judge(folder, name, reap(name, process), stop)
+
+
+def judge(folder, name, code, stop):
+    """Waveforms of one ended run; an error in the log or a run that stopped short ends the
+    bench."""
     log = (folder / f"{name}.log").read_text(errors="replace")
     marks = [mark for mark in FAILURE_MARKS if mark in log]
     if code != 0 or marks:
@@ -279,6 +296,23 @@ def start(folder, name, text):
         sys.exit(f"phase_detector: {error}")
 
 
+def run_together(folder, decks):
+    """Runs decks (name: (text, stop)) as one ngspice process each, side by side, and returns
+    their waveforms by name. Every process has ended before any is judged, so that a failure
+    leaves none running."""
+    processes = {}
+    try:
+        for name, (text, _) in decks.items():
+            processes[name] = start(folder, name, text)
+        codes = {name: reap(name, process) for name, process in processes.items()}
+    finally:
+        for process in processes.values():
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+    return {name: judge(folder, name, codes[name], stop) for name, (_, stop) in decks.items()}
+
+
 def deck(env, title, body, stop, vectors, name, library=(), solver=SOLVER, step=MAX_STEP):
     include = [f".include {env['header']}", f".include {env['netlist']}"]
     include += [f".include {ROOT / path}" for path in library]
@@ -293,8 +327,11 @@ def parameters(**values):
     return ".param " + " ".join(f"{name}={value:.9e}" for name, value in values.items())
 
 
-def code_ties():
-    return [tie(pin, on) for pin, on in thermometer(DELAY_CODE)]
+def line_at_code(env):
+    try:
+        return held_line(Path(env["netlist"]).read_text(), DELAY_CODE)
+    except (OSError, HeldLineError) as error:
+        sys.exit(f"phase_detector: {error}")
 
 
 def bias_deck(env):
@@ -308,6 +345,26 @@ def bias_levels(wave):
     t = wave["time"]
     last = t >= t[-1] - 2 * WORD
     return {node: float(wave[f"v(xcp.{node})"][last].mean()) for node in ("bias", "biasf")}
+
+
+def receiver_deck(env):
+    body = [parameters(ui=UI, edge=EDGE, swing=SWING, tramp=T_RAMP), RECEIVER_DECK]
+    return deck(env, "clock receiver", body, RECEIVER_STOP, ["v(padc_rx)", "v(xckrx.x)"],
+                "receiver", ["benches/lib/clock_fanout.sp"])
+
+
+def receiver_start(wave):
+    """Initial condition of the receiver's coupling node that gives its capacitor the charge it
+    settles to, with the pad starting from zero as every run does."""
+    for name in ("v(padc_rx)", "v(xckrx.x)"):
+        if name not in wave:
+            raise detector.DetectorError(f"the receiver run lacks {name}")
+    t = wave["time"]
+    if t[-1] < RECEIVER_MEAN:
+        raise detector.DetectorError("the receiver run is shorter than its averaging window")
+    last = t >= t[-1] - RECEIVER_MEAN
+    across = wave["v(xckrx.x)"][last] - wave["v(padc_rx)"][last]
+    return f".ic v(xckrx.x)={float(np.mean(across)):.6f}"
 
 
 def channel_deck(env):
@@ -338,9 +395,9 @@ def channel_timing(wave, bits, vdd):
     return delay, centre, steepness
 
 
-def locate_deck(env):
-    body = [parameters(ui=UI, edge=EDGE, swing=SWING, tramp=T_RAMP, trst=T_RESET), LOADS, CLOCK]
-    body += code_ties()
+def locate_deck(env, receiver):
+    body = [parameters(ui=UI, edge=EDGE, swing=SWING, tramp=T_RAMP, trst=T_RESET), LOADS, CLOCK,
+            receiver, line_at_code(env)]
     vectors = ["v(ckd)", "v(ckdb)", "v(clk_sc)", "v(en_pd)"]
     return deck(env, "clock and word timing", body, LOCATE_STOP, vectors, "locate",
                 ["benches/lib/clock_fanout.sp", "benches/lib/detector_logic.sp"])
@@ -499,10 +556,26 @@ def aperture(env, folder, clocks, steepness, vdd):
     return result
 
 
+@dataclass
+class PointRun:
+    """One point's run: its bits and their source start times, the source time of the point's
+    first bit (its grid) and that bit's index, the point's span at the pad, the window in which
+    its words are decided, and the stop."""
+    name: str
+    word_phase: int
+    bits: np.ndarray
+    starts: np.ndarray
+    grid: float
+    head: int
+    span: tuple
+    window: tuple
+    stop: float
+
+
 def plan(channel, located):
-    """Bits and bit start times of the long run; for each point its grid (the source time of its
-    first bit), the index of that bit, its span at the pad and the window in which its words
-    are decided; the stop.
+    """The point runs. Each has the same timing, with settle bits that lead into its point's
+    first bit as the pattern does and a few more bits that carry its pattern past its last
+    decision.
 
     The data's grid is placed so that ckd sits at each point's phase from the nominal lock
     (the eye centre less the aperture guess), and so that each point starts at a word
@@ -516,86 +589,79 @@ def plan(channel, located):
     # middle: a transition reaches the detector's latches half a UI and the receiver's delay
     # after the pad. The run of zeros leaves three UI of room on either side
     boundary = gap - UI
-    bits_before = int((boundary - delay - 4 * UI) // UI)
-    base = boundary - delay - bits_before * UI
+    head = int((boundary - delay - 4 * UI) // UI)
+    base = boundary - delay - head * UI
 
-    # settle bits lead into the first point's first bit as the pattern does
-    first = FIRST_BIT[POINTS[0][1]]
-    bits = [PATTERN[(first - bits_before + k) % len(PATTERN)] for k in range(bits_before)]
     # one wrap for all three, so that no point's bits slip by a whole UI against the others
     phase, _ = detector.clock_phase(rising, base, UI)
     middle = float(detector.wrap(phase - nominal))
-    shifts = [(middle - offset) * UI for offset, _ in POINTS]
-    starts = [base + k * UI + shifts[0] for k in range(bits_before)]
-    grids, heads = [], []
-    for (offset, word_phase), shift in zip(POINTS, shifts):
-        head = len(bits)
-        heads.append(head)
-        grids.append(base + head * UI + shift)
-        for k in range(len(PATTERN)):
-            bits.append(PATTERN[(FIRST_BIT[word_phase] + k) % len(PATTERN)])
-            starts.append(base + (head + k) * UI + shift)
-
-    # a few more bits carry the last point's pattern past its last decision
-    last_first = FIRST_BIT[POINTS[-1][1]]
-    head = len(bits)
-    for k in range(8):
-        bits.append(PATTERN[(last_first + k) % len(PATTERN)])
-        starts.append(base + (head + k) * UI + shifts[-1])
 
     # a point's words are those decided from half a word after its first boundary's decision
     length = len(PATTERN) * UI
-    windows = [(first_decision + 8 * UI + k * length, first_decision + 8 * UI + (k + 1) * length)
-               for k in range(len(POINTS))]
-    spans = [(grid + delay, grid + delay + length) for grid in grids]
-    stop = first_decision + len(POINTS) * length + 0.1e-9
-    return np.array(bits), np.array(starts), grids, heads, spans, windows, stop
+    window = (first_decision + 8 * UI, first_decision + 8 * UI + length)
+    stop = first_decision + length + 0.1e-9
+    count = np.arange(head + len(PATTERN) + 8)
+    runs = []
+    for index, (offset, word_phase) in enumerate(POINTS):
+        grid = base + head * UI + (middle - offset) * UI
+        bits = PATTERN[(FIRST_BIT[word_phase] - head + count) % len(PATTERN)]
+        runs.append(PointRun(f"points{index}", word_phase, bits, grid + (count - head) * UI, grid,
+                             head, (grid + delay, grid + delay + length), window, stop))
+    return runs
 
 
-def main_deck(env, bias, bits, starts, stop):
-    times, levels = stream(bits, starts, EDGE, 0.0, 2 * SWING)
+def main_deck(env, bias, receiver, run):
+    times, levels = stream(run.bits, run.starts, EDGE, 0.0, 2 * SWING)
     body = [parameters(ui=UI, edge=EDGE, swing=SWING, tramp=T_RAMP, trst=T_RESET), LOADS, CLOCK,
             DATA, DETECTOR, f"vdata data_src 0 {pwl_text(times, levels)}",
-            f".ic v(xcp.bias)={bias['bias']:.6f} v(xcp.biasf)={bias['biasf']:.6f}"]
-    body += code_ties()
-    return deck(env, "points", body, stop, MEASURED, "points", LIBRARY)
+            f".ic v(xcp.bias)={bias['bias']:.6f} v(xcp.biasf)={bias['biasf']:.6f}", receiver,
+            line_at_code(env)]
+    return deck(env, run.name, body, run.stop, MEASURED, run.name, LIBRARY)
 
 
-def analyse(wave, bits, grids, heads, spans, windows, apertures, vdd):
-    t = wave["time"]
+def analyse(runs, waves, apertures, vdd):
     level = 0.5 * vdd
-    rising = {name: detector.edges(t, wave[f"v({name})"], level) for name in ("ckd", "ckdb")}
-    found = detector.words(t, wave["v(dn)"], wave["v(vup)"], wave["v(vdn)"], wave["v(clk_sc)"],
-                           vdd, windows[0][0])
-    crossing, bounds = detector.crossings(t, wave["v(pad_rx)"] - wave["v(ref)"], 0.0)
-    opened = detector.edges(t, wave["v(dn)"], level)
-    changes = np.flatnonzero(np.diff(bits.astype(int))) + 1
-
     points, segments, phases, odd_lag, accepted = [], [], [], [], {}
-    for (_, word_phase), grid, head, (first, last), (begin, end) in zip(POINTS, grids, heads,
-                                                                         spans, windows):
+    overlaps, joules, bits = 0, 0.0, 0
+    for run, wave in zip(runs, waves):
+        t = wave["time"]
+        begin, end = run.window
+        first, last = run.span
+        found = detector.words(t, wave["v(dn)"], wave["v(vup)"], wave["v(vdn)"],
+                               wave["v(clk_sc)"], vdd, begin)
         chosen = (found.decided > begin) & (found.decided <= end)
         if np.count_nonzero(chosen) != POINT_WORDS:
             raise detector.DetectorError(f"{np.count_nonzero(chosen)} words decided in a point "
                                          f"of {POINT_WORDS}")
 
         # the pattern's transitions that the point's DN pulses answer
+        opened = detector.edges(t, wave["v(dn)"], level)
         pulses = opened[(opened > begin - 0.5 * WORD) & (opened <= end - 0.5 * WORD)]
         if pulses.size != found.pulses[chosen].sum():
             raise detector.DetectorError("DN pulses of a point and of its words differ")
-        sources = detector.pulse_sources((pulses - grid) / UI, changes - head)
-        positions = frozenset((FIRST_BIT[word_phase] + sources) % len(PATTERN))
-        if accepted.setdefault(word_phase, positions) != positions:
-            raise detector.DetectorError(f"the points of word phase {word_phase} accepted "
+        changes = np.flatnonzero(np.diff(run.bits.astype(int))) + 1
+        sources = detector.pulse_sources((pulses - run.grid) / UI, changes - run.head)
+        positions = frozenset((FIRST_BIT[run.word_phase] + sources) % len(PATTERN))
+        if accepted.setdefault(run.word_phase, positions) != positions:
+            raise detector.DetectorError(f"the points of word phase {run.word_phase} accepted "
                                          "different transitions")
 
-        edges = {name: times[(times > first) & (times <= last)] for name, times in rising.items()}
-        phase, _ = detector.clock_phase(edges["ckd"], grid, UI)
+        edges = {name: detector.edges(t, wave[f"v({name})"], level) for name in ("ckd", "ckdb")}
+        edges = {name: times[(times > first) & (times <= last)] for name, times in edges.items()}
+        phase, _ = detector.clock_phase(edges["ckd"], run.grid, UI)
         phases.append(phase)
-        points.append(detector.Point(phase, word_phase, found.nets[chosen], found.pulses[chosen]))
-        odd_lag.append(detector.clock_phase(edges["ckdb"], grid, UI)[0])
+        points.append(detector.Point(phase, run.word_phase, found.nets[chosen],
+                                     found.pulses[chosen]))
+        odd_lag.append(detector.clock_phase(edges["ckdb"], run.grid, UI)[0])
+        crossing, bounds = detector.crossings(t, wave["v(pad_rx)"] - wave["v(ref)"], 0.0)
         inside = (crossing > first) & (crossing <= last)
-        segments.append(((crossing[inside] - grid) / UI, bounds[inside] / UI))
+        segments.append(((crossing[inside] - run.grid) / UI, bounds[inside] / UI))
+
+        # overlaps and the detector's energy over the point's words
+        overlaps += detector.overlaps(t, wave["v(up)"], wave["v(dn)"], level, begin - WORD,
+                                      end).size
+        joules += energy.energy(t, -wave["i(vpd)"], vdd, begin - WORD, end - WORD)
+        bits += int(round((end - begin) / UI))
 
     # phases near each other, so that the fit sees no wrap
     reference = phases[len(phases) // 2]
@@ -657,12 +723,7 @@ def analyse(wave, bits, grids, heads, spans, windows, apertures, vdd):
     figures["ckdb_lag_ps"] = ps * ckdb_lag
     figures["point_distance_ui"] = max(abs(point.phase - zero.pooled) for point in points)
 
-    # overlaps at every point
-    times = detector.overlaps(t, wave["v(up)"], wave["v(dn)"], level, windows[0][0] - WORD,
-                              windows[-1][1])
-    figures["overlaps"] = int(times.size)
-    joules = energy.energy(t, -wave["i(vpd)"], vdd, windows[0][0] - WORD, windows[-1][1] - WORD)
-    bits = int(round((windows[-1][1] - windows[0][0]) / UI))
+    figures["overlaps"] = overlaps
     figures["detector_energy_pj"] = energy.per_bit({"detector": (joules, 1.0)}, bits)
     return figures
 
@@ -676,30 +737,37 @@ def main():
     # pump bias, channel, clock and word timing
     channel_bits, channel_stop, channel_text = channel_deck(env)
     runs = {"bias": (BIAS_WORDS * WORD, bias_deck(env)), "channel": (channel_stop, channel_text),
-            "locate": (LOCATE_STOP, locate_deck(env))}
+            "receiver": (RECEIVER_STOP, receiver_deck(env))}
     waves = {name: finish(folder, name, start(folder, name, text), stop)
              for name, (stop, text) in runs.items()}
+    try:
+        receiver = receiver_start(waves["receiver"])
+    except detector.DetectorError as error:
+        sys.exit(f"phase_detector: {error}")
+    waves["locate"] = finish(folder, "locate", start(folder, "locate", locate_deck(env, receiver)),
+                             LOCATE_STOP)
     try:
         bias = bias_levels(waves["bias"])
         channel = channel_timing(waves["channel"], channel_bits, vdd)
         located = word_timing(waves["locate"], vdd)
         clocks = {name: clock_harmonics(waves["locate"], f"v({name})", vdd)
                   for name in ("ckd", "ckdb")}
-        bits, starts, grids, heads, spans, windows, stop = plan(channel, located)
+        point_runs = plan(channel, located)
     except detector.DetectorError as error:
         sys.exit(f"phase_detector: {error}")
 
-    # the aperture runs, then the long run
+    # the aperture runs, then the three point runs side by side
     try:
         apertures = aperture(env, folder, clocks, channel[2], vdd)
     except detector.DetectorError as error:
         sys.exit(f"phase_detector: {error}")
-    text = main_deck(env, bias, bits, starts, stop)
-    wave = finish(folder, "points", start(folder, "points", text), stop)
+    decks = {run.name: (main_deck(env, bias, receiver, run), run.stop) for run in point_runs}
+    waves = run_together(folder, decks)
+    CPU["points"] = sum(CPU.pop(run.name) for run in point_runs)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     try:
-        figures = analyse(wave, bits, grids, heads, spans, windows, apertures, vdd)
+        figures = analyse(point_runs, [waves[run.name] for run in point_runs], apertures, vdd)
     except detector.DetectorError as error:
         sys.exit(f"phase_detector: {error}")
     print(f"pump_bias_v = {bias['bias']:.4f}")

@@ -33,6 +33,12 @@ PRE_REACH = {0: 600e-12, LAST: 1000e-12}
 # reach of the sweep's codes over the straight line between the pre-run's
 BOUND = 1.05
 
+# the sweep runs as three processes side by side, one a range of codes, each from its own
+# start-up. high codes take longer, so the ranges are cut for about equal simulated time at
+# every corner. each range's first codes read within 0.03 ps of a single process's sweep at tt,
+# ss and ff, so no code runs ahead of a range
+STARTS = (0, 36, 67)
+
 
 def clock_lines(plan, vdd):
     """ck from a source that is its inverse, and ckb from one that follows it."""
@@ -58,12 +64,14 @@ def measure(env):
     vdd = float(env["vdd"])
     plans = {"bound": delay_static.plan([0, LAST], FIRST, WIDTH, delay_static.Lags(0, 0, 0),
                                         PRE_REACH.get, PULSES)}
+    ranges = {f"sweep{index + 1}": codes
+              for index, codes in enumerate(delay_static.split(LAST, STARTS))}
 
     def delays_of(name, waves):
         return delay_static.sweep(waves[name][0], plans[name].schedule, vdd, PERIOD, QUIET,
                                   PULSES)
 
-    # the sweep's timing from the pre-run at codes 0 and LAST
+    # the ranges' timing from the pre-run at codes 0 and LAST
     def then(name, waves):
         if name != "bound":
             return []
@@ -74,13 +82,14 @@ def measure(env):
         def bound(code):
             return BOUND * (reach[0] + code * (reach[LAST] - reach[0]) / LAST)
 
-        plans["sweep"] = delay_static.plan(list(range(LAST + 1)), FIRST, WIDTH, lags, bound,
-                                           PULSES)
-        return [job(env, "sweep", plans["sweep"])]
+        for range_name, codes in ranges.items():
+            plans[range_name] = delay_static.plan(codes, FIRST, WIDTH, lags, bound, PULSES)
+        return [job(env, range_name, plans[range_name]) for range_name in ranges]
 
     waves = delay_bench.run_jobs(env["dir"], [job(env, "bound", plans["bound"])], then,
-                                 failures=(delay_static.StaticError,))
-    return [1e12 * delay for delay in delay_steps.delay_list(delays_of("sweep", waves))]
+                                 parallel=len(STARTS), failures=(delay_static.StaticError,))
+    delays = delay_static.merge([delays_of(name, waves) for name in ranges])
+    return [1e12 * delay for delay in delay_steps.delay_list(delays)]
 
 
 def main():

@@ -149,3 +149,21 @@ def timing(wave, pulses, schedule, delays, vdd):
                           for signal, direction in KEYS) - rise[0]
     return Lags(float(np.mean(pin)) if pin else 0.0, float(np.mean(falls)),
                 float(np.mean(rises))), reach
+
+
+def split(last, starts):
+    """Codes 0 to last in contiguous ranges from each of starts."""
+    if list(starts) != sorted(set(starts)) or starts[0] != 0 or starts[-1] > last:
+        raise StaticError(f"ranges starting at {list(starts)} do not split codes 0 to {last}")
+    return [list(range(start, end)) for start, end in zip(starts, list(starts[1:]) + [last + 1])]
+
+
+def merge(parts):
+    """Delays of the whole sweep from those of each range; a code in two ranges fails."""
+    merged = {}
+    for delays in parts:
+        for key, delay in delays.items():
+            if key in merged:
+                raise StaticError(f"code {key[0]} is measured by two ranges")
+            merged[key] = delay
+    return merged

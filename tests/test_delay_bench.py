@@ -93,3 +93,51 @@ def test_garbled_waveform_fails(folder, cases):
     shutil.copy(cases / "delay_garbled.txt", folder / "sweep.dat")
     with pytest.raises(RunError):
         delay_bench.finish(folder, "sweep", Finished(), ["sweep.dat"], T_END)
+
+
+class Waiting:
+    """A process that ends on its second poll."""
+
+    def __init__(self):
+        self.polls = 0
+
+    def poll(self):
+        self.polls += 1
+        return 0 if self.polls > 1 else None
+
+    def kill(self):
+        pass
+
+    def wait(self):
+        return 0
+
+
+@pytest.mark.parametrize("parallel", [None, 3])
+def test_run_jobs_keeps_parallel_processes_running(monkeypatch, tmp_path, parallel):
+    running, peak, order = set(), [0], []
+
+    def start(folder, name, text):
+        running.add(name)
+        peak[0] = max(peak[0], len(running))
+        order.append(name)
+        return Waiting()
+
+    def finish(folder, name, process, files, t_end):
+        running.remove(name)
+        return [name]
+
+    monkeypatch.setattr(delay_bench.spice, "start_run", start)
+    monkeypatch.setattr(delay_bench, "finish", finish)
+    monkeypatch.setattr(delay_bench.time, "sleep", lambda seconds: None)
+
+    def job(name):
+        return name, "", [f"{name}.dat"], T_END
+
+    def then(name, waves):
+        return [job(f"range{index}") for index in (1, 2, 3)] if name == "bound" else []
+
+    options = {} if parallel is None else {"parallel": parallel}
+    waves = delay_bench.run_jobs(tmp_path, [job("bound")], then, **options)
+    assert order == ["bound", "range1", "range2", "range3"]
+    assert sorted(waves) == ["bound", "range1", "range2", "range3"]
+    assert peak[0] == (2 if parallel is None else 3)

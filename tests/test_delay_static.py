@@ -282,3 +282,41 @@ def test_wrong_pulse_count_fails():
     plan = delay_static.plan(CODES, FIRST, WIDTH, LAGS, reach, pulses=2)
     with pytest.raises(StaticError, match="not 3 low pulses"):
         delay_static.sweep(run(plan), plan.schedule, VDD, PERIOD, QUIET, pulses=3)
+
+
+def test_split_covers_every_code_once():
+    ranges = delay_static.split(94, (0, 36, 67))
+    assert [codes[0] for codes in ranges] == [0, 36, 67]
+    assert [codes[-1] for codes in ranges] == [35, 66, 94]
+    assert sum(ranges, []) == list(range(95))
+
+
+@pytest.mark.parametrize("starts", [(0, 67, 36), (1, 36), (0, 36, 36), (0, 95)])
+def test_bad_split_fails(starts):
+    with pytest.raises(StaticError, match="do not split"):
+        delay_static.split(94, starts)
+
+
+def test_merge_joins_the_ranges():
+    first = {(code, "ckd", 1): linear(code) for code in (0, 1, 2)}
+    second = {(code, "ckd", 1): linear(code) + 1e-12 for code in (3, 4)}
+    for parts in ([first, second], [second, first]):
+        merged = delay_static.merge(parts)
+        assert sorted(merged) == [(code, "ckd", 1) for code in range(5)]
+        assert merged[(2, "ckd", 1)] == linear(2)
+        assert merged[(3, "ckd", 1)] == linear(3) + 1e-12
+
+
+def test_code_in_two_ranges_fails():
+    first = {(code, "ckd", 1): linear(code) for code in (0, 1, 2)}
+    second = {(code, "ckd", 1): linear(code) for code in (2, 3)}
+    with pytest.raises(StaticError, match="code 2 is measured by two ranges"):
+        delay_static.merge([first, second])
+
+
+def test_code_left_out_of_every_range_fails():
+    delays = {(code, "ckd", 1): linear(code) for code in range(delay_steps.CODES)}
+    parts = [{key: delay for key, delay in delays.items() if key[0] < 40},
+             {key: delay for key, delay in delays.items() if key[0] > 40}]
+    with pytest.raises(delay_steps.StepError, match="1 codes have no delay at ckd: 40"):
+        delay_steps.delay_list(delay_static.merge(parts))

@@ -97,6 +97,22 @@ Run cost
    bits, 2026-12-20, schematic), against the target of 2. The three attempts are recorded in
    ``doc/attempts/`` and the item stays in ``signoff/pending`` as ``lane_cpu``.
 
+Held delay line
+   The lane and phase_detector benches hold the delay line at one code, and 376 of its 508
+   devices sit in the 94 units. Units of one stage whose pins rest at one level are identical
+   branches on the same two nodes, so these benches now write a held copy of the line from the
+   delay_line cell's netlist (``golane.held_line``), with each such group merged into one unit
+   whose device and capacitor lines carry m and whose pin is tied through 100 ohm over the
+   count. That leaves 192 unit devices at codes 47 and 65, and 96 at codes 0 and 94. Run alone
+   with the static bench's clock inverters and loads for 2 ns at tt (2026-12-21, schematic), the
+   held line's ``ckd`` and ``ckdb`` crossings lay within 0.0005, 0.016 and 0.071 ps of the full
+   line's at codes 0, 47 and 94, at about half its CPU. The difference is the solver's rshunt,
+   which puts 1 Gohm on every node, so a merged unit keeps the shunt of one unit only; with
+   rshunt at 1e12 it fell to 0.00007 ps at code 94. The lane at tt then read exactly as in the
+   sign-off run of commit e4428ed (0 errors in 256 bits, 206.28 mV, 0.8281 UI, 0.3267 pJ/bit,
+   decisions -2.53 and -2.16 ps) at 9.75 CPU s a compared bit against 10.60 (2026-12-21, on a
+   loaded machine).
+
 Eye over half the compared bits
    The eye was folded over the 136 bits left after a 130-bit latency search, about half of the
    compared bits, so it met half of the crosstalk and supply patterns. An independent fold over
@@ -307,7 +323,18 @@ Delay-line bench cost
    the same (456 and 457 edges), and each code's table entry moved by -0.13 to +0.23 ps
    (2026-12-21, schematic). The static bench costs 10 to 12 CPU minutes a corner against its
    budget of 4, because the code delays alone add up to 20.9 ns at tt (doc/attempts/
-   delay_line_cpu_1.rst to delay_line_cpu_3.rst, open item ``delay_line_cpu``).
+   delay_line_cpu_1.rst to delay_line_cpu_4.rst, open item ``delay_line_cpu``).
+
+   signoff runs the fault's three reruns of the static bench only after every other bench, on
+   an otherwise idle machine, so the bench now sweeps codes 0 to 35, 36 to 66 and 67 to 94 in
+   three processes side by side, each after a start-up of its own; the cut gives the three
+   about equal simulated time. Its table lies within 0.029 ps of the single process's at every
+   code and corner (largest at the first code of a range at ss), and each corner took about 4
+   minutes of wall time in place of 10 to 14 (2026-12-21, schematic). The unit-40 fault still
+   gives one reversal at tt, ss and ff. Moving each pin as soon as the last edge had passed its
+   stage cut the simulated time by 17 to 22% but moved the table by up to 0.42 ps, because a
+   source's corner while an edge is in flight changes that edge's time steps at the 2 ps
+   largest step, so it was not kept (attempt 4).
 
    Both benches read as the single bench did (schematic, wire = 1, tt / ss / ff). The running
    clock's figures before the split: range 231.5 / 297.9 / 203.3 ps, largest step 2.95 / 3.86 /
@@ -451,6 +478,20 @@ Aperture runs stopping
    The sampler's aperture runs stopped with a time step too small at the sampler's reset, under
    trapezoidal integration and under gear at a 2 ps step, with the clock pin behind 100 ohm or
    1 kohm. They now run gear with a 1 ps largest step and 10 ohm on the clock pin.
+
+Point runs inside the clock receiver's start-up
+   The long point run of the phase_detector bench became three runs side by side, one a point,
+   to cut its wall time from about 17 to 7 minutes. The offset at ss then moved from +4.96 to
+   +5.39 ps, and the lag of ``ckdb`` by 0.09 to 0.27 ps at every corner. The clock receiver's
+   coupling capacitor charges over several nanoseconds (a receiver-only run at ss put ``ck`` 1 ps
+   from its final phase at 2.1 ns and 0.1 ps at 4.1 ns), and each point run begins its words
+   about 2.6 ns after its start, so all three points now met the start-up, where before only
+   the first did. The bench now runs the receiver with its fan-out alone for 8 ns, and every
+   run that holds the receiver starts its coupling node where the capacitor carries the charge
+   it settles to, as the pump's bias already did. From the first edge ``ck`` then lies within
+   0.2 ps of its final phase. With all three points settled the offset reads +3.15, +5.69 and
+   +4.75 ps at tt, ss and ff (phase_detector bench, 2026-12-21, schematic): the sign-off run's
+   +4.96 ps at ss had been measured with its first point inside the start-up.
 
 Word phases at ss and ff
    The zeros of the two word phases differ by up to 4 ps at ss and ff (phase_detector bench,

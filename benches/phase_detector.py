@@ -10,6 +10,7 @@ samplers' aperture.
 
 import resource
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -297,14 +298,26 @@ def start(folder, name, text):
 
 
 def run_together(folder, decks):
-    """Runs decks (name: (text, stop)) as one ngspice process each, side by side, and returns
-    their waveforms by name. Every process has ended before any is judged, so that a failure
-    leaves none running."""
-    processes = {}
+    """Runs decks (name: (text, stop)) as one ngspice process each and returns their waveforms
+    by name. The first starts at once and each other one beside it while a core is idle, one
+    start a poll. Every process has ended before any is judged, so that a failure leaves none
+    running."""
+    pending, processes, codes = list(decks.items()), {}, {}
     try:
-        for name, (text, _) in decks.items():
-            processes[name] = start(folder, name, text)
-        codes = {name: reap(name, process) for name, process in processes.items()}
+        while pending or len(codes) < len(processes):
+            running = len(processes) - len(codes)
+            if pending and (not running or spice.idle_cores() > 0):
+                name, (text, _) = pending.pop(0)
+                processes[name] = start(folder, name, text)
+            for name, process in processes.items():
+                if name not in codes:
+                    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+                    code = process.poll()
+                    if code is not None:
+                        codes[name] = code
+                        CPU[name] = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+                                     - before)
+            time.sleep(0.5)
     finally:
         for process in processes.values():
             if process.poll() is None:

@@ -355,6 +355,20 @@ Sign-off run over 45 minutes
    bench stays over its budget (open item ``delay_line_cpu``), and the phase_detector bench and
    the lane at ff are a little over theirs (``bench_cpu``).
 
+Runs beside runs
+   With the static bench in three processes and the phase_detector bench's points in three,
+   a sign-off run of commit 9f8b702 kept 16 to 21 ngspice processes on the eight cores for its
+   first half hour, and every deck took more CPU time than alone: the static bench 834 to
+   914 CPU s a corner against 627 to 701, the phase_detector bench 1,338 to 1,451 against
+   1,144 to 1,234 and delay_tracking 1,341 to 1,478 against 1,134 to 1,252 (2026-12-21), so
+   the spec stage ran longer than before the split. BSIM-CMG evaluation shares the cores'
+   caches, and a core time-sliced between two runs gets less done in each CPU second. The
+   static bench, delay_tracking and the phase_detector bench's point runs now start a run
+   beside their first one only while the kernel counts fewer runnable tasks than cores
+   (``golane.spice.idle_cores``). The runs are the same decks either way, so no figure depends
+   on it; the lane still starts both its processes at once, because it is the longest run.
+   The run was stopped after 43 minutes, with the lanes still running.
+
 Static table after a rest
    With one half-period pulse of ``ck`` a code, the static table read 1.6, 11.8 and 0.9 ps
    short of the running clock's at code 94 at tt, ss and ff (ss: 429.2 against 441.0 ps). The

@@ -156,15 +156,16 @@ def finish(folder, name, process, files, t_end):
 
 
 def run_jobs(folder, jobs, then, parallel=2, failures=()):
-    """Runs ngspice jobs (name, deck, files, stop time) in order, parallel processes at a time,
-    and returns their waveforms by name. then(name, waves) gives the jobs that a finished job
-    makes possible; it may raise RunError or one of failures. Any failure stops the others
-    and is raised as RunError."""
+    """Runs ngspice jobs (name, deck, files, stop time) in order and returns their waveforms by
+    name. Up to parallel processes run at a time, and one more starts beside a running one only
+    while a core is idle, one start a poll, so that the count seen includes the last start.
+    then(name, waves) gives the jobs that a finished job makes possible; it may raise RunError
+    or one of failures. Any failure stops the others and is raised as RunError."""
     folder = Path(folder)
     pending, running, waves = list(jobs), {}, {}
     try:
         while pending or running:
-            while pending and len(running) < parallel:
+            if pending and len(running) < parallel and (not running or spice.idle_cores() > 0):
                 name, text, files, t_end = pending.pop(0)
                 try:
                     process = spice.start_run(folder, name, text)

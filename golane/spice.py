@@ -52,6 +52,23 @@ def prepare_folder(folder):
     return path
 
 
+def idle_cores(loadavg="/proc/loadavg", cores=None):
+    """Cores that no runnable task holds: the cores this process may use less the tasks that
+    the kernel counts as runnable, the caller among them. An unreadable count gives none.
+
+    The runs' results never depend on it; it only decides whether one more run starts beside
+    those already running. BSIM-CMG runs took up to a third more CPU time each with twice as
+    many runs as cores, so a bench starts a second run only on an idle core.
+    """
+    if cores is None:
+        cores = len(os.sched_getaffinity(0))
+    try:
+        runnable = int(Path(loadavg).read_text().split()[3].split("/")[0])
+    except (OSError, IndexError, ValueError):
+        return 0
+    return max(0, cores - max(0, runnable - 1))
+
+
 def start_run(folder, name, text):
     """Writes a deck into its run folder and starts ngspice on it, one thread, with the kit's
     BSIM-CMG model loaded; returns the process, whose output goes to NAME.log."""

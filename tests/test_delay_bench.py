@@ -96,14 +96,14 @@ def test_garbled_waveform_fails(folder, cases):
 
 
 class Waiting:
-    """A process that ends on its second poll."""
+    """A process that ends on its fifth poll."""
 
     def __init__(self):
         self.polls = 0
 
     def poll(self):
         self.polls += 1
-        return 0 if self.polls > 1 else None
+        return 0 if self.polls > 4 else None
 
     def kill(self):
         pass
@@ -112,8 +112,9 @@ class Waiting:
         return 0
 
 
-@pytest.mark.parametrize("parallel", [None, 3])
-def test_run_jobs_keeps_parallel_processes_running(monkeypatch, tmp_path, parallel):
+@pytest.mark.parametrize("parallel, idle, peak_expected", [(None, 8, 2), (3, 8, 3), (3, 0, 1)])
+def test_run_jobs_keeps_parallel_processes_running(monkeypatch, tmp_path, parallel, idle,
+                                                    peak_expected):
     running, peak, order = set(), [0], []
 
     def start(folder, name, text):
@@ -129,6 +130,7 @@ def test_run_jobs_keeps_parallel_processes_running(monkeypatch, tmp_path, parall
     monkeypatch.setattr(delay_bench.spice, "start_run", start)
     monkeypatch.setattr(delay_bench, "finish", finish)
     monkeypatch.setattr(delay_bench.time, "sleep", lambda seconds: None)
+    monkeypatch.setattr(delay_bench.spice, "idle_cores", lambda: idle)
 
     def job(name):
         return name, "", [f"{name}.dat"], T_END
@@ -140,4 +142,4 @@ def test_run_jobs_keeps_parallel_processes_running(monkeypatch, tmp_path, parall
     waves = delay_bench.run_jobs(tmp_path, [job("bound")], then, **options)
     assert order == ["bound", "range1", "range2", "range3"]
     assert sorted(waves) == ["bound", "range1", "range2", "range3"]
-    assert peak[0] == (2 if parallel is None else 3)
+    assert peak[0] == peak_expected

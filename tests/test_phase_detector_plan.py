@@ -74,3 +74,43 @@ def test_receiver_start_needs_both_nodes_and_a_whole_window():
         bench.receiver_start(wave)
     with pytest.raises(bench.detector.DetectorError):
         bench.receiver_start(receiver_wave(stop=0.5e-9))
+
+
+class Ending:
+    def __init__(self, running, polls=3):
+        self.running, self.polls = running, polls
+
+    def poll(self):
+        self.polls -= 1
+        if self.polls > 0:
+            return None
+        self.running.discard(self)
+        return 0
+
+    def kill(self):
+        pass
+
+    def wait(self):
+        return 0
+
+
+@pytest.mark.parametrize("idle, peak_expected", [(8, 3), (0, 1)])
+def test_point_runs_start_beside_each_other_only_on_idle_cores(monkeypatch, idle, peak_expected):
+    running, peak, started = set(), [0], []
+
+    def start(folder, name, text):
+        process = Ending(running)
+        running.add(process)
+        peak[0] = max(peak[0], len(running))
+        started.append(name)
+        return process
+
+    monkeypatch.setattr(bench, "start", start)
+    monkeypatch.setattr(bench, "judge", lambda folder, name, code, stop: (name, code))
+    monkeypatch.setattr(bench.spice, "idle_cores", lambda: idle)
+    monkeypatch.setattr(bench.time, "sleep", lambda seconds: None)
+    decks = {f"points{index}": ("", 1e-9) for index in range(3)}
+    found = bench.run_together(None, decks)
+    assert started == ["points0", "points1", "points2"]
+    assert found == {name: (name, 0) for name in decks}
+    assert peak[0] == peak_expected

@@ -136,3 +136,22 @@ def test_stale_init_file_is_replaced_whole(monkeypatch, tmp_path):
     assert init.stat().st_ino != inode
     assert [path.name for path in tmp_path.iterdir() if path.name.startswith(".spiceinit")] == \
         [".spiceinit"]
+
+
+@pytest.mark.parametrize("line, idle", [
+    ("0.50 0.40 0.30 3/200 1234\n", 6),
+    ("9.10 8.80 7.00 12/300 1234\n", 0),
+    ("1.00 1.00 1.00 1/90 1234\n", 8),
+])
+def test_idle_cores_counts_runnable_tasks_but_the_caller(tmp_path, line, idle):
+    path = tmp_path / "loadavg"
+    path.write_text(line)
+    assert spice.idle_cores(path, cores=8) == idle
+
+
+@pytest.mark.parametrize("line", ["0.50 0.40 0.30\n", "0.50 0.40 0.30 x/200 1\n", ""])
+def test_idle_cores_unreadable_gives_none(tmp_path, line):
+    path = tmp_path / "loadavg"
+    path.write_text(line)
+    assert spice.idle_cores(path, cores=8) == 0
+    assert spice.idle_cores(tmp_path / "missing", cores=8) == 0

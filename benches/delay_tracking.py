@@ -31,6 +31,9 @@ HALF = 47
 
 # drift: supply and temperature points, and the clock at the pad
 DRIFT_POINTS = ((0.735, 0), (0.665, 0), (0.735, 105), (0.665, 105))
+
+# runs at once at most; a second one starts only on an idle core
+PARALLEL = 4
 DRIFT_BOUND = 1.3
 PAD_EDGE = 25e-12
 PAD_SWING = 0.35
@@ -88,7 +91,9 @@ def sweep_job(env, name, schedule, t_end):
     return name, text, [f"{name}.dat"], t_end
 
 
-def drift_job(env, schedule, t_end):
+def drift_jobs(env, schedule, t_end):
+    """One run a supply and temperature point, each its own process, so that the points run
+    side by side where cores are idle."""
     body = [
         f".include {ROOT / 'benches/lib/clock_fanout.sp'}",
         delay_bench.supply(),
@@ -100,13 +105,16 @@ def drift_job(env, schedule, t_end):
         "xfan ck ckb vdd 0 clock_fanout",
         delay_bench.LINE,
     ] + group_pins(schedule, float(env["vdd"]), t_end) + delay_bench.loads(RELEASE)
-    files = [f"{drift_name(vdd, temp)}.dat" for vdd, temp in DRIFT_POINTS]
-    runs = [([f"alter @vsupply[pwl] = [ 0 0 {delay_bench.SUPPLY_RAMP} {vdd} ]",
-              f"option temp={temp}"], file, delay_bench.VECTORS + ["v(pad)"], vdd)
-            for (vdd, temp), file in zip(DRIFT_POINTS, files)]
-    text = delay_bench.deck(env, f"clock path drift at {env['corner']}", body, t_end, runs)
     delay_bench.write_schedule(env["dir"], "drift", schedule)
-    return "drift", text, files, t_end
+    jobs = []
+    for vdd, temp in DRIFT_POINTS:
+        name = drift_name(vdd, temp)
+        run = ([f"alter @vsupply[pwl] = [ 0 0 {delay_bench.SUPPLY_RAMP} {vdd} ]",
+                f"option temp={temp}"], f"{name}.dat", delay_bench.VECTORS + ["v(pad)"], vdd)
+        text = delay_bench.deck(env, f"clock path drift at {env['corner']}, {vdd} V, {temp} C",
+                                body, t_end, [run])
+        jobs.append((name, text, [f"{name}.dat"], t_end))
+    return jobs
 
 
 def drift_name(vdd, temp):
@@ -142,8 +150,8 @@ def steps(wave, schedule, vdd, flight, delay0, delay_last):
 
 
 def measure(env):
-    """Runs the pre-run, then the steps up in two halves, the steps down and the drift runs,
-    two processes at a time, and returns the plans and waveforms."""
+    """Runs the pre-run beside the steps down, then the steps up in two halves and the drift
+    points, and returns the plans and waveforms."""
     vdd = float(env["vdd"])
     guess = Clock()
     wide = [DRIFT_BOUND * (400e-12 + code * 3e-12) for code in range(LAST + 1)]
@@ -166,10 +174,11 @@ def measure(env):
         plans["up_high"] = up_schedule(clock, bounds, HALF, LAST)
         plans["up_low"] = up_schedule(clock, bounds, 0, HALF)
         plans["drift"] = drift_schedule(clock, bounds_of(delay0, delay_last, DRIFT_BOUND))
-        return [job("up_high"), job("up_low"), drift_job(env, *plans["drift"][:2])]
+        return [job("up_high"), job("up_low")] + drift_jobs(env, *plans["drift"][:2])
 
     waves = delay_bench.run_jobs(env["dir"], [job("bound"), job("down")], then,
-                                 failures=(delay_steps.StepError,))
+                                 parallel=PARALLEL, failures=(delay_steps.StepError,))
+    waves["drift"] = [waves.pop(drift_name(vdd, temp))[0] for vdd, temp in DRIFT_POINTS]
     return plans, waves, found["delays"]
 
 

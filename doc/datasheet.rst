@@ -284,20 +284,21 @@ notes). At ss with every wire load doubled the static table spans 354.60 ps, lar
 Detector path
 -------------
 
-Figures from ``benches/phase_detector.py`` run through ``signoff sim`` at each corner on
-2026-12-21, schematic, wire = 1: the clock from a 50 ohm source at the pad through the clock
-receiver with its fan-out, the thermometer delay line at code 47, the samplers' and
+Figures from ``benches/phase_detector.py`` in the sign-off run of ``.ci/run`` on a clean clone
+of commit 5609658 on 2026-12-21, schematic, wire = 1: the clock from a 50 ohm source at the pad
+through the clock receiver with its fan-out, started from the charge its coupling capacitor
+settles to, the thermometer delay line held at code 47, the samplers' and
 deserializers' input loads on ``ckd`` and ``ckdb``, the receiver copy, ``rx_divider`` and the
 detector's word logic behind its clock buffer; data through the coupled channel. The clock is
 held at three phases near the expected zero (-0.12, 0 and +0.12 UI) for one period of a
-128-bit pattern each (PRBS7 with one zero added, exactly eight words), the middle point at the
-other word-clock phase. The eye centre comes from ``pad_rx`` against ``ref`` folded over every
+128-bit pattern each (PRBS7 with one zero added, exactly eight words), each point a run of its
+own, the middle point at the other word-clock phase. The eye centre comes from ``pad_rx`` against ``ref`` folded over every
 bit, and each sampler's aperture (how long after its clock edge it effectively samples) from
 short runs of the whole sampler at the corner. The offset is the detector's zero plus the
 aperture against the eye centre, positive when the detector locks late, for the worse of the
 two samplers with both word phases pooled. The zero's uncertainty is the jackknife standard
 error over the eight word positions, scaled for the 50 to 55 of the pattern's 64 transitions
-that the words hold; without that scaling it is 1.02, 0.37 and 0.67 ps. Two tt runs of
+that the words hold; without that scaling it is 1.02, 0.39 and 0.70 ps. Two tt runs of
 different bench states gave zeros 0.75 ps apart, so the printed uncertainty covers the
 pattern, not changes of the bench. The charge pump is biased from a 42 fF capacitor switched
 once a word, so its current follows the capacitors.
@@ -310,41 +311,41 @@ once a word, so its current follows the capacitors.
      - ss
      - ff
    * - zero crossing from the eye centre, worse sampler, word phases pooled (ps)
-     - +3.09 +- 0.42
-     - +4.96 +- 0.22
-     - +4.73 +- 0.35
+     - +3.15 +- 0.42
+     - +5.69 +- 0.23
+     - +4.75 +- 0.36
    * - the other sampler (ps)
-     - +2.73
-     - +4.03
-     - +4.47
+     - +2.84
+     - +4.89
+     - +4.53
    * - even sampler at word phase 0 and 1 (ps)
-     - +3.25, +2.95
-     - +6.80, +2.73
-     - +7.08, +2.89
+     - +3.16, +3.14
+     - +7.72, +3.21
+     - +6.99, +3.00
    * - eye centre uncertainty (ps)
-     - 0.020
+     - 0.003
      - 0.016
      - 0.017
    * - eye width at the sampler input (UI)
-     - 0.898
+     - 0.899
      - 0.863
-     - 0.757
+     - 0.765
    * - gain (mV/ps a word)
-     - 10.34 +- 0.75
-     - 9.58 +- 0.68
-     - 12.37 +- 1.30
+     - 10.17 +- 0.73
+     - 9.72 +- 0.64
+     - 11.96 +- 1.23
    * - sampler aperture, even and odd (ps)
-     - 10.20, 10.07
-     - 13.58, 13.28
+     - 10.18, 10.05
+     - 13.56, 13.29
      - 7.93, 7.85
    * - overlapping UP and DN within a quarter UI of the zero
      - 0
      - 0
      - 0
    * - CPU s a corner
-     - 1151
-     - 1100
-     - 1153
+     - 1306
+     - 1199
+     - 1272
 
 The zero crossing meets the 4 ps of row phase_offset at tt and misses it at ss and ff (pending,
 six recorded attempts). The block bench's eye has no aggressors or supply noise, so it is wider
@@ -366,9 +367,10 @@ every compared bit, the data-mode energy with the detector path counted and the 
 path divided by 16, the TX die's supply ripple, the detector's sign balance and each sampler's
 decision time from eye centre.
 
-Figures from the lane bench in the sign-off run of ``.ci/run`` on a clean clone of commit e4428ed
+Figures from the lane bench in the sign-off run of ``.ci/run`` on a clean clone of commit 5609658
 on 2026-12-21, schematic, trapezoidal integration at reltol 5e-4 with a 2 ps largest step, the
-kit cells as capacitance-only netlists, the hand-written thermometer delay line and the
+kit cells as capacitance-only netlists, the hand-written thermometer delay line held at its code
+(units of one stage and pin level merged, design notes, Held delay line) and the
 detector's word logic behind its clock buffer, all three lane runs and the block benches side
 by side on eight cores (so the CPU seconds a bit carry that load):
 
@@ -392,9 +394,9 @@ by side on eight cores (so the CPU seconds a bit carry that load):
      - 164.0 mV, 0.688 UI
      - 213.5 mV, 0.844 UI
    * - even and odd decisions from eye centre (ps)
-     - -2.54, -2.17
-     - -4.15, -3.66
-     - -1.05, -0.76
+     - -2.53, -2.16
+     - -4.14, -3.65
+     - -1.05, -0.75
    * - data-mode energy, detector on (pJ/bit)
      - 0.327
      - 0.260
@@ -412,9 +414,9 @@ by side on eight cores (so the CPU seconds a bit carry that load):
      - 0.33 of 15
      - 1.00 of 14
    * - CPU seconds a compared bit, settle included
-     - 10.60
-     - 10.42
-     - 11.17
+     - 11.04
+     - 10.80
+     - 11.46
 
 The decisions moved 1.5 to 3.8 ps earlier than in the sign-off run of commit d30fb49 (+0.79,
 -0.40 and +0.42 ps for the even sampler), because the word logic's clock buffer took seven

@@ -351,9 +351,17 @@ Sign-off run over 45 minutes
    (2026-12-21), against 45. Its spec stage took 2,516 s, set by the three lane corners (44 to
    48 CPU minutes each in two processes) and a phase_detector corner that started late, and
    signoff reran the unit-40 fault on the static delay_line bench only after every bench had
-   finished, 648 s more at about 10 CPU minutes a corner. No fix is in the tree yet: the static
-   bench stays over its budget (open item ``delay_line_cpu``), and the phase_detector bench and
-   the lane at ff are a little over theirs (``bench_cpu``).
+   finished, 648 s more at about 10 CPU minutes a corner. The lane and phase_detector benches
+   now hold the delay line at its code (Held delay line), and the static bench's ranges, the
+   phase_detector bench's points and delay_tracking's runs are processes of their own (Runs
+   beside runs). The sign-off run of commit 5609658 then took 49.4 minutes: a spec stage of
+   2,545 s and 400 s of fault reruns (2026-12-21). Every bench's deck took more CPU time there
+   than alone, the lanes 46 to 49 CPU minutes a corner, and the last delay_tracking corner ran
+   its four drift points in one process for the last three minutes on an otherwise idle
+   machine; those points now run as four processes, and the delay_tracking bench then printed
+   every figure of the sign-off run unchanged at tt, ss and ff (2026-12-21, no sign-off run
+   since). CI stays over 45 minutes (``bench_cpu``), and the static bench over its budget
+   (``delay_line_cpu``).
 
 Runs beside runs
    With the static bench in three processes and the phase_detector bench's points in three,
@@ -367,7 +375,8 @@ Runs beside runs
    beside their first one only while the kernel counts fewer runnable tasks than cores
    (``golane.spice.idle_cores``). The runs are the same decks either way, so no figure depends
    on it; the lane still starts both its processes at once, because it is the longest run.
-   The run was stopped after 43 minutes, with the lanes still running.
+   That run was stopped after 43 minutes with the lanes still running; the next, of commit
+   5609658, kept 11 processes running and took 49.4 minutes in all.
 
 Static table after a rest
    With one half-period pulse of ``ck`` a code, the static table read 1.6, 11.8 and 0.9 ps

@@ -48,9 +48,9 @@ as such and listed in ``signoff/pending``.
        (``circuits/charge_pump.sp``), biased from a capacitor of the pump's own kind switched once
        a word, so the gain holds over corners. Training checks each lane's margin at its lock
        code instead of trimming the phase (architecture, Margin check in training).
-     - phase_detector bench, row detector_gain (at least 6 mV/ps a word): 10.34, 9.58 and
-       12.37 at tt, ss and ff (sign-off run of commit e4428ed, schematic). The logic bench with a detector offset in the model and the detector's
-       spread over fixed seeds are later work.
+     - phase_detector bench, row detector_gain (at least 6 mV/ps a word): 10.17, 9.72 and
+       11.96 at tt, ss and ff (sign-off run of commit 5609658, schematic). The logic bench with
+       a detector offset in the model and the detector's spread over fixed seeds are later work.
    * - R4
      - major
      - The cal switch joined the 25 ohm pad to ref, pulling ref from 175 mV to about 4 mV.
@@ -211,10 +211,14 @@ as such and listed in ``signoff/pending``.
      - The wire = 2 rows left the lock and their runs left CI. The delay-line bench is split
        into a static code table (``delay_line``, rows delay_range, delay_step, delay_monotonic
        and the fault's reruns) and a running-clock bench (``delay_tracking``, rows
-       delay_glitches and delay_headroom). The static bench stays over its budget of 4 CPU
-       minutes a corner at 10 to 12 (three recorded attempts, open item ``delay_line_cpu``).
+       delay_glitches and delay_headroom). The lane and phase_detector benches hold the delay
+       line at its code with the units of one stage and pin level merged (8% less CPU on the
+       lane). The static bench's codes, the phase_detector bench's points and delay_tracking's
+       runs are processes of their own, each started beside a running one only on an idle core.
+       The static bench stays over its budget of 4 CPU minutes a corner at 10 to 14 (four
+       recorded attempts, open item ``delay_line_cpu``).
      - CI wall time and each bench's CPU minutes a corner in the README, from the sign-off run
-       of a fresh clone of commit e4428ed: 52.9 minutes, not met, open items
+       of a fresh clone of commit 5609658: 49.4 minutes (52.9 for e4428ed), not met, open items
        ``delay_line_cpu`` and ``bench_cpu``.
    * - U3
      - major
@@ -226,9 +230,10 @@ as such and listed in ``signoff/pending``.
        measures the samplers' aperture in a short run of its own; it prints the uncertainty of
        the eye centre and of the zero beside the offset.
      - phase_detector bench, rows phase_offset and detector_gain at tt, ss and ff: zero
-       uncertainty 0.38, 0.17 and 0.32 ps and eye-centre uncertainty under 0.02 ps; offset
-       +3.09, +4.96 and +4.73 ps (met at tt only, pending with six recorded attempts); gain 10.34,
-       9.58 and 12.37 mV/ps a word (sign-off run of commit e4428ed).
+       uncertainty 0.39, 0.18 and 0.33 ps and eye-centre uncertainty under 0.02 ps; offset
+       +3.15, +5.69 and +4.75 ps (met at tt only, pending with six recorded attempts); gain 10.17,
+       9.72 and 11.96 mV/ps a word (sign-off run of commit 5609658, each point a run of its own
+       started from the clock receiver's settled charge).
    * - U4
      - minor
      - The delay line was a 962-line flat netlist written by a script.

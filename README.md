@@ -21,7 +21,7 @@ and an estimated 0.15 fF on every local net.
 Every figure is from schematic (transistor) simulation in ngspice unless it says otherwise.
 Only the channel is a bench model; the figures of later work (the real-number model, the logic,
 the flow) are not built yet and are listed in `signoff/pending`. Unless a row says otherwise,
-the figures come from the sign-off run of `.ci/run` on a clean clone of commit e4428ed on
+the figures come from the sign-off run of `.ci/run` on a clean clone of commit 5609658 on
 2026-12-21 with an empty HOME on eight cores; the lane ran there with trapezoidal integration at
 reltol 5e-4 and a 2 ps largest step, at the codes of `benches/lane_codes.toml`. A transient run
 has no device noise, so 0 errors in 256 bits shows an open eye, not a low error rate.
@@ -37,9 +37,9 @@ has no device noise, so 0 errors in 256 bits shows an open eye, not a low error 
 | edges more than a step off at code steps on a running clock, and runt pulses, tt / ss / ff | 0 | 0 / 0 / 0 over 1,546 / 1,708 / 1,472 edges | `delay_tracking` bench, sign-off run |
 | clock path drift over the supply and temperature box at the lock code, tt / ss / ff | | 59.17 / 67.15 / 51.32 ps | same runs |
 | tracking headroom: running-clock range less one UI and twice the drift, tt / ss / ff | at least 0 | 29.78 / 80.28 / 17.33 ps | same runs |
-| detector zero crossing from the eye centre at the sampler input, worse sampler, word phases pooled, tt / ss / ff | within 4 ps | +3.09 +- 0.42 / +4.96 +- 0.22 / +4.73 +- 0.35 ps (not met at ss and ff) | `phase_detector` bench, sign-off run |
-| uncertainty of the zero and of the eye centre, tt / ss / ff | below 1 ps | 0.38, 0.020 / 0.17, 0.016 / 0.32, 0.017 ps (zero's jackknife before the pattern scaling 1.02 / 0.37 / 0.67 ps) | same runs |
-| detector gain, tt / ss / ff | at least 6 mV/ps a word | 10.34 +- 0.75 / 9.58 +- 0.68 / 12.37 +- 1.30 | same runs |
+| detector zero crossing from the eye centre at the sampler input, worse sampler, word phases pooled, tt / ss / ff | within 4 ps | +3.15 +- 0.42 / +5.69 +- 0.23 / +4.75 +- 0.36 ps (not met at ss and ff) | `phase_detector` bench, sign-off run |
+| uncertainty of the zero and of the eye centre, tt / ss / ff | below 1 ps | 0.39, 0.003 / 0.18, 0.016 / 0.33, 0.017 ps (zero's jackknife before the pattern scaling 1.02 / 0.39 / 0.70 ps) | same runs |
+| detector gain, tt / ss / ff | at least 6 mV/ps a word | 10.17 +- 0.73 / 9.72 +- 0.64 / 11.96 +- 1.23 | same runs |
 | overlapping UP and DN intervals within a quarter UI of the zero, tt / ss / ff | 0 | 0 / 0 / 0 | same runs |
 | charge crossing from pad to ref at a cal edge, pad on 25 ohm, tt / ss / ff | | 0.0035 / 0.025 / 0.0020 fC | `rx_path` bench, 2026-12-20 |
 | PRBS7 errors through the whole lane at 12 Gb/s, aggressors switching, detector on, tt / ss / ff | 0 | 0 / 0 / 0 in 256 bits each | `lane` bench, codes 65 / 61 / 51, sign-off run |
@@ -48,31 +48,39 @@ has no device noise, so 0 errors in 256 bits shows an open eye, not a low error 
 | sampler decisions from eye centre, even and odd, tt / ss / ff | | -2.5, -2.2 / -4.2, -3.7 / -1.1, -0.8 ps | same runs |
 | TX plus RX energy in data mode, detector on, forwarded clock over 16 lanes, tt | at most 0.7 pJ/bit | 0.327 pJ/bit, of it 0.027 detector path | same run at tt |
 | TX die supply ripple, tt / ss / ff | | 4.5 / 3.6 / 6.0 mV | same runs |
-| lane CPU seconds a compared bit, tt, settle included | target 2 | 10.60 in the sign-off run (10.42 at ss, 11.17 at ff); 13.12 in `make lane` at tt on 2026-12-21 with other runs on most cores; 4.97 in attempt 3 on the line before the thermometer | `lane` bench |
-| CI wall time, `bash .ci/run` on a clean clone, eight cores | at most 45 minutes | 3,176 s, 52.9 minutes (not met; commit e4428ed; 5,666 s for d30fb49) | 2026-12-21 |
+| lane CPU seconds a compared bit, tt, settle included | target 2 | 11.04 in the sign-off run (10.80 at ss, 11.46 at ff); 9.75 at tt in a run of the same day with fewer runs beside it; 4.97 in attempt 3 on the line before the thermometer | `lane` bench |
+| CI wall time, `bash .ci/run` on a clean clone, eight cores | at most 45 minutes | 2,961 s, 49.4 minutes (not met; commit 5609658; 3,176 s for e4428ed) | 2026-12-21 |
 | lane solver against gear at 2e-4 with a 1 ps step, first 4 ns at tt | aim 1 ps and 2 mV | 0.10 ps on `ckd`, 0.08 ps and 0.27 mV at the RX pad | `make fidelity`, 2026-12-20 |
 
 CPU minutes a corner of each bench in that sign-off run, against the budgets of the
-architecture's run-cost table. The lane runs as two ngspice processes a corner and the others
-as one; every figure is the bench's own `cpu_s` over the ngspice processes it started.
+architecture's run-cost table; every figure is the bench's own `cpu_s` over the ngspice
+processes it started. The lane runs two processes a corner from the start. The static
+delay_line bench runs its codes in three ranges, the phase_detector bench its three points and
+delay_tracking its runs as processes of their own, each started beside a running one only
+while a core is idle, because every deck took more CPU time with more runs than cores
+(design notes, Runs beside runs).
 
 | Bench | Runs in CI | CPU minutes a corner, tt / ss / ff | Budget |
 |---|---|---|---|
-| lane | tt, ss, ff | 45.2 / 44.4 / 47.7 | 46, not met at ff (`bench_cpu`) |
-| delay_line | tt, ss, ff, and the unit-40 fault's three | 10.5 / 11.5 / 10.4 (fault reruns 10.0 / 10.8 / 9.8) | 4, not met (`delay_line_cpu`) |
-| delay_tracking | tt, ss, ff | 18.9 / 20.9 / 20.3 | 21 |
-| phase_detector | tt, ss, ff | 19.1 / 19.0 / 20.6 | 18, not met (`bench_cpu`) |
+| lane | tt, ss, ff | 47.1 / 46.1 / 48.9 | 46, not met (`bench_cpu`) |
+| delay_line | tt, ss, ff, and the unit-40 fault's three | 12.5 / 14.0 / 12.6 (fault reruns 10.8 / 11.7 / 10.1) | 4, not met (`delay_line_cpu`) |
+| delay_tracking | tt, ss, ff | 20.6 / 21.9 / 18.5 | 21, not met at ss (`bench_cpu`) |
+| phase_detector | tt, ss, ff | 21.8 / 20.0 / 21.2 | 18, not met (`bench_cpu`) |
 | clock_path, channel | tt, ss, ff; tt | not printed by the decks; 2.2 to 2.3 at tt for clock_path in two runs of 2026-12-20 | under 2, not shown |
 
-The sign-off's spec stage took 2,516 s and the fault's three reruns 648 s more, because signoff
-runs the faults after every bench has finished; the three lane corners and the late
-phase_detector corner set the first, and the static bench's 10 CPU minutes set the second.
+The spec stage took 2,545 s and the fault's three reruns 400 s more, because signoff runs the
+faults after every bench has finished. The lanes ran 32 to 34 minutes beside the other benches,
+and the last delay_tracking corner, which could start only when a phase_detector corner had
+ended, ran its four drift points in one process for the last three minutes with the rest of the
+machine idle. The whole run took 2,961 s against 45 minutes. A run of the commit before it
+(9f8b702), which started every extra process at once (16 to 21 processes on the eight cores),
+was stopped after 43 minutes with the lanes unfinished. After that run the drift points became
+four runs of their own (`benches/delay_tracking.py`); the bench then printed every figure of
+the sign-off run unchanged at tt, ss and ff, and no sign-off run followed that change.
 
-The run ended SIGNOFF OPEN: 307 tests passed, every failing item is listed in
+The run ended SIGNOFF OPEN: 365 tests passed, every failing item is listed in
 `signoff/pending`, and the planted fault (`tests/faults/unit40_p_switch.patch`) was caught by
-row delay_monotonic on the static delay_line bench. The commits after it change only documents,
-the reasons in `signoff/pending`, the lane eye plots (redrawn from that run) and one wave helper
-that three test files now share (307 tests pass); no sign-off run followed them.
+row delay_monotonic on the static delay_line bench at tt, ss and ff (one reversal each).
 
 The lane's CPU cost stays above its target after three recorded attempts (`doc/attempts/`), so
 `lane_cpu` stands in `signoff/pending`. The same deck's CPU time varies by half from run to run
@@ -110,7 +118,7 @@ solver with gear at reltol 2e-4 over the first 4 ns. `make plots` redraws the PN
 |---|---|
 | `circuits/` | one SPICE file a block (the delay line holds its unit and stage subcircuits too), with the reasons for its sizes beside the devices |
 | `benches/` | ngspice decks and the lane's command bench; `benches/lib/` holds bench models (channel, package supply, neighbours, the logic's word timing) |
-| `golane/` | measurements in Python (bits, eye, energy, channel, delay table, codes, kit netlists), each with tests in `tests/` |
+| `golane/` | measurements in Python (bits, eye, energy, channel, delay table, codes, kit netlists, the delay line held at a code), each with tests in `tests/` |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `doc/` | datasheet, design review, design notes, records of attempts, plots |
 | `scripts/` | the code procedure, the kit cells' capacitance-only netlists and the plot generators |

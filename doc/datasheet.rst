@@ -285,7 +285,7 @@ Detector path
 -------------
 
 Figures from ``benches/phase_detector.py`` in the sign-off run of ``.ci/run`` on a clean clone
-of commit 5609658 on 2026-12-21, schematic, wire = 1: the clock from a 50 ohm source at the pad
+of commit b8c05d9 on 2026-12-21, schematic, wire = 1: the clock from a 50 ohm source at the pad
 through the clock receiver with its fan-out, started from the charge its coupling capacitor
 settles to, the thermometer delay line held at code 47, the samplers' and
 deserializers' input loads on ``ckd`` and ``ckdb``, the receiver copy, ``rx_divider`` and the
@@ -343,9 +343,9 @@ once a word, so its current follows the capacitors.
      - 0
      - 0
    * - CPU s a corner
-     - 1306
-     - 1199
-     - 1272
+     - 1188
+     - 1092
+     - 1326
 
 The zero crossing meets the 4 ps of row phase_offset at tt and misses it at ss and ff (pending,
 six recorded attempts). The block bench's eye has no aggressors or supply noise, so it is wider
@@ -367,7 +367,7 @@ every compared bit, the data-mode energy with the detector path counted and the 
 path divided by 16, the TX die's supply ripple, the detector's sign balance and each sampler's
 decision time from eye centre.
 
-Figures from the lane bench in the sign-off run of ``.ci/run`` on a clean clone of commit 5609658
+Figures from the lane bench in the sign-off run of ``.ci/run`` on a clean clone of commit b8c05d9
 on 2026-12-21, schematic, trapezoidal integration at reltol 5e-4 with a 2 ps largest step, the
 kit cells as capacitance-only netlists, the hand-written thermometer delay line held at its code
 (units of one stage and pin level merged, design notes, Held delay line) and the
@@ -414,9 +414,9 @@ by side on eight cores (so the CPU seconds a bit carry that load):
      - 0.33 of 15
      - 1.00 of 14
    * - CPU seconds a compared bit, settle included
-     - 11.04
-     - 10.80
-     - 11.46
+     - 10.31
+     - 9.98
+     - 10.86
 
 The decisions moved 1.5 to 3.8 ps earlier than in the sign-off run of commit d30fb49 (+0.79,
 -0.40 and +0.42 ps for the even sampler), because the word logic's clock buffer took seven

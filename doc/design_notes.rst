@@ -359,9 +359,9 @@ Sign-off run over 45 minutes
    than alone, the lanes 46 to 49 CPU minutes a corner, and the last delay_tracking corner ran
    its four drift points in one process for the last three minutes on an otherwise idle
    machine; those points now run as four processes, and the delay_tracking bench then printed
-   every figure of the sign-off run unchanged at tt, ss and ff (2026-12-21, no sign-off run
-   since). CI stays over 45 minutes (``bench_cpu``), and the static bench over its budget
-   (``delay_line_cpu``).
+   every figure of the sign-off run unchanged at tt, ss and ff (2026-12-21). The sign-off run of that tree (commit b8c05d9) took 46.4 minutes, a spec stage of
+   2,373 s and the same 400 s of fault reruns, with every figure unchanged. CI stays over 45
+   minutes (``bench_cpu``), and the static bench over its budget (``delay_line_cpu``).
 
 Runs beside runs
    With the static bench in three processes and the phase_detector bench's points in three,

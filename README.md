@@ -21,7 +21,7 @@ and an estimated 0.15 fF on every local net.
 Every figure is from schematic (transistor) simulation in ngspice unless it says otherwise.
 Only the channel is a bench model; the figures of later work (the real-number model, the logic,
 the flow) are not built yet and are listed in `signoff/pending`. Unless a row says otherwise,
-the figures come from the sign-off run of `.ci/run` on a clean clone of commit 5609658 on
+the figures come from the sign-off run of `.ci/run` on a clean clone of commit b8c05d9 on
 2026-12-21 with an empty HOME on eight cores; the lane ran there with trapezoidal integration at
 reltol 5e-4 and a 2 ps largest step, at the codes of `benches/lane_codes.toml`. A transient run
 has no device noise, so 0 errors in 256 bits shows an open eye, not a low error rate.
@@ -48,8 +48,8 @@ has no device noise, so 0 errors in 256 bits shows an open eye, not a low error 
 | sampler decisions from eye centre, even and odd, tt / ss / ff | | -2.5, -2.2 / -4.2, -3.7 / -1.1, -0.8 ps | same runs |
 | TX plus RX energy in data mode, detector on, forwarded clock over 16 lanes, tt | at most 0.7 pJ/bit | 0.327 pJ/bit, of it 0.027 detector path | same run at tt |
 | TX die supply ripple, tt / ss / ff | | 4.5 / 3.6 / 6.0 mV | same runs |
-| lane CPU seconds a compared bit, tt, settle included | target 2 | 11.04 in the sign-off run (10.80 at ss, 11.46 at ff); 9.75 at tt in a run of the same day with fewer runs beside it; 4.97 in attempt 3 on the line before the thermometer | `lane` bench |
-| CI wall time, `bash .ci/run` on a clean clone, eight cores | at most 45 minutes | 2,961 s, 49.4 minutes (not met; commit 5609658; 3,176 s for e4428ed) | 2026-12-21 |
+| lane CPU seconds a compared bit, tt, settle included | target 2 | 10.31 in the sign-off run (9.98 at ss, 10.86 at ff); 11.04 in that of 5609658; 4.97 in attempt 3 on the line before the thermometer | `lane` bench |
+| CI wall time, `bash .ci/run` on a clean clone, eight cores | at most 45 minutes | 2,784 s, 46.4 minutes (not met; commit b8c05d9; 2,961 s for 5609658, 3,176 s for e4428ed) | 2026-12-21 |
 | lane solver against gear at 2e-4 with a 1 ps step, first 4 ns at tt | aim 1 ps and 2 mV | 0.10 ps on `ckd`, 0.08 ps and 0.27 mV at the RX pad | `make fidelity`, 2026-12-20 |
 
 CPU minutes a corner of each bench in that sign-off run, against the budgets of the
@@ -62,21 +62,19 @@ while a core is idle, because every deck took more CPU time with more runs than 
 
 | Bench | Runs in CI | CPU minutes a corner, tt / ss / ff | Budget |
 |---|---|---|---|
-| lane | tt, ss, ff | 47.1 / 46.1 / 48.9 | 46, not met (`bench_cpu`) |
-| delay_line | tt, ss, ff, and the unit-40 fault's three | 12.5 / 14.0 / 12.6 (fault reruns 10.8 / 11.7 / 10.1) | 4, not met (`delay_line_cpu`) |
-| delay_tracking | tt, ss, ff | 20.6 / 21.9 / 18.5 | 21, not met at ss (`bench_cpu`) |
-| phase_detector | tt, ss, ff | 21.8 / 20.0 / 21.2 | 18, not met (`bench_cpu`) |
+| lane | tt, ss, ff | 44.0 / 42.6 / 46.3 | 46, not met at ff (`bench_cpu`) |
+| delay_line | tt, ss, ff, and the unit-40 fault's three | 11.2 / 12.0 / 11.3 (fault reruns 11.1 / 12.0 / 10.3) | 4, not met (`delay_line_cpu`) |
+| delay_tracking | tt, ss, ff | 21.8 / 22.8 / 20.9 | 21, not met at tt and ss (`bench_cpu`) |
+| phase_detector | tt, ss, ff | 19.8 / 18.2 / 22.1 | 18, not met (`bench_cpu`) |
 | clock_path, channel | tt, ss, ff; tt | not printed by the decks; 2.2 to 2.3 at tt for clock_path in two runs of 2026-12-20 | under 2, not shown |
 
-The spec stage took 2,545 s and the fault's three reruns 400 s more, because signoff runs the
-faults after every bench has finished. The lanes ran 32 to 34 minutes beside the other benches,
-and the last delay_tracking corner, which could start only when a phase_detector corner had
-ended, ran its four drift points in one process for the last three minutes with the rest of the
-machine idle. The whole run took 2,961 s against 45 minutes. A run of the commit before it
-(9f8b702), which started every extra process at once (16 to 21 processes on the eight cores),
-was stopped after 43 minutes with the lanes unfinished. After that run the drift points became
-four runs of their own (`benches/delay_tracking.py`); the bench then printed every figure of
-the sign-off run unchanged at tt, ss and ff, and no sign-off run followed that change.
+The spec stage took 2,373 s and the fault's three reruns 400 s more, because signoff runs the
+faults after every bench has finished. The last delay_tracking corner could start only when a
+phase_detector corner had ended, 26 minutes into the run, and it ended last, 13.5 minutes
+later, with only its own runs and the last phase_detector corner's left for its last seven. The run of 5609658, where delay_tracking still ran
+its four drift points in one process, took 2,961 s, and a run of 9f8b702, which started every
+extra process at once (16 to 21 processes on the eight cores), was stopped after 43 minutes with
+the lanes unfinished.
 
 The run ended SIGNOFF OPEN: 365 tests passed, every failing item is listed in
 `signoff/pending`, and the planted fault (`tests/faults/unit40_p_switch.patch`) was caught by

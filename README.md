@@ -71,7 +71,7 @@ while a core is idle, because every deck took more CPU time with more runs than 
 The spec stage took 2,373 s and the fault's three reruns 400 s more, because signoff runs the
 faults after every bench has finished. The last delay_tracking corner could start only when a
 phase_detector corner had ended, 26 minutes into the run, and it ended last, 13.5 minutes
-later, with only its own runs and the last phase_detector corner's left for its last seven. The run of 5609658, where delay_tracking still ran
+later; for the last seven minutes only delay_tracking and the last phase_detector corner ran. The run of 5609658, where delay_tracking still ran
 its four drift points in one process, took 2,961 s, and a run of 9f8b702, which started every
 extra process at once (16 to 21 processes on the eight cores), was stopped after 43 minutes with
 the lanes unfinished.

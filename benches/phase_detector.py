@@ -408,9 +408,9 @@ def channel_timing(wave, bits, vdd):
     return delay, centre, steepness
 
 
-def locate_deck(env, receiver):
+def locate_deck(env, receiver, line):
     body = [parameters(ui=UI, edge=EDGE, swing=SWING, tramp=T_RAMP, trst=T_RESET), LOADS, CLOCK,
-            receiver, line_at_code(env)]
+            receiver, line]
     vectors = ["v(ckd)", "v(ckdb)", "v(clk_sc)", "v(en_pd)"]
     return deck(env, "clock and word timing", body, LOCATE_STOP, vectors, "locate",
                 ["benches/lib/clock_fanout.sp", "benches/lib/detector_logic.sp"])
@@ -623,12 +623,12 @@ def plan(channel, located):
     return runs
 
 
-def main_deck(env, bias, receiver, run):
+def main_deck(env, bias, receiver, line, run):
     times, levels = stream(run.bits, run.starts, EDGE, 0.0, 2 * SWING)
     body = [parameters(ui=UI, edge=EDGE, swing=SWING, tramp=T_RAMP, trst=T_RESET), LOADS, CLOCK,
             DATA, DETECTOR, f"vdata data_src 0 {pwl_text(times, levels)}",
             f".ic v(xcp.bias)={bias['bias']:.6f} v(xcp.biasf)={bias['biasf']:.6f}", receiver,
-            line_at_code(env)]
+            line]
     return deck(env, run.name, body, run.stop, MEASURED, run.name, LIBRARY)
 
 
@@ -757,8 +757,9 @@ def main():
         receiver = receiver_start(waves["receiver"])
     except detector.DetectorError as error:
         sys.exit(f"phase_detector: {error}")
-    waves["locate"] = finish(folder, "locate", start(folder, "locate", locate_deck(env, receiver)),
-                             LOCATE_STOP)
+    line = line_at_code(env)
+    waves["locate"] = finish(folder, "locate",
+                             start(folder, "locate", locate_deck(env, receiver, line)), LOCATE_STOP)
     try:
         bias = bias_levels(waves["bias"])
         channel = channel_timing(waves["channel"], channel_bits, vdd)
@@ -774,7 +775,7 @@ def main():
         apertures = aperture(env, folder, clocks, channel[2], vdd)
     except detector.DetectorError as error:
         sys.exit(f"phase_detector: {error}")
-    decks = {run.name: (main_deck(env, bias, receiver, run), run.stop) for run in point_runs}
+    decks = {run.name: (main_deck(env, bias, receiver, line, run), run.stop) for run in point_runs}
     waves = run_together(folder, decks)
     CPU["points"] = sum(CPU.pop(run.name) for run in point_runs)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before

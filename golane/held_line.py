@@ -1,4 +1,5 @@
-"""The delay line held at one code, for benches that never change it.
+"""The delay line held at one code, for benches that never change it, or with its pins in groups
+that move together.
 
 Units on one stage whose pins sit at the same level are identical parallel branches with
 identical initial conditions, so each such group is written as one unit whose device and
@@ -94,7 +95,14 @@ def held_line(netlist, code, name="delay_line_held"):
         levels = dict(thermometer(code))
     except (CodeError, TypeError):
         raise HeldLineError(f"delay code {code!r} is not a code of the line") from None
+    labels = {pin: RAILS[0] if high else RAILS[1] for pin, high in levels.items()}
+    return merged_line(netlist, labels, RAILS, TIE_OHMS, name, f"held at code {code}")
 
+
+def merged_line(netlist, labels, rails, tie_ohms, name, note="merged"):
+    """Text of the delay line of netlist with every pin tied to the rail that labels gives it,
+    as subcircuit name with the line's ports less its pins, then rails. Units of one stage tied
+    to one rail are merged, and their pin is tied through tie_ohms over their count."""
     cells = subcircuits(netlist)
     if LINE not in cells:
         raise HeldLineError(f"the netlist has no subcircuit {LINE}")
@@ -102,16 +110,19 @@ def held_line(netlist, code, name="delay_line_held"):
     if not plain(ports):
         raise HeldLineError(f"{LINE} takes parameters")
     pins = [port for port in ports if PIN.match(port)]
-    if sorted(pins) != sorted(levels):
-        raise HeldLineError(f"{LINE} has pins {' '.join(pins)}, not u1 to u{len(levels)}")
+    if sorted(pins) != sorted(labels):
+        raise HeldLineError(f"{LINE} has pins {' '.join(pins)}, not u1 to u{len(labels)}")
+    if set(labels.values()) - set(rails):
+        raise HeldLineError(f"pins tied to {sorted(set(labels.values()) - set(rails))[0]}, "
+                            f"which is not a rail")
     nodes = {field for _, fields in body for field in fields}
-    if nodes & set(RAILS) or name in cells:
-        raise HeldLineError(f"{LINE} already uses a name of the held line")
+    if nodes & set(rails) or name in cells or len(set(rails)) != len(rails):
+        raise HeldLineError(f"{LINE} already uses a name of the merged line")
 
-    # units grouped by subcircuit, stage nodes and pin level
+    # units grouped by subcircuit, stage nodes and rail
     kept, groups, seen = [], {}, set()
     for raw, fields in body:
-        used = [field for field in fields[1:] if field in levels]
+        used = [field for field in fields[1:] if field in labels]
         if not used:
             kept.append(raw)
             continue
@@ -125,9 +136,9 @@ def held_line(netlist, code, name="delay_line_held"):
         if not unit_ports or len(unit_ports) != len(fields) - 2 or not plain(unit_ports):
             raise HeldLineError(f"unit call does not match a subcircuit: {raw.strip()}")
         connection = tuple("" if field == pin else field for field in fields[1:-1])
-        groups.setdefault((unit, connection, levels[pin]), []).append((fields[0], pin))
-    if seen != set(levels):
-        missing = sorted(set(levels) - seen, key=lambda pin: int(pin[1:]))
+        groups.setdefault((unit, connection, labels[pin]), []).append((fields[0], pin))
+    if seen != set(labels):
+        missing = sorted(set(labels) - seen, key=lambda pin: int(pin[1:]))
         raise HeldLineError(f"pins with no unit: {' '.join(missing)}")
 
     # scaled units, then the line
@@ -136,14 +147,14 @@ def held_line(netlist, code, name="delay_line_held"):
         if f"{unit}_x{count}" in cells:
             raise HeldLineError(f"the netlist already has a subcircuit {unit}_x{count}")
         text += scaled_unit(unit, *cells[unit], count)
-    outer = [port for port in ports if port not in levels] + list(RAILS)
+    outer = [port for port in ports if port not in labels] + list(rails)
     text += [f".subckt {name} {' '.join(outer)}"] + kept
-    text.append(f"* units held at code {code}")
-    for (unit, connection, high), members in groups.items():
+    text.append(f"* units {note}")
+    for (unit, connection, rail), members in groups.items():
         instance, pin = members[0]
         count = len(members)
         text.append(" ".join([instance] + [field or pin for field in connection]
                              + [f"{unit}_x{count}"]))
-        text.append(f"rtie_{pin} {pin} {RAILS[0] if high else RAILS[1]} {TIE_OHMS / count:.12g}")
+        text.append(f"rtie_{pin} {pin} {rail} {tie_ohms / count:.12g}")
     text.append(f".ends {name}")
     return "\n".join(text) + "\n"

@@ -4,6 +4,9 @@ The kit's cell netlists carry the layout's resistance and capacitance. Their wir
 (0.03 to 20 ohm against kilohms of channel) form time constants far below a femtosecond, which
 add thousands of nodes to a lane deck and nothing that it can resolve. A cell is therefore
 flattened, every node that a resistor joins is merged into one, and the capacitors are kept.
+The fingers of a wide cell are then identical devices on the same nodes, and each such set is
+written as one device line with m, which ngspice evaluates once and which gives exactly the
+currents of the separate fingers.
 """
 
 import re
@@ -133,11 +136,21 @@ def capacitance_only(library, name):
         key = find(node)
         return names.get(key, re.sub(r"[^A-Za-z0-9_]", "_", key.lower()))
 
+    # identical devices on the same nodes, each set under the name of its first
+    fingers = {}
+    for kind, label, nodes, values in elements:
+        if kind == "m":
+            fingers.setdefault((tuple(spelled(n) for n in nodes), tuple(values)), []).append(label)
+
     lines = [f".subckt {cell.name} {' '.join(ports)}"]
     capacitors = 0
     for kind, label, nodes, values in elements:
         if kind == "m":
-            lines.append(" ".join(["N" + label] + [spelled(n) for n in nodes] + values))
+            same = fingers[(tuple(spelled(n) for n in nodes), tuple(values))]
+            if same[0] != label:
+                continue
+            count = [f"m={len(same)}"] if len(same) > 1 else []
+            lines.append(" ".join(["N" + label] + [spelled(n) for n in nodes] + values + count))
         elif kind == "c":
             first, second = spelled(nodes[0]), spelled(nodes[1])
             if first.upper() == second.upper():

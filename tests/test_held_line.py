@@ -3,7 +3,7 @@ import re
 import pytest
 
 from conftest import ROOT
-from golane.held_line import HeldLineError, held_line, statements, subcircuits
+from golane.held_line import HeldLineError, held_line, merged_line, statements, subcircuits
 
 LINE = (ROOT / "circuits" / "delay_line.sp").read_text()
 STAGES = 24
@@ -148,3 +148,34 @@ def test_parameters_refused():
                   47)
     with pytest.raises(HeldLineError, match="takes parameters"):
         held_line(edited("+ ckd ckdb vdd vss", "+ ckd ckdb vdd vss params: k=1"), 47)
+
+
+def test_merged_line_groups_by_rail():
+    # a sweep over codes 36 to 40: units below held high, units above held low, the rest alone
+    labels = {f"u{unit}": "high" if unit <= 36 else "low" if unit > 40 else f"p{unit}"
+              for unit in range(1, UNITS + 1)}
+    rails = ["high", "low"] + [f"p{unit}" for unit in range(37, 41)]
+    text = merged_line(LINE, labels, rails, 1000.0, "line_part")
+    ports, body = subcircuits(text)["line_part"]
+    assert ports[-6:] == rails
+    ties = {fields[1]: (fields[2], float(fields[3])) for _, fields in body
+            if fields[0].startswith("rtie_")}
+    assert ties["u37"] == ("p37", 1000.0)
+    assert ties["u40"] == ("p40", 1000.0)
+    # stage 13: unit 13 high, 37 alone, 61 and 85 low
+    assert ties["u13"] == ("high", 1000.0)
+    assert ties["u61"] == ("low", 500.0)
+    assert ties["u1"] == ("high", 500.0)
+    assert "u25" not in ties and "xu25" not in [fields[0] for _, fields in body]
+    calls = [fields for _, fields in body if fields[0].startswith("xu")]
+    assert sum(int(fields[-1].split("_x")[1]) for fields in calls) == UNITS
+
+
+@pytest.mark.parametrize("labels, rails, message", [
+    ({f"u{unit}": "high" for unit in range(1, UNITS + 1)}, ["low"], "not a rail"),
+    ({f"u{unit}": "a1" for unit in range(1, UNITS + 1)}, ["a1"], "already uses"),
+    ({f"u{unit}": "high" for unit in range(1, UNITS)}, ["high"], "not u1 to u93"),
+])
+def test_merged_line_bad_rails_fail(labels, rails, message):
+    with pytest.raises(HeldLineError, match=message):
+        merged_line(LINE, labels, rails, 100.0, "line_part")

@@ -49,3 +49,14 @@ def test_garbled_library_fails():
         capacitance_only(read_library(text), "TESTINV")
     with pytest.raises(KitError, match="not a device"):
         capacitance_only(read_library(".subckt B VSS Y\nq1 Y VSS VSS npn\n.ends B\n"), "B")
+
+
+def test_fingers_become_one_device_with_m(library):
+    devices = [line for line in capacitance_only(library, "TESTINV2").splitlines()
+               if line.startswith("N")]
+    # M0 and M1 meet on Y once their drain resistors are shorted; M4 has other fins and M5
+    # another gate, so they stay devices of their own
+    assert devices == ["NM0 Y A VSS VSS nmos_rvt L=2e-08 nfin=3 m=2",
+                       "NM2 Y A VDD VDD pmos_rvt L=2e-08 nfin=3 m=2",
+                       "NM4 Y A VSS VSS nmos_rvt L=2e-08 nfin=2",
+                       "NM5 Y VDD VSS VSS nmos_rvt L=2e-08 nfin=3"]

@@ -26,3 +26,14 @@ cc_1 N_M0_d N_M0_g 0.05f $X=0.1
 M0 Y A VSS VSS nmos_rvt L=2e-08 nfin=1
 r1 A Y 5
 .ends SHORTED
+
+.subckt TESTINV2 VSS VDD A Y
+M0 N_M0_d A VSS VSS nmos_rvt L=2e-08 nfin=3
+M1 N_M1_d A VSS VSS nmos_rvt L=2e-08 nfin=3
+M2 Y A VDD VDD pmos_rvt L=2e-08 nfin=3
+M3 Y A VDD VDD pmos_rvt L=2e-08 nfin=3
+M4 Y A VSS VSS nmos_rvt L=2e-08 nfin=2
+M5 Y VDD VSS VSS nmos_rvt L=2e-08 nfin=3
+r1 N_M0_d Y 0.5
+r2 N_M1_d Y 0.5
+.ends TESTINV2

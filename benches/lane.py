@@ -28,13 +28,14 @@ PERIOD = 2 * UI
 WORD_1G5 = 8 * UI
 
 # bench timing; every source edge sits on one UI grid so that ngspice's breakpoints coincide.
-# the neighbours switch 5 ns before the first compared bit reaches the pad, and the rx flops
-# see that bit about a nanosecond later
+# words are compared at the rx flops from 10 UI after the neighbours' 5 ns of settle. the
+# first compared bit then reaches the pad 5.1 to 5.4 ns after the neighbours start, and the
+# bench fails if it comes less than SETTLE after them
 T_RAMP = 0.1e-9
 T_RESET = 5 * UI
 T_NEIGHBOURS = 6 * UI
 SETTLE = 5.0e-9
-RX_LATENCY_ALLOWANCE = 1.5e-9
+RX_LATENCY_ALLOWANCE = 10 * UI
 COMPARED_CYCLES = 16
 EDGE = 20e-12
 
@@ -311,6 +312,10 @@ def report(parts, code, vdd, cpu):
     balance = sum(share * n for share, n in decisions) / count
     ripple = max(lane.ripple(part.wave["time"], part.wave["v(vdd_die)"], *part.window)
                  for part in parts)
+    settle = min(part.segment.t_first for part in parts) - T_NEIGHBOURS
+    if settle < SETTLE:
+        sys.exit(f"lane: the first compared bit reached the pad {1e9 * settle:.3f} ns after the "
+                 f"neighbours started, less than {1e9 * SETTLE:.1f} ns")
 
     print(f"errors = {errors}")
     print(f"bits = {bits}")
@@ -319,6 +324,7 @@ def report(parts, code, vdd, cpu):
     print(f"energy_pj = {data_mode:.4f}")
     print(f"detector_energy_pj = {detector:.4f}")
     print(f"ripple_mv = {1e3 * ripple:.2f}")
+    print(f"settle_ns = {1e9 * settle:.3f}")
     print(f"sign_balance = {balance:.3f}")
     print(f"sign_decisions = {count}")
     print(f"sampling_offset_even_ps = {1e12 * offsets[:, 0].mean():.2f}")

@@ -33,11 +33,17 @@ PRE_REACH = {0: 600e-12, LAST: 1000e-12}
 # reach of the sweep's codes over the straight line between the pre-run's
 BOUND = 1.05
 
-# the sweep runs as three processes side by side, one a range of codes, each from its own
-# start-up. high codes take longer, so the ranges are cut for about equal simulated time at
-# every corner. each range's first codes read within 0.03 ps of a single process's sweep at tt,
-# ss and ff, so no code runs ahead of a range
-STARTS = (0, 36, 67)
+# the sweep runs as RANGES processes, at most PARALLEL side by side, each a range of codes from
+# its own start-up. high codes take longer, so the ranges are cut from the pre-run's timing for
+# about equal simulated time. the units that a range never moves are merged on each stage, so
+# a shorter range has fewer devices, but each range adds a start-up of its own
+RANGES = 6
+PARALLEL = RANGES
+
+# the capacitor nets of the units held off start at 0 V and charge through their switches'
+# leakage for nanoseconds, and at 105 C a range's first code reads up to 0.03 ps long. every
+# range but the first runs WARM_UP codes of the range before it and drops them
+WARM_UP = 1
 
 
 def clock_lines(plan, vdd):
@@ -49,29 +55,32 @@ def clock_lines(plan, vdd):
                                     f"vclkb clkbs 0 pwl({delay_bench.points_text(follow)})")
 
 
-def job(env, name, plan):
+def job(env, netlist, name, plan):
     vdd = float(env["vdd"])
-    body = ([delay_bench.supply()] + clock_lines(plan, vdd)
-            + delay_bench.pins(plan.schedule, vdd, plan.t_end) + [delay_bench.LINE]
+    line, pins = delay_static.merged_pins(netlist, plan.schedule, vdd, plan.t_end)
+    body = ([delay_bench.supply()] + clock_lines(plan, vdd) + line
             + delay_bench.loads(RELEASE))
     text = delay_bench.deck(env, f"delay line at {env['corner']}, {name}", body, plan.t_end,
-                            [([], f"{name}.dat", delay_bench.VECTORS, vdd)])
+                            [([], f"{name}.dat", delay_bench.VECTORS, vdd)], pins)
     delay_bench.write_schedule(env["dir"], name, plan.schedule)
     return name, text, [f"{name}.dat"], plan.t_end
 
 
 def measure(env):
     vdd = float(env["vdd"])
+    try:
+        netlist = Path(env["netlist"]).read_text()
+    except OSError as error:
+        raise delay_bench.RunError(f"{env['netlist']}: {error.strerror}") from None
     plans = {"bound": delay_static.plan([0, LAST], FIRST, WIDTH, delay_static.Lags(0, 0, 0),
                                         PRE_REACH.get, PULSES)}
-    ranges = {f"sweep{index + 1}": codes
-              for index, codes in enumerate(delay_static.split(LAST, STARTS))}
+    ranges = {}
 
     def delays_of(name, waves):
         return delay_static.sweep(waves[name][0], plans[name].schedule, vdd, PERIOD, QUIET,
                                   PULSES)
 
-    # the ranges' timing from the pre-run at codes 0 and LAST
+    # the ranges' timing and cuts from the pre-run at codes 0 and LAST
     def then(name, waves):
         if name != "bound":
             return []
@@ -82,13 +91,21 @@ def measure(env):
         def bound(code):
             return BOUND * (reach[0] + code * (reach[LAST] - reach[0]) / LAST)
 
-        for range_name, codes in ranges.items():
-            plans[range_name] = delay_static.plan(codes, FIRST, WIDTH, lags, bound, PULSES)
-        return [job(env, range_name, plans[range_name]) for range_name in ranges]
+        def range_plan(codes):
+            return delay_static.plan(delay_static.lead_in(codes, WARM_UP), FIRST, WIDTH, lags,
+                                     bound, PULSES)
 
-    waves = delay_bench.run_jobs(env["dir"], [job(env, "bound", plans["bound"])], then,
-                                 parallel=len(STARTS), failures=(delay_static.StaticError,))
-    delays = delay_static.merge([delays_of(name, waves) for name in ranges])
+        cuts = delay_static.cut(range(LAST + 1), RANGES, lambda codes: range_plan(codes).t_end)
+        for index, codes in enumerate(cuts):
+            ranges[f"sweep{index + 1}"] = codes
+            plans[f"sweep{index + 1}"] = range_plan(codes)
+        return [job(env, netlist, range_name, plans[range_name]) for range_name in ranges]
+
+    first = job(env, netlist, "bound", plans["bound"])
+    waves = delay_bench.run_jobs(env["dir"], [first], then, parallel=PARALLEL,
+                                 failures=(delay_static.StaticError,))
+    delays = delay_static.merge([delay_static.only(delays_of(name, waves), codes)
+                                 for name, codes in ranges.items()])
     return [1e12 * delay for delay in delay_steps.delay_list(delays)]
 
 

@@ -11,10 +11,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from golane import delay_bench, delay_drift, delay_steps  # noqa: E402
-from golane.delay_bench import EDGE, LAST, PERIOD  # noqa: E402
-from golane.delay_schedule import (CLOCK_START, DRIFT_CODES, DRIFT_SETTLE, Clock,  # noqa: E402
-                                   bound_schedule, bounds_of, down_schedule, drift_schedule,
-                                   up_schedule)
+from golane.delay_bench import EDGE, LAST, PERIOD, RUN_END, SOLVER, MAX_STEP  # noqa: E402
+from golane.delay_schedule import (CLOCK_START, DRIFT_CODES, DRIFT_SETTLE,  # noqa: E402
+                                   START_PERIODS, Clock, ScheduleError, bound_schedule,
+                                   bounds_of, code_vector, down_pieces, drift_schedule,
+                                   first_count, merged_pins, pin_rails, release_time, up_pieces)
+from golane.held_line import HeldLineError, merged_line  # noqa: E402
 
 UI = PERIOD / 2
 
@@ -26,17 +28,22 @@ RELEASE = CLOCK_START + 2 * PERIOD
 # edge, which fails the bench
 BOUND = 1.1
 
-# the up steps run as two processes, from code 0 and from this code
+# the up steps are two sweeps, from code 0 and from this code, each cut into shorter runs
 HALF = 47
 
 # drift: supply and temperature points, and the clock at the pad
 DRIFT_POINTS = ((0.735, 0), (0.665, 0), (0.735, 105), (0.665, 105))
 
 # runs at once at most; a second one starts only on an idle core
-PARALLEL = 4
+PARALLEL = 8
 DRIFT_BOUND = 1.3
 PAD_EDGE = 25e-12
 PAD_SWING = 0.35
+
+# units on one stage whose pins move together are one unit with m, tied through the pin
+# resistance over their count
+MERGED = "delay_line_merged"
+TIE_OHMS = float(delay_bench.PIN_RESISTANCE.lower().replace("k", "e3"))
 
 
 def fail(message):
@@ -45,24 +52,42 @@ def fail(message):
 
 # stimuli
 
+def merged(env, schedule, nodes):
+    """The line of the netlist with its pins merged by rail under a schedule, and its call
+    with the rails on nodes (rail to node); returns the lines and the merged pins' counts."""
+    labels, rails = pin_rails(schedule)
+    text = merged_line(Path(env["netlist"]).read_text(), labels, list(rails), TIE_OHMS, MERGED,
+                       f"merged for codes {schedule[0][1]} to {schedule[-1][1]}")
+    ports = delay_bench.LINE.split()[1:-1]
+    outer = [port for port in ports if port not in labels] + [nodes[rail] for rail in rails]
+    return [text, " ".join(["xdut"] + outer + [MERGED])], merged_pins(text, MERGED)
+
+
+def sweep_pins(schedule, vdd, t_end):
+    """A source on each rail, as the code register's flops drove every pin before merging."""
+    _, rails = pin_rails(schedule)
+    lines = [f"v{rail} {rail} 0 pwl("
+             f"{delay_bench.points_text(delay_bench.pin_pwl(schedule, vdd, t_end, units[0]))})"
+             for rail, units in rails.items()]
+    return lines, {rail: rail for rail in rails}
+
+
 def group_pins(schedule, vdd, t_end):
     """Pins that move together in a schedule share a kit buffer on the line's own supply, so
     that their level follows the supply in the drift runs."""
-    codes = sorted({code for _, code in schedule})
-    lines = []
-    for low, high in zip([0] + codes, codes):
-        if high == low:
+    _, rails = pin_rails(schedule)
+    lines, nodes = [], {}
+    for rail, units in rails.items():
+        if rail == "pin_low":
+            nodes[rail] = "0"
             continue
-        name = f"g{high}"
-        points = delay_bench.pin_pwl(schedule, vdd, t_end, high)
+        name = f"g{units[-1]}"
+        points = delay_bench.pin_pwl(schedule, vdd, t_end, units[0])
         lines += [f"v{name} {name}_src 0 pwl({delay_bench.points_text(points)})",
                   f"r{name} {name}_src {name}_in 100",
                   f"x{name} 0 vdd {name}_in {name} BUFx2_ASAP7_75t_R"]
-        lines += [f"ru{unit} {name} u{unit} {delay_bench.PIN_RESISTANCE}"
-                  for unit in range(low + 1, high + 1)]
-    lines += [f"ru{unit} 0 u{unit} {delay_bench.PIN_RESISTANCE}"
-              for unit in range(codes[-1] + 1, delay_bench.UNITS + 1)]
-    return lines
+        nodes[rail] = name
+    return lines, nodes
 
 
 def pad_clock(t_end):
@@ -78,15 +103,32 @@ def pad_clock(t_end):
     return f"vpadsrc padsrc 0 pwl({delay_bench.points_text(points)})"
 
 
-def sweep_job(env, name, schedule, t_end):
+def deck(env, title, body, t_end, runs, counts):
+    """Deck text; runs are (setup lines, wrdata file, vectors, supply) in order, each one
+    transient from zero."""
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
+    for index, (setup, file, vectors, vdd) in enumerate(runs):
+        if index:
+            control.append("destroy all")
+        control += setup + ["run", f"echo {RUN_END}", "rusage tranpoints traniter trantime"]
+        control += code_vector(counts, vdd)
+        control.append(f"wrdata {file} " + " ".join(vectors))
+    return "\n".join(
+        [f"* golane {title}", f".include {env['header']}", f".include {env['netlist']}"]
+        + body + [SOLVER, f".tran 1p {t_end:.9e} 0 {MAX_STEP:.1e} uic"]
+        + control + ["quit", ".endc", ".end", ""])
+
+
+def sweep_job(env, name, schedule, t_end, release=RELEASE, vectors=delay_bench.VECTORS):
     clock = delay_bench.clock_inputs(
         f"vclk clks 0 pulse({{vdd}} 0 {CLOCK_START} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
         f"vclkb clkbs 0 pulse(0 {{vdd}} {CLOCK_START} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})")
     vdd = float(env["vdd"])
-    body = ([delay_bench.supply()] + clock + delay_bench.pins(schedule, vdd, t_end)
-            + [delay_bench.LINE] + delay_bench.loads(RELEASE))
-    text = delay_bench.deck(env, f"delay line at {env['corner']}, {name}", body, t_end,
-                            [([], f"{name}.dat", delay_bench.VECTORS, vdd)])
+    sources, nodes = sweep_pins(schedule, vdd, t_end)
+    line, counts = merged(env, schedule, nodes)
+    body = [delay_bench.supply()] + clock + sources + line + delay_bench.loads(release)
+    text = deck(env, f"delay line at {env['corner']}, {name}", body, t_end,
+                [([], f"{name}.dat", vectors, vdd)], counts)
     delay_bench.write_schedule(env["dir"], name, schedule)
     return name, text, [f"{name}.dat"], t_end
 
@@ -94,6 +136,8 @@ def sweep_job(env, name, schedule, t_end):
 def drift_jobs(env, schedule, t_end):
     """One run a supply and temperature point, each its own process, so that the points run
     side by side where cores are idle."""
+    buffers, nodes = group_pins(schedule, float(env["vdd"]), t_end)
+    line, counts = merged(env, schedule, nodes)
     body = [
         f".include {ROOT / 'benches/lib/clock_fanout.sp'}",
         delay_bench.supply(),
@@ -103,16 +147,15 @@ def drift_jobs(env, schedule, t_end):
         "xterm pad vdd 0 rx_termination",
         "xrx pad ck ckb vdd 0 clock_receiver",
         "xfan ck ckb vdd 0 clock_fanout",
-        delay_bench.LINE,
-    ] + group_pins(schedule, float(env["vdd"]), t_end) + delay_bench.loads(RELEASE)
+    ] + line + buffers + delay_bench.loads(RELEASE)
     delay_bench.write_schedule(env["dir"], "drift", schedule)
     jobs = []
     for vdd, temp in DRIFT_POINTS:
         name = drift_name(vdd, temp)
         run = ([f"alter @vsupply[pwl] = [ 0 0 {delay_bench.SUPPLY_RAMP} {vdd} ]",
                 f"option temp={temp}"], f"{name}.dat", delay_bench.VECTORS + ["v(pad)"], vdd)
-        text = delay_bench.deck(env, f"clock path drift at {env['corner']}, {vdd} V, {temp} C",
-                                body, t_end, [run])
+        text = deck(env, f"clock path drift at {env['corner']}, {vdd} V, {temp} C",
+                    body, t_end, [run], counts)
         jobs.append((name, text, [f"{name}.dat"], t_end))
     return jobs
 
@@ -150,44 +193,63 @@ def steps(wave, schedule, vdd, flight, delay0, delay_last):
 
 
 def measure(env):
-    """Runs the pre-run beside the steps down, then the steps up in two halves and the drift
-    points, and returns the plans and waveforms."""
+    """Runs the pre-run and the divider's start at code HALF, then the steps down and up and
+    the drift points, and returns the plans, the names of the runs of each sweep up in code
+    order, and the waveforms."""
     vdd = float(env["vdd"])
     guess = Clock()
-    wide = [DRIFT_BOUND * (400e-12 + code * 3e-12) for code in range(LAST + 1)]
-    plans = {"bound": bound_schedule(guess), "down": down_schedule(guess, wide)}
-    found = {}
+    plans = {"bound": bound_schedule(guess),
+             "count": ([(0.0, HALF)], guess.edge(2 * START_PERIODS) + PERIOD / 4, PERIOD)}
+    ups, releases, found = ([], []), {}, {}
 
     def job(name):
         schedule, t_end, _ = plans[name]
-        return sweep_job(env, name, schedule, t_end)
+        if name in ("bound", "count"):
+            return sweep_job(env, name, schedule, t_end,
+                             vectors=delay_bench.VECTORS + ["v(ck3)"])
+        return sweep_job(env, name, schedule, t_end, releases.get(name, RELEASE))
 
-    # the up steps and the drift runs take their holds from the pre-run; the down steps need
-    # only a wide bound and run beside it
+    # every run takes its holds from the pre-run. the runs up take their divider's start from
+    # the pre-run, which starts as the sweep from code 0, and from the count run, which starts
+    # as the sweep from HALF
     def then(name, waves):
-        if name != "bound":
+        if name not in ("bound", "count") or not {"bound", "count"} <= set(waves):
             return []
         schedule, _, flight = plans["bound"]
         delay0, delay_last, clock = calibrate(waves["bound"][0], schedule, vdd, flight)
         found["delays"] = delay0, delay_last
-        bounds = bounds_of(delay0, delay_last, BOUND)
-        plans["up_high"] = up_schedule(clock, bounds, HALF, LAST)
-        plans["up_low"] = up_schedule(clock, bounds, 0, HALF)
-        plans["drift"] = drift_schedule(clock, bounds_of(delay0, delay_last, DRIFT_BOUND))
-        return [job("up_high"), job("up_low")] + drift_jobs(env, *plans["drift"][:2])
 
-    waves = delay_bench.run_jobs(env["dir"], [job("bound"), job("down")], then,
-                                 parallel=PARALLEL, failures=(delay_steps.StepError,))
+        def line(code):
+            return delay0 + code * (delay_last - delay0) / LAST
+
+        counted = [first_count(waves["bound"][0], clock, delay0, RELEASE, vdd),
+                   first_count(waves["count"][0], clock, line(HALF), RELEASE, vdd)]
+        bounds = bounds_of(delay0, delay_last, BOUND)
+        for names, (first, last), start in zip(ups, ((0, HALF), (HALF, LAST)), counted):
+            for low, high, plan, count in up_pieces(clock, bounds, first, last, start):
+                names.append(f"up_{low}_{high}")
+                plans[names[-1]] = plan
+                releases[names[-1]] = release_time(clock, count, line(low))
+        for first, last, plan in down_pieces(clock, bounds):
+            plans[f"down_{first}_{last}"] = plan
+        plans["drift"] = drift_schedule(clock, bounds_of(delay0, delay_last, DRIFT_BOUND))
+        sweeps = [name for name in plans if name.startswith(("up_", "down_"))]
+        return ([job(name) for name in sorted(sweeps, key=lambda name: -plans[name][1])]
+                + drift_jobs(env, *plans["drift"][:2]))
+
+    waves = delay_bench.run_jobs(env["dir"], [job("bound"), job("count")], then,
+                                 parallel=PARALLEL,
+                                 failures=(delay_steps.StepError, ScheduleError, HeldLineError))
     waves["drift"] = [waves.pop(drift_name(vdd, temp))[0] for vdd, temp in DRIFT_POINTS]
-    return plans, waves, found["delays"]
+    return plans, ups, waves, found["delays"]
 
 
 def main():
     try:
         env = delay_bench.environment()
         before = delay_bench.cpu_seconds()
-        plans, waves, (delay0, delay_last) = measure(env)
-    except delay_bench.RunError as error:
+        plans, ups, waves, (delay0, delay_last) = measure(env)
+    except (delay_bench.RunError, ScheduleError, HeldLineError) as error:
         fail(str(error))
     vdd = float(env["vdd"])
     folder = Path(env["dir"])
@@ -195,16 +257,21 @@ def main():
     # steps on the running clock, judged against this run's own table
     try:
         records, runts, unpaired = {}, 0, []
-        for name in ("up_low", "up_high", "down"):
+        for name in [name for name in plans if name.startswith(("up_", "down_"))]:
             schedule, _, flight = plans[name]
             found_records, found_runts, found_unpaired = steps(
                 waves[name][0], schedule, vdd, flight, delay0, delay_last)
             records[name] = found_records
             runts += found_runts
             unpaired += found_unpaired
-        # code HALF ends the lower half and starts the upper one; the lower half's is used
-        delays = delay_steps.table(records["up_high"])
-        delays |= delay_steps.table(records["up_low"])
+        # a code where one run up stops and the next starts takes the next run's delay, its
+        # last certain edge before the first step, which is the edge the whole sweep keeps.
+        # the run that stops there can keep a later one, in another divider phase. code HALF
+        # takes the lower sweep's, as before
+        delays = {}
+        for names in reversed(ups):
+            for name in names:
+                delays |= delay_steps.table(records[name])
         table = [1e12 * d for d in delay_steps.delay_list(delays)]
         wrong = sum((delay_steps.misplaced(found_records, delays)
                      for found_records in records.values()), [])

@@ -12,7 +12,8 @@ UNITS = LAST
 PERIOD = 1 / 6e9
 EDGE = 20e-12
 SUPPLY_RAMP = 100e-12
-PIN_RESISTANCE = "1k"
+PIN_OHMS = 1e3
+PIN_RESISTANCE = f"{PIN_OHMS / 1e3:g}k"
 
 SOLVER = ".options method=trap reltol=5e-4 minbreak=0.1p rshunt=1e9 klu"
 MAX_STEP = 2e-12
@@ -65,13 +66,19 @@ def pins(schedule, vdd, t_end):
     return lines
 
 
-def code_vector(vdd):
-    """Control lines that set the pins' count, code = sum of the pins over the supply."""
-    sums = []
-    for start in range(1, UNITS + 1, 16):
-        terms = "+".join(f"v(u{unit})" for unit in range(start, min(start + 16, UNITS + 1)))
-        sums.append(f"let usum{start} = {terms}")
-    total = "+".join(f"usum{start}" for start in range(1, UNITS + 1, 16))
+def code_vector(vdd, pins=None):
+    """Control lines that set the pins' count, code = sum of the pins over the supply. pins
+    gives (node, count) of each pin node and the pins that it stands for, by default every
+    pin of the line once."""
+    if pins is None:
+        pins = [(f"u{unit}", 1) for unit in range(1, UNITS + 1)]
+    if sum(count for _, count in pins) != UNITS:
+        raise RunError(f"the pin nodes stand for {sum(count for _, count in pins)} pins, "
+                       f"not {UNITS}")
+    terms = [f"v({node})" if count == 1 else f"{count}*v({node})" for node, count in pins]
+    starts = range(1, len(terms) + 1, 16)
+    sums = [f"let usum{start} = {'+'.join(terms[start - 1:start + 15])}" for start in starts]
+    total = "+".join(f"usum{start}" for start in starts)
     return sums + [f"let code = ({total})/{vdd:.6f}"]
 
 
@@ -113,14 +120,14 @@ def supply():
     return f"vsupply vdd 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})"
 
 
-def deck(env, title, body, t_end, runs):
+def deck(env, title, body, t_end, runs, pins=None):
     """Deck text; runs are (setup lines, wrdata file, vectors, supply) in order, each one
-    transient from zero."""
+    transient from zero. pins are the pin nodes of code_vector."""
     control = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
     for index, (setup, file, vectors, vdd) in enumerate(runs):
         if index:
             control.append("destroy all")
-        control += setup + ["run", f"echo {RUN_END}"] + code_vector(vdd)
+        control += setup + ["run", f"echo {RUN_END}"] + code_vector(vdd, pins)
         control.append(f"wrdata {file} " + " ".join(vectors))
     return "\n".join(
         [f"* golane {title}", f".include {env['header']}", f".include {env['netlist']}"]

@@ -1,12 +1,16 @@
-"""Pin schedules of the delay_tracking bench, against a running clock.
+"""Pin schedules of the delay_tracking bench, against a running clock, and the rails that
+carry them to a line whose units are merged.
 
 A schedule is a list of (source time, code), the first at time 0 with the starting code.
 Every run stops a quarter period clear of a clock edge, because a source breakpoint at the
 stop time aborted a run.
 """
 
+import re
+
 from golane import delay_steps
-from golane.delay_bench import EDGE, LAST, PERIOD
+from golane.delay_bench import EDGE, LAST, PERIOD, UNITS
+from golane.held_line import PIN, subcircuits
 
 CLOCK_START = 300e-12
 START_PERIODS = 5
@@ -24,9 +28,34 @@ HOLD_MARGIN = 40e-12
 
 DOWN_HOLD = 1.3 * PERIOD
 
+# rx_divider's cycle is four periods of ck, and the line's delay moves with its phase by up to
+# 0.1 ps, so a run cut from a sweep releases the divider to meet each step in the phase that
+# it has in the whole sweep. the divider starts after two periods of clock, and at least two
+# periods before the first step
+DIVIDER_HALVES = 8
+FIRST_COUNT = 2
+COUNT_LEAD = 4
+
+# from the fall of the reset source to the first ckd edge that the divider takes: rst crossed
+# its middle 25 to 35 ps after the source began to fall, and the divider took an edge 37 ps
+# after that at tt but not one 8 ps after at ff
+RESET_LEAD = 55e-12
+
+# a sweep is cut into runs of at most this length, each from its own start-up, so that the
+# last runs of a sign-off leave no long tail on one core
+LONGEST = 12e-9
+
 DRIFT_CODES = (0, 47, LAST)
 # the clock receiver's coupling settles before any code is measured
 DRIFT_SETTLE = 2.0e-9
+
+
+# the name of a unit merged with m = count, as the merged line writes it
+SCALED = re.compile(r"_x(\d+)$")
+
+
+class ScheduleError(ValueError):
+    pass
 
 
 class Clock:
@@ -73,23 +102,111 @@ def bound_schedule(clock):
     return schedule, clock.edge(2 * (START_PERIODS + 9)) + PERIOD / 4, 6 * PERIOD
 
 
-def up_schedule(clock, bounds, first, last):
+def up_schedule(clock, bounds, first, last, start=2 * START_PERIODS):
+    """Steps up from first to last, the first step before ck edge start."""
     schedule = [(0.0, first)]
-    half = 2 * START_PERIODS
+    half = start
     for code in range(first + 1, last + 1):
         schedule.append((clock.change(half), code))
         half += hold_halves(bounds[code])
     return schedule, clock.edge(half) + PERIOD / 4, bounds[last] + PERIOD
 
 
-def down_schedule(clock, bounds):
-    schedule = [(0.0, LAST)]
-    time = clock.change(2 * START_PERIODS)
-    for code in range(LAST - 1, -1, -1):
+def divider_start(sweep_half, counted):
+    """The ck edge of a run's first step, and that whose ckd edge its divider must take
+    first, so that the step meets the divider in the phase it has at edge sweep_half of a
+    sweep whose divider took the ckd edge of edge counted first. The step keeps its ck
+    direction and comes at least COUNT_LEAD half periods after the divider starts."""
+    start = 2 * START_PERIODS + (sweep_half - 2 * START_PERIODS) % 2
+    while True:
+        count = (start - sweep_half + counted) % DIVIDER_HALVES
+        if FIRST_COUNT <= count <= start - COUNT_LEAD:
+            return start, count
+        start += 2
+
+
+def up_pieces(clock, bounds, first, last, counted, longest=LONGEST):
+    """The sweep up from first to last, whose divider takes the ckd edge of ck edge counted
+    first, cut into the fewest runs of at most longest, as (first, last, plan, count) in
+    code order, count being the ck edge whose ckd edge the run's divider must take first.
+    Each run starts at the code where the one below it stops, and meets every step on the
+    same ck direction and in the same divider phase as the whole sweep."""
+    halves = {first + 1: 2 * START_PERIODS}
+    for code in range(first + 1, last):
+        halves[code + 1] = halves[code] + hold_halves(bounds[code])
+    end = halves[last] + hold_halves(bounds[last])
+
+    def piece(low, high):
+        start, count = divider_start(halves[low + 1], counted)
+        return low, high, up_schedule(clock, bounds, low, high, start), count
+
+    for runs in range(1, last - first + 1):
+        cuts = [first]
+        for k in range(1, runs):
+            target = halves[first + 1] + k * (end - halves[first + 1]) / runs
+            cuts.append(min(range(cuts[-1] + 1, last - runs + k + 1),
+                            key=lambda code: abs(halves[code + 1] - target)))
+        pieces = [piece(low, high) for low, high in zip(cuts, cuts[1:] + [last])]
+        if max(plan[1] for _, _, plan, _ in pieces) <= longest:
+            return pieces
+    raise ScheduleError(f"one step up from {first} to {last} is longer than {longest:.3e} s")
+
+
+def release_time(clock, count, delay):
+    """Fall of the divider's reset source that puts its first taken edge, the ckd edge of ck
+    edge count at a line delay of delay, half a period from the edges before and after."""
+    return clock.edge(count) + delay - PERIOD / 2 - RESET_LEAD
+
+
+def first_count(wave, clock, delay, release, vdd):
+    """The ck edge whose ckd edge rx_divider took first after its reset source fell at
+    release, found from the first change of ck3 and the ckd edge before it, at a line delay
+    of about delay."""
+    for name in ("time", "v(ckd)", "v(ck3)"):
+        if name not in wave:
+            raise ScheduleError(f"the waveform lacks {name}")
+    t = wave["time"]
+    changes, _ = delay_steps.crossings(t, wave["v(ck3)"], 0.5 * vdd)
+    changes = changes[changes > release]
+    if len(changes) == 0:
+        raise ScheduleError("rx_divider never counts after its release")
+    arrivals, _ = delay_steps.crossings(t, wave["v(ckd)"], 0.5 * vdd)
+    arrivals = arrivals[arrivals < changes[0]]
+    if len(arrivals) == 0 or changes[0] - arrivals[-1] > PERIOD / 2:
+        raise ScheduleError(f"no ckd edge within half a period before ck3 changes at "
+                            f"{changes[0]:.4e} s")
+    half = (arrivals[-1] - delay - clock.edge(0)) / (PERIOD / 2)
+    count = round(half)
+    if abs(half - count) > 0.25 or count % 2:
+        raise ScheduleError(f"rx_divider first took the ckd edge at {arrivals[-1]:.4e} s, "
+                            f"{half:.2f} half periods after ck starts, not a rising one")
+    return count
+
+
+def down_schedule(clock, bounds, first=LAST, last=0):
+    """Steps down from first to last, DOWN_HOLD apart, at the clock phases of one sweep
+    down from LAST. A run that stops above code 0 holds its last code for DOWN_HOLD, as the
+    sweep does, and code 0 is held for certain edges; each run then waits out the flight."""
+    schedule = [(0.0, first)]
+    time = clock.change(2 * START_PERIODS) + ((LAST - first) * DOWN_HOLD) % PERIOD
+    for code in range(first - 1, last - 1, -1):
         schedule.append((time, code))
         time += DOWN_HOLD
-    t_end = time - DOWN_HOLD + hold_periods(bounds[0]) * PERIOD + bounds[LAST] + PERIOD
-    return schedule, t_end, bounds[LAST] + PERIOD
+    if last == 0:
+        time += hold_periods(bounds[0]) * PERIOD - DOWN_HOLD
+    return schedule, time + bounds[first] + PERIOD, bounds[first] + PERIOD
+
+
+def down_pieces(clock, bounds, longest=LONGEST):
+    """The sweep down from LAST to 0 cut into the fewest runs of at most longest, as
+    (first, last, plan) from the top."""
+    for runs in range(1, LAST + 1):
+        cuts = [LAST - round(k * LAST / runs) for k in range(runs + 1)]
+        pieces = [(high, low, down_schedule(clock, bounds, high, low))
+                  for high, low in zip(cuts, cuts[1:])]
+        if max(plan[1] for _, _, plan in pieces) <= longest:
+            return pieces
+    raise ScheduleError(f"one step down is longer than {longest:.3e} s")
 
 
 def drift_schedule(clock, bounds):
@@ -100,3 +217,54 @@ def drift_schedule(clock, bounds):
         schedule.append((clock.change(2 * periods), code))
     periods += hold_periods(bounds[DRIFT_CODES[-1]])
     return schedule, clock.edge(2 * periods) + bounds[LAST] + PERIOD / 4, bounds[LAST] + PERIOD
+
+
+# merged line
+
+def pin_rails(schedule):
+    """Rails of the line's pins under a schedule, as labels (pin to rail) and the units on
+    each rail in unit order. Pins held high or low all through go to pin_high or pin_low, and
+    pins whose levels follow one sequence share a rail named after the first of them."""
+    codes = [code for _, code in schedule]
+    if not codes or any(not 0 <= code <= LAST for code in codes):
+        raise ScheduleError(f"a schedule holds codes {codes}, not codes 0 to {LAST}")
+    names, rails = {}, {}
+    for unit in range(1, UNITS + 1):
+        levels = tuple(code >= unit for code in codes)
+        if all(levels):
+            rail = "pin_high"
+        elif not any(levels):
+            rail = "pin_low"
+        else:
+            rail = names.setdefault(levels, f"drive{unit}")
+        rails.setdefault(rail, []).append(unit)
+    labels = {f"u{unit}": rail for rail, units in rails.items() for unit in units}
+    return labels, rails
+
+
+def merged_pins(text, name):
+    """Pin node and unit count of every merged unit in subcircuit name of text."""
+    cells = subcircuits(text)
+    if name not in cells:
+        raise ScheduleError(f"the merged line has no subcircuit {name}")
+    counts = {}
+    for raw, fields in cells[name][1]:
+        scaled = SCALED.search(fields[-1])
+        if not fields[0].startswith("x") or not scaled:
+            continue
+        pins = [field for field in fields[1:-1] if PIN.match(field)]
+        if len(pins) != 1 or pins[0] in counts:
+            raise ScheduleError(f"not a merged unit with a pin of its own: {raw.strip()}")
+        counts[pins[0]] = int(scaled.group(1))
+    if sum(counts.values()) != UNITS:
+        raise ScheduleError(f"the merged units hold {sum(counts.values())} units, not {UNITS}")
+    return counts
+
+
+def code_vector(counts, vdd):
+    """Control lines that set code, the count of high pins, from the merged pins' counts."""
+    terms = [f"{count}*v(xdut.{pin})" for pin, count in counts.items()]
+    starts = range(0, len(terms), 16)
+    sums = [f"let usum{start} = " + "+".join(terms[start:start + 16]) for start in starts]
+    total = "+".join(f"usum{start}" for start in starts)
+    return sums + [f"let code = ({total})/{vdd:.6f}"]

@@ -1,3 +1,4 @@
+import re
 import shutil
 
 import pytest
@@ -143,3 +144,53 @@ def test_run_jobs_keeps_parallel_processes_running(monkeypatch, tmp_path, parall
     assert order == ["bound", "range1", "range2", "range3"]
     assert sorted(waves) == ["bound", "range1", "range2", "range3"]
     assert peak[0] == peak_expected
+
+
+def code_of(lines, volts):
+    """The code that the control lines compute from node voltages."""
+    values = {}
+    for line in lines:
+        name, expression = line.removeprefix("let ").split(" = ")
+        expression = re.sub(r"v\(([\w.]+)\)", lambda match: repr(volts[match.group(1)]),
+                            expression)
+        values[name] = eval(expression, {}, dict(values))
+    return values["code"]
+
+
+def test_code_vector_weighs_each_node_by_its_pins():
+    # three nodes for 94 pins: 40 high, 50 low and 4 at half the supply
+    pins = [("xdut.u1", 40), ("xdut.u2", 50), ("xdut.u37", 4)]
+    lines = delay_bench.code_vector(0.7, pins)
+    volts = {"xdut.u1": 0.7, "xdut.u2": 0.0, "xdut.u37": 0.35}
+    assert code_of(lines, volts) == pytest.approx(42)
+    volts = {"xdut.u1": 0.0, "xdut.u2": 0.7, "xdut.u37": 0.7}
+    assert code_of(lines, volts) == pytest.approx(54)
+
+
+def test_code_vector_of_every_pin_counts_the_high_ones():
+    lines = delay_bench.code_vector(0.7)
+    volts = {f"u{unit}": 0.7 * (unit <= 37) for unit in range(1, delay_bench.UNITS + 1)}
+    assert code_of(lines, volts) == pytest.approx(37)
+
+
+def test_code_vector_groups_past_sixteen_nodes():
+    pins = [(f"xdut.u{unit}", 2) for unit in range(1, 48)]
+    lines = delay_bench.code_vector(0.7, pins)
+    assert len(lines) == 4
+    volts = {f"xdut.u{unit}": 0.7 * (unit > 40) for unit in range(1, 48)}
+    assert code_of(lines, volts) == pytest.approx(14)
+
+
+@pytest.mark.parametrize("pins", [[("xdut.u1", 93)], [("xdut.u1", 94), ("xdut.u2", 1)], []])
+def test_code_vector_of_too_few_or_many_pins_fails(pins):
+    with pytest.raises(RunError, match="not 94"):
+        delay_bench.code_vector(0.7, pins)
+
+
+def test_deck_uses_the_pin_nodes():
+    env = {"header": "header.spice", "netlist": "cells.spice"}
+    runs = [([], "sweep.dat", delay_bench.VECTORS, 0.7)]
+    text = delay_bench.deck(env, "test", [], T_END, runs, [("xdut.u5", 94)])
+    assert "let usum1 = 94*v(xdut.u5)\n" in text
+    assert "v(u1)" not in text
+    assert "let usum1 = v(u1)+v(u2)" in delay_bench.deck(env, "test", [], T_END, runs)

@@ -1,13 +1,16 @@
 import numpy as np
 import pytest
 
+from conftest import ROOT
 from golane import delay_schedule, delay_steps
+from golane.held_line import merged_line
 from golane.delay_schedule import CLOCK_START, Clock
 from golane.delay_steps import StepError
 from waves import square
 
 PERIOD = 1 / 6e9
 VDD = 0.7
+LINE = (ROOT / "circuits" / "delay_line.sp").read_text()
 STEP = 0.5e-12
 EDGE = 20e-12
 LAGS = (9e-12, 12e-12, 11e-12)  # rising ck, falling ck, pins
@@ -119,3 +122,252 @@ def test_down_steps_keep_their_pace():
     gaps = np.diff([time for time, _ in schedule[1:]])
     assert gaps == pytest.approx(1.3 * PERIOD, abs=1e-16)
     assert [code for _, code in schedule] == list(range(94, -1, -1))
+
+
+# runs cut from one sweep
+
+def step_times(pieces):
+    """(source time, code) of every step of every run."""
+    return [step for _, _, (schedule, _, _), *_ in pieces for step in schedule[1:]]
+
+
+def first_half(clock, schedule):
+    """The ck edge, in half periods, before which a schedule's first step settles."""
+    return round((schedule[1][0] + clock.pin_lag + delay_schedule.PIN_LEAD - CLOCK_START)
+                 / (PERIOD / 2))
+
+
+@pytest.mark.parametrize("counted", [0, 2, 4, 6])
+def test_up_pieces_make_every_step_once_as_one_sweep_would(counted):
+    clock = Clock(*LAGS)
+    bounds = delay_schedule.bounds_of(linear(0), linear(94), 1.1)
+    whole, whole_end, _ = delay_schedule.up_schedule(clock, bounds, 47, 94)
+    pieces = delay_schedule.up_pieces(clock, bounds, 47, 94, counted, longest=0.4 * whole_end)
+    assert [(first, last) for first, last, _, _ in pieces] == [(47, 64), (64, 80), (80, 94)]
+    assert [code for _, code in step_times(pieces)] == list(range(48, 95))
+    assert all(plan[1] <= 0.4 * whole_end for _, _, plan, _ in pieces)
+    for first, _, (schedule, _, _), _ in pieces:
+        assert schedule[0] == (0.0, first)
+
+    # each run holds every code as long as the whole sweep, on the same ck direction and in
+    # the same phase of the divider's four periods
+    whole_steps = {code: time for time, code in whole[1:]}
+    for _, _, (schedule, _, _), count in pieces:
+        shift = schedule[1][0] - whole_steps[schedule[1][1]]
+        for time, code in schedule[1:]:
+            assert time - whole_steps[code] == pytest.approx(shift, abs=1e-15)
+        start = first_half(clock, schedule)
+        sweep_half = start - round(shift / (PERIOD / 2))
+        assert (start - sweep_half) % 2 == 0
+        assert (start - count) % 8 == (sweep_half - counted) % 8
+        assert 2 <= count <= start - 4 and 10 <= start < 18
+
+
+def test_divider_start_known_answers():
+    # the sweep's step at edge 116 met the divider 114 half periods after its first count
+    assert delay_schedule.divider_start(116, 2) == (12, 2)
+    assert delay_schedule.divider_start(116, 4) == (10, 2)
+    assert delay_schedule.divider_start(10, 4) == (10, 4)
+    assert delay_schedule.divider_start(11, 0) == (13, 2)
+    assert delay_schedule.divider_start(11, 2) == (11, 2)
+
+
+def test_first_runs_of_a_sweep_start_as_the_sweep():
+    clock = Clock(*LAGS)
+    bounds = delay_schedule.bounds_of(linear(0), linear(94), 1.1)
+    whole = delay_schedule.up_schedule(clock, bounds, 0, 47)
+    pieces = delay_schedule.up_pieces(clock, bounds, 0, 47, 4, longest=6e-9)
+    assert len(pieces) > 2
+    assert pieces[0][2][0] == whole[0][:len(pieces[0][2][0])]
+    assert pieces[0][3] == 4
+
+
+def test_one_piece_when_the_sweep_fits():
+    clock = Clock(*LAGS)
+    bounds = delay_schedule.bounds_of(linear(0), linear(94), 1.1)
+    whole = delay_schedule.up_schedule(clock, bounds, 0, 47)
+    assert delay_schedule.up_pieces(clock, bounds, 0, 47, 4, longest=whole[1]) == [
+        (0, 47, whole, 4)]
+    down = delay_schedule.down_schedule(clock, [400e-12] * 95)
+    assert delay_schedule.down_pieces(clock, [400e-12] * 95, longest=down[1]) == [(94, 0, down)]
+
+
+def test_pieces_shorter_than_one_step_fail():
+    clock = Clock(*LAGS)
+    bounds = delay_schedule.bounds_of(linear(0), linear(94), 1.1)
+    with pytest.raises(delay_schedule.ScheduleError, match="longer than"):
+        delay_schedule.up_pieces(clock, bounds, 0, 47, 4, longest=1e-9)
+    with pytest.raises(delay_schedule.ScheduleError, match="longer than"):
+        delay_schedule.down_pieces(clock, bounds, longest=1e-9)
+
+
+def test_down_pieces_keep_the_clock_phase_of_one_sweep():
+    clock = Clock(*LAGS)
+    bounds = [400e-12] * 95
+    whole, _, _ = delay_schedule.down_schedule(clock, bounds)
+    pieces = delay_schedule.down_pieces(clock, bounds, longest=10e-9)
+    assert [(first, last) for first, last, _ in pieces] == [(94, 63), (63, 31), (31, 0)]
+    steps = step_times(pieces)
+    assert [code for _, code in steps] == list(range(93, -1, -1))
+    phases = [((time - whole_time) / PERIOD) % 1 for (time, _), (whole_time, _)
+              in zip(steps, whole[1:])]
+    assert np.minimum(phases, 1 - np.array(phases)) == pytest.approx(0, abs=1e-6)
+    for _, _, (schedule, t_end, flight) in pieces:
+        gaps = np.diff([time for time, _ in schedule[1:]])
+        assert gaps == pytest.approx(delay_schedule.DOWN_HOLD, abs=1e-16)
+        assert schedule[1][0] >= clock.change(2 * delay_schedule.START_PERIODS)
+        assert t_end <= 10e-9
+    # a run's flight is that of its top code
+    assert [flight for _, _, (_, _, flight) in pieces] == pytest.approx([400e-12 + PERIOD] * 3)
+
+
+def test_down_runs_end_after_their_last_hold_and_flight():
+    clock = Clock(*LAGS)
+    bounds = delay_schedule.bounds_of(linear(0), linear(94), 1.1)
+    whole = delay_schedule.down_schedule(clock, bounds)
+    upper = delay_schedule.down_schedule(clock, bounds, 94, 47)
+    lower = delay_schedule.down_schedule(clock, bounds, 47, 0)
+    flight = bounds[94] + PERIOD
+    assert upper[1] == pytest.approx(upper[0][-1][0] + delay_schedule.DOWN_HOLD + flight,
+                                     abs=1e-16)
+    assert upper[2] == flight and lower[2] == bounds[47] + PERIOD
+
+    # code 0 is held as long as in the whole sweep; the flight after it is the run's own
+    hold = whole[1] - whole[0][-1][0] - flight
+    assert hold == pytest.approx(delay_schedule.hold_periods(bounds[0]) * PERIOD, abs=1e-16)
+    assert lower[1] - lower[0][-1][0] == pytest.approx(hold + bounds[47] + PERIOD, abs=1e-16)
+
+
+def test_up_pieces_give_every_code_a_certain_edge():
+    clock = Clock(*LAGS)
+    bounds = delay_schedule.bounds_of(linear(0), linear(94), 1.1)
+    pieces = delay_schedule.up_pieces(clock, bounds, 0, 12, 4, longest=4e-9)
+    assert len(pieces) > 1
+    delays = {}
+    for _, _, (schedule, t_end, flight), _ in reversed(pieces):
+        delays |= table_of(schedule, t_end, flight)
+    for code in range(13):
+        assert delays[(code, "ckd", 1)] == pytest.approx(linear(code), abs=0.1e-12)
+        assert delays[(code, "ckdb", -1)] == pytest.approx(linear(code), abs=0.1e-12)
+
+
+# the divider's first count
+
+def divider_run(delay, counted, release=0.6e-9, lag=30e-12, t_end=1.6e-9):
+    """ck from CLOCK_START, ckd delay behind it, and ck3 changing lag after every rising ckd
+    edge from that of ck edge counted on."""
+    clock = Clock(*LAGS)
+    t = np.arange(0, t_end, STEP)
+    rises = [clock.edge(2 * k) for k in range(8)]
+    falls = [clock.edge(2 * k + 1) for k in range(8)]
+    ckd_rises = [time + delay for time in rises]
+    toggles = [time + lag for time in ckd_rises[counted // 2:]]
+    ck3 = square(t, toggles[0::2], toggles[1::2])
+    return clock, {"time": t, "v(ck)": square(t, rises, falls), "v(ck3)": ck3,
+                   "v(ckd)": square(t, ckd_rises, [time + delay for time in falls])}
+
+
+@pytest.mark.parametrize("delay, counted", [(110e-12, 4), (216e-12, 2), (300e-12, 6)])
+def test_first_count_known_answer(delay, counted):
+    clock, wave = divider_run(delay, counted)
+    assert delay_schedule.first_count(wave, clock, delay + 10e-12, 0.6e-9, VDD) == counted
+
+
+def test_release_puts_the_first_count_between_edges():
+    clock = Clock(*LAGS)
+    release = delay_schedule.release_time(clock, 4, 110e-12)
+    assert release == pytest.approx(clock.edge(4) + 110e-12 - PERIOD / 2
+                                    - delay_schedule.RESET_LEAD, abs=1e-16)
+    assert clock.edge(2) + 110e-12 < release + delay_schedule.RESET_LEAD < clock.edge(4) + 110e-12
+
+
+def test_first_count_of_a_falling_edge_fails():
+    clock, wave = divider_run(110e-12, 4)
+    # a delay estimate half a period off pairs the change with a falling ck edge
+    with pytest.raises(delay_schedule.ScheduleError, match="not a rising one"):
+        delay_schedule.first_count(wave, clock, 110e-12 + PERIOD / 2, 0.6e-9, VDD)
+
+
+def test_divider_that_never_counts_fails():
+    clock, wave = divider_run(110e-12, 4)
+    with pytest.raises(delay_schedule.ScheduleError, match="never counts"):
+        delay_schedule.first_count(wave, clock, 110e-12, 1.5e-9, VDD)
+    del wave["v(ck3)"]
+    with pytest.raises(delay_schedule.ScheduleError, match="lacks v"):
+        delay_schedule.first_count(wave, clock, 110e-12, 0.6e-9, VDD)
+
+
+# rails and merged pins
+
+def test_rails_of_a_run_up_from_the_middle():
+    labels, rails = delay_schedule.pin_rails([(0.0, 26), (1e-9, 27), (2e-9, 28)])
+    assert rails == {"pin_high": list(range(1, 27)), "drive27": [27], "drive28": [28],
+                     "pin_low": list(range(29, 95))}
+    assert labels["u26"] == "pin_high" and labels["u27"] == "drive27"
+    assert labels["u29"] == "pin_low" and len(labels) == 94
+
+
+def test_rails_of_a_run_down_hold_the_moving_units_apart():
+    _, rails = delay_schedule.pin_rails([(0.0, 63), (1e-9, 62), (2e-9, 61)])
+    assert rails["pin_high"] == list(range(1, 62))
+    assert rails["drive62"] == [62] and rails["drive63"] == [63]
+    assert rails["pin_low"] == list(range(64, 95))
+
+
+def test_pins_that_move_together_share_a_rail():
+    _, rails = delay_schedule.pin_rails([(0.0, 0), (1e-9, 47), (2e-9, 94)])
+    assert rails == {"drive1": list(range(1, 48)), "drive48": list(range(48, 95))}
+    _, rails = delay_schedule.pin_rails([(0.0, 0), (1e-9, 24), (2e-9, 47), (3e-9, 71),
+                                         (4e-9, 94)])
+    assert [units[0] for units in rails.values()] == [1, 25, 48, 72]
+
+
+@pytest.mark.parametrize("schedule", [[], [(0.0, 95)], [(0.0, 3), (1e-9, -1)]])
+def test_rails_of_a_garbled_schedule_fail(schedule):
+    with pytest.raises(delay_schedule.ScheduleError):
+        delay_schedule.pin_rails(schedule)
+
+
+def merged_for(schedule):
+    labels, rails = delay_schedule.pin_rails(schedule)
+    return merged_line(LINE, labels, list(rails), 1e3, "merged")
+
+
+def test_merged_pins_count_every_unit():
+    counts = delay_schedule.merged_pins(merged_for([(0.0, 26), (1e-9, 47)]), "merged")
+    assert sum(counts.values()) == 94
+    # units 1 and 25 sit on stage 1 and stay high, 26 on stage 2 with 2, 27 moves alone
+    assert counts["u1"] == 2 and counts["u2"] == 2 and counts["u3"] == 1
+    assert counts["u27"] == 1 and counts["u47"] == 1
+    # units 48, 72 on stage 24, and 49, 73 on stage 1, stay low
+    assert counts["u48"] == 2 and counts["u49"] == 2 and counts["u71"] == 1
+    assert len(counts) == 24 + 21 + 24
+
+
+def test_merged_pins_of_the_drift_groups():
+    counts = delay_schedule.merged_pins(merged_for([(0.0, 0), (1e-9, 47), (2e-9, 94)]),
+                                        "merged")
+    assert len(counts) == 48
+    assert counts["u24"] == 1 and counts["u48"] == 2 and counts["u71"] == 1
+
+
+def test_merged_pins_of_a_missing_or_garbled_line_fail():
+    text = merged_for([(0.0, 26), (1e-9, 47)])
+    with pytest.raises(delay_schedule.ScheduleError, match="no subcircuit"):
+        delay_schedule.merged_pins(text, "other")
+    dropped = "\n".join(line for line in text.splitlines() if not line.startswith("xu27 "))
+    with pytest.raises(delay_schedule.ScheduleError, match="93 units"):
+        delay_schedule.merged_pins(dropped, "merged")
+    doubled = text.replace("xu27 a3 b3 u27", "xu27 a3 b3 u3")
+    with pytest.raises(delay_schedule.ScheduleError, match="pin of its own"):
+        delay_schedule.merged_pins(doubled, "merged")
+
+
+def test_code_vector_weights_each_pin_by_its_count():
+    counts = {f"u{unit}": 1 + unit % 2 for unit in range(1, 21)}
+    lines = delay_schedule.code_vector(counts, 0.7)
+    assert len(lines) == 3
+    assert lines[0].startswith("let usum0 = 2*v(xdut.u1)+1*v(xdut.u2)+")
+    assert lines[0].count("v(") == 16 and lines[1] == (
+        "let usum16 = 2*v(xdut.u17)+1*v(xdut.u18)+2*v(xdut.u19)+1*v(xdut.u20)")
+    assert lines[2] == "let code = (usum0+usum16)/0.700000"

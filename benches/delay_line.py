@@ -57,8 +57,10 @@ def clock_lines(plan, vdd):
 
 def job(env, netlist, name, plan):
     vdd = float(env["vdd"])
-    line, pins = delay_static.merged_pins(netlist, plan.schedule, vdd, plan.t_end)
-    body = ([delay_bench.supply()] + clock_lines(plan, vdd) + line
+    rails = delay_bench.pin_rails(plan.schedule, "p", held_first=True)
+    sources, nodes = delay_bench.rail_sources(plan.schedule, rails, vdd, plan.t_end)
+    line, pins = delay_bench.merged_dut(netlist, plan.schedule, rails, nodes)
+    body = ([delay_bench.supply()] + clock_lines(plan, vdd) + sources + line
             + delay_bench.loads(RELEASE))
     text = delay_bench.deck(env, f"delay line at {env['corner']}, {name}", body, plan.t_end,
                             [([], f"{name}.dat", delay_bench.VECTORS, vdd)], pins)

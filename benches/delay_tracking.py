@@ -11,12 +11,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from golane import delay_bench, delay_drift, delay_steps  # noqa: E402
-from golane.delay_bench import EDGE, LAST, PERIOD, RUN_END, SOLVER, MAX_STEP  # noqa: E402
+from golane.delay_bench import EDGE, LAST, PERIOD  # noqa: E402
 from golane.delay_schedule import (CLOCK_START, DRIFT_CODES, DRIFT_SETTLE,  # noqa: E402
                                    START_PERIODS, Clock, ScheduleError, bound_schedule,
-                                   bounds_of, code_vector, down_pieces, drift_schedule,
-                                   first_count, merged_pins, pin_rails, release_time, up_pieces)
-from golane.held_line import HeldLineError, merged_line  # noqa: E402
+                                   bounds_of, down_pieces, drift_schedule, first_count,
+                                   release_time, up_pieces)
 
 UI = PERIOD / 2
 
@@ -40,10 +39,9 @@ DRIFT_BOUND = 1.3
 PAD_EDGE = 25e-12
 PAD_SWING = 0.35
 
-# units on one stage whose pins move together are one unit with m, tied through the pin
-# resistance over their count
-MERGED = "delay_line_merged"
-TIE_OHMS = float(delay_bench.PIN_RESISTANCE.lower().replace("k", "e3"))
+# rails of pins that move together are named drive and their first unit, and every run
+# prints the solver's effort
+RAIL_PREFIX = "drive"
 
 
 def fail(message):
@@ -52,33 +50,20 @@ def fail(message):
 
 # stimuli
 
-def merged(env, schedule, nodes):
-    """The line of the netlist with its pins merged by rail under a schedule, and its call
-    with the rails on nodes (rail to node); returns the lines and the merged pins' counts."""
-    labels, rails = pin_rails(schedule)
-    text = merged_line(Path(env["netlist"]).read_text(), labels, list(rails), TIE_OHMS, MERGED,
-                       f"merged for codes {schedule[0][1]} to {schedule[-1][1]}")
-    ports = delay_bench.LINE.split()[1:-1]
-    outer = [port for port in ports if port not in labels] + [nodes[rail] for rail in rails]
-    return [text, " ".join(["xdut"] + outer + [MERGED])], merged_pins(text, MERGED)
+def merged(env, schedule, rails, nodes):
+    try:
+        netlist = Path(env["netlist"]).read_text()
+    except OSError as error:
+        raise delay_bench.RunError(f"{env['netlist']}: {error.strerror}") from None
+    return delay_bench.merged_dut(netlist, schedule, rails, nodes)
 
 
-def sweep_pins(schedule, vdd, t_end):
-    """A source on each rail, as the code register's flops drove every pin before merging."""
-    _, rails = pin_rails(schedule)
-    lines = [f"v{rail} {rail} 0 pwl("
-             f"{delay_bench.points_text(delay_bench.pin_pwl(schedule, vdd, t_end, units[0]))})"
-             for rail, units in rails.items()]
-    return lines, {rail: rail for rail in rails}
-
-
-def group_pins(schedule, vdd, t_end):
+def group_pins(schedule, rails, vdd, t_end):
     """Pins that move together in a schedule share a kit buffer on the line's own supply, so
     that their level follows the supply in the drift runs."""
-    _, rails = pin_rails(schedule)
     lines, nodes = [], {}
     for rail, units in rails.items():
-        if rail == "pin_low":
+        if rail == delay_bench.LOW:
             nodes[rail] = "0"
             continue
         name = f"g{units[-1]}"
@@ -103,32 +88,17 @@ def pad_clock(t_end):
     return f"vpadsrc padsrc 0 pwl({delay_bench.points_text(points)})"
 
 
-def deck(env, title, body, t_end, runs, counts):
-    """Deck text; runs are (setup lines, wrdata file, vectors, supply) in order, each one
-    transient from zero."""
-    control = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
-    for index, (setup, file, vectors, vdd) in enumerate(runs):
-        if index:
-            control.append("destroy all")
-        control += setup + ["run", f"echo {RUN_END}", "rusage tranpoints traniter trantime"]
-        control += code_vector(counts, vdd)
-        control.append(f"wrdata {file} " + " ".join(vectors))
-    return "\n".join(
-        [f"* golane {title}", f".include {env['header']}", f".include {env['netlist']}"]
-        + body + [SOLVER, f".tran 1p {t_end:.9e} 0 {MAX_STEP:.1e} uic"]
-        + control + ["quit", ".endc", ".end", ""])
-
-
 def sweep_job(env, name, schedule, t_end, release=RELEASE, vectors=delay_bench.VECTORS):
     clock = delay_bench.clock_inputs(
         f"vclk clks 0 pulse({{vdd}} 0 {CLOCK_START} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
         f"vclkb clkbs 0 pulse(0 {{vdd}} {CLOCK_START} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})")
     vdd = float(env["vdd"])
-    sources, nodes = sweep_pins(schedule, vdd, t_end)
-    line, counts = merged(env, schedule, nodes)
+    rails = delay_bench.pin_rails(schedule, RAIL_PREFIX)
+    sources, nodes = delay_bench.rail_sources(schedule, rails, vdd, t_end)
+    line, pins = merged(env, schedule, rails, nodes)
     body = [delay_bench.supply()] + clock + sources + line + delay_bench.loads(release)
-    text = deck(env, f"delay line at {env['corner']}, {name}", body, t_end,
-                [([], f"{name}.dat", vectors, vdd)], counts)
+    text = delay_bench.deck(env, f"delay line at {env['corner']}, {name}", body, t_end,
+                            [([], f"{name}.dat", vectors, vdd)], pins)
     delay_bench.write_schedule(env["dir"], name, schedule)
     return name, text, [f"{name}.dat"], t_end
 
@@ -136,8 +106,9 @@ def sweep_job(env, name, schedule, t_end, release=RELEASE, vectors=delay_bench.V
 def drift_jobs(env, schedule, t_end):
     """One run a supply and temperature point, each its own process, so that the points run
     side by side where cores are idle."""
-    buffers, nodes = group_pins(schedule, float(env["vdd"]), t_end)
-    line, counts = merged(env, schedule, nodes)
+    rails = delay_bench.pin_rails(schedule, RAIL_PREFIX)
+    buffers, nodes = group_pins(schedule, rails, float(env["vdd"]), t_end)
+    line, pins = merged(env, schedule, rails, nodes)
     body = [
         f".include {ROOT / 'benches/lib/clock_fanout.sp'}",
         delay_bench.supply(),
@@ -154,8 +125,8 @@ def drift_jobs(env, schedule, t_end):
         name = drift_name(vdd, temp)
         run = ([f"alter @vsupply[pwl] = [ 0 0 {delay_bench.SUPPLY_RAMP} {vdd} ]",
                 f"option temp={temp}"], f"{name}.dat", delay_bench.VECTORS + ["v(pad)"], vdd)
-        text = deck(env, f"clock path drift at {env['corner']}, {vdd} V, {temp} C",
-                    body, t_end, [run], counts)
+        text = delay_bench.deck(env, f"clock path drift at {env['corner']}, {vdd} V, {temp} C",
+                                body, t_end, [run], pins)
         jobs.append((name, text, [f"{name}.dat"], t_end))
     return jobs
 
@@ -239,7 +210,7 @@ def measure(env):
 
     waves = delay_bench.run_jobs(env["dir"], [job("bound"), job("count")], then,
                                  parallel=PARALLEL,
-                                 failures=(delay_steps.StepError, ScheduleError, HeldLineError))
+                                 failures=(delay_steps.StepError, ScheduleError))
     waves["drift"] = [waves.pop(drift_name(vdd, temp))[0] for vdd, temp in DRIFT_POINTS]
     return plans, ups, waves, found["delays"]
 
@@ -249,7 +220,7 @@ def main():
         env = delay_bench.environment()
         before = delay_bench.cpu_seconds()
         plans, ups, waves, (delay0, delay_last) = measure(env)
-    except (delay_bench.RunError, ScheduleError, HeldLineError) as error:
+    except (delay_bench.RunError, ScheduleError) as error:
         fail(str(error))
     vdd = float(env["vdd"])
     folder = Path(env["dir"])

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from golane import spice
 from golane.delay_table import CODES
+from golane.held_line import HeldLineError, merge_units
 
 LAST = CODES - 1
 UNITS = LAST
@@ -13,15 +14,18 @@ PERIOD = 1 / 6e9
 EDGE = 20e-12
 SUPPLY_RAMP = 100e-12
 PIN_OHMS = 1e3
-PIN_RESISTANCE = f"{PIN_OHMS / 1e3:g}k"
 
 SOLVER = ".options method=trap reltol=5e-4 minbreak=0.1p rshunt=1e9 klu"
 MAX_STEP = 2e-12
 RUN_END = "transient ends"
 VECTORS = ["v(ck)", "v(ckd)", "v(ckdb)", "code"]
 
-LINE = ("xdut ck ckb " + " ".join(f"u{unit}" for unit in range(1, UNITS + 1))
-        + " ckd ckdb vdd 0 delay_line")
+# the line with its pins merged, its ports other than the pins with the nodes on them, and
+# the rails of pins that stay high or low through a run
+MERGED = "delay_line_merged"
+PORTS = {"ck": "ck", "ckb": "ckb", "ckd": "ckd", "ckdb": "ckdb", "vdd": "vdd", "vss": "0"}
+HIGH = "pin_high"
+LOW = "pin_low"
 
 
 class RunError(Exception):
@@ -57,27 +61,65 @@ def pin_pwl(schedule, vdd, t_end, unit):
     return level_pwl([(time, vdd * (code >= unit)) for time, code in schedule], t_end)
 
 
-def pins(schedule, vdd, t_end):
-    """Thermometer pins from the code register's flops, each behind its output resistance."""
-    lines = []
+# pins merged by rail
+
+def pin_rails(schedule, prefix, held_first=False):
+    """Rails of the line's pins under a schedule, each with its units in unit order. Pins held
+    high or low all through go to HIGH or LOW, and pins whose levels follow one sequence share
+    a rail named prefix and the first of them. The rails come in the order of their first
+    units, or with HIGH and LOW first."""
+    codes = [code for _, code in schedule]
+    if not codes or any(not 0 <= code <= LAST for code in codes):
+        raise RunError(f"a schedule holds codes {codes}, not codes 0 to {LAST}")
+    names, rails = {}, {}
     for unit in range(1, UNITS + 1):
-        lines += [f"vu{unit} u{unit}_src 0 pwl({points_text(pin_pwl(schedule, vdd, t_end, unit))})",
-                  f"ru{unit} u{unit}_src u{unit} {PIN_RESISTANCE}"]
-    return lines
+        levels = tuple(code >= unit for code in codes)
+        if all(levels):
+            rail = HIGH
+        elif not any(levels):
+            rail = LOW
+        else:
+            rail = names.setdefault(levels, f"{prefix}{unit}")
+        rails.setdefault(rail, []).append(unit)
+    if not held_first:
+        return rails
+    return {rail: rails[rail] for rail in sorted(rails, key=lambda rail: rail not in (HIGH, LOW))}
 
 
-def code_vector(vdd, pins=None):
+def rail_sources(schedule, rails, vdd, t_end):
+    """A source on each rail, standing for the code register's flops that drive its pins,
+    and the node of each rail."""
+    lines = [f"v{rail} {rail} 0 pwl({points_text(pin_pwl(schedule, vdd, t_end, units[0]))})"
+             for rail, units in rails.items()]
+    return lines, {rail: rail for rail in rails}
+
+
+def merged_dut(netlist, schedule, rails, nodes):
+    """Lines of the delay line of netlist with its pins merged on rails (those of pin_rails
+    for schedule), as the instance xdut with each rail on nodes[rail], and the (pin node,
+    count) of every merged unit. Each pin keeps its own output resistance inside the line."""
+    labels = {f"u{unit}": rail for rail, units in rails.items() for unit in units}
+    note = f"merged for codes {schedule[0][1]} to {schedule[-1][1]}"
+    try:
+        merged = merge_units(netlist, labels, list(rails), PIN_OHMS, MERGED, note)
+    except HeldLineError as error:
+        raise RunError(str(error)) from None
+    if merged.ports != list(PORTS) + list(rails):
+        raise RunError(f"{MERGED} has ports {' '.join(merged.ports)}, not "
+                       f"{' '.join(PORTS)} and the rails")
+    call = " ".join(["xdut", *PORTS.values(), *(nodes[rail] for rail in rails), MERGED])
+    return [merged.text, call], [(f"xdut.{group.pin}", group.count) for group in merged.groups]
+
+
+def code_vector(vdd, pins):
     """Control lines that set the pins' count, code = sum of the pins over the supply. pins
-    gives (node, count) of each pin node and the pins that it stands for, by default every
-    pin of the line once."""
-    if pins is None:
-        pins = [(f"u{unit}", 1) for unit in range(1, UNITS + 1)]
+    gives (node, count) of each pin node and the pins that it stands for."""
     if sum(count for _, count in pins) != UNITS:
         raise RunError(f"the pin nodes stand for {sum(count for _, count in pins)} pins, "
                        f"not {UNITS}")
     terms = [f"v({node})" if count == 1 else f"{count}*v({node})" for node, count in pins]
     starts = range(1, len(terms) + 1, 16)
-    sums = [f"let usum{start} = {'+'.join(terms[start - 1:start + 15])}" for start in starts]
+    sums = [f"let usum{start} = " + "+".join(terms[start - 1:start + 15]) for start in starts]
     total = "+".join(f"usum{start}" for start in starts)
     return sums + [f"let code = ({total})/{vdd:.6f}"]
 
@@ -120,14 +162,16 @@ def supply():
     return f"vsupply vdd 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})"
 
 
-def deck(env, title, body, t_end, runs, pins=None):
+def deck(env, title, body, t_end, runs, pins):
     """Deck text; runs are (setup lines, wrdata file, vectors, supply) in order, each one
-    transient from zero. pins are the pin nodes of code_vector."""
+    transient from zero, with the solver's effort printed after each. pins are those of
+    code_vector."""
     control = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
     for index, (setup, file, vectors, vdd) in enumerate(runs):
         if index:
             control.append("destroy all")
-        control += setup + ["run", f"echo {RUN_END}"] + code_vector(vdd, pins)
+        control += setup + ["run", f"echo {RUN_END}", "rusage tranpoints traniter trantime"]
+        control += code_vector(vdd, pins)
         control.append(f"wrdata {file} " + " ".join(vectors))
     return "\n".join(
         [f"* golane {title}", f".include {env['header']}", f".include {env['netlist']}"]

@@ -1,16 +1,12 @@
-"""Pin schedules of the delay_tracking bench, against a running clock, and the rails that
-carry them to a line whose units are merged.
+"""Pin schedules of the delay_tracking bench, against a running clock.
 
 A schedule is a list of (source time, code), the first at time 0 with the starting code.
 Every run stops a quarter period clear of a clock edge, because a source breakpoint at the
 stop time aborted a run.
 """
 
-import re
-
 from golane import delay_steps
-from golane.delay_bench import EDGE, LAST, PERIOD, UNITS
-from golane.held_line import PIN, subcircuits
+from golane.delay_bench import EDGE, LAST, PERIOD
 
 CLOCK_START = 300e-12
 START_PERIODS = 5
@@ -48,10 +44,6 @@ LONGEST = 12e-9
 DRIFT_CODES = (0, 47, LAST)
 # the clock receiver's coupling settles before any code is measured
 DRIFT_SETTLE = 2.0e-9
-
-
-# the name of a unit merged with m = count, as the merged line writes it
-SCALED = re.compile(r"_x(\d+)$")
 
 
 class ScheduleError(ValueError):
@@ -218,53 +210,3 @@ def drift_schedule(clock, bounds):
     periods += hold_periods(bounds[DRIFT_CODES[-1]])
     return schedule, clock.edge(2 * periods) + bounds[LAST] + PERIOD / 4, bounds[LAST] + PERIOD
 
-
-# merged line
-
-def pin_rails(schedule):
-    """Rails of the line's pins under a schedule, as labels (pin to rail) and the units on
-    each rail in unit order. Pins held high or low all through go to pin_high or pin_low, and
-    pins whose levels follow one sequence share a rail named after the first of them."""
-    codes = [code for _, code in schedule]
-    if not codes or any(not 0 <= code <= LAST for code in codes):
-        raise ScheduleError(f"a schedule holds codes {codes}, not codes 0 to {LAST}")
-    names, rails = {}, {}
-    for unit in range(1, UNITS + 1):
-        levels = tuple(code >= unit for code in codes)
-        if all(levels):
-            rail = "pin_high"
-        elif not any(levels):
-            rail = "pin_low"
-        else:
-            rail = names.setdefault(levels, f"drive{unit}")
-        rails.setdefault(rail, []).append(unit)
-    labels = {f"u{unit}": rail for rail, units in rails.items() for unit in units}
-    return labels, rails
-
-
-def merged_pins(text, name):
-    """Pin node and unit count of every merged unit in subcircuit name of text."""
-    cells = subcircuits(text)
-    if name not in cells:
-        raise ScheduleError(f"the merged line has no subcircuit {name}")
-    counts = {}
-    for raw, fields in cells[name][1]:
-        scaled = SCALED.search(fields[-1])
-        if not fields[0].startswith("x") or not scaled:
-            continue
-        pins = [field for field in fields[1:-1] if PIN.match(field)]
-        if len(pins) != 1 or pins[0] in counts:
-            raise ScheduleError(f"not a merged unit with a pin of its own: {raw.strip()}")
-        counts[pins[0]] = int(scaled.group(1))
-    if sum(counts.values()) != UNITS:
-        raise ScheduleError(f"the merged units hold {sum(counts.values())} units, not {UNITS}")
-    return counts
-
-
-def code_vector(counts, vdd):
-    """Control lines that set code, the count of high pins, from the merged pins' counts."""
-    terms = [f"{count}*v(xdut.{pin})" for pin, count in counts.items()]
-    starts = range(0, len(terms), 16)
-    sums = [f"let usum{start} = " + "+".join(terms[start:start + 16]) for start in starts]
-    total = "+".join(f"usum{start}" for start in starts)
-    return sums + [f"let code = ({total})/{vdd:.6f}"]

@@ -4,13 +4,11 @@ Each code gets one or more low pulses of ck, and its delay is the rising ck edge
 the last to the rising ckd edge it launches. No edge may be in the line while a pin moves.
 """
 
-import re
 from dataclasses import dataclass
 
 import numpy as np
 
-from golane import delay_bench, delay_steps
-from golane.held_line import HeldLineError, merged_line, subcircuits
+from golane import delay_steps
 
 # an edge counts as in the line from LEAD before its launch at ck until this long after its
 # mid crossing at the output, where the output stage has nearly finished its swing
@@ -25,17 +23,6 @@ SETTLE = 15e-12
 MARGIN = 5e-12
 
 KEYS = [(signal, direction) for signal in delay_steps.OUTPUTS for direction in (+1, -1)]
-
-# rails of the pins that stay high or low through a sweep
-HIGH = "pin_high"
-LOW = "pin_low"
-
-# the line with its pins merged, and its ports ahead of the rails
-MERGED = "delay_line_merged"
-OUTER = ["ck", "ckb", "ckd", "ckdb", "vdd", "vss"]
-
-PIN = re.compile(r"u\d+$")
-SCALED = re.compile(r"\w+_x(\d+)$")
 
 
 class StaticError(ValueError):
@@ -212,71 +199,3 @@ def cut(codes, count, length):
         high = low
     return [codes[low:high] for low, high in zip(starts, starts[1:] + [len(codes)])]
 
-
-def pin_rails(schedule, units):
-    """Rail of each pin for a sweep through schedule, as labels {"u1": rail, ...} and the
-    rails in order, each with the first unit on it. Pins that stay high share HIGH, pins that
-    stay low share LOW, and pins that move at the same changes share a rail named after the
-    first of them."""
-    labels, rails, by_levels = {}, {}, {}
-    for unit in range(1, units + 1):
-        levels = tuple(code >= unit for _, code in schedule)
-        if all(levels):
-            rail = HIGH
-        elif not any(levels):
-            rail = LOW
-        else:
-            rail = by_levels.setdefault(levels, f"p{unit}")
-        rails.setdefault(rail, unit)
-        labels[f"u{unit}"] = rail
-    order = sorted(rails, key=lambda rail: (rail not in (HIGH, LOW), rail != HIGH, rails[rail]))
-    return labels, [(rail, rails[rail]) for rail in order]
-
-
-def pin_nodes(text, name, instance, units):
-    """(node, count) of each unit of the merged line name in text: the node of its pin inside
-    instance, and the pins that it stands for. Every pin must be counted once."""
-    try:
-        cells = subcircuits(text)
-    except HeldLineError as error:
-        raise StaticError(str(error)) from None
-    if name not in cells:
-        raise StaticError(f"no merged line {name}")
-    nodes = []
-    for _, fields in cells[name][1]:
-        pins = [field for field in fields[1:-1] if PIN.match(field)]
-        if not fields[0].startswith("x") or not pins:
-            continue
-        scaled = SCALED.match(fields[-1])
-        if len(pins) != 1 or not scaled:
-            raise StaticError(f"{name} has a call that is not one merged unit: {' '.join(fields)}")
-        nodes.append((f"{instance}.{pins[0]}", int(scaled.group(1))))
-    total = sum(count for _, count in nodes)
-    if total != units:
-        raise StaticError(f"{name} has {total} units, not {units}")
-    return nodes
-
-
-def merged_pins(netlist, schedule, vdd, t_end):
-    """Deck lines of the delay line of netlist with its pins merged for a sweep through
-    schedule, as the instance xdut, with a source on each rail; and the pin nodes of its code
-    vector. A rail's source stands for the sources of all its pins, and each pin keeps its own
-    output resistance inside the line."""
-    labels, rails = pin_rails(schedule, delay_bench.UNITS)
-    names = [rail for rail, _ in rails]
-    codes = sorted({code for _, code in schedule})
-    try:
-        text = merged_line(netlist, labels, names, delay_bench.PIN_OHMS, MERGED,
-                           f"merged for codes {codes[0]} to {codes[-1]}")
-        ports = subcircuits(text)[MERGED][0]
-    except HeldLineError as error:
-        raise StaticError(str(error)) from None
-    if ports != OUTER + names:
-        raise StaticError(f"{MERGED} has ports {' '.join(ports)}, not {' '.join(OUTER)} "
-                          f"and the rails")
-    sources = []
-    for rail, unit in rails:
-        points = delay_bench.pin_pwl(schedule, vdd, t_end, unit)
-        sources.append(f"v{rail} {rail} 0 pwl({delay_bench.points_text(points)})")
-    call = f"xdut ck ckb ckd ckdb vdd 0 {' '.join(names)} {MERGED}"
-    return sources + [text, call], pin_nodes(text, MERGED, "xdut", delay_bench.UNITS)

@@ -9,6 +9,7 @@ merged node keeps the shunt of a single unit.
 """
 
 import re
+from dataclasses import dataclass
 
 from golane.codes import CodeError, thermometer
 
@@ -26,6 +27,20 @@ INLINE_COMMENT = re.compile(r"\s(\$|;|//)")
 
 class HeldLineError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Group:
+    rail: str
+    pin: str  # the pin that the merged unit keeps
+    count: int
+
+
+@dataclass(frozen=True)
+class MergedLine:
+    text: str
+    ports: list  # the line's ports less its pins, then the rails
+    groups: list  # every merged unit, in the order of the text
 
 
 def statements(text):
@@ -100,9 +115,15 @@ def held_line(netlist, code, name="delay_line_held"):
 
 
 def merged_line(netlist, labels, rails, tie_ohms, name, note="merged"):
-    """Text of the delay line of netlist with every pin tied to the rail that labels gives it,
-    as subcircuit name with the line's ports less its pins, then rails. Units of one stage tied
-    to one rail are merged, and their pin is tied through tie_ohms over their count."""
+    """Text of the line of merge_units."""
+    return merge_units(netlist, labels, rails, tie_ohms, name, note).text
+
+
+def merge_units(netlist, labels, rails, tie_ohms, name, note="merged"):
+    """The delay line of netlist with every pin tied to the rail that labels gives it, as
+    subcircuit name with the line's ports less its pins, then rails. Units of one stage tied
+    to one rail are merged, and their pin is tied through tie_ohms over their count. Returns
+    the text with its ports and merged units."""
     cells = subcircuits(netlist)
     if LINE not in cells:
         raise HeldLineError(f"the netlist has no subcircuit {LINE}")
@@ -150,11 +171,13 @@ def merged_line(netlist, labels, rails, tie_ohms, name, note="merged"):
     outer = [port for port in ports if port not in labels] + list(rails)
     text += [f".subckt {name} {' '.join(outer)}"] + kept
     text.append(f"* units {note}")
+    merged = []
     for (unit, connection, rail), members in groups.items():
         instance, pin = members[0]
         count = len(members)
         text.append(" ".join([instance] + [field or pin for field in connection]
                              + [f"{unit}_x{count}"]))
         text.append(f"rtie_{pin} {pin} {rail} {tie_ohms / count:.12g}")
+        merged.append(Group(rail, pin, count))
     text.append(f".ends {name}")
-    return "\n".join(text) + "\n"
+    return MergedLine("\n".join(text) + "\n", outer, merged)

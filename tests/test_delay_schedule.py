@@ -1,16 +1,13 @@
 import numpy as np
 import pytest
 
-from conftest import ROOT
 from golane import delay_schedule, delay_steps
-from golane.held_line import merged_line
 from golane.delay_schedule import CLOCK_START, Clock
 from golane.delay_steps import StepError
 from waves import square
 
 PERIOD = 1 / 6e9
 VDD = 0.7
-LINE = (ROOT / "circuits" / "delay_line.sp").read_text()
 STEP = 0.5e-12
 EDGE = 20e-12
 LAGS = (9e-12, 12e-12, 11e-12)  # rising ck, falling ck, pins
@@ -295,79 +292,3 @@ def test_divider_that_never_counts_fails():
     del wave["v(ck3)"]
     with pytest.raises(delay_schedule.ScheduleError, match="lacks v"):
         delay_schedule.first_count(wave, clock, 110e-12, 0.6e-9, VDD)
-
-
-# rails and merged pins
-
-def test_rails_of_a_run_up_from_the_middle():
-    labels, rails = delay_schedule.pin_rails([(0.0, 26), (1e-9, 27), (2e-9, 28)])
-    assert rails == {"pin_high": list(range(1, 27)), "drive27": [27], "drive28": [28],
-                     "pin_low": list(range(29, 95))}
-    assert labels["u26"] == "pin_high" and labels["u27"] == "drive27"
-    assert labels["u29"] == "pin_low" and len(labels) == 94
-
-
-def test_rails_of_a_run_down_hold_the_moving_units_apart():
-    _, rails = delay_schedule.pin_rails([(0.0, 63), (1e-9, 62), (2e-9, 61)])
-    assert rails["pin_high"] == list(range(1, 62))
-    assert rails["drive62"] == [62] and rails["drive63"] == [63]
-    assert rails["pin_low"] == list(range(64, 95))
-
-
-def test_pins_that_move_together_share_a_rail():
-    _, rails = delay_schedule.pin_rails([(0.0, 0), (1e-9, 47), (2e-9, 94)])
-    assert rails == {"drive1": list(range(1, 48)), "drive48": list(range(48, 95))}
-    _, rails = delay_schedule.pin_rails([(0.0, 0), (1e-9, 24), (2e-9, 47), (3e-9, 71),
-                                         (4e-9, 94)])
-    assert [units[0] for units in rails.values()] == [1, 25, 48, 72]
-
-
-@pytest.mark.parametrize("schedule", [[], [(0.0, 95)], [(0.0, 3), (1e-9, -1)]])
-def test_rails_of_a_garbled_schedule_fail(schedule):
-    with pytest.raises(delay_schedule.ScheduleError):
-        delay_schedule.pin_rails(schedule)
-
-
-def merged_for(schedule):
-    labels, rails = delay_schedule.pin_rails(schedule)
-    return merged_line(LINE, labels, list(rails), 1e3, "merged")
-
-
-def test_merged_pins_count_every_unit():
-    counts = delay_schedule.merged_pins(merged_for([(0.0, 26), (1e-9, 47)]), "merged")
-    assert sum(counts.values()) == 94
-    # units 1 and 25 sit on stage 1 and stay high, 26 on stage 2 with 2, 27 moves alone
-    assert counts["u1"] == 2 and counts["u2"] == 2 and counts["u3"] == 1
-    assert counts["u27"] == 1 and counts["u47"] == 1
-    # units 48, 72 on stage 24, and 49, 73 on stage 1, stay low
-    assert counts["u48"] == 2 and counts["u49"] == 2 and counts["u71"] == 1
-    assert len(counts) == 24 + 21 + 24
-
-
-def test_merged_pins_of_the_drift_groups():
-    counts = delay_schedule.merged_pins(merged_for([(0.0, 0), (1e-9, 47), (2e-9, 94)]),
-                                        "merged")
-    assert len(counts) == 48
-    assert counts["u24"] == 1 and counts["u48"] == 2 and counts["u71"] == 1
-
-
-def test_merged_pins_of_a_missing_or_garbled_line_fail():
-    text = merged_for([(0.0, 26), (1e-9, 47)])
-    with pytest.raises(delay_schedule.ScheduleError, match="no subcircuit"):
-        delay_schedule.merged_pins(text, "other")
-    dropped = "\n".join(line for line in text.splitlines() if not line.startswith("xu27 "))
-    with pytest.raises(delay_schedule.ScheduleError, match="93 units"):
-        delay_schedule.merged_pins(dropped, "merged")
-    doubled = text.replace("xu27 a3 b3 u27", "xu27 a3 b3 u3")
-    with pytest.raises(delay_schedule.ScheduleError, match="pin of its own"):
-        delay_schedule.merged_pins(doubled, "merged")
-
-
-def test_code_vector_weights_each_pin_by_its_count():
-    counts = {f"u{unit}": 1 + unit % 2 for unit in range(1, 21)}
-    lines = delay_schedule.code_vector(counts, 0.7)
-    assert len(lines) == 3
-    assert lines[0].startswith("let usum0 = 2*v(xdut.u1)+1*v(xdut.u2)+")
-    assert lines[0].count("v(") == 16 and lines[1] == (
-        "let usum16 = 2*v(xdut.u17)+1*v(xdut.u18)+2*v(xdut.u19)+1*v(xdut.u20)")
-    assert lines[2] == "let code = (usum0+usum16)/0.700000"

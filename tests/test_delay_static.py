@@ -3,14 +3,10 @@ import itertools
 import numpy as np
 import pytest
 
-from conftest import ROOT
 from golane import delay_static, delay_steps
-from golane.delay_static import HIGH, LOW, Lags, StaticError
-from golane.held_line import merged_line
+from golane.delay_static import Lags, StaticError
 from waves import square
 
-LINE = (ROOT / "circuits" / "delay_line.sp").read_text()
-UNITS = 94
 PERIOD = 1 / 6e9
 WIDTH = PERIOD / 2
 VDD = 0.7
@@ -384,147 +380,6 @@ def test_cut_of_the_sweep_by_its_plan():
 def test_cut_into_too_many_or_no_ranges_fails(count):
     with pytest.raises(StaticError, match="do not make"):
         delay_static.cut(range(5), count, len)
-
-
-# pins merged by rail
-
-def range_schedule(first, last):
-    return [(1e-9 * index, code) for index, code in enumerate(range(first, last + 1))]
-
-
-def test_rails_of_a_range():
-    labels, rails = delay_static.pin_rails(range_schedule(36, 40), UNITS)
-    assert rails == [(HIGH, 1), (LOW, 41), ("p37", 37), ("p38", 38), ("p39", 39), ("p40", 40)]
-    assert [labels[f"u{unit}"] for unit in (1, 36, 37, 40, 41, 94)] == [
-        HIGH, HIGH, "p37", "p40", LOW, LOW]
-    assert len(labels) == UNITS
-
-
-def test_rails_of_the_first_and_last_ranges():
-    _, rails = delay_static.pin_rails(range_schedule(0, 3), UNITS)
-    assert [rail for rail, _ in rails] == [LOW, "p1", "p2", "p3"]
-    _, rails = delay_static.pin_rails(range_schedule(90, 94), UNITS)
-    assert [rail for rail, _ in rails] == [HIGH, "p91", "p92", "p93", "p94"]
-
-
-def test_pins_that_move_together_share_a_rail():
-    labels, rails = delay_static.pin_rails([(0.0, 0), (1e-9, 94)], UNITS)
-    assert rails == [("p1", 1)]
-    assert set(labels.values()) == {"p1"}
-
-    # a step up by three and back down by one
-    labels, rails = delay_static.pin_rails([(0.0, 10), (1e-9, 13), (2e-9, 12)], UNITS)
-    assert rails == [(HIGH, 1), (LOW, 14), ("p11", 11), ("p13", 13)]
-    assert [labels[f"u{unit}"] for unit in (10, 11, 12, 13, 14)] == [HIGH, "p11", "p11", "p13",
-                                                                     LOW]
-
-
-def merged(schedule, text=LINE):
-    labels, rails = delay_static.pin_rails(schedule, UNITS)
-    return merged_line(text, labels, [rail for rail, _ in rails], 1000.0, "line_part")
-
-
-def pins_high(schedule, code):
-    """Pins high at a code of schedule, counted from the merged line's pin nodes."""
-    labels, _ = delay_static.pin_rails(schedule, UNITS)
-    high = {f"u{unit}" for unit in range(1, code + 1)}
-    count = 0
-    for node, weight in delay_static.pin_nodes(merged(schedule), "line_part", "xdut", UNITS):
-        pin = node.removeprefix("xdut.")
-        # every pin of a node's group sits on its rail, at the level of the node's own pin
-        group = [other for other, rail in labels.items() if rail == labels[pin]]
-        assert all((other in high) == (pin in high) for other in group)
-        count += weight * (pin in high)
-    return count
-
-
-@pytest.mark.parametrize("first, last", [(0, 18), (36, 52), (82, 94), (0, 94)])
-def test_pin_nodes_count_the_code(first, last):
-    schedule = range_schedule(first, last)
-    for code in (first, (first + last) // 2, last):
-        assert pins_high(schedule, code) == code
-
-
-def test_pin_nodes_of_a_range():
-    nodes = dict(delay_static.pin_nodes(merged(range_schedule(36, 52)), "line_part", "xdut",
-                                        UNITS))
-    # stage 13 holds unit 13 high, 37 alone, 61 and 85 low
-    assert nodes["xdut.u13"] == 1
-    assert nodes["xdut.u37"] == 1
-    assert nodes["xdut.u61"] == 2
-    assert "xdut.u85" not in nodes
-    # stage 1 holds units 1 and 25 high, 49 alone and 73 low
-    assert (nodes["xdut.u1"], nodes["xdut.u49"], nodes["xdut.u73"]) == (2, 1, 1)
-    assert sum(nodes.values()) == UNITS
-
-
-def test_pin_nodes_of_the_pre_run():
-    nodes = delay_static.pin_nodes(merged([(0.0, 0), (1e-9, 94)]), "line_part", "xdut", UNITS)
-    assert len(nodes) == 24
-    assert dict(nodes)["xdut.u1"] == 4
-    assert dict(nodes)["xdut.u24"] == 3
-
-
-@pytest.mark.parametrize("old, new, message", [
-    (".subckt line_part ", ".subckt line_other ", "no merged line"),
-    ("xu37 a13 b13 u37 vss delay_unit_x1\n", "", "93 units"),
-    ("xu37 a13 b13 u37 vss delay_unit_x1", "xu37 a13 b13 u37 vss delay_unit", "not one merged"),
-    ("xu37 a13 b13 u37 vss delay_unit_x1", "xu37 a13 u37 u37 vss delay_unit_x1",
-     "not one merged"),
-    (".ends line_part", "", "no .ends"),
-])
-def test_garbled_merged_line_fails(old, new, message):
-    text = merged(range_schedule(36, 52))
-    assert old in text
-    with pytest.raises(StaticError, match=message):
-        delay_static.pin_nodes(text.replace(old, new, 1), "line_part", "xdut", UNITS)
-
-
-def test_merged_pins_deck_lines():
-    schedule = range_schedule(36, 38)
-    lines, nodes = delay_static.merged_pins(LINE, schedule, VDD, 5e-9)
-    sources = {line.split()[0]: line for line in lines if line.startswith("v")}
-    assert sorted(sources) == ["vp37", "vp38", "vpin_high", "vpin_low"]
-    assert sources["vpin_high"] == ("vpin_high pin_high 0 "
-                                    "pwl(0.000000e+00 0.7000 6.000000e-09 0.7000)")
-    assert sources["vpin_low"] == "vpin_low pin_low 0 pwl(0.000000e+00 0.0000 6.000000e-09 0.0000)"
-    # unit 38 rises at the second change
-    assert sources["vp38"].startswith("vp38 p38 0 pwl(0.000000e+00 0.0000 2.000000e-09 0.0000 "
-                                      "2.020000e-09 0.7000")
-    assert lines[-1] == ("xdut ck ckb ckd ckdb vdd 0 pin_high pin_low p37 p38 "
-                         + delay_static.MERGED)
-    assert "rtie_u37 u37 p37 1000" in lines[-2]
-    assert "rtie_u61 u61 pin_low 500" in lines[-2]
-    assert sum(count for _, count in nodes) == UNITS
-
-
-def test_merged_pins_of_a_line_with_another_unit():
-    # unit 40 of its own subcircuit, as in a line with one unit switched by p devices
-    text = LINE.replace(".subckt delay_stage", """.subckt delay_unit_p a b u vdd vss
-Nsa a u ca vdd pmos_slvt nfin=3
-Nca vss ca vss vss nmos_slvt nfin=10
-Nsb b u cb vdd pmos_slvt nfin=3
-Ncb vss cb vss vss nmos_slvt nfin=10
-.ends delay_unit_p
-
-.subckt delay_stage""", 1).replace("xu40 a16 b16 u40 vss delay_unit",
-                                   "xu40 a16 b16 u40 vdd vss delay_unit_p", 1)
-    for schedule in ([(0.0, 0), (1e-9, 94)], range_schedule(20, 30)):
-        lines, nodes = delay_static.merged_pins(text, schedule, VDD, 5e-9)
-        assert dict(nodes)["xdut.u40"] == 1
-        assert "xu40 a16 b16 u40 vdd vss delay_unit_p_x1" in lines[-2]
-        assert sum(count for _, count in nodes) == UNITS
-
-
-@pytest.mark.parametrize("old, new, message", [
-    (".subckt delay_line ", ".subckt delay_lines ", "no subcircuit delay_line"),
-    ("+ ckd ckdb vdd vss", "+ ckdb ckd vdd vss", "has ports"),
-    ("xu7 a7 b7 u7 vss delay_unit\n", "", "pins with no unit"),
-])
-def test_merged_pins_of_a_bad_line_fails(old, new, message):
-    assert old in LINE
-    with pytest.raises(StaticError, match=message):
-        delay_static.merged_pins(LINE.replace(old, new, 1), range_schedule(36, 40), VDD, 5e-9)
 
 
 def test_lead_in_runs_codes_before_the_range():

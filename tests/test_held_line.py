@@ -3,7 +3,8 @@ import re
 import pytest
 
 from conftest import ROOT
-from golane.held_line import HeldLineError, held_line, merged_line, statements, subcircuits
+from golane.held_line import (Group, HeldLineError, held_line, merge_units, merged_line,
+                               statements, subcircuits)
 
 LINE = (ROOT / "circuits" / "delay_line.sp").read_text()
 STAGES = 24
@@ -169,6 +170,31 @@ def test_merged_line_groups_by_rail():
     assert "u25" not in ties and "xu25" not in [fields[0] for _, fields in body]
     calls = [fields for _, fields in body if fields[0].startswith("xu")]
     assert sum(int(fields[-1].split("_x")[1]) for fields in calls) == UNITS
+
+
+def test_merge_units_gives_the_groups_of_its_text():
+    labels = {f"u{unit}": "high" if unit <= 36 else "low" if unit > 40 else f"p{unit}"
+              for unit in range(1, UNITS + 1)}
+    rails = ["high", "low"] + [f"p{unit}" for unit in range(37, 41)]
+    merged = merge_units(LINE, labels, rails, 1000.0, "line_part", "for a range")
+    assert merged.text == merged_line(LINE, labels, rails, 1000.0, "line_part", "for a range")
+    ports, body = subcircuits(merged.text)["line_part"]
+    assert merged.ports == ports == ["ck", "ckb", "ckd", "ckdb", "vdd", "vss"] + rails
+
+    # one group for each merged call of the text, in its order, with its tie's rail
+    calls = [fields for _, fields in body if fields[0].startswith("xu")]
+    ties = {fields[1]: fields[2] for _, fields in body if fields[0].startswith("rtie_")}
+    assert len(merged.groups) == len(calls)
+    for group, fields in zip(merged.groups, calls):
+        assert group.pin in fields and fields[-1].endswith(f"_x{group.count}")
+        assert ties[group.pin] == group.rail
+    assert sum(group.count for group in merged.groups) == UNITS
+
+    # stage 13: unit 13 high, 37 alone, 61 and 85 low
+    assert Group("high", "u13", 1) in merged.groups
+    assert Group("p37", "u37", 1) in merged.groups
+    assert Group("low", "u61", 2) in merged.groups
+    assert Group("high", "u1", 2) in merged.groups
 
 
 @pytest.mark.parametrize("labels, rails, message", [

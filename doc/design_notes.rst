@@ -88,7 +88,11 @@ Kit cells' wire resistance
    from ``scripts/kit_cells.py``, which shorts the resistors and keeps every capacitor on the
    merged nodes. Against the kit's own netlists the crossings of ``ckd``, ``ck1g5`` and the RX
    pad moved by at most 0.79 ps on that run, while the transistor netlists without the
-   capacitors moved them by up to 10 ps.
+   capacitors moved them by up to 10 ps. Once the resistors are shorted, the fingers of a wide
+   cell are identical devices on the same nodes (INVx8 has sixteen), and the script writes each
+   such set as one device line with m. That is exact: the static delay_line bench's table at tt
+   moved by at most 0.0019 ps, and delay_tracking's codes 48 to 63 by 0.0000 ps, while its
+   run took 156 against 171 CPU s beside the old one (2026-12-21, schematic).
 
 Run cost
    The lane runs two ngspice processes a corner, each with its own settle of about 7 ns and
@@ -112,6 +116,14 @@ Held delay line
    sign-off run of commit e4428ed (0 errors in 256 bits, 206.28 mV, 0.8281 UI, 0.3267 pJ/bit,
    decisions -2.53 and -2.16 ps) at 9.75 CPU s a compared bit against 10.60 (2026-12-21, on a
    loaded machine).
+
+Lane compare window
+   The lane compared words at the RX flops from 1.5 ns after the neighbours' 5 ns of settle,
+   and its first compared bit reached the pad 5.8 to 6.1 ns after the neighbours started.
+   The words are now compared one word earlier, from 10 UI after the settle, which cuts
+   0.67 ns from each of the six lane processes; the first compared bit then reaches the pad
+   5.39 ns after the neighbours at tt (5.13 ns at ff, read from the waves of the sign-off run
+   of commit b8c05d9), and the bench prints ``settle_ns`` and fails below 5 ns.
 
 Eye over half the compared bits
    The eye was folded over the 136 bits left after a 130-bit latency search, about half of the
@@ -326,15 +338,15 @@ Delay-line bench cost
    delay_line_cpu_1.rst to delay_line_cpu_4.rst, open item ``delay_line_cpu``).
 
    signoff runs the fault's three reruns of the static bench only after every other bench, on
-   an otherwise idle machine, so the bench now sweeps codes 0 to 35, 36 to 66 and 67 to 94 in
-   three processes side by side, each after a start-up of its own; the cut gives the three
-   about equal simulated time. Its table lies within 0.029 ps of the single process's at every
-   code and corner (largest at the first code of a range at ss), and each corner took about 4
-   minutes of wall time in place of 10 to 14 (2026-12-21, schematic). The unit-40 fault still
-   gives one reversal at tt, ss and ff. Moving each pin as soon as the last edge had passed its
-   stage cut the simulated time by 17 to 22% but moved the table by up to 0.42 ps, because a
-   source's corner while an edge is in flight changes that edge's time steps at the 2 ps
-   largest step, so it was not kept (attempt 4).
+   an otherwise idle machine, so the bench swept codes 0 to 35, 36 to 66 and 67 to 94 in three
+   processes side by side (six ranges since, see Units a run never moves), each after a
+   start-up of its own; the cut gives the three about equal simulated time. Its table lies within
+   0.029 ps of the single process's at every code and corner (largest at the first code of a
+   range at ss), and each corner took about 4 minutes of wall time in place of 10 to 14
+   (2026-12-21, schematic). The unit-40 fault still gives one reversal at tt, ss and ff. Moving
+   each pin as soon as the last edge had passed its stage cut the simulated time by 17 to 22%
+   but moved the table by up to 0.42 ps, because a source's corner while an edge is in flight
+   changes that edge's time steps at the 2 ps largest step, so it was not kept (attempt 4).
 
    Both benches read as the single bench did (schematic, wire = 1, tt / ss / ff). The running
    clock's figures before the split: range 231.5 / 297.9 / 203.3 ps, largest step 2.95 / 3.86 /
@@ -345,6 +357,43 @@ Delay-line bench cost
    and 1,472 edges, drift 59.17 / 67.15 / 51.32 ps at lock codes 66.5 / 62.6 / 68.9, headroom
    29.78 / 80.28 / 17.33 ps (runs of 2026-12-20 and 2026-12-21 on the generated line, which
    the hand-written one matches).
+
+Units a run never moves
+   The delay_line and delay_tracking benches now merge the units that a run never moves, as
+   the held line does (``golane.held_line.merged_line``). In a run over codes a to b, every
+   unit up to a stays on and every unit above b stays off, so each stage keeps one merged unit
+   for each of these and each moving unit alone; the drift runs, whose pins move in two
+   groups, keep two merged units a stage. A group's pin is driven through the pin resistance
+   over its count from a source that stands for the sources of all its pins. The static
+   bench's codes now run in six ranges and delay_tracking's sweeps in runs of at most 12 ns
+   (up 0-26-47 and 47-64-80-94, down 94-47-0, at ss 94-63-31-0), so that CI packs them
+   between the longer runs and the fault reruns end sooner. Run back to back at tt, the
+   static bench took 541 against 647 CPU s and delay_tracking 1,096 against 1,362 CPU s
+   (2026-12-21, schematic, machine shared with other runs). Three effects had to be met:
+
+   * A range's first codes read long at ss (105 C), by up to 0.032 ps at code 53 and fading
+     over about ten codes, because the capacitor nets of units held off start at 0 V and
+     charge through their switches' leakage (``xdut.xu61.ca`` rose from 4 to 56 mV over
+     2.4 ns with the clock held). Every range but the first now runs one code of the range
+     before it and drops it, about 5% more time points.
+   * Tracking runs that start in mid-sweep read codes 0.06 to 0.10 ps off, and range 231.37
+     against 231.46 ps at tt, because rx_divider's cycle of four periods loads ``ckd`` and a
+     run started mid-sweep met its steps in another divider phase. Each run's first step now
+     keeps its clock direction, and its divider reset is released so that every step meets
+     the divider in the phase it has in the whole sweep. Where the divider starts is read
+     from ``ck3`` in the pre-run (code 0) and in a 1.2 ns run at code 47, because at code 47
+     the divider's first count lay near a race: a ``ckd`` edge 8 ps after the reset's middle
+     was not counted at ff, one 37 ps after it was at tt.
+   * A code where two tracking runs meet read 0.086 ps off, because the run that stops there
+     keeps a certain edge one period later than the sweep did. That code takes the next
+     run's last certain edge before its first step.
+
+   Against the sign-off run of commit b8c05d9, the static tables lie within 0.010, 0.029 and
+   0.008 ps at tt, ss and ff (range 231.5697 / 297.7917 / 203.2568 ps, largest step 2.9447 /
+   3.8469 / 2.5608 ps, no reversal), and the unit-40 fault still gives one reversal at tt.
+   The tracking figures lie within 0.01 ps (headroom 29.78 / 80.27 / 17.33 ps, drift 59.18 /
+   67.16 / 51.32 ps, glitches 0 over 1,570, 1,752 and 1,502 edges, every code within 0.035
+   ps) (2026-12-21, schematic).
 
 Sign-off run over 45 minutes
    The sign-off run of a clean clone of commit e4428ed took 52.9 minutes on eight cores

@@ -297,16 +297,21 @@ def start(folder, name, text):
         sys.exit(f"phase_detector: {error}")
 
 
+# point runs kept going whether or not a core is idle. with one, the last corner's three
+# points ran one after another on a busy machine and ended the sign-off's spec stage alone
+KEEP = 2
+
+
 def run_together(folder, decks):
     """Runs decks (name: (text, stop)) as one ngspice process each and returns their waveforms
-    by name. The first starts at once and each other one beside it while a core is idle, one
+    by name. KEEP of them run at once, and one more beside them while a core is idle, one
     start a poll. Every process has ended before any is judged, so that a failure leaves none
     running."""
     pending, processes, codes = list(decks.items()), {}, {}
     try:
         while pending or len(codes) < len(processes):
             running = len(processes) - len(codes)
-            if pending and (not running or spice.idle_cores() > 0):
+            if pending and (running < KEEP or spice.idle_cores() > 0):
                 name, (text, _) = pending.pop(0)
                 processes[name] = start(folder, name, text)
             for name, process in processes.items():

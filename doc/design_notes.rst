@@ -79,6 +79,18 @@ Lane stopped before its stop time
    (``make fidelity``, 2026-12-20, schematic). Gear at 5e-4 with the same 2 ps step was 1.35 ps
    off on ``ckd``.
 
+   Larger steps were tried again on the lane of commit 658fd17, because the lane is the
+   longest run of CI (2026-12-21, schematic). At 3 ps the ff deck stopped with a time step too
+   small at 4.02 ns (node ``vdd_die``). At 2.5 ps all six processes ran to their end with 0
+   errors in 256 bits at tt, ss and ff, on 571 to 580 time points a nanosecond against 673,
+   and ``make fidelity`` read 0.54 ps on ``ckd``, 0.22 ps and 0.13 mV at the RX pad against
+   0.10, 0.08 ps and 0.27 mV at 2 ps, inside the aim of 1 ps and 2 mV. Eye height moved by
+   0.2 mV at tt and the decisions from eye centre by 0.35 ps. The lane now runs at 2.5 ps,
+   which took 10.49 against 11.76 CPU s a bit at tt on the same day. The decks of that tree
+   are the ones that ran, and ngspice repeats a run exactly, so the sign-off's lane runs end;
+   a change to the deck that stops a run goes back to 2 ps. The phase_detector bench stays at
+   2 ps, because its receiver run stopped at 2.5 ps.
+
 Kit cells' wire resistance
    The kit's cell netlists carry the layout's wire resistances, 0.03 to 20 ohm, with
    capacitances down to 0.01 fF, so each flip-flop adds about 400 nodes whose time constants
@@ -425,7 +437,12 @@ Runs beside runs
    (``golane.spice.idle_cores``). The runs are the same decks either way, so no figure depends
    on it; the lane still starts both its processes at once, because it is the longest run.
    That run was stopped after 43 minutes with the lanes still running; the next, of commit
-   5609658, kept 11 processes running and took 49.4 minutes in all.
+   5609658, kept 11 processes running and took 49.4 minutes in all. In the sign-off run of
+   commit 7377feb the last phase_detector corner, which starts only when a static delay_line
+   corner has ended, ran its three points one after another on the busy machine from minute
+   15 and its last point alone from minute 38 to 41, so the spec stage ended there. The
+   bench now keeps two points running whatever the load and starts the third beside them on
+   an idle core.
 
 Static table after a rest
    With one half-period pulse of ``ck`` a code, the static table read 1.6, 11.8 and 0.9 ps

@@ -94,8 +94,8 @@ class Ending:
         return 0
 
 
-@pytest.mark.parametrize("idle, peak_expected", [(8, 3), (0, 1)])
-def test_point_runs_start_beside_each_other_only_on_idle_cores(monkeypatch, idle, peak_expected):
+@pytest.mark.parametrize("idle, peak_expected", [(8, 3), (0, bench.KEEP)])
+def test_point_runs_beyond_keep_start_only_on_idle_cores(monkeypatch, idle, peak_expected):
     running, peak, started = set(), [0], []
 
     def start(folder, name, text):

@@ -285,7 +285,7 @@ Detector path
 -------------
 
 Figures from ``benches/phase_detector.py`` in the sign-off run of ``.ci/run`` on a clean clone
-of commit b8c05d9 on 2026-12-21, schematic, wire = 1: the clock from a 50 ohm source at the pad
+of commit fbb37d6 on 2026-12-21, schematic, wire = 1: the clock from a 50 ohm source at the pad
 through the clock receiver with its fan-out, started from the charge its coupling capacitor
 settles to, the thermometer delay line held at code 47, the samplers' and
 deserializers' input loads on ``ckd`` and ``ckdb``, the receiver copy, ``rx_divider`` and the
@@ -367,8 +367,8 @@ every compared bit, the data-mode energy with the detector path counted and the 
 path divided by 16, the TX die's supply ripple, the detector's sign balance and each sampler's
 decision time from eye centre.
 
-Figures from the lane bench in the sign-off run of ``.ci/run`` on a clean clone of commit b8c05d9
-on 2026-12-21, schematic, trapezoidal integration at reltol 5e-4 with a 2 ps largest step, the
+Figures from the lane bench in the sign-off run of ``.ci/run`` on a clean clone of commit fbb37d6
+on 2026-12-21, schematic, trapezoidal integration at reltol 5e-4 with a 2.5 ps largest step, the
 kit cells as capacitance-only netlists, the hand-written thermometer delay line held at its code
 (units of one stage and pin level merged, design notes, Held delay line) and the
 detector's word logic behind its clock buffer, all three lane runs and the block benches side
@@ -390,13 +390,13 @@ by side on eight cores (so the CPU seconds a bit carry that load):
      - 0 of 256
      - 0 of 256
    * - eye height and width at the sampler input
-     - 206.3 mV, 0.828 UI
-     - 164.0 mV, 0.688 UI
-     - 213.5 mV, 0.844 UI
+     - 205.3 mV, 0.828 UI
+     - 164.0 mV, 0.719 UI
+     - 212.7 mV, 0.859 UI
    * - even and odd decisions from eye centre (ps)
-     - -2.53, -2.16
-     - -4.14, -3.65
-     - -1.05, -0.75
+     - -3.40, -3.07
+     - -3.23, -2.73
+     - +0.08, +0.38
    * - data-mode energy, detector on (pJ/bit)
      - 0.327
      - 0.260
@@ -406,21 +406,24 @@ by side on eight cores (so the CPU seconds a bit carry that load):
      - 0.021
      - 0.037
    * - ripple on the TX die's supply (mV peak to peak)
-     - 4.5
-     - 3.6
-     - 6.0
+     - 4.6
+     - 3.5
+     - 6.3
    * - share of detector signs reading 1
      - 1.00 of 16
      - 0.33 of 15
      - 1.00 of 14
    * - CPU seconds a compared bit, settle included
-     - 10.31
-     - 9.98
-     - 10.86
+     - 10.04
+     - 9.65
+     - 10.40
 
-The decisions moved 1.5 to 3.8 ps earlier than in the sign-off run of commit d30fb49 (+0.79,
--0.40 and +0.42 ps for the even sampler), because the word logic's clock buffer took seven
-clock pins off ``ckd``. In that earlier run, at ss with every wire load doubled (code 44), the
+The words are compared one word earlier than in the sign-off run of commit b8c05d9, from
+5.1 to 5.4 ns after the neighbours start (design notes, Lane compare window), and the step is
+2.5 ps in place of 2 (design notes, Lane stopped before its stop time); against that run the eye
+height moved by -1.0, +0.1 and -0.8 mV and the decisions by -0.9 to +1.1 ps. In the sign-off run
+of commit d30fb49 the decisions lay 1.5 to 3.8 ps later still (+0.79, -0.40 and +0.42 ps for
+the even sampler), before the word logic's clock buffer took seven clock pins off ``ckd``. In that earlier run, at ss with every wire load doubled (code 44), the
 lane made 0 errors in 256 bits with an eye of 138.1 mV and 0.609 UI; wire = 2 runs have left CI
 for the wire-load make target. The codes come from the transistor procedure of
 ``scripts/lane_codes.py`` (``make codes``): a lane run at one code gives each sampler's

@@ -347,7 +347,7 @@ Delay-line bench cost
    the same (456 and 457 edges), and each code's table entry moved by -0.13 to +0.23 ps
    (2026-12-21, schematic). The static bench costs 10 to 12 CPU minutes a corner against its
    budget of 4, because the code delays alone add up to 20.9 ns at tt (doc/attempts/
-   delay_line_cpu_1.rst to delay_line_cpu_4.rst, open item ``delay_line_cpu``).
+   delay_line_cpu_1.rst to delay_line_cpu_5.rst, open item ``delay_line_cpu``).
 
    signoff runs the fault's three reruns of the static bench only after every other bench, on
    an otherwise idle machine, so the bench swept codes 0 to 35, 36 to 66 and 67 to 94 in three
@@ -421,8 +421,19 @@ Sign-off run over 45 minutes
    its four drift points in one process for the last three minutes on an otherwise idle
    machine; those points now run as four processes, and the delay_tracking bench then printed
    every figure of the sign-off run unchanged at tt, ss and ff (2026-12-21). The sign-off run of that tree (commit b8c05d9) took 46.4 minutes, a spec stage of
-   2,373 s and the same 400 s of fault reruns, with every figure unchanged. CI stays over 45
-   minutes (``bench_cpu``), and the static bench over its budget (``delay_line_cpu``).
+   2,373 s and the same 400 s of fault reruns, with every figure unchanged.
+
+   With the units a run never moves merged, the kit cells' fingers as one device and the lane's
+   words compared a word earlier, the sign-off run of commit 7377feb still took 46.5 minutes
+   (2,788 s: spec stage 2,478 s, fault reruns 292 s): the delay benches took 19 to 25% less CPU (static
+   bench 8.5 to 9.7 CPU minutes a corner, delay_tracking 15.8 to 18.1), but the lane took 46.8 to
+   50.0 and the phase_detector bench 21.5 to 23.7 on that day's machine, and the last
+   phase_detector corner ran its points one after another and its last alone (Runs beside
+   runs). With the lane at a 2.5 ps step (Lane stopped before its stop time) and two
+   phase_detector points kept going, the sign-off run of commit fbb37d6 took 41.9 minutes
+   (2,511 s: spec stage 2,205 s, fault reruns 272 s, 2026-12-21), SIGNOFF OPEN with 427 tests
+   passed and the unit-40 fault caught at tt, ss and ff. The static bench stays over its budget
+   (``delay_line_cpu``) and the phase_detector bench over its own (``bench_cpu``).
 
 Runs beside runs
    With the static bench in three processes and the phase_detector bench's points in three,

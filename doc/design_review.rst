@@ -49,7 +49,7 @@ as such and listed in ``signoff/pending``.
        a word, so the gain holds over corners. Training checks each lane's margin at its lock
        code instead of trimming the phase (architecture, Margin check in training).
      - phase_detector bench, row detector_gain (at least 6 mV/ps a word): 10.17, 9.72 and
-       11.96 at tt, ss and ff (sign-off run of commit b8c05d9, schematic). The logic bench with
+       11.96 at tt, ss and ff (sign-off run of commit fbb37d6, schematic). The logic bench with
        a detector offset in the model and the detector's spread over fixed seeds are later work.
    * - R4
      - major
@@ -214,12 +214,16 @@ as such and listed in ``signoff/pending``.
        delay_glitches and delay_headroom). The lane and phase_detector benches hold the delay
        line at its code with the units of one stage and pin level merged (8% less CPU on the
        lane). The static bench's codes, the phase_detector bench's points and delay_tracking's
-       runs are processes of their own, each started beside a running one only on an idle core.
-       The static bench stays over its budget of 4 CPU minutes a corner at 10 to 14 (four
-       recorded attempts, open item ``delay_line_cpu``).
+       runs are processes of their own, each started beside a running one only on an idle core,
+       with two phase_detector points kept going. The delay benches merge the units a run never
+       moves, the kit cells' fingers are one device with m, and the lane runs at a 2.5 ps step
+       with its words compared from 5.1 to 5.4 ns after the neighbours start. The static bench
+       stays over its budget of 4 CPU minutes a corner at 9.6 to 10.4 (five recorded attempts,
+       open item ``delay_line_cpu``), and the phase_detector bench over its 18 at 21.6 to 23.3
+       (``bench_cpu``).
      - CI wall time and each bench's CPU minutes a corner in the README, from the sign-off run
-       of a fresh clone of commit b8c05d9: 46.4 minutes (49.4 for 5609658, 52.9 for e4428ed),
-       not met, open items ``delay_line_cpu`` and ``bench_cpu``.
+       of a fresh clone of commit fbb37d6: 41.9 minutes (46.5 for 7377feb, 46.4 for b8c05d9,
+       49.4 for 5609658, 52.9 for e4428ed).
    * - U3
      - major
      - phase_offset was judged against the centre of a pass range found from 384 single
@@ -232,7 +236,7 @@ as such and listed in ``signoff/pending``.
      - phase_detector bench, rows phase_offset and detector_gain at tt, ss and ff: zero
        uncertainty 0.39, 0.18 and 0.33 ps and eye-centre uncertainty under 0.02 ps; offset
        +3.15, +5.69 and +4.75 ps (met at tt only, pending with six recorded attempts); gain 10.17,
-       9.72 and 11.96 mV/ps a word (sign-off run of commit b8c05d9, each point a run of its own
+       9.72 and 11.96 mV/ps a word (sign-off run of commit fbb37d6, each point a run of its own
        started from the clock receiver's settled charge).
    * - U4
      - minor

@@ -40,7 +40,9 @@ def main():
 
     # the same stimulus and alignment as the bench
     t_compare, t_end = lane.timing()
-    sent, _ = lane.stimuli(vdd, code, t_end, lane.PARTS[0])
+    # the bench writes the held delay line from the run's netlist
+    env = {"netlist": str(folder / "cells.spice")}
+    sent, _ = lane.stimuli(env, vdd, code, t_end, lane.PARTS[0])
     wave = spice.read_wrdata(folder / "lane0.dat")
     part = lane.analyse(lane.Run("lane0", t_end, sent), wave, vdd, t_compare)
 

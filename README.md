@@ -21,9 +21,9 @@ and an estimated 0.15 fF on every local net.
 Every figure is from schematic (transistor) simulation in ngspice unless it says otherwise.
 Only the channel is a bench model; the figures of later work (the real-number model, the logic,
 the flow) are not built yet and are listed in `signoff/pending`. Unless a row says otherwise,
-the figures come from the sign-off run of `.ci/run` on a clean clone of commit b8c05d9 on
+the figures come from the sign-off run of `.ci/run` on a clean clone of commit fbb37d6 on
 2026-12-21 with an empty HOME on eight cores; the lane ran there with trapezoidal integration at
-reltol 5e-4 and a 2 ps largest step, at the codes of `benches/lane_codes.toml`. A transient run
+reltol 5e-4 and a 2.5 ps largest step, at the codes of `benches/lane_codes.toml`. A transient run
 has no device noise, so 0 errors in 256 bits shows an open eye, not a low error rate.
 
 | Figure | Limit | Value | Run |
@@ -32,51 +32,51 @@ has no device noise, so 0 errors in 256 bits shows an open eye, not a low error 
 | channel pulse against the inverse FFT of S21 | at most 3 % | 0.119 % | bench model, `channel` bench at tt, 2026-12-19 |
 | TX driver output resistance, tt / ss / ff | 37.5 to 62.5 ohm | 48.9 / 61.2 / 38.8 ohm | `tx_path` bench, 2026-12-20 |
 | forwarded clock duty cycle at the far end, tt / ss / ff | 49 to 51 % | 50.09 / 49.81 / 50.37 % | `tx_path` bench, 2026-12-20 |
-| delay-line range with the clock held between codes, tt / ss / ff | at least 104 ps at ff | 231.56 / 297.78 / 203.25 ps | `delay_line` bench, sign-off run |
-| delay-line largest step and reversals, tt / ss / ff | at most 6 ps, none | 2.943 / 3.849 / 2.560 ps, none | same runs |
-| edges more than a step off at code steps on a running clock, and runt pulses, tt / ss / ff | 0 | 0 / 0 / 0 over 1,546 / 1,708 / 1,472 edges | `delay_tracking` bench, sign-off run |
-| clock path drift over the supply and temperature box at the lock code, tt / ss / ff | | 59.17 / 67.15 / 51.32 ps | same runs |
-| tracking headroom: running-clock range less one UI and twice the drift, tt / ss / ff | at least 0 | 29.78 / 80.28 / 17.33 ps | same runs |
+| delay-line range with the clock held between codes, tt / ss / ff | at least 104 ps at ff | 231.57 / 297.79 / 203.26 ps | `delay_line` bench, sign-off run |
+| delay-line largest step and reversals, tt / ss / ff | at most 6 ps, none | 2.945 / 3.847 / 2.561 ps, none | same runs |
+| edges more than a step off at code steps on a running clock, and runt pulses, tt / ss / ff | 0 | 0 / 0 / 0 over 1,570 / 1,752 / 1,502 edges | `delay_tracking` bench, sign-off run |
+| clock path drift over the supply and temperature box at the lock code, tt / ss / ff | | 59.18 / 67.16 / 51.32 ps | same runs |
+| tracking headroom: running-clock range less one UI and twice the drift, tt / ss / ff | at least 0 | 29.78 / 80.27 / 17.33 ps | same runs |
 | detector zero crossing from the eye centre at the sampler input, worse sampler, word phases pooled, tt / ss / ff | within 4 ps | +3.15 +- 0.42 / +5.69 +- 0.23 / +4.75 +- 0.36 ps (not met at ss and ff) | `phase_detector` bench, sign-off run |
 | uncertainty of the zero and of the eye centre, tt / ss / ff | below 1 ps | 0.39, 0.003 / 0.18, 0.016 / 0.33, 0.017 ps (zero's jackknife before the pattern scaling 1.02 / 0.39 / 0.70 ps) | same runs |
 | detector gain, tt / ss / ff | at least 6 mV/ps a word | 10.17 +- 0.73 / 9.72 +- 0.64 / 11.96 +- 1.23 | same runs |
 | overlapping UP and DN intervals within a quarter UI of the zero, tt / ss / ff | 0 | 0 / 0 / 0 | same runs |
 | charge crossing from pad to ref at a cal edge, pad on 25 ohm, tt / ss / ff | | 0.0035 / 0.025 / 0.0020 fC | `rx_path` bench, 2026-12-20 |
 | PRBS7 errors through the whole lane at 12 Gb/s, aggressors switching, detector on, tt / ss / ff | 0 | 0 / 0 / 0 in 256 bits each | `lane` bench, codes 65 / 61 / 51, sign-off run |
-| eye height at the sampler input, tt / ss / ff | at least 60 mV at ss | 206.3 / 164.0 / 213.5 mV | same runs |
-| eye width at the sampler input, tt / ss / ff | at least 0.45 UI at ss | 0.828 / 0.688 / 0.844 UI | same runs |
-| sampler decisions from eye centre, even and odd, tt / ss / ff | | -2.5, -2.2 / -4.2, -3.7 / -1.1, -0.8 ps | same runs |
+| eye height at the sampler input, tt / ss / ff | at least 60 mV at ss | 205.3 / 164.0 / 212.7 mV | same runs |
+| eye width at the sampler input, tt / ss / ff | at least 0.45 UI at ss | 0.828 / 0.719 / 0.859 UI | same runs |
+| sampler decisions from eye centre, even and odd, tt / ss / ff | | -3.4, -3.1 / -3.2, -2.7 / +0.1, +0.4 ps | same runs |
 | TX plus RX energy in data mode, detector on, forwarded clock over 16 lanes, tt | at most 0.7 pJ/bit | 0.327 pJ/bit, of it 0.027 detector path | same run at tt |
-| TX die supply ripple, tt / ss / ff | | 4.5 / 3.6 / 6.0 mV | same runs |
-| lane CPU seconds a compared bit, tt, settle included | target 2 | 10.31 in the sign-off run (9.98 at ss, 10.86 at ff); 11.04 in that of 5609658; 4.97 in attempt 3 on the line before the thermometer | `lane` bench |
-| CI wall time, `bash .ci/run` on a clean clone, eight cores | at most 45 minutes | 2,784 s, 46.4 minutes (not met; commit b8c05d9; 2,961 s for 5609658, 3,176 s for e4428ed) | 2026-12-21 |
-| lane solver against gear at 2e-4 with a 1 ps step, first 4 ns at tt | aim 1 ps and 2 mV | 0.10 ps on `ckd`, 0.08 ps and 0.27 mV at the RX pad | `make fidelity`, 2026-12-20 |
+| TX die supply ripple, tt / ss / ff | | 4.6 / 3.5 / 6.3 mV | same runs |
+| lane CPU seconds a compared bit, tt, settle included | target 2 | 10.04 in the sign-off run (9.65 at ss, 10.40 at ff); 10.31 in that of b8c05d9 at a 2 ps step; 4.97 in attempt 3 on the line before the thermometer | `lane` bench |
+| CI wall time, `bash .ci/run` on a clean clone, eight cores | at most 45 minutes | 2,511 s, 41.9 minutes (commit fbb37d6; 2,788 s for 7377feb, 2,784 s for b8c05d9, 2,961 s for 5609658, 3,176 s for e4428ed) | 2026-12-21 |
+| lane solver against gear at 2e-4 with a 1 ps step, first 4 ns at tt | aim 1 ps and 2 mV | 0.54 ps on `ckd`, 0.22 ps and 0.13 mV at the RX pad (at the former 2 ps step 0.10, 0.08 ps and 0.27 mV) | `make fidelity` on commit 658fd17 with the 2.5 ps step, 2026-12-21 |
 
 CPU minutes a corner of each bench in that sign-off run, against the budgets of the
 architecture's run-cost table; every figure is the bench's own `cpu_s` over the ngspice
-processes it started. The lane runs two processes a corner from the start. The static
-delay_line bench runs its codes in three ranges, the phase_detector bench its three points and
-delay_tracking its runs as processes of their own, each started beside a running one only
-while a core is idle, because every deck took more CPU time with more runs than cores
-(design notes, Runs beside runs).
+processes it started. The lane runs two processes a corner from the start and the
+phase_detector bench two of its three points. The static delay_line bench runs its codes in
+six ranges, delay_tracking its sweeps in runs of at most 12 ns, and the phase_detector bench its
+third point, each started beside a running one only while a core is idle, because every deck
+took more CPU time with more runs than cores (design notes, Runs beside runs). The delay
+benches merge the units that a run never moves (design notes, Units a run never moves).
 
 | Bench | Runs in CI | CPU minutes a corner, tt / ss / ff | Budget |
 |---|---|---|---|
-| lane | tt, ss, ff | 44.0 / 42.6 / 46.3 | 46, not met at ff (`bench_cpu`) |
-| delay_line | tt, ss, ff, and the unit-40 fault's three | 11.2 / 12.0 / 11.3 (fault reruns 11.1 / 12.0 / 10.3) | 4, not met (`delay_line_cpu`) |
-| delay_tracking | tt, ss, ff | 21.8 / 22.8 / 20.9 | 21, not met at tt and ss (`bench_cpu`) |
-| phase_detector | tt, ss, ff | 19.8 / 18.2 / 22.1 | 18, not met (`bench_cpu`) |
-| clock_path, channel | tt, ss, ff; tt | not printed by the decks; 2.2 to 2.3 at tt for clock_path in two runs of 2026-12-20 | under 2, not shown |
+| lane | tt, ss, ff | 42.8 / 41.2 / 44.4 | 46 |
+| delay_line | tt, ss, ff, and the unit-40 fault's three | 9.7 / 10.4 / 9.6 (fault reruns 9.2 / 9.9 / 9.0) | 4, not met (`delay_line_cpu`) |
+| delay_tracking | tt, ss, ff | 15.4 / 16.0 / 14.6 | 21 |
+| phase_detector | tt, ss, ff | 23.3 / 21.6 / 22.7 | 18, not met (`bench_cpu`) |
+| clock_path, channel | tt, ss, ff; tt | not printed by the decks; 2.2 to 3.2 and 0.4 minutes of wall time | under 2, not shown |
 
-The spec stage took 2,373 s and the fault's three reruns 400 s more, because signoff runs the
-faults after every bench has finished. The last delay_tracking corner could start only when a
-phase_detector corner had ended, 26 minutes into the run, and it ended last, 13.5 minutes
-later; for the last seven minutes only delay_tracking and the last phase_detector corner ran. The run of 5609658, where delay_tracking still ran
-its four drift points in one process, took 2,961 s, and a run of 9f8b702, which started every
-extra process at once (16 to 21 processes on the eight cores), was stopped after 43 minutes with
-the lanes unfinished.
+The spec stage took 2,205 s and the fault's three reruns 272 s more, because signoff runs the
+faults after every bench has finished. The lanes ended 32 to 34 minutes into the run, the last
+delay_tracking corner at 36 and the last phase_detector point, the end of the spec stage, at 37. The run of 7377feb, with the lane
+at a 2 ps step and the phase_detector bench's points started one at a time on a busy machine,
+took 2,788 s: its last phase_detector corner ran its last point alone for its last three
+minutes.
 
-The run ended SIGNOFF OPEN: 365 tests passed, every failing item is listed in
+The run ended SIGNOFF OPEN: 427 tests passed, every failing item is listed in
 `signoff/pending`, and the planted fault (`tests/faults/unit40_p_switch.patch`) was caught by
 row delay_monotonic on the static delay_line bench at tt, ss and ff (one reversal each).
 

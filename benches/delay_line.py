@@ -70,10 +70,7 @@ def job(env, netlist, name, plan):
 
 def measure(env):
     vdd = float(env["vdd"])
-    try:
-        netlist = Path(env["netlist"]).read_text()
-    except OSError as error:
-        raise delay_bench.RunError(f"{env['netlist']}: {error.strerror}") from None
+    netlist = delay_bench.read_netlist(env)
     plans = {"bound": delay_static.plan([0, LAST], FIRST, WIDTH, delay_static.Lags(0, 0, 0),
                                         PRE_REACH.get, PULSES)}
     ranges = {}

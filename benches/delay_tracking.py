@@ -39,8 +39,7 @@ DRIFT_BOUND = 1.3
 PAD_EDGE = 25e-12
 PAD_SWING = 0.35
 
-# rails of pins that move together are named drive and their first unit, and every run
-# prints the solver's effort
+# rails of pins that move together are named drive and their first unit
 RAIL_PREFIX = "drive"
 
 
@@ -49,14 +48,6 @@ def fail(message):
 
 
 # stimuli
-
-def merged(env, schedule, rails, nodes):
-    try:
-        netlist = Path(env["netlist"]).read_text()
-    except OSError as error:
-        raise delay_bench.RunError(f"{env['netlist']}: {error.strerror}") from None
-    return delay_bench.merged_dut(netlist, schedule, rails, nodes)
-
 
 def group_pins(schedule, rails, vdd, t_end):
     """Pins that move together in a schedule share a kit buffer on the line's own supply, so
@@ -88,14 +79,15 @@ def pad_clock(t_end):
     return f"vpadsrc padsrc 0 pwl({delay_bench.points_text(points)})"
 
 
-def sweep_job(env, name, schedule, t_end, release=RELEASE, vectors=delay_bench.VECTORS):
+def sweep_job(env, netlist, name, schedule, t_end, release=RELEASE,
+              vectors=delay_bench.VECTORS):
     clock = delay_bench.clock_inputs(
         f"vclk clks 0 pulse({{vdd}} 0 {CLOCK_START} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
         f"vclkb clkbs 0 pulse(0 {{vdd}} {CLOCK_START} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})")
     vdd = float(env["vdd"])
     rails = delay_bench.pin_rails(schedule, RAIL_PREFIX)
     sources, nodes = delay_bench.rail_sources(schedule, rails, vdd, t_end)
-    line, pins = merged(env, schedule, rails, nodes)
+    line, pins = delay_bench.merged_dut(netlist, schedule, rails, nodes)
     body = [delay_bench.supply()] + clock + sources + line + delay_bench.loads(release)
     text = delay_bench.deck(env, f"delay line at {env['corner']}, {name}", body, t_end,
                             [([], f"{name}.dat", vectors, vdd)], pins)
@@ -103,12 +95,12 @@ def sweep_job(env, name, schedule, t_end, release=RELEASE, vectors=delay_bench.V
     return name, text, [f"{name}.dat"], t_end
 
 
-def drift_jobs(env, schedule, t_end):
+def drift_jobs(env, netlist, schedule, t_end):
     """One run a supply and temperature point, each its own process, so that the points run
     side by side where cores are idle."""
     rails = delay_bench.pin_rails(schedule, RAIL_PREFIX)
     buffers, nodes = group_pins(schedule, rails, float(env["vdd"]), t_end)
-    line, pins = merged(env, schedule, rails, nodes)
+    line, pins = delay_bench.merged_dut(netlist, schedule, rails, nodes)
     body = [
         f".include {ROOT / 'benches/lib/clock_fanout.sp'}",
         delay_bench.supply(),
@@ -168,6 +160,7 @@ def measure(env):
     the drift points, and returns the plans, the names of the runs of each sweep up in code
     order, and the waveforms."""
     vdd = float(env["vdd"])
+    netlist = delay_bench.read_netlist(env)
     guess = Clock()
     plans = {"bound": bound_schedule(guess),
              "count": ([(0.0, HALF)], guess.edge(2 * START_PERIODS) + PERIOD / 4, PERIOD)}
@@ -176,9 +169,9 @@ def measure(env):
     def job(name):
         schedule, t_end, _ = plans[name]
         if name in ("bound", "count"):
-            return sweep_job(env, name, schedule, t_end,
+            return sweep_job(env, netlist, name, schedule, t_end,
                              vectors=delay_bench.VECTORS + ["v(ck3)"])
-        return sweep_job(env, name, schedule, t_end, releases.get(name, RELEASE))
+        return sweep_job(env, netlist, name, schedule, t_end, releases.get(name, RELEASE))
 
     # every run takes its holds from the pre-run. the runs up take their divider's start from
     # the pre-run, which starts as the sweep from code 0, and from the count run, which starts
@@ -206,7 +199,7 @@ def measure(env):
         plans["drift"] = drift_schedule(clock, bounds_of(delay0, delay_last, DRIFT_BOUND))
         sweeps = [name for name in plans if name.startswith(("up_", "down_"))]
         return ([job(name) for name in sorted(sweeps, key=lambda name: -plans[name][1])]
-                + drift_jobs(env, *plans["drift"][:2]))
+                + drift_jobs(env, netlist, *plans["drift"][:2]))
 
     waves = delay_bench.run_jobs(env["dir"], [job("bound"), job("count")], then,
                                  parallel=PARALLEL,

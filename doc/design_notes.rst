@@ -137,6 +137,12 @@ Lane compare window
    5.39 ns after the neighbours at tt (5.13 ns at ff, read from the waves of the sign-off run
    of commit b8c05d9), and the bench prints ``settle_ns`` and fails below 5 ns.
 
+Eye plot script behind the bench
+   ``scripts/plot_lane_eye.py`` stopped with a missing argument when the eye plots were
+   redrawn from the sign-off run of commit fbb37d6, because the bench's stimuli had since taken
+   the run's netlist to write the held delay line and the script had not run since. It now
+   passes the run folder's ``cells.spice``, and the plots in ``doc/img/`` come from that run.
+
 Eye over half the compared bits
    The eye was folded over the 136 bits left after a 130-bit latency search, about half of the
    compared bits, so it met half of the crosstalk and supply patterns. An independent fold over
@@ -372,7 +378,7 @@ Delay-line bench cost
 
 Units a run never moves
    The delay_line and delay_tracking benches now merge the units that a run never moves, as
-   the held line does (``golane.held_line.merged_line``). In a run over codes a to b, every
+   the held line does (``golane.held_line.merge_units``). In a run over codes a to b, every
    unit up to a stays on and every unit above b stays off, so each stage keeps one merged unit
    for each of these and each moving unit alone; the drift runs, whose pins move in two
    groups, keep two merged units a stage. A group's pin is driven through the pin resistance

@@ -94,6 +94,14 @@ def rail_sources(schedule, rails, vdd, t_end):
     return lines, {rail: rail for rail in rails}
 
 
+def read_netlist(env):
+    """Text of the run's netlist, which holds the delay line."""
+    try:
+        return Path(env["netlist"]).read_text()
+    except OSError as error:
+        raise RunError(f"{env['netlist']}: {error.strerror}") from None
+
+
 def merged_dut(netlist, schedule, rails, nodes):
     """Lines of the delay line of netlist with its pins merged on rails (those of pin_rails
     for schedule), as the instance xdut with each rail on nodes[rail], and the (pin node,

@@ -209,4 +209,3 @@ def drift_schedule(clock, bounds):
         schedule.append((clock.change(2 * periods), code))
     periods += hold_periods(bounds[DRIFT_CODES[-1]])
     return schedule, clock.edge(2 * periods) + bounds[LAST] + PERIOD / 4, bounds[LAST] + PERIOD
-

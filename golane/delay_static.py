@@ -198,4 +198,3 @@ def cut(codes, count, length):
         starts.insert(0, low)
         high = low
     return [codes[low:high] for low, high in zip(starts, starts[1:] + [len(codes)])]
-

@@ -111,12 +111,7 @@ def held_line(netlist, code, name="delay_line_held"):
     except (CodeError, TypeError):
         raise HeldLineError(f"delay code {code!r} is not a code of the line") from None
     labels = {pin: RAILS[0] if high else RAILS[1] for pin, high in levels.items()}
-    return merged_line(netlist, labels, RAILS, TIE_OHMS, name, f"held at code {code}")
-
-
-def merged_line(netlist, labels, rails, tie_ohms, name, note="merged"):
-    """Text of the line of merge_units."""
-    return merge_units(netlist, labels, rails, tie_ohms, name, note).text
+    return merge_units(netlist, labels, RAILS, TIE_OHMS, name, f"held at code {code}").text
 
 
 def merge_units(netlist, labels, rails, tie_ohms, name, note="merged"):

@@ -136,21 +136,21 @@ def capacitance_only(library, name):
         key = find(node)
         return names.get(key, re.sub(r"[^A-Za-z0-9_]", "_", key.lower()))
 
-    # identical devices on the same nodes, each set under the name of its first
+    # identical devices on the same nodes, each set written once under the name of its first
     fingers = {}
     for kind, label, nodes, values in elements:
         if kind == "m":
-            fingers.setdefault((tuple(spelled(n) for n in nodes), tuple(values)), []).append(label)
+            fingers.setdefault((*(spelled(n) for n in nodes), *values), []).append(label)
 
     lines = [f".subckt {cell.name} {' '.join(ports)}"]
     capacitors = 0
     for kind, label, nodes, values in elements:
         if kind == "m":
-            same = fingers[(tuple(spelled(n) for n in nodes), tuple(values))]
-            if same[0] != label:
-                continue
-            count = [f"m={len(same)}"] if len(same) > 1 else []
-            lines.append(" ".join(["N" + label] + [spelled(n) for n in nodes] + values + count))
+            device = (*(spelled(n) for n in nodes), *values)
+            same = fingers[device]
+            if same[0] == label:
+                count = [f"m={len(same)}"] if len(same) > 1 else []
+                lines.append(" ".join(["N" + label, *device, *count]))
         elif kind == "c":
             first, second = spelled(nodes[0]), spelled(nodes[1])
             if first.upper() == second.upper():

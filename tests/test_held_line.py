@@ -3,7 +3,7 @@ import re
 import pytest
 
 from conftest import ROOT
-from golane.held_line import (Group, HeldLineError, held_line, merge_units, merged_line,
+from golane.held_line import (Group, HeldLineError, held_line, merge_units,
                                statements, subcircuits)
 
 LINE = (ROOT / "circuits" / "delay_line.sp").read_text()
@@ -151,12 +151,12 @@ def test_parameters_refused():
         held_line(edited("+ ckd ckdb vdd vss", "+ ckd ckdb vdd vss params: k=1"), 47)
 
 
-def test_merged_line_groups_by_rail():
+def test_merge_units_groups_by_rail():
     # a sweep over codes 36 to 40: units below held high, units above held low, the rest alone
     labels = {f"u{unit}": "high" if unit <= 36 else "low" if unit > 40 else f"p{unit}"
               for unit in range(1, UNITS + 1)}
     rails = ["high", "low"] + [f"p{unit}" for unit in range(37, 41)]
-    text = merged_line(LINE, labels, rails, 1000.0, "line_part")
+    text = merge_units(LINE, labels, rails, 1000.0, "line_part").text
     ports, body = subcircuits(text)["line_part"]
     assert ports[-6:] == rails
     ties = {fields[1]: (fields[2], float(fields[3])) for _, fields in body
@@ -177,7 +177,6 @@ def test_merge_units_gives_the_groups_of_its_text():
               for unit in range(1, UNITS + 1)}
     rails = ["high", "low"] + [f"p{unit}" for unit in range(37, 41)]
     merged = merge_units(LINE, labels, rails, 1000.0, "line_part", "for a range")
-    assert merged.text == merged_line(LINE, labels, rails, 1000.0, "line_part", "for a range")
     ports, body = subcircuits(merged.text)["line_part"]
     assert merged.ports == ports == ["ck", "ckb", "ckd", "ckdb", "vdd", "vss"] + rails
 
@@ -202,6 +201,6 @@ def test_merge_units_gives_the_groups_of_its_text():
     ({f"u{unit}": "a1" for unit in range(1, UNITS + 1)}, ["a1"], "already uses"),
     ({f"u{unit}": "high" for unit in range(1, UNITS)}, ["high"], "not u1 to u93"),
 ])
-def test_merged_line_bad_rails_fail(labels, rails, message):
+def test_merge_units_bad_rails_fail(labels, rails, message):
     with pytest.raises(HeldLineError, match=message):
-        merged_line(LINE, labels, rails, 100.0, "line_part")
+        merge_units(LINE, labels, rails, 100.0, "line_part")

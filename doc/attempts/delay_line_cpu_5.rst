@@ -7,7 +7,7 @@ code 0 to 94 with the clock held between codes (architecture, Benches and run co
 Change: in a range of codes a to b, every unit up to a stays on and every unit above b stays
 off, so each stage keeps one merged unit for each of these, with m on its lines and its pin
 tied through the pin resistance over its count, and each moving unit alone
-(``golane.held_line.merged_line``). The pre-run at codes 0 and 94 merges each stage's units into
+(``golane.held_line.merge_units``). The pre-run at codes 0 and 94 merges each stage's units into
 one. The codes run in six ranges cut from the pre-run's timing for equal simulated time, each
 range but the first with one warm-up code of the range before it. The kit cells' fingers
 became one device line with m at the same time (exact).

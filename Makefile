@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 WIRE ?= 1
 
-.PHONY: all kit lane fidelity check test pending signoff deps plots codes clean
+.PHONY: all kit lane fidelity logic reset lint check test pending signoff deps plots codes clean
 
 all: check
 
@@ -27,6 +27,16 @@ lane: deps kit
 
 fidelity: deps kit
 	$(SIGNOFF) sim signoff/slice.toml lane_fidelity --corner tt --at wire=1
+
+logic: deps kit
+	$(SIGNOFF) sim signoff/slice.toml logic --corner tt
+
+reset: deps
+	$(SIGNOFF) sim signoff/slice.toml reset --corner tt
+
+lint:
+	verilator --lint-only -Wall --top-module tx_die rtl/golane_pkg.sv $(filter-out rtl/golane_pkg.sv,$(wildcard rtl/*.sv))
+	verilator --lint-only -Wall --top-module rx_die rtl/golane_pkg.sv $(filter-out rtl/golane_pkg.sv,$(wildcard rtl/*.sv))
 
 check: test pending signoff
 

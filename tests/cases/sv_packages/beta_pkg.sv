@@ -1,0 +1,4 @@
+package beta_pkg;
+  import zeta_pkg::*;
+  localparam int DOUBLE = 2 * WIDTH;
+endpackage

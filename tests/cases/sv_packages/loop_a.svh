@@ -1,0 +1,3 @@
+package loop_a;
+  localparam int A = loop_b::B;
+endpackage

@@ -1,0 +1,3 @@
+package loop_b;
+  localparam int B = loop_a::A;
+endpackage

@@ -1,0 +1,3 @@
+package zeta_pkg;
+  localparam int WIDTH = 4;
+endpackage

@@ -1,0 +1,67 @@
+from pathlib import Path
+
+import pytest
+
+from golane import logic_report
+from golane.logic_report import ReportError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def output(name):
+    return (CASES / name).read_text()
+
+
+def test_case_line_read():
+    result = logic_report.case_result(output("logic_output_good.txt"), "logic_all_good_s11")
+    assert result.seed == 11
+    assert result.failures == 0
+    assert result.checks == 22
+    assert result.training_us == pytest.approx(6.125)
+    assert result.words == 256
+
+
+def test_failed_case_counts_its_failures():
+    failed = logic_report.case_result(output("logic_output_failed.txt"), "logic_third_lane_s23")
+    good = logic_report.case_result(output("logic_output_good.txt"), "logic_all_good_s11")
+    assert logic_report.summary({"a": good, "b": failed}) == (2, 2)
+    assert logic_report.summary({"b": failed, "a": good}) == (2, 2)
+
+
+def test_run_without_result_is_a_failure():
+    good = logic_report.case_result(output("logic_output_good.txt"), "logic_all_good_s11")
+    with pytest.raises(ReportError):
+        logic_report.case_result(output("logic_output_none.txt"), "logic_all_good_s11")
+    missing = ReportError("no line")
+    assert logic_report.summary({"a": good, "b": missing}) == (1, 1)
+    assert logic_report.summary({"b": missing, "a": good}) == (1, 1)
+
+
+@pytest.mark.parametrize("name", ["logic_output_garbled.txt", "logic_output_field_missing.txt"])
+def test_garbled_line_fails(name):
+    with pytest.raises(ReportError):
+        logic_report.case_result(output(name), "logic_all_good_s11")
+
+
+def test_line_of_another_case_fails():
+    with pytest.raises(ReportError):
+        logic_report.case_result(output("logic_output_good.txt"), "logic_two_repaired_s12")
+
+
+def test_two_result_lines_fail():
+    text = output("logic_output_good.txt") * 2
+    with pytest.raises(ReportError):
+        logic_report.case_result(text, "logic_all_good_s11")
+
+
+def test_no_case_fails():
+    with pytest.raises(ReportError):
+        logic_report.summary({})
+
+
+def test_reset_line():
+    assert logic_report.reset_result(output("reset_output.txt")) == (3, 2348)
+    with pytest.raises(ReportError):
+        logic_report.reset_result(output("reset_output_garbled.txt"))
+    with pytest.raises(ReportError):
+        logic_report.reset_result(output("logic_output_good.txt"))

@@ -113,6 +113,10 @@ def main():
                   f"{result.word_errors} word errors, {result.repaired} repaired")
         else:
             print(f"logic: {name}: no result ({result})")
+    trained = [result.training_us for result in results.values()
+               if isinstance(result, logic_report.CaseResult) and result.training_us > 0]
+    if trained:
+        print(f"training_us_max = {max(trained):.3f}")
     print(f"blocks_cpu_s = {blocks['cpu_s']:.1f}")
     print(f"failures = {failures}")
     print(f"cases = {count}")

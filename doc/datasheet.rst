@@ -451,7 +451,173 @@ A 50 mA step on this network droops the die by 11 to 12 mV (schematic of the net
 run of the network with an ideal current step, not of the lane). The lane bench states the ripple
 of the die supply while the 16 neighbours switch.
 
+Logic
+-----
+
+The logic of each die is SystemVerilog in ``rtl/``, hardened in four slices: ``rx_lane`` and
+``tx_lane`` (one per physical lane, 18 each) and ``rx_control`` and ``tx_control`` (one per die).
+Every signal that crosses a slice boundary is registered on both sides. Each ``rx_lane`` runs on
+the ``ck1g5`` of its own ``rx_divider`` and hands its words through a 4-entry buffer to the common
+RX word clock; each ``tx_lane`` runs on its own serializer's ``ck1g5`` and takes its words through
+a 4-entry buffer from the core's word clock. Commands from ``rx_control`` reach a lane with a
+toggle handshake, and the lane's results come back with another.
+
+The RX die leads training and the TX die follows over the sideband, one data wire and its clock
+in each direction at 375 Mb/s. A frame holds 32 bits (type, lane, payload, even parity), sent
+from its top bit, which is always one, with two idle bits after it. Every frame from the RX die
+is acknowledged, and one that is not is sent again up to three times.
+
+.. list-table:: Training states
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - State
+     - Action
+     - Time-out (word clocks)
+   * - reset
+     - held for 64 word clocks after the die reset
+     - none
+   * - link-up
+     - HELLO until acknowledged
+     - 1024
+   * - calibration
+     - both samplers of every lane searched with ``cal`` set, 5-bit successive approximation,
+       512 decisions a step; a sampler whose result sits at code 0 or 31 on the wrong side is out
+       of range
+     - 1024
+   * - deskew
+     - the code starts at 47 and steps one code at a time on a majority of 8 signs, signs of
+       words with no transition ignored; locked on 3 reversals in 4 steps
+     - 1536 (unlocked lanes fail, training goes on)
+   * - UI measurement
+     - from the lock code through the middle of the range to the next lock point; the distance
+       is one UI in codes
+     - 1280
+   * - margin check
+     - the code stepped each way until the PRBS7 checker sees an error (20 words a code); a lane
+       whose lock lies closer than ceil(0.07 UI) codes to an end of its pass range fails
+     - 1536
+   * - repair
+     - more than two failing lanes: the link is flagged and never enters data mode; otherwise the
+       map is sent
+     - 512
+   * - marker
+     - eight words of ones and one of 0x0001 on every lane; bit slip and buffer delay set from it
+     - 512
+   * - PRBS check
+     - 512 words of PRBS7 checked on every mapped lane
+     - 768
+   * - data
+     - scrambled data from word 520 after the marker; tracking continues at one step per 16
+       words at most, clamped at codes 0 and 94, a lane that pins flagged
+     - none
+
+A time-out other than the deskew one sends the link to the failed state with the state that
+timed out recorded. The lane map puts logical lane k on the k-th physical lane that has not
+failed, so two failing lanes use both spares.
+
+Figures from the logic bench run by ``signoff sim`` at tt on 2026-12-21 (model, with the
+parameters of its own block runs at tt, logic under Verilator 5.046):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 48
+
+   * - Case
+     - Result
+   * - every lane healthy (seed 11)
+     - data mode after 5.744 us, 256 words on all 16 logical lanes equal
+   * - two lanes with their signs stuck (seed 12)
+     - both repaired onto the spares, data mode after 6.341 us, 256 words equal
+   * - three lanes with their signs stuck (seed 13)
+     - all three flagged, link failed, no data mode
+   * - an even sampler 120 mV off (seed 14)
+     - flagged out of trim range and repaired, data mode after 5.705 us, 256 words equal
+   * - sideband delay 0, 333, 666 and 999 ps, every divider's start phase set (seeds 21 to 24)
+     - data mode after 5.502 to 6.268 us in every case, 128 words equal
+   * - all-zero core words with 57 ps of clock-path drift (seed 31)
+     - 4,096 words equal, no lane pinned
+
+The model is real-number SystemVerilog in ``model/`` that works bit by bit: each sample is the
+sum of the pulse response at the sampling instant over the bits before it, with both
+neighbours' crosstalk, the TX supply ripple, the sampler's offset, trim table and aperture, and
+seeded noise and jitter (1 mV and 0.5 ps rms unless a case sets them). Each lane's ``ckd`` edges
+follow the delay table interpolated at the code that ``code_u`` holds, and each accepted
+transition's UP width comes from the crossing time of the same sum. Its parameters come from
+block runs of the transistor blocks that the bench makes first (``golane/block_runs.py``); at
+tt in the same run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Parameter (schematic block runs at tt)
+     - Value
+   * - pulse peak at the RX pad, isolated one, and the largest crosstalk of one neighbour
+     - 266.9 mV, -5.3 mV
+   * - forwarded clock flight time, driver input to RX clock pad
+     - 102.2 ps
+   * - clock pad to ``ckd`` at codes 0, 47 and 94
+     - 143.1, 249.0, 375.0 ps
+   * - sampler threshold at trim codes 0, 16 and 31
+     - -203.7, +4.5, +82.5 mV
+   * - sampler aperture after ``ckd``
+     - 8.4 ps
+   * - detector gain a transition, its own zero, polarity
+     - 3.89 mV/ps, -7.7 ps, high when late
+   * - TX die supply ripple
+     - 8.0 mV peak to peak at 94.5 MHz
+
+The block runs took 225 CPU s in that run, and 281, 322 and 257 CPU s at tt, ss and ff in runs of
+their own on a busier machine, against a budget of 240 (``signoff/pending``, ``block_runs_cpu``). The detector's zero and gain rest on a linear fit of three words whose
+middle word sits about 26 mV off the line through the other two, so both are known to a few
+picoseconds and about 15% only.
+
+The reset test (Icarus) holds both dies in reset and releases them while watching every output:
+0 of 2,348 output bits unknown.
+
 Register map
 ------------
 
-The register block belongs to the logic, which is not built yet.
+Registers of ``rx_control`` are read and written at the RX word clock; a read returns one clock
+after the address. Unused addresses read 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 70
+
+   * - Address
+     - Name
+     - Fields
+   * - 0x00
+     - control
+     - [0] retrain (write 1; reads 0)
+   * - 0x01
+     - status
+     - [3:0] state, [4] link up, [5] link failed, [9:6] state that timed out, [10] timed out,
+       [15:11] failing lanes
+   * - 0x02
+     - map
+     - [4:0] first failing lane, [5] valid, [10:6] second failing lane, [11] valid
+   * - 0x03
+     - time-out scale
+     - [3:0] n: every time-out and the acknowledgement wait multiplied by 2^n
+   * - 0x04
+     - sideband
+     - [7:0] frames resent, [15:8] frames received with bad parity
+   * - 0x10 + 4n
+     - lane n code
+     - [6:0] live code, [14:8] lock code, [16] locked, [17] pinned, [21:20] word delay,
+       [22] marker seen, [28:24] logical lane (31 unmapped)
+   * - 0x11 + 4n
+     - lane n range
+     - [6:0] pass range low, [14:8] pass range high, [22:16] one UI in codes
+   * - 0x12 + 4n
+     - lane n trims
+     - [4:0] even trim, [12:8] odd trim, [16] even out of range, [17] odd out of range
+   * - 0x13 + 4n
+     - lane n failure
+     - [2:0] failure code, [8] repaired, [9] flagged, [31:16] PRBS check errors
+
+Failure codes: 0 none, 1 sampler offset beyond the trim range, 2 no deskew lock, 3 lock inside
+the margin guard, 4 errors in the PRBS check, 5 pinned in data mode, 6 no marker.

@@ -648,3 +648,47 @@ Delay drift after training
    mode and the line's range covers one UI plus twice the clock path's drift (row
    delay_headroom); the tracking logic and the model case that trains at one end of the box and
    runs at the other are not built, so the case stands in ``signoff/pending``.
+
+Logic and model
+---------------
+
+Word buffer started two entries behind the synchronised pointer
+   In the first runs of the logic bench around the model, five of nine cases stopped on the
+   ``rx_lane`` assertion "word buffer overrun" while the lanes measured one UI in codes. The
+   4-entry buffer's reader started two entries behind the write pointer as synchronised into
+   its clock, and that pointer itself lags the writer by two reader cycles, so the reader sat
+   about four entries behind: the writer came round on the entry being read as soon as the code
+   walk moved the lane clock against the word clock. ``word_fifo`` now takes the start distance
+   as a parameter (``START_BEHIND``): the RX lanes read at the writer's full rate and start at
+   0, two to three entries behind the writer, and the TX lanes keep 2, because their serializer
+   clock never moves against the core clock. Every case then ran to its result.
+
+Model outputs 20 ps after the lane clock
+   With every case running, one lane in some seeds counted a few errors in the PRBS check after
+   the marker, and some seeds lost one data word, while the model's own bytes on ``des_q`` were
+   error-free over the same window (a PRBS7 check of ``des_q`` in a probe bench). With noise and
+   jitter set to zero the same lanes counted hundreds of errors. The lane's input flops under
+   Verilator took the byte that the model presented 20 ps after the rising edge of ``rx_ck1g5``
+   at some edges, so one byte was lost and the next taken twice. The simulator's scheduling of
+   this was not traced. The model now changes ``des_q``, ``sign`` and ``sign_valid`` 100 ps after
+   the edge, well inside the 667 ps period, and all nine cases, eight more seeds of the good
+   case and two cases without noise or jitter ran clean (Verilator, tt parameters of the block
+   runs, 2026-12-21).
+
+Drift from time zero in the tracking case
+   The first case with transition-free data drifted the clock path by 10 ps a microsecond from
+   time zero, so it had drifted 60 ps before data mode and 115 ps by the last word, more than
+   the line's room on the short side of a lock near the middle (about 30 codes, 73 ps at tt),
+   and thirteen lanes pinned. The drift over the whole supply and temperature box at the lock
+   code is 59 ps at tt (delay_tracking bench), so the case now drifts from 6 us, as data mode
+   starts, and reaches 57 ps by its last word. Tracking then follows it with no word error in
+   4,096 words on every lane.
+
+Trim threshold at code 0
+   The block runs found the sampler's threshold at trim code 0 at -201 mV at tt, where the
+   datasheet's sampler table (``benches/rx_path.sp``) gives -87.3 mV. The rx_path deck starts
+   its code-0 ramp at -175 mV, already above that threshold, and its loop starts from a previous
+   value of 0, so it reports the mean of 0 and -175 mV whenever the first decision is already a
+   one, which gives the -87.3, -87.0 and -87.6 mV of all three corners. The trim therefore spans
+   about -201 to +82 mV, and its positive end is the one that bounds the offset that calibration
+   can take out. The rx_path deck itself is not corrected yet.

@@ -4,14 +4,14 @@ Design review
 The slice's plan was reviewed by reading and hand calculation before any circuit was drawn
 (findings R1 to R10), and the plan was fixed before design started. A second reading of the plan
 gave cases S1 to S4, which were checked against the first transistor lane, and a review of the
-changed plan (tracking in data mode) gave T1 to T5. T1 and T3 are the delay line's and are
-built; T2 and T4 belong to the logic and the model, which are not built yet. A review of the
-tracking blocks and the benches, with one CI run of the landed tree, gave U1 to U4, which are
-built, and a reading of the plan as they changed it gave V1 to V5. V1 to V4 are rules for the
-logic, the flow and the model, so their covering runs belong to that work; V5 is covered by the
-CI run recorded in the README. The table keeps each finding with its severity, its fix or the
-reason for none, and the test or run that covers it. A run that belongs to later work is named
-as such and listed in ``signoff/pending``.
+changed plan (tracking in data mode) gave T1 to T5. A review of the tracking blocks and the
+benches, with one CI run of the landed tree, gave U1 to U4, and a reading of the plan as they
+changed it gave V1 to V5. A review of the benches after the race fix and the detector bench at
+fixed phases gave W1 and W2. The logic of both dies and the real-number model now exist, so
+T2, V1 and V4's logic are covered by the logic bench at tt; the model at every corner, the
+margin case at ss and the flow are later work and stay listed in ``signoff/pending``. The table
+keeps each finding with its severity, its fix or the reason for none, and the test or run that
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -114,23 +114,32 @@ as such and listed in ``signoff/pending``.
        one UI plus twice the clock path's drift. In the lane bench the detector path is enabled
        from the end of reset and stays on while the bits are compared, and its energy is
        counted in the data-mode figure.
-     - Lane bench (rows lane_prbs_typical and energy, ``detector_energy_pj``). The hitless
-       steps, the longer range and the model case that trains at one end of the supply and
-       temperature range and runs at the other belong to the delay-line, logic and model work
-       and stand in ``signoff/pending`` (``case_drift``).
+     - Lane bench (rows lane_prbs_typical and energy, ``detector_energy_pj``); delay_tracking
+       bench for the hitless steps and the range; the logic bench's case with transition-free
+       data, which tracks 57 ps of drift at tt with no word error. The case that trains at one
+       end of the supply and temperature range and runs at the other belongs to the model at
+       every corner (pending ``case_drift``).
    * - S2
      - major
      - The TX die has no path to learn the repair map or the training state, because the link
        has only forward lanes and a forwarded clock.
-     - Not built yet. The logic must be split by die with a sideband that carries the training
-       state and the repair map, its latency counted in the 10 us budget.
-     - Pending row ``case_sideband``, with the logic.
+     - The logic is split by die (``rtl/tx_die.sv``, ``rtl/rx_die.sv``) with a sideband in each
+       direction: 32-bit frames with parity at 375 Mb/s, every RX state change announced and
+       acknowledged before it takes effect, resent when unacknowledged, and the repair map and
+       the marker's data-switch count carried to the TX die.
+     - Logic bench: the two dies joined only by the model's lanes, the forwarded clock and the
+       sideband, with two lanes repaired onto the spares and the sideband delay swept (rows
+       logic_failures, logic_cases); ``tests/test_rtl_tx.py`` and ``tests/test_rtl_rx_control.py``
+       for lost, corrupted and repeated frames.
    * - S3
      - major
      - Word alignment cannot be found from PRBS7 alone, since every shift of PRBS7 is PRBS7.
-     - Not built yet. Training must send a marker with a unique word boundary on all lanes
-       after the last code change, and set the bit slip and buffer pointers from it.
-     - Pending row ``case_alignment``, with the logic.
+     - After the margin check the TX die sends eight words of ones and one of 0x0001 on every
+       lane in the same core cycle; each RX lane sets its bit slip from it, and the control slice
+       delays each lane's words by 0 to 3 word clocks to the latest lane's marker.
+     - Logic bench: random words on all 16 logical lanes equal those sent with one latency for
+       all, every case with data (rows logic_failures, logic_cases); the marker at all 16 bit
+       offsets and both word phases in ``tests/test_rtl_rx_lane.py``.
    * - S4
      - major
      - The shared clock receiver was to be simulated with one lane's load while it drives 18.
@@ -159,10 +168,12 @@ as such and listed in ``signoff/pending``.
      - major
      - The scrambler's start was set by a sideband handshake, which lands in either of two word
        clocks because the RX word clock comes from ``ckd`` through a divider of arbitrary phase.
-     - Both scramblers are seeded at the alignment marker and switch to data at a word count
-       from it (architecture). This belongs to the logic, which is not built yet.
-     - Logic bench sweeping the sideband delay and the divider phase, with the logic; pending
-       rows ``case_sideband`` and ``case_alignment``.
+     - Both scramblers are seeded at the alignment marker's last word and step on every word
+       after it; the MARKER message carries the word count of the switch to data, and both dies
+       switch at that count from the marker (``rtl/tx_lane.sv``, ``rtl/rx_lane.sv``).
+     - Logic bench: the sideband delay at 0, 333, 666 and 999 ps of the 1,333 ps word clock,
+       every divider's start phase set, scrambled random words equal on all 16 logical lanes
+       in the same cycle (rows logic_failures, logic_cases).
    * - T3
      - major
      - The tracking range needs one UI plus twice the clock path's drift, about 171 ps at ff,
@@ -172,17 +183,18 @@ as such and listed in ``signoff/pending``.
        code's clamp and the pinned-lane flag belong to the logic.
      - delay_tracking bench: ``drift_ps`` (the clock receiver and the line over the four supply and
        temperature corners of the box, at the highest lock code) and row delay_headroom at tt,
-       ss and ff. The model case that trains at one end of the box and runs at the other
-       belongs to the model (pending ``case_drift``).
+       ss and ff. The clamp and the pinned flag are in ``rtl/deskew_loop.sv`` with their tests in
+       ``tests/test_rtl_rx_lane.py``. The model case that trains at one end of the box and runs
+       at the other belongs to the model at every corner (pending ``case_drift``).
    * - T4
      - major
      - At ss the margin check flagged a lane more than 10.4 ps off centre while the lock budget
        allows 15 ps, so healthy lanes would be repaired.
-     - The pass range at ss with mismatch must be at least 0.56 UI, shown by the model with
-       per-lane offsets. This belongs to the model and the logic, which are not built yet.
-     - Model case at ss with per-lane offsets, with the model (pending ``training_time`` and
-       ``model_agreement``). The lane bench prints the eye width at the sampler input without
-       mismatch (0.688 UI at ss in the sign-off run of commit e4428ed).
+     - The pass range at ss with mismatch must be at least 0.56 UI (0.63 UI with V4's guard),
+       shown by the model with per-lane offsets.
+     - Model case at ss with per-lane offsets, with the model at every corner (pending
+       ``case_margin``). The lane bench prints the eye width at the sampler input without
+       mismatch (0.719 UI at ss in the sign-off run of commit fbb37d6).
    * - T5
      - minor
      - The lane's run cost left out each process's settle time (about 60 UI), and three
@@ -254,9 +266,9 @@ as such and listed in ``signoff/pending``.
      - Each ``tx_lane`` runs on its own serializer's ``ck1g5`` and takes its words through a
        4-entry buffer from the common TX word clock, as on the RX side (architecture, Logic and
        model).
-     - Logic bench, with every TX and RX divider's start phase swept. The logic is not built
-       yet, so this run belongs to that work (pending ``slice:spec:logic_failures``,
-       ``slice:spec:logic_cases``).
+     - Logic bench (rows logic_failures, logic_cases): the four sideband cases set every TX and
+       RX divider's start phase, each lane to its own, and every other case draws them from its
+       seed.
    * - V2
      - major
      - With the logic hardened in lane slices, the 288 word bits from the 18 ``rx_lane``
@@ -274,8 +286,10 @@ as such and listed in ``signoff/pending``.
      - The delay table at nine codes, interpolated, the trim table at five codes, the detector
        at isolated edges at three phases in one run, and a short run of the TX supply network
        with the driver and the 16 neighbours for the ripple.
-     - Model bench's CPU minutes, recorded with each CI run. The model is not built yet, so this
-       belongs to that work (pending ``slice:spec:training_time``, ``slice:spec:model_agreement``).
+     - The logic bench makes these block runs at tt and prints their CPU seconds. They cost about
+       six CPU minutes, not four, after three recorded attempts (``doc/attempts/block_runs_cpu_1.rst``
+       to ``block_runs_cpu_3.rst``, pending ``block_runs_cpu``); the model bench at every corner is
+       later work (pending ``slice:spec:training_time``, ``slice:spec:model_agreement``).
    * - V4
      - major
      - A margin guard written in codes is 0.1 UI at ff but 0.15 UI at ss, because a code is
@@ -283,8 +297,10 @@ as such and listed in ``signoff/pending``.
      - Training measures one UI in codes (lock code to the next lock point) and sets the guard
        from it, at 0.07 UI. The pass range needed at ss becomes about 0.63 UI against the
        0.69 UI measured on the transistor lane.
-     - Model case at ss with per-lane offsets and the code steps modelled. This belongs to the
-       logic and model work (pending ``slice:spec:training_time``).
+     - The logic measures one UI in codes and sets the guard at ceil(0.07 UI) in codes
+       (``rtl/training_sequencer.sv``), with its rounding and both sides of the guard in
+       ``tests/test_rtl_rx_control.py``; the logic bench runs it on the model at tt. The case at
+       ss with per-lane offsets belongs to the model at every corner (pending ``case_margin``).
    * - V5
      - major
      - The run-cost table left out the lane's own block runs, keyed its fallback to CPU over
@@ -293,3 +309,22 @@ as such and listed in ``signoff/pending``.
        rows, and the phase_detector bench holds the clock at fixed phases instead of walking it.
      - CI wall time and each bench's CPU minutes a corner, recorded in the README from the
        sign-off run of a fresh clone.
+   * - W1
+     - major
+     - The detector's zero sits +3.1, +5.0 and +4.7 ps from the eye centre at tt, ss and ff,
+       because the StrongARM's decision instant and the detector's CMOS latch do not track over
+       process, supply and temperature (apertures 10.2, 13.6 and 7.9 ps).
+     - After the specification is built, the detector's latch clocks are taken through a copy of
+       the sampler's clock input so that both move together; the common offset left is centred.
+       Not done yet, so the latch clocks are as before.
+     - phase_detector bench at tt, ss and ff (row phase_offset, pending with six recorded
+       attempts).
+   * - W2
+     - minor
+     - The same decks took 41.9 minutes and about 300 CPU minutes on one machine and 30.5 minutes
+       and 232 CPU minutes on another, so a bench's CPU minutes pass or miss a budget with the
+       machine.
+     - Budgets are judged on each CI run's own figures, recorded in the README with the
+       machine's core count, and a new bench joins CI only within its budget.
+     - The README's bench table, from the sign-off run of a fresh clone. The logic bench is over
+       its budget there and is listed in ``signoff/pending`` (``block_runs_cpu``).

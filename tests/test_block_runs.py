@@ -162,6 +162,10 @@ def test_detector_transitions_fill_each_word_clear_of_its_reset():
         inside = sources[3 * word:3 * word + 3]
         assert np.all(phases[3 * word:3 * word + 3] == phase)
         assert list(np.round(np.diff(inside) / UI)) == [4.0, 5.0]
+
+        # both parities of ckd edge follow a transition of the word
+        edges = np.round((inside + delay - gaps[word]) / UI + 0.5 + phase)
+        assert set(edges % 2) == {0.0, 1.0}
         crossings = inside + delay
         assert crossings[0] > gaps[word] + block_runs.RESET_FALL
         assert crossings[-1] + UI < gaps[word + 1] + block_runs.GAP_FALL
@@ -176,7 +180,8 @@ def word_wave(path, resets, decisions):
     def pulses(spans):
         level = np.zeros_like(t)
         for rise, fall in spans:
-            level += ramp_edge(t, rise - 3e-12, 6e-12, 0, VDD) - ramp_edge(t, fall - 3e-12, 6e-12, 0, VDD)
+            level += (ramp_edge(t, rise - 3e-12, 6e-12, 0, VDD)
+                      - ramp_edge(t, fall - 3e-12, 6e-12, 0, VDD))
         return level
 
     net = np.zeros_like(t)
@@ -216,7 +221,8 @@ def test_detector_words_without_the_reset_fail(scratch):
 def test_word_logic_resets_the_pump_for_the_logic_width():
     lines = block_runs.word_logic(VDD)
     reset = next(line for line in lines if line.startswith("vrst_cp"))
-    values = [float(value) for value in reset.split("pwl(")[1].rstrip(")").replace("+", " ").split()]
+    text = reset.split("pwl(")[1].rstrip(")").replace("+", " ")
+    values = [float(value) for value in text.split()]
     times, levels = np.array(values[0::2]), np.array(values[1::2])
     rises = times[1:][np.diff(levels) > 0]
     falls = times[1:][np.diff(levels) < 0]

@@ -1,0 +1,846 @@
+"""Block runs of the real-number model: short transistor runs at one corner whose figures the
+model reads from a parameter folder (model.txt, pulse_mv.txt, xtalk_mv.txt).
+
+Times in the figures are in ps and voltages in mV. Pulse and crosstalk samples are taken from
+the launch edge at the TX driver's input, and the clock table from the RX clock pad's rising
+mid crossing to the ckd rising crossing it launches.
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from golane import (delay_bench, delay_static, delay_steps, detector, model_params, prbs, spice,
+                    stimulus)
+from golane.codes import MIDDLE_TRIM
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ROOT / "benches/blocks"
+LIBRARY = ROOT / "benches/lib"
+
+UI = 1.0 / 12e9
+PERIOD = 2 * UI
+WORD = 16 * UI
+EDGE = 20e-12
+T_RAMP = delay_bench.SUPPLY_RAMP
+SWING = 0.35
+
+SOLVER = delay_bench.SOLVER
+MAX_STEP = delay_bench.MAX_STEP
+RUN_END = delay_bench.RUN_END
+
+# at most two ngspice processes, one thread each
+PARALLEL = 2
+
+# pulse and crosstalk: one isolated 1 bit on the lane, then one rising edge on a neighbour
+# once the pulse has died away; both are sampled on one grid from their launch edges
+T_PULSE = 0.4e-9
+T_CROSSTALK = T_PULSE + 1.3e-9
+SAMPLE_STEP = UI / 20
+SAMPLES = 264
+BASELINE_WINDOW = 0.12e-9
+
+# clock path: the clock runs from CLOCK_START and the receiver's coupling settles at code 0
+# until the first step. The line's pins never move while an edge that is measured is in it,
+# so each code is held for the pins' settle, one rising launch and the delay bound of the
+# code. The last code is held half a period longer for a falling edge, which gives ckd's
+# duty cycle once the coupling has settled furthest. The clock starts right after the supply
+# ramp, because while the pad idles the coupling drifts away from its level under the clock.
+# The settle at each corner keeps the receiver's creep at code 0 under CREEP_LIMIT in the runs
+# made so far, with some margin; at ss the creep was still 0.59 ps a period after 2 ns
+CLOCK_CODES = model_params.CLOCK_CODES
+CLOCK_START = 0.2e-9
+CLOCK_SETTLE = {"tt": 2.0e-9, "ss": 3.2e-9, "ff": 2.2e-9}
+RELEASE = CLOCK_START + 0.15e-9
+CREEP_LIMIT = 0.1e-12
+
+# pin changes are placed on ck's rising edges, from the driver's edge, the data lane's delay
+# to its pad and RECEIVER_EARLY; the guess must err early, because a launch later than
+# guessed eats the bound's slack, while one earlier is not certain and fails the run
+RECEIVER_EARLY = 15e-12
+ALIGN_MARGIN = 10e-12
+
+# the line's delay still moves after its pins have settled: at code 35 it read 0.45 ps longer
+# for a launch 62 ps after the pins moved than for one 229 ps after, while launches from about
+# 90 ps on matched the table of two launches a code within 0.1 ps. Each change is therefore
+# made as soon as the code before it allows, and its launch comes LINE_SETTLE after the bare
+# settle at the earliest, which leaves at least 100 ps at tt
+LINE_SETTLE = 30e-12
+
+# delay bound of a code, pad to ckd: BOUND_BASE + code * BOUND_SLOPE at tt, times the
+# corner's factor and the wire loads' share; a bound found short fails the run
+BOUND_BASE = 150e-12
+BOUND_SLOPE = 2.6e-12
+BOUND_FACTOR = {"tt": 1.1, "ss": 1.45, "ff": 1.05}
+
+# detector: three clock phases against the data, one a word, with three isolated transitions
+# a word on ckd edges 0, 4 and 9 UI apart, so that each word holds both parities and accepts
+# at least one whatever the phase
+DETECTOR_PHASES = (-0.2, -0.05, 0.1)
+DETECTOR_EDGES = (0, 4, 9)
+DETECTOR_CLOCK = 0.2e-9
+DETECTOR_RELEASE = DETECTOR_CLOCK + 0.25 * PERIOD
+DETECTOR_WORDS = 3
+SIGN_READ = 0.2e-9
+
+# the kit inverter that stands in for the delay line's output delays ckd by about this
+CKD_DELAY_GUESS = 21e-12
+CKD_FIRST = DETECTOR_CLOCK + EDGE / 2 + CKD_DELAY_GUESS
+
+# word timing of the kit-cell detector logic (detector_logic) at tt, from the ckd rise that
+# opens the enable gap; the bench drives phase, en, clk_sc and rst_cp through kit buffers on
+# these times, because the logic and its divider cost as much as the rest of the run
+GAP_FALL = 12.5e-12
+GAP_RISE = PERIOD - 1.5e-12
+PHASE_TOGGLE = 96e-12
+DECIDE = PERIOD + 49e-12
+DECIDE_END = 2 * PERIOD + 51e-12
+RESET_RISE = PERIOD + 63e-12
+RESET_FALL = 2 * PERIOD - 14e-12
+BUFFER_DELAY = 12e-12
+
+# the pump leaves its long start-up reset half a period before the first gap and runs one
+# short word without transitions. A first word run straight from the long reset read about
+# 90 mV high, so only words that start from a reset no longer than RESET_LONGEST are fitted
+RESET_LONGEST = 2 * (RESET_FALL - RESET_RISE)
+
+# pad crossings keep clear of a word's reset and of the gap that ends it
+TRANSITION_AFTER_RESET = 30e-12
+TRANSITION_BEFORE_GAP = UI + 20e-12
+
+# the pump's switched-capacitor bias settles over about 10 ns, so a run of the pump alone
+# finds its level and the detector run starts from it
+BIAS_WORDS = 12
+
+# samplers: trim codes and the ramp that finds each threshold, centred on a guess from the
+# first tt runs of these ramps. The steps grow towards code 0, whose threshold lies near
+# -210 mV, below the pad's range, so its ramp takes the input below ground
+TRIM_CODES = model_params.TRIM_CODES
+TRIM_GUESS_MV = (-210.0, -57.0, 4.0, 46.0, 82.0)
+TRIM_HALF_MV = (30.0, 20.0, 20.0, 20.0, 20.0)
+SAMPLER_CLOCK = 0.25e-9
+
+# the samplers' clock inverters delay their clocks by about this
+SAMPLER_CLOCK_DELAY = 8.5e-12
+SAMPLER_DECISIONS = 12
+SAMPLER_FIRST = 2
+
+# aperture: rising and falling test edges on alternate periods, walked past the clock's
+# rising edge
+APERTURE_FROM = -2e-12
+APERTURE_STEP = 3.4e-12
+
+# supply: the lane's driver and 16 neighbours on PRBS7 phases of their own; the ripple is
+# read over one whole pattern period after the tank's ring has died
+NEIGHBOURS = 17
+SUPPLY_START = 0.2e-9
+SUPPLY_SETTLE = 2.5e-9
+SUPPLY_STEP = 5e-12
+
+FLOATS = ("vdd", "rscale", "cscale", "wire", "temp")
+
+
+def fail(message):
+    raise spice.BenchError(message)
+
+
+def environment():
+    env = spice.bench_environment(["HEADER", "NETLIST", "VDD", "TEMP", "CORNER", "RSCALE",
+                                   "CSCALE", "WIRE"])
+    for name in FLOATS:
+        try:
+            env[name] = float(env[name])
+        except ValueError:
+            fail(f"SIGNOFF_{name.upper()} is not a number: {env[name]}")
+    return env
+
+
+# decks
+
+def parameters(**values):
+    return ".param " + " ".join(f"{name}={value:.9e}" for name, value in values.items())
+
+
+def template(name):
+    return (BLOCKS / f"{name}.sp").read_text()
+
+
+def includes(env, *libraries):
+    return ([f".include {env['header']}", f".include {env['netlist']}"]
+            + [f".include {LIBRARY / f'{name}.sp'}" for name in libraries])
+
+
+def control(name, vectors):
+    return [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "run",
+            f"echo {RUN_END}", "rusage tranpoints traniter trantime",
+            f"wrdata {name}.dat " + " ".join(vectors), "quit", ".endc"]
+
+
+def deck(env, name, libraries, body, stop, vectors, step=MAX_STEP):
+    """Job of one ngspice run: its deck, waveform file and stop time."""
+    text = "\n".join(
+        [f"* golane block run {name} at {env['corner']}"] + includes(env, *libraries)
+        + [parameters(ui=UI, edge=EDGE, tramp=T_RAMP, swing=SWING)] + body
+        + [SOLVER, f".tran 1p {stop:.9e} 0 {step:.1e} uic"] + control(name, vectors)
+        + [".end", ""])
+    return name, text, [f"{name}.dat"], stop
+
+
+def source(name, node, times, levels):
+    pairs = [f"{time:.12g} {level:.6g}" for time, level in zip(times, levels)]
+    rows = [" ".join(pairs[k:k + 4]) for k in range(0, len(pairs), 4)]
+    return f"v{name} {node} 0 pwl(" + "\n+ ".join(rows) + ")"
+
+
+def clock_source(name, node, start, vdd, inverse=False):
+    low, high = (vdd, 0.0) if inverse else (0.0, vdd)
+    return (f"v{name} {node} 0 pulse({low} {high} {start:.9e} {EDGE:.3e} {EDGE:.3e} "
+            f"{PERIOD / 2 - EDGE:.9e} {PERIOD:.9e})")
+
+
+def tie(node, high, rail="vdd"):
+    return f"rtie_{node} {node} {rail if high else '0'} 100"
+
+
+# waveforms
+
+def crossings(wave, name, level, rising=None):
+    if name not in wave:
+        fail(f"the waveform lacks {name}")
+    times, directions = delay_steps.crossings(wave["time"], wave[name], level)
+    if rising is None:
+        return times
+    return times[directions == (1 if rising else -1)]
+
+
+def mean_between(wave, name, start, stop):
+    t = wave["time"]
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        fail(f"fewer than two points of {name} between {start:.4e} and {stop:.4e} s")
+    return float(np.mean(wave[name][inside]))
+
+
+def first_after(times, time, what):
+    later = times[times > time]
+    if later.size == 0:
+        fail(f"no {what} after {time:.4e} s")
+    return float(later[0])
+
+
+def last_before(times, time, what):
+    earlier = times[times < time]
+    if earlier.size == 0:
+        fail(f"no {what} before {time:.4e} s")
+    return float(earlier[-1])
+
+
+def samples(wave, name, start, count, offset=0.0):
+    times = start + SAMPLE_STEP * np.arange(count)
+    try:
+        return spice.sample(wave["time"], wave[name], times) - offset
+    except ValueError as error:
+        fail(f"{name}: {error}")
+
+
+# pulse and crosstalk
+
+def channel_job(env):
+    vdd = env["vdd"]
+    pulse = stimulus.pwl_points([1, 0], UI, T_PULSE, EDGE, 0.0, vdd)
+    step = stimulus.pwl_points([1], UI, T_CROSSTALK, EDGE, 0.0, vdd)
+    stop = T_CROSSTALK + (SAMPLES + 4) * SAMPLE_STEP
+    body = [template("channel"), source("victim", "victim_src", *pulse),
+            source("aggressor", "aggressor_src", *step)]
+    vectors = ["v(din)", "v(din_aggressor)", "v(pad_rx)", "v(ref)"]
+    return deck(env, "channel", ["channel", "aggressor"], body, stop, vectors)
+
+
+def channel_figures(wave, vdd):
+    """Baseline, pulse and crosstalk in volts, the data's delay from the driver's input to the
+    pad's crossing of ref on a rising edge, and the pad's slope there."""
+    launch = first_after(crossings(wave, "v(din)", vdd / 2, True), 0.0, "launch at din")
+    baseline = mean_between(wave, "v(pad_rx)", launch - BASELINE_WINDOW, launch - 10e-12)
+    pulse = samples(wave, "v(pad_rx)", launch, SAMPLES, baseline)
+
+    edge = first_after(crossings(wave, "v(din_aggressor)", vdd / 2, True), launch,
+                       "aggressor edge")
+    before = mean_between(wave, "v(pad_rx)", edge - BASELINE_WINDOW, edge - 10e-12)
+    crosstalk = samples(wave, "v(pad_rx)", edge, SAMPLES, before)
+
+    ref = mean_between(wave, "v(ref)", launch, edge)
+    crossing = first_after(crossings(wave, "v(pad_rx)", ref, True), launch, "pad crossing ref")
+    slope = float(np.interp(crossing, wave["time"], np.gradient(wave["v(pad_rx)"], wave["time"])))
+    return {"baseline": baseline, "pulse": pulse, "crosstalk": crosstalk, "ref": ref,
+            "delay": crossing - launch, "slope": slope}
+
+
+def check_pulse(pulse, crosstalk):
+    peak = float(np.max(pulse))
+    if not peak > 0.05:
+        fail(f"the pulse peaks at {1e3 * peak:.1f} mV")
+    tail = float(np.max(np.abs(pulse[-SAMPLES // 10:])))
+    if tail > 0.02 * peak:
+        fail(f"the pulse's tail is still {1e3 * tail:.1f} mV at its last samples")
+    if float(np.max(np.abs(crosstalk[-SAMPLES // 10:]))) > 0.02 * peak:
+        fail("the crosstalk has not died away by its last samples")
+
+
+# supply ripple
+
+def supply_job(env):
+    vdd = env["vdd"]
+    stop = SUPPLY_START + SUPPLY_SETTLE + 127 * UI + 10e-12
+    count = int(np.ceil((stop - SUPPLY_START) / UI)) + 1
+    body = [template("supply")]
+    for index in range(NEIGHBOURS):
+        pattern = np.roll(prbs.prbs7(count + 127), 7 * index)[:count]
+        body.append(source(f"nb{index}", f"nb{index}_src",
+                           *stimulus.pwl_points(pattern, UI, SUPPLY_START, EDGE, 0.0, vdd)))
+        body += [f"rnb{index} nb{index}_src nb{index} 100",
+                 f"xnb{index} nb{index} vdd_die 0 neighbour"]
+    return deck(env, "supply", ["tx_supply", "neighbour"], body, stop, ["v(vdd_die)"],
+                step=SUPPLY_STEP)
+
+
+def ripple(t, v, start, length):
+    """Peak to peak of v over [start, start + length], and the frequency of the largest line
+    of its spectrum over that window, which must span whole periods of the stimulus."""
+    grid = start + length * np.arange(512) / 512
+    try:
+        values = spice.sample(t, v, grid)
+    except ValueError as error:
+        fail(f"supply: {error}")
+
+    # the package's L/R time constant is about 10 ns, so the drop that the drivers' mean
+    # current makes is still settling over the window; its trend is taken out
+    values = values - np.polyval(np.polyfit(grid, values, 1), grid)
+    spectrum = np.abs(np.fft.rfft(values))
+    line = int(np.argmax(spectrum[1:])) + 1
+    return float(values.max() - values.min()), line / length
+
+
+# pump bias
+
+def bias_job(env):
+    body = [template("pump_bias")]
+    return deck(env, "bias", [], body, BIAS_WORDS * WORD, ["v(xcp.bias)", "v(xcp.biasf)"])
+
+
+def bias_levels(wave):
+    t = wave["time"]
+    last = t >= t[-1] - 2 * WORD
+    return {node: float(wave[f"v(xcp.{node})"][last].mean()) for node in ("bias", "biasf")}
+
+
+# clock path
+
+def clock_schedule(env, ck_rise):
+    """Pin changes (source time, code) and stop time. ck rises on a grid through ck_rise, and
+    each change comes as soon as the last code's launch has left the line, with the next
+    rising launch after the pins' settle; the last code is held half a period longer for a
+    falling edge."""
+    factor = BOUND_FACTOR.get(env["corner"], max(BOUND_FACTOR.values()))
+    factor *= 1 + 0.5 * (env["wire"] - 1)
+    lead = delay_steps.LEAD + delay_static.SETTLE + EDGE + ALIGN_MARGIN + LINE_SETTLE
+    schedule = [(0.0, CLOCK_CODES[0])]
+    ready = CLOCK_START + CLOCK_SETTLE.get(env["corner"], max(CLOCK_SETTLE.values()))
+    for code in CLOCK_CODES[1:]:
+        schedule.append((float(ready), code))
+        launch = ck_rise + PERIOD * np.ceil((ready + lead - ck_rise) / PERIOD)
+        ready = launch + factor * (BOUND_BASE + code * BOUND_SLOPE) + delay_static.CLEAR
+    return schedule, float(ready + EDGE + PERIOD / 2)
+
+
+def clock_job(env, netlist, delay):
+    vdd = env["vdd"]
+    schedule, stop = clock_schedule(env, CLOCK_START + EDGE / 2 + delay + RECEIVER_EARLY)
+    rails = delay_bench.pin_rails(schedule, "p", held_first=True)
+    rail_lines, nodes = delay_bench.rail_sources(schedule, rails, vdd, stop)
+    line, pins = delay_bench.merged_dut(netlist, schedule, rails, nodes)
+    body = ([parameters(ui=UI, edge=EDGE, tramp=T_RAMP), f".include {LIBRARY / 'channel.sp'}",
+             f".include {LIBRARY / 'aggressor.sp'}", f".include {LIBRARY / 'clock_fanout.sp'}",
+             delay_bench.supply(), template("clock_path"),
+             clock_source("clock", "clock_src", CLOCK_START, vdd)]
+            + rail_lines + line + delay_bench.loads(RELEASE))
+    vectors = delay_bench.VECTORS + ["v(padc_rx)", "v(din_clock)"]
+    text = delay_bench.deck(env, f"block run clock path at {env['corner']}", body, stop,
+                            [([], "clock.dat", vectors, vdd)], pins)
+    return ("clock", text, ["clock.dat"], stop), schedule
+
+
+def paired_edges(wave, vdd, quiet):
+    """ckd rising crossings paired with the ck rising crossings that launched them, by count
+    from quiet, when neither has moved since the supply came up and no edge is in the line."""
+    level = vdd / 2
+    t = wave["time"]
+    for name in ("v(ck)", "v(ckd)"):
+        moved = crossings(wave, name, level)
+        if np.any((moved > T_RAMP + 0.1e-9) & (moved < quiet)):
+            fail(f"{name} moved before the clock started")
+    high = [float(np.interp(quiet, t, wave[name])) > level for name in ("v(ck)", "v(ckd)")]
+    if high[0] != high[1]:
+        fail("ck and ckd rest at different levels before the clock starts")
+    launched = crossings(wave, "v(ck)", level, True)
+    arrived = crossings(wave, "v(ckd)", level, True)
+    launched, arrived = launched[launched > quiet], arrived[arrived > quiet]
+    count = min(launched.size, arrived.size)
+    if count == 0 or arrived.size > launched.size:
+        fail("ckd rose more often than ck")
+    return launched[:count], arrived[:count]
+
+
+def clock_figures(wave, schedule, vdd):
+    """Pad to ckd delay at each code from its last certain edge, ckd's duty cycle at the last
+    code, and the flight from the driver's input to the pad."""
+    quiet = CLOCK_START
+    launched, arrived = paired_edges(wave, vdd, quiet)
+    try:
+        changes = [first for first, _ in delay_steps.pin_changes(wave, schedule)]
+    except delay_steps.StepError as error:
+        fail(str(error))
+    t = wave["time"]
+    late = t > t[-1] - 4 * PERIOD
+    pad = wave["v(padc_rx)"]
+    pad_level = 0.5 * (pad[late].max() + pad[late].min())
+    pad_rising = crossings(wave, "v(padc_rx)", pad_level, True)
+    driver_rising = crossings(wave, "v(din_clock)", vdd / 2, True)
+    falling = crossings(wave, "v(ckd)", vdd / 2, False)
+
+    ends = changes + [t[-1]]
+    starts = [quiet] + changes
+    delays, duty, flights = {}, None, []
+    for (_, code), start, end in zip(schedule, starts, ends):
+        certain = ((launched - delay_steps.LEAD - delay_static.SETTLE >= start)
+                   & (arrived + delay_static.CLEAR <= end))
+        if not np.any(certain):
+            fail(f"no certain ckd edge at code {code}; the code's delay bound is short")
+        index = int(np.flatnonzero(certain)[-1])
+        launch, arrival = launched[index], arrived[index]
+        pad_edge = last_before(pad_rising, launch, "clock pad edge")
+        if launch - pad_edge > 0.75 * PERIOD:
+            fail(f"ck rose {1e12 * (launch - pad_edge):.1f} ps after the pad at code {code}")
+        delays[code] = arrival - pad_edge
+        if code == CLOCK_CODES[0]:
+            check_settled(launched, pad_rising, launch)
+        if code == CLOCK_CODES[-1]:
+            for rise in arrived[certain][::-1]:
+                fall = falling[falling > rise]
+                if fall.size and fall[0] + delay_static.CLEAR <= end:
+                    duty = (fall[0] - rise) / PERIOD
+                    break
+        driver_edge = last_before(driver_rising, pad_edge, "clock driver edge")
+        if pad_edge - driver_edge > 0.9 * PERIOD:
+            fail(f"the clock took {1e12 * (pad_edge - driver_edge):.1f} ps to the pad")
+        flights.append(pad_edge - driver_edge)
+    if duty is None:
+        fail(f"no certain ckd pulse at code {CLOCK_CODES[-1]}")
+    steps = np.diff([delays[code] for code in CLOCK_CODES])
+    if np.any(steps <= 0) or np.any(steps > 0.5 * PERIOD):
+        fail("the clock path's delay does not rise by less than half a period a code")
+    return delays, float(duty), float(np.mean(flights))
+
+
+def check_settled(launched, pad_rising, launch):
+    """The receiver's delay from the pad to ck over the last period before launch must have
+    stopped moving, because the coupling's settle would otherwise reach the clock table."""
+    earlier = launched[launched < launch]
+    if earlier.size == 0:
+        fail("no ck edge a period before code 0's last certain one")
+    delays = [edge - last_before(pad_rising, edge, "clock pad edge")
+              for edge in (earlier[-1], launch)]
+    if abs(delays[1] - delays[0]) > CREEP_LIMIT:
+        fail(f"the clock receiver still moves {1e12 * (delays[1] - delays[0]):.2f} ps a period "
+             "at code 0")
+
+
+# samplers
+
+def trim_levels(code):
+    return [(code >> bit) & 1 for bit in range(5)]
+
+
+def sampler_lines(name, clock, trim, ramp):
+    trims = [f"trim_{name}{bit}" for bit in range(5)]
+    lines = [ramp, f"rin_{name} in_{name}_src in_{name} 25",
+             f"vref_{name} ref_{name}_src 0 {{vdd/4}}",
+             f"rref_{name} ref_{name}_src ref_{name} 1k", f"cref_{name} ref_{name} 0 2p",
+             f"x{name} in_{name} ref_{name} {clock} cal_{name} {' '.join(trims)} q_{name} "
+             "vdd 0 sampler",
+             f"xload_{name} 0 vdd q_{name} qn_{name} INVx2_ASAP7_75t_R", tie(f"cal_{name}", 0)]
+    lines += [tie(node, level) for node, level in zip(trims, trim_levels(trim))]
+    return lines
+
+
+def sampler_job(env, slope):
+    vdd = env["vdd"]
+    ref = vdd / 4
+    first = SAMPLER_CLOCK + SAMPLER_FIRST * PERIOD
+    last = first + (SAMPLER_DECISIONS - 1) * PERIOD
+    stop = last + PERIOD
+    body = [template("samplers"), clock_source("trim_ck", "trim_ck_src", SAMPLER_CLOCK, vdd, True),
+            clock_source("aperture_ck", "aperture_ck_src", SAMPLER_CLOCK, vdd, True)]
+    for code, guess, half in zip(TRIM_CODES, TRIM_GUESS_MV, TRIM_HALF_MV):
+        low = ref + 1e-3 * (guess - half)
+        high = ref + 1e-3 * (guess + half)
+        ramp = source(f"in_trim{code}", f"in_trim{code}_src", [0.0, first, last, stop],
+                      [low, low, high, high])
+        body += sampler_lines(f"trim{code}", "trim_ck", code, ramp)
+
+    # a rising test on even periods, a falling one on odd, each half a period long
+    ramp_time = SWING / slope
+    times, levels = [0.0], [0.0]
+    for k in range(SAMPLER_DECISIONS):
+        edge = first + EDGE / 2 + SAMPLER_CLOCK_DELAY + k * PERIOD + aperture_offset(k)
+        rising = k % 2 == 0
+        start, end = (0.0, SWING) if rising else (SWING, 0.0)
+        times += [edge - ramp_time / 2, edge + ramp_time / 2, edge + UI - ramp_time / 2,
+                  edge + UI + ramp_time / 2]
+        levels += [start, end, end, start]
+    times.append(stop)
+    levels.append(levels[-1])
+    body += sampler_lines("aperture", "aperture_ck", MIDDLE_TRIM,
+                          source("in_aperture", "in_aperture_src", times, levels))
+    body.append(".ic " + " ".join(f"v(ref_{name})={{vdd/4}}"
+                                  for name in [f"trim{code}" for code in TRIM_CODES] + ["aperture"]))
+    vectors = ["v(trim_ck)", "v(aperture_ck)", "v(in_aperture)", "v(ref_aperture)",
+               "v(q_aperture)"]
+    for code in TRIM_CODES:
+        vectors += [f"v(in_trim{code})", f"v(ref_trim{code})", f"v(q_trim{code})"]
+    return deck(env, "samplers", [], body, stop, vectors)
+
+
+def aperture_offset(k):
+    """Offset of test k from the clock's edge: the rising and falling tests each walk by
+    APERTURE_STEP, the falling ones half a step after the rising."""
+    return APERTURE_FROM + (k // 2) * APERTURE_STEP + (k % 2) * APERTURE_STEP / 2
+
+
+def decisions(wave, clock, q, vdd):
+    """Rising crossings of clock from the first decision, and the sampler's decision on each,
+    read half a period later."""
+    edges = crossings(wave, f"v({clock})", vdd / 2, True)
+    edges = edges[edges > SAMPLER_CLOCK + (SAMPLER_FIRST - 0.5) * PERIOD][:SAMPLER_DECISIONS]
+    if edges.size != SAMPLER_DECISIONS:
+        fail(f"{edges.size} edges of {clock} for {SAMPLER_DECISIONS} decisions")
+    try:
+        values = detector.logic_levels(wave["time"], wave[f"v({q})"], edges + UI, vdd)
+    except detector.DetectorError as error:
+        fail(f"{q}: {error}")
+    return edges, values
+
+
+def threshold(inputs, values):
+    """Middle of the last input decided 0 and the first decided 1 on a rising ramp, which must
+    turn exactly once."""
+    inputs = np.asarray(inputs, dtype=float)
+    values = np.asarray(values)
+    if inputs.size < 2 or inputs.shape != values.shape or np.any(np.diff(inputs) <= 0):
+        fail("a trim ramp needs two or more rising inputs, one decision each")
+    if values[0] != 0 or values[-1] != 1 or np.count_nonzero(np.diff(values)) != 1:
+        fail(f"the trim ramp's decisions {''.join(map(str, values))} do not turn once "
+             "from 0 to 1")
+    turn = int(np.argmax(values))
+    return 0.5 * float(inputs[turn - 1] + inputs[turn])
+
+
+def sampler_figures(wave, vdd):
+    trims = {}
+    for code in TRIM_CODES:
+        edges, values = decisions(wave, "trim_ck", f"q_trim{code}", vdd)
+        difference = wave[f"v(in_trim{code})"] - wave[f"v(ref_trim{code})"]
+        signal = spice.sample(wave["time"], difference, edges)
+        trims[code] = threshold(signal, values)
+    edges, values = decisions(wave, "aperture_ck", "q_aperture", vdd)
+    signal = wave["v(in_aperture)"] - wave["v(ref_aperture)"]
+    tests, _ = delay_steps.crossings(wave["time"], signal, 0.0)
+    offsets = np.array([tests[np.argmin(np.abs(tests - edge))] - edge for edge in edges])
+    turns = []
+    for way, early in ((0, 1), (1, 0)):
+        try:
+            middle, _ = detector.flip(offsets[way::2], values[way::2], early=early)
+        except detector.DetectorError as error:
+            fail(f"aperture: {error}")
+        turns.append(middle)
+    return trims, float(np.mean(turns))
+
+
+# detector path
+
+def detector_schedule():
+    """Gap openings (ckd rises) of the short first word and of each measured word, and the
+    stop time, which leaves the last word's sign time to settle."""
+    gaps = CKD_FIRST + PERIOD + WORD * np.arange(DETECTOR_WORDS + 1)
+    return gaps, gaps[-1] + DECIDE + SIGN_READ + 2 * EDGE
+
+
+def detector_transitions(delay):
+    """Source times of the data's transitions at the driver's input, levels starting low, and
+    the phase of each. Transition n is aimed so that the first ckd edge after its pad crossing
+    comes half a UI plus its phase later."""
+    gaps, _ = detector_schedule()
+    sources, phases = [], []
+    for word, phase in enumerate(DETECTOR_PHASES):
+        start = gaps[word] + RESET_FALL + TRANSITION_AFTER_RESET
+        first = np.ceil((start + UI / 2 + phase * UI - gaps[word]) / UI)
+        for edge in DETECTOR_EDGES:
+            crossing = gaps[word] + (first + edge) * UI - UI / 2 - phase * UI
+            if crossing + TRANSITION_BEFORE_GAP > gaps[word + 1] + GAP_FALL:
+                fail("the detector's transitions do not fit in a word")
+            sources.append(crossing - delay)
+            phases.append(phase)
+    return np.array(sources), np.array(phases)
+
+
+def logic_source(name, toggles, high, vdd):
+    """A word-logic output from a bench source through a kit buffer: a level that starts at
+    high and toggles at the given output times."""
+    times, levels = [0.0], [vdd if high else 0.0]
+    for toggle in toggles:
+        middle = toggle - BUFFER_DELAY
+        times += [middle - EDGE / 2, middle + EDGE / 2]
+        levels += [levels[-1], vdd - levels[-1]]
+    return [source(name, f"{name}_src", times, levels), f"r{name} {name}_src {name}_in 100",
+            f"xbuf_{name} 0 vdd {name}_in {name} BUFx2_ASAP7_75t_R"]
+
+
+def word_logic(vdd):
+    """phase, en_pd, clk_sc and rst_cp on the logic's word timing. The pump's reset is held
+    from start-up until half a period before the first gap, and en stays low until the first
+    word that is measured."""
+    gaps, _ = detector_schedule()
+    reset = [gaps[0] - PERIOD / 2]
+    enable = [gaps[0] + GAP_RISE]
+    for gap in gaps:
+        reset += [gap + RESET_RISE, gap + RESET_FALL]
+    for gap in gaps[1:]:
+        enable += [gap + GAP_FALL, gap + GAP_RISE]
+    return (logic_source("phase", gaps + PHASE_TOGGLE, False, vdd)
+            + logic_source("en_pd", enable, False, vdd)
+            + logic_source("clk_sc", np.ravel([gaps + DECIDE, gaps + DECIDE_END], "F"), False,
+                           vdd)
+            + logic_source("rst_cp", reset, True, vdd))
+
+
+def detector_job(env, delay, bias):
+    vdd = env["vdd"]
+    sources, _ = detector_transitions(delay)
+    _, stop = detector_schedule()
+    times, levels = [0.0], [0.0]
+    for k, edge in enumerate(sources):
+        start, end = (0.0, vdd) if k % 2 == 0 else (vdd, 0.0)
+        times += [edge - EDGE / 2, edge + EDGE / 2]
+        levels += [start, end]
+    times.append(stop)
+    levels.append(levels[-1])
+    body = [delay_bench.supply(), template("detector"),
+            clock_source("ckd", "ckd_src", DETECTOR_CLOCK, vdd, inverse=True),
+            clock_source("ckdb", "ckdb_src", DETECTOR_CLOCK, vdd),
+            source("data", "data_src", times, levels),
+            f".ic v(xcp.bias)={bias['bias']:.6f} v(xcp.biasf)={bias['biasf']:.6f}"]
+    body += word_logic(vdd) + delay_bench.loads(DETECTOR_RELEASE)
+    vectors = ["v(ckd)", "v(pad_rx)", "v(ref)", "v(up)", "v(dn)", "v(vup)", "v(vdn)",
+               "v(clk_sc)", "v(rst_cp)", "v(sign)"]
+    return deck(env, "detector", ["channel", "aggressor"], body, stop, vectors)
+
+
+def decided_words(wave, vdd):
+    """Decision times, nets and integration starts of the words that start from a normal pump
+    reset; a word whose reset began before the supply came up, or lasted longer than
+    RESET_LONGEST, is left out."""
+    level = vdd / 2
+    decided = crossings(wave, "v(clk_sc)", level, True)
+    decided = decided[decided > T_RAMP]
+    rises = crossings(wave, "v(rst_cp)", level, True)
+    falls = crossings(wave, "v(rst_cp)", level, False)
+    kept, starts = [], []
+    for decision in decided:
+        fall = falls[falls < decision]
+        if fall.size == 0:
+            continue
+        rise = rises[rises < fall[-1]]
+        if rise.size == 0 or rise[-1] <= T_RAMP or fall[-1] - rise[-1] > RESET_LONGEST:
+            continue
+        kept.append(decision)
+        starts.append(fall[-1])
+    kept, starts = np.array(kept), np.array(starts)
+    if kept.size < DETECTOR_WORDS:
+        fail(f"{kept.size} detector words start from a normal reset, not {DETECTOR_WORDS}")
+    if kept[-1] + SIGN_READ > wave["time"][-1]:
+        fail("the run stops before the last word's sign")
+    nets = spice.sample(wave["time"], wave["v(vup)"] - wave["v(vdn)"], kept)
+    return detector.Words(kept, nets, np.zeros(kept.size, dtype=int)), starts
+
+
+def accepted(wave, vdd, words, starts):
+    """Lateness of every accepted transition (first ckd edge of either polarity after its pad
+    crossing of ref, less the crossing and half a UI), by word. A DN pulse opens for every
+    accepted transition, after the last pad crossing before it; the transition and its pulse
+    must lie between the word's reset and its decision."""
+    level = vdd / 2
+    t = wave["time"]
+    signal = wave["v(pad_rx)"] - wave["v(ref)"]
+    pad, _ = delay_steps.crossings(t, signal, 0.0)
+    ckd = crossings(wave, "v(ckd)", level)
+    opened = crossings(wave, "v(dn)", level, True)
+    closed = crossings(wave, "v(dn)", level, False)
+    lateness = []
+    for begin, end in zip(starts, words.decided):
+        found = []
+        for pulse in opened[(opened > begin) & (opened <= end)]:
+            source = last_before(pad, pulse, "data transition")
+            if not 0.2 * UI < pulse - source < 3 * UI:
+                fail(f"a DN pulse opened {1e12 * (pulse - source):.1f} ps after its transition")
+            if source < begin or first_after(closed, pulse, "DN pulse end") > end:
+                fail(f"the transition at {source:.4e} s crosses a word's reset or decision")
+            found.append(first_after(ckd, source, "ckd edge") - source - UI / 2)
+        lateness.append(found)
+    return lateness
+
+
+def detector_figures(wave, vdd):
+    """Gain (V/s of lateness a transition), the detector's own zero in s, and the polarity of
+    the sign, from a fit of every word's net to its accepted transitions."""
+    words, starts = decided_words(wave, vdd)
+    lateness = accepted(wave, vdd, words, starts)
+
+    # sign of each word, read after its decision
+    try:
+        signs = detector.logic_levels(wave["time"], wave["v(sign)"], words.decided + SIGN_READ,
+                                      vdd)
+    except detector.DetectorError as error:
+        fail(f"sign: {error}")
+    counts = np.array([len(found) for found in lateness])
+    sums = np.array([sum(found) for found in lateness])
+    return fit_detector(words.nets, counts, sums, signs)
+
+
+def fit_detector(nets, counts, sums, signs):
+    """net = gain * (sum of lateness - count * zero) over words with accepted transitions, and
+    the polarity: +1 if the sign reads 1 when the net says late."""
+    nets = np.asarray(nets, dtype=float)
+    counts = np.asarray(counts, dtype=float)
+    sums = np.asarray(sums, dtype=float)
+    used = counts > 0
+    if np.count_nonzero(used) < 3:
+        fail(f"{np.count_nonzero(used)} words with accepted transitions, fewer than three")
+    design = np.column_stack([sums[used], counts[used]])
+    solution, _, rank, _ = np.linalg.lstsq(design, nets[used], rcond=None)
+    if rank < 2:
+        fail("the words' lateness does not vary, so the gain cannot be fitted")
+    gain, intercept = solution
+    if not gain > 0:
+        fail("the net charge does not rise with the clock's lateness")
+    zero = -intercept / gain
+
+    # polarity from the words whose net is clearly away from zero
+    signs = np.asarray(signs)
+    if signs.shape != nets.shape:
+        fail("not one sign for each word")
+    late = nets > 0
+    clear = (np.abs(nets) > 0.25 * np.max(np.abs(nets[used]))) & used
+    if not (np.any(late & clear) and np.any(~late & clear)):
+        fail("the detector words are not both clearly early and clearly late")
+    agree = signs[clear] == late[clear]
+    if np.all(agree):
+        polarity = 1
+    elif not np.any(agree):
+        polarity = -1
+    else:
+        fail("the sign does not follow the net charge")
+    residual = nets[used] - design @ solution
+    return gain, zero, polarity, float(np.max(np.abs(residual)))
+
+
+# all runs
+
+def run(folder):
+    """Makes the block runs in folder, writes the parameter files there and returns the
+    headline figures with the CPU seconds of every ngspice process."""
+    env = environment()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = env["vdd"]
+    try:
+        netlist = Path(env["netlist"]).read_text()
+    except OSError as error:
+        fail(f"{env['netlist']}: {error.strerror}")
+    before = delay_bench.cpu_seconds()
+
+    found, schedules = {}, {}
+
+    def then(name, waves):
+        wave = waves[name][0]
+        if name == "channel":
+            found["channel"] = channel_figures(wave, vdd)
+            check_pulse(found["channel"]["pulse"], found["channel"]["crosstalk"])
+            clock, schedules["clock"] = clock_job(env, netlist, found["channel"]["delay"])
+            jobs = [clock, sampler_job(env, found["channel"]["slope"])]
+        elif name == "bias":
+            found["bias"] = bias_levels(wave)
+            jobs = []
+        else:
+            return []
+        if "channel" in found and "bias" in found and "detector" not in schedules:
+            schedules["detector"] = True
+            jobs.append(detector_job(env, found["channel"]["delay"], found["bias"]))
+        return jobs
+
+    jobs = [channel_job(env), bias_job(env), supply_job(env)]
+    try:
+        waves = delay_bench.run_jobs(folder, jobs, then, parallel=PARALLEL,
+                                     failures=(spice.BenchError,))
+    except delay_bench.RunError as error:
+        fail(str(error))
+    cpu = delay_bench.cpu_seconds() - before
+
+    channel = found["channel"]
+    delays, duty, flight = clock_figures(waves["clock"][0], schedules["clock"], vdd)
+    trims, aperture = sampler_figures(waves["samplers"][0], vdd)
+    gain, zero, polarity, residual = detector_figures(waves["detector"][0], vdd)
+    wave = waves["supply"][0]
+    ripple_pp, ripple_hz = ripple(wave["time"], wave["v(vdd_die)"],
+                                  SUPPLY_START + SUPPLY_SETTLE, 127 * UI)
+
+    model = {"vdd_mv": 1e3 * vdd, "ui_ps": 1e12 * UI, "vref_mv": 1e3 * channel["ref"],
+             "baseline_mv": 1e3 * channel["baseline"], "pulse_dt_ps": 1e12 * SAMPLE_STEP,
+             "pulse_t0_ps": 0.0, "pulse_n": SAMPLES, "xtalk_n": SAMPLES,
+             "flight_ps": 1e12 * flight}
+    model |= {f"clock_ps_c{code}": 1e12 * delay for code, delay in delays.items()}
+    model["ckd_duty_pct"] = 100 * duty
+    model |= {f"trim_mv_c{code}": 1e3 * value for code, value in trims.items()}
+    model |= {"aperture_ps": 1e12 * aperture, "det_gain_mv_per_ps": 1e-9 * gain,
+              "det_offset_ps": 1e12 * zero, "det_comp_offset_mv": 0.0,
+              "det_polarity": polarity, "ripple_mv_pp": 1e3 * ripple_pp,
+              "ripple_mhz": 1e-6 * ripple_hz}
+    model_params.write(folder, model, 1e3 * channel["pulse"], 1e3 * channel["crosstalk"])
+
+    crosstalk = channel["crosstalk"]
+    return {"cpu_s": cpu, "pulse_peak_mv": float(1e3 * np.max(channel["pulse"])),
+            "xtalk_peak_mv": float(1e3 * crosstalk[np.argmax(np.abs(crosstalk))]),
+            "flight_ps": model["flight_ps"], "clock_ps_c0": model["clock_ps_c0"],
+            "clock_ps_c47": model["clock_ps_c47"], "clock_ps_c94": model["clock_ps_c94"],
+            "ckd_duty_pct": model["ckd_duty_pct"],
+            "trim_step_mv": (model["trim_mv_c31"] - model["trim_mv_c0"]) / 31,
+            "aperture_ps": model["aperture_ps"],
+            "det_gain_mv_per_ps": model["det_gain_mv_per_ps"],
+            "det_offset_ps": model["det_offset_ps"], "det_polarity": polarity,
+            "det_fit_residual_mv": 1e3 * residual,
+            "ripple_mv_pp": model["ripple_mv_pp"], "ripple_mhz": model["ripple_mhz"]}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        sys.exit("usage: python3 -m golane.block_runs FOLDER")
+    try:
+        figures = run(argv[0])
+    except spice.BenchError as error:
+        sys.exit(f"block_runs: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

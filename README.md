@@ -5,7 +5,9 @@ data lane and the forwarded clock of a UCIe-style link from a switch core die to
 chiplet over 8 mm of organic package. Each lane carries a 16-bit word at 750 MHz. The receiver
 deskews each lane with a delay line that a data-delay linear phase detector trains. The design
 is schematic only: hand-written SPICE blocks for ngspice, with ideal resistors and capacitors
-and an estimated 0.15 fF on every local net.
+and an estimated 0.15 fF on every local net. The logic of both dies is synthesisable
+SystemVerilog (`rtl/`), and a real-number model of the 18 lanes and the forwarded clock
+(`model/`) takes its parameters from block runs of the transistor blocks.
 
 ```
  switch core die (TX)                 package                   retimer die (RX)
@@ -19,8 +21,9 @@ and an estimated 0.15 fF on every local net.
 ## Results
 
 Every figure is from schematic (transistor) simulation in ngspice unless it says otherwise.
-Only the channel is a bench model; the figures of later work (the real-number model, the logic,
-the flow) are not built yet and are listed in `signoff/pending`. Unless a row says otherwise,
+The channel is a bench model, and the logic's figures come from the real-number model with
+parameters from schematic block runs at tt. The model at every corner and the flow are not
+built yet and are listed in `signoff/pending`. Unless a row says otherwise,
 the figures come from the sign-off run of `.ci/run` on a clean clone of commit fbb37d6 on
 2026-12-21 with an empty HOME on eight cores; the lane ran there with trapezoidal integration at
 reltol 5e-4 and a 2.5 ps largest step, at the codes of `benches/lane_codes.toml`. A transient run
@@ -50,6 +53,9 @@ has no device noise, so 0 errors in 256 bits shows an open eye, not a low error 
 | TX die supply ripple, tt / ss / ff | | 4.6 / 3.5 / 6.3 mV | same runs |
 | lane CPU seconds a compared bit, tt, settle included | target 2 | 10.04 in the sign-off run (9.65 at ss, 10.40 at ff); 10.31 in that of b8c05d9 at a 2 ps step; 4.97 in attempt 3 on the line before the thermometer | `lane` bench |
 | CI wall time, `bash .ci/run` on a clean clone, eight cores | at most 45 minutes | 2,511 s, 41.9 minutes (commit fbb37d6; 2,788 s for 7377feb, 2,784 s for b8c05d9, 2,961 s for 5609658, 3,176 s for e4428ed) | 2026-12-21 |
+| logic bench: failed assertions over its cases, both dies joined only by the model's lanes, the forwarded clock and the sideband | 0 | 0 in 9 cases (all lanes good, two repaired onto the spares, a third flagged, a sampler offset beyond the trim range, the sideband delay at four points of a word clock with every divider phase set, transition-free data under 57 ps of drift) | model (Verilator), logic bench in `signoff sim` at tt, 2026-12-21 |
+| training from reset to data mode, tt | at most 10 us with one lane repaired | 5.705 us with one lane repaired, 6.341 us with two, 5.502 to 6.268 us with none | same run, model |
+| output bits unknown after reset, both dies | 0 | 0 of 2,348 | reset test (Icarus), `signoff sim` at tt, 2026-12-21 |
 | lane solver against gear at 2e-4 with a 1 ps step, first 4 ns at tt | aim 1 ps and 2 mV | 0.54 ps on `ckd`, 0.22 ps and 0.13 mV at the RX pad (at the former 2 ps step 0.10, 0.08 ps and 0.27 mV) | `make fidelity` on commit 658fd17 with the 2.5 ps step, 2026-12-21 |
 
 CPU minutes a corner of each bench in that sign-off run, against the budgets of the
@@ -68,6 +74,8 @@ benches merge the units that a run never moves (design notes, Units a run never 
 | delay_tracking | tt, ss, ff | 15.4 / 16.0 / 14.6 | 21 |
 | phase_detector | tt, ss, ff | 23.3 / 21.6 / 22.7 | 18, not met (`bench_cpu`) |
 | clock_path, channel | tt, ss, ff; tt | not printed by the decks; 2.2 to 3.2 and 0.4 minutes of wall time | under 2, not shown |
+| logic (block runs at tt, Verilator build, nine cases) | once, and the deskew fault's rerun | 5.8 (block runs 3.8) in `signoff sim` on 2026-12-21 | 6 |
+| reset | once | 0.1 | 6, with logic |
 
 The spec stage took 2,205 s and the fault's three reruns 272 s more, because signoff runs the
 faults after every bench has finished. The lanes ended 32 to 34 minutes into the run, the last
@@ -89,7 +97,8 @@ carries the block figures with the runs that made them.
 
 The project needs these tools on the machine, which it does not install itself: ngspice 45
 with the ASAP7 kit under `$PDK_ROOT` (BSIM-CMG through OSDI), Python 3.11, and `signoff`, the
-sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF
+sign-off command. Verilator 5.046 and Icarus Verilog 13 run the logic and the model; `.ci/run`
+installs Debian's packages of both where they are missing, which are older versions. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that everything failing is listed in `signoff/pending`.
 
 Two commands do all the set-up (they install the Python packages of `requirements.txt` first and
@@ -104,6 +113,11 @@ row model_agreement (the model's eye width against the lane's) has none yet. The
 figures and rows are printed above that line: a passing lane reads `errors=0` on its figures'
 line and "met" on every row line but model_agreement's, which reads "not measured".
 
+`make logic` runs the logic bench (the model's block runs at tt, a Verilator build of both dies,
+the model and the testbench, then every case of `tests/cases/logic_*.case`; about six CPU
+minutes), `make reset` the reset test under Icarus, and `make lint` Verilator's lint of both
+dies with -Wall.
+
 `make codes CORNER=tt WIRE=1` reruns the procedure that sets the lane's delay code at one
 corner and wire load (a delay_line run and a lane run); `scripts/lane_codes.py` also takes
 the folders of earlier runs (`--delay-run`, `--lane-run`). `make fidelity` compares the lane's
@@ -115,8 +129,10 @@ solver with gear at reltol 2e-4 over the first 4 ns. `make plots` redraws the PN
 | Folder | What it holds |
 |---|---|
 | `circuits/` | one SPICE file a block (the delay line holds its unit and stage subcircuits too), with the reasons for its sizes beside the devices |
-| `benches/` | ngspice decks and the lane's command bench; `benches/lib/` holds bench models (channel, package supply, neighbours, the logic's word timing) |
-| `golane/` | measurements in Python (bits, eye, energy, channel, delay table, codes, kit netlists, the delay line held at a code), each with tests in `tests/` |
+| `benches/` | ngspice decks, the command benches and the logic and reset testbenches; `benches/lib/` holds bench models (channel, package supply, neighbours, the logic's word timing), `benches/blocks/` the model's block-run decks |
+| `rtl/` | the logic of both dies, one module a file: the lane slices `rx_lane` and `tx_lane`, the control slices `rx_control` and `tx_control`, and the die tops `rx_die` and `tx_die` |
+| `model/` | the real-number model of the 18 lanes and the forwarded clock, and its parameter and case readers |
+| `golane/` | measurements in Python (bits, eye, energy, channel, delay table, codes, kit netlists, the delay line held at a code, the model's block runs, the logic benches' results), each with tests in `tests/` |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `doc/` | datasheet, design review, design notes, records of attempts, plots |
 | `scripts/` | the code procedure, the kit cells' capacitance-only netlists and the plot generators |

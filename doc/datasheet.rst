@@ -516,8 +516,9 @@ A time-out other than the deskew one sends the link to the failed state with the
 timed out recorded. The lane map puts logical lane k on the k-th physical lane that has not
 failed, so two failing lanes use both spares.
 
-Figures from the logic bench run by ``signoff sim`` at tt on 2026-12-21 (model, with the
-parameters of its own block runs at tt, logic under Verilator 5.046):
+Figures from the logic bench in the sign-off run of commit 5a96c13 on 2026-12-21 (model, with
+the parameters of its own block runs at tt, logic under Verilator 5.046); a ``signoff sim`` run
+of the bench the same day gave the same figures:
 
 .. list-table::
    :header-rows: 1
@@ -568,8 +569,9 @@ tt in the same run:
    * - TX die supply ripple
      - 8.0 mV peak to peak at 94.5 MHz
 
-The block runs took 225 CPU s in that run, and 281, 322 and 257 CPU s at tt, ss and ff in runs of
-their own on a busier machine, against a budget of 240 (``signoff/pending``, ``block_runs_cpu``). The detector's zero and gain rest on a linear fit of three words whose
+The block runs took 177 CPU s in that run and 225 s in the ``signoff sim`` run, and 281, 322 and
+257 CPU s at tt, ss and ff in runs of their own on a busier machine, against a budget of 240
+(``signoff/pending``, ``block_runs_cpu``). The detector's zero and gain rest on a linear fit of three words whose
 middle word sits about 26 mV off the line through the other two, so both are known to a few
 picoseconds and about 15% only.
 

@@ -286,10 +286,12 @@ covers it.
      - The delay table at nine codes, interpolated, the trim table at five codes, the detector
        at isolated edges at three phases in one run, and a short run of the TX supply network
        with the driver and the 16 neighbours for the ripple.
-     - The logic bench makes these block runs at tt and prints their CPU seconds. They cost about
-       six CPU minutes, not four, after three recorded attempts (``doc/attempts/block_runs_cpu_1.rst``
-       to ``block_runs_cpu_3.rst``, pending ``block_runs_cpu``); the model bench at every corner is
-       later work (pending ``slice:spec:training_time``, ``slice:spec:model_agreement``).
+     - The logic bench makes these block runs at tt and prints their CPU seconds: 177 in the
+       sign-off run of commit 5a96c13 and 225 in a ``signoff sim`` run the same day, against 240.
+       In runs of their own they took 281, 322 and 257 s at tt, ss and ff after three recorded
+       attempts (``doc/attempts/block_runs_cpu_1.rst`` to ``block_runs_cpu_3.rst``, pending
+       ``block_runs_cpu``); the model bench at every corner is later work (pending
+       ``slice:spec:training_time``, ``slice:spec:model_agreement``).
    * - V4
      - major
      - A margin guard written in codes is 0.1 UI at ff but 0.15 UI at ss, because a code is
@@ -326,5 +328,7 @@ covers it.
        machine.
      - Budgets are judged on each CI run's own figures, recorded in the README with the
        machine's core count, and a new bench joins CI only within its budget.
-     - The README's bench table, from the sign-off run of a fresh clone. The logic bench is over
-       its budget there and is listed in ``signoff/pending`` (``block_runs_cpu``).
+     - The README's bench table, from the sign-off run of a fresh clone of commit 5a96c13 on
+       eight cores (37.5 minutes): the logic bench took 4.5 CPU minutes against 6; the
+       phase_detector bench at tt and the static delay_line bench stay over theirs
+       (``bench_cpu``, ``delay_line_cpu``).

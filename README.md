@@ -24,7 +24,7 @@ Every figure is from schematic (transistor) simulation in ngspice unless it says
 The channel is a bench model, and the logic's figures come from the real-number model with
 parameters from schematic block runs at tt. The model at every corner and the flow are not
 built yet and are listed in `signoff/pending`. Unless a row says otherwise,
-the figures come from the sign-off run of `.ci/run` on a clean clone of commit fbb37d6 on
+the figures come from the sign-off run of `.ci/run` on a clean clone of commit 5a96c13 on
 2026-12-21 with an empty HOME on eight cores; the lane ran there with trapezoidal integration at
 reltol 5e-4 and a 2.5 ps largest step, at the codes of `benches/lane_codes.toml`. A transient run
 has no device noise, so 0 errors in 256 bits shows an open eye, not a low error rate.
@@ -51,11 +51,11 @@ has no device noise, so 0 errors in 256 bits shows an open eye, not a low error 
 | sampler decisions from eye centre, even and odd, tt / ss / ff | | -3.4, -3.1 / -3.2, -2.7 / +0.1, +0.4 ps | same runs |
 | TX plus RX energy in data mode, detector on, forwarded clock over 16 lanes, tt | at most 0.7 pJ/bit | 0.327 pJ/bit, of it 0.027 detector path | same run at tt |
 | TX die supply ripple, tt / ss / ff | | 4.6 / 3.5 / 6.3 mV | same runs |
-| lane CPU seconds a compared bit, tt, settle included | target 2 | 10.04 in the sign-off run (9.65 at ss, 10.40 at ff); 10.31 in that of b8c05d9 at a 2 ps step; 4.97 in attempt 3 on the line before the thermometer | `lane` bench |
-| CI wall time, `bash .ci/run` on a clean clone, eight cores | at most 45 minutes | 2,511 s, 41.9 minutes (commit fbb37d6; 2,788 s for 7377feb, 2,784 s for b8c05d9, 2,961 s for 5609658, 3,176 s for e4428ed) | 2026-12-21 |
-| logic bench: failed assertions over its cases, both dies joined only by the model's lanes, the forwarded clock and the sideband | 0 | 0 in 9 cases (all lanes good, two repaired onto the spares, a third flagged, a sampler offset beyond the trim range, the sideband delay at four points of a word clock with every divider phase set, transition-free data under 57 ps of drift) | model (Verilator), logic bench in `signoff sim` at tt, 2026-12-21 |
-| training from reset to data mode, tt | at most 10 us with one lane repaired | 5.705 us with one lane repaired, 6.341 us with two, 5.502 to 6.268 us with none | same run, model |
-| output bits unknown after reset, both dies | 0 | 0 of 2,348 | reset test (Icarus), `signoff sim` at tt, 2026-12-21 |
+| lane CPU seconds a compared bit, tt, settle included | target 2 | 7.79 in the sign-off run (7.48 at ss, 8.10 at ff); 10.04 in that of fbb37d6 on the same decks; 10.31 in that of b8c05d9 at a 2 ps step; 4.97 in attempt 3 on the line before the thermometer | `lane` bench |
+| CI wall time, `bash .ci/run` on a clean clone, eight cores | at most 60 minutes with the logic bench | 2,249 s, 37.5 minutes (commit 5a96c13; 2,511 s for fbb37d6 without the logic, 2,788 s for 7377feb, 2,784 s for b8c05d9, 2,961 s for 5609658, 3,176 s for e4428ed) | 2026-12-21 |
+| logic bench: failed assertions over its cases, both dies joined only by the model's lanes, the forwarded clock and the sideband | 0 | 0 in 9 cases (all lanes good, two repaired onto the spares, a third flagged, a sampler offset beyond the trim range, the sideband delay at four points of a word clock with every divider phase set, transition-free data under 57 ps of drift) | model (Verilator), logic bench in the sign-off run |
+| training from reset to data mode, tt | at most 10 us with one lane repaired | 5.705 us with one lane repaired, 6.341 us with two, 5.502 to 6.268 us with none | logic bench in the sign-off run, model |
+| output bits unknown after reset, both dies | 0 | 0 of 2,348 | reset test (Icarus) in the sign-off run |
 | lane solver against gear at 2e-4 with a 1 ps step, first 4 ns at tt | aim 1 ps and 2 mV | 0.54 ps on `ckd`, 0.22 ps and 0.13 mV at the RX pad (at the former 2 ps step 0.10, 0.08 ps and 0.27 mV) | `make fidelity` on commit 658fd17 with the 2.5 ps step, 2026-12-21 |
 
 CPU minutes a corner of each bench in that sign-off run, against the budgets of the
@@ -69,24 +69,24 @@ benches merge the units that a run never moves (design notes, Units a run never 
 
 | Bench | Runs in CI | CPU minutes a corner, tt / ss / ff | Budget |
 |---|---|---|---|
-| lane | tt, ss, ff | 42.8 / 41.2 / 44.4 | 46 |
-| delay_line | tt, ss, ff, and the unit-40 fault's three | 9.7 / 10.4 / 9.6 (fault reruns 9.2 / 9.9 / 9.0) | 4, not met (`delay_line_cpu`) |
-| delay_tracking | tt, ss, ff | 15.4 / 16.0 / 14.6 | 21 |
-| phase_detector | tt, ss, ff | 23.3 / 21.6 / 22.7 | 18, not met (`bench_cpu`) |
+| lane | tt, ss, ff | 33.3 / 31.9 / 34.5 | 46 |
+| delay_line | tt, ss, ff, and the unit-40 fault's three | 7.9 / 8.3 / 7.8 | 4, not met (`delay_line_cpu`) |
+| delay_tracking | tt, ss, ff | 11.8 / 14.5 / 13.5 | 21 |
+| phase_detector | tt, ss, ff | 18.4 / 17.1 / 17.7 | 18, not met at tt (`bench_cpu`) |
 | clock_path, channel | tt, ss, ff; tt | not printed by the decks; 2.2 to 3.2 and 0.4 minutes of wall time | under 2, not shown |
-| logic (block runs at tt, Verilator build, nine cases) | once, and the deskew fault's rerun | 5.8 (block runs 3.8) in `signoff sim` on 2026-12-21 | 6 |
-| reset | once | 0.1 | 6, with logic |
+| logic (block runs at tt, Verilator build, nine cases) | once, and the deskew fault's rerun | 4.5 (block runs 2.9); 5.8 (block runs 3.8) in a `signoff sim` run alone on the same day | 6 |
+| reset | once | 0.06 | 6, with logic |
 
-The spec stage took 2,205 s and the fault's three reruns 272 s more, because signoff runs the
-faults after every bench has finished. The lanes ended 32 to 34 minutes into the run, the last
-delay_tracking corner at 36 and the last phase_detector point, the end of the spec stage, at 37. The run of 7377feb, with the lane
-at a 2 ps step and the phase_detector bench's points started one at a time on a busy machine,
-took 2,788 s: its last phase_detector corner ran its last point alone for its last three
-minutes.
+The spec stage took 1,739 s and the two faults' reruns 305 s more, because signoff runs the
+faults after every bench has finished. The machine was quieter than on the day of fbb37d6's run:
+the same lane decks took 22% less CPU time. The sign-off run of fbb37d6, without the logic,
+took 2,511 s.
 
-The run ended SIGNOFF OPEN: 427 tests passed, every failing item is listed in
-`signoff/pending`, and the planted fault (`tests/faults/unit40_p_switch.patch`) was caught by
-row delay_monotonic on the static delay_line bench at tt, ss and ff (one reversal each).
+The run ended SIGNOFF OPEN: 638 tests passed, every failing item is listed in
+`signoff/pending`, and both planted faults were caught: `tests/faults/deskew_sign_inverted.patch`
+by row logic_failures (166 failed assertions over the logic bench's cases) and
+`tests/faults/unit40_p_switch.patch` by row delay_monotonic on the static delay_line bench at
+tt, ss and ff (one reversal each).
 
 The lane's CPU cost stays above its target after three recorded attempts (`doc/attempts/`), so
 `lane_cpu` stands in `signoff/pending`. The same deck's CPU time varies by half from run to run
@@ -97,9 +97,10 @@ carries the block figures with the runs that made them.
 
 The project needs these tools on the machine, which it does not install itself: ngspice 45
 with the ASAP7 kit under `$PDK_ROOT` (BSIM-CMG through OSDI), Python 3.11, and `signoff`, the
-sign-off command. Verilator 5.046 and Icarus Verilog 13 run the logic and the model; `.ci/run`
-installs Debian's packages of both where they are missing, which are older versions. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF
-OPEN means that everything failing is listed in `signoff/pending`.
+sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF
+OPEN means that everything failing is listed in `signoff/pending`. Verilator 5.046 and Icarus
+Verilog 13 run the logic and the model. Where either is missing, `.ci/run` installs Debian's
+package of it, an older version with which the project has not been run.
 
 Two commands do all the set-up (they install the Python packages of `requirements.txt` first and
 write the kit cells' capacitance-only netlists into `build/kit/`):

@@ -661,7 +661,9 @@ Word buffer started two entries behind the synchronised pointer
    walk moved the lane clock against the word clock. ``word_fifo`` now takes the start distance
    as a parameter (``START_BEHIND``): the RX lanes read at the writer's full rate and start at
    0, two to three entries behind the writer, and the TX lanes keep 2, because their serializer
-   clock never moves against the core clock. Every case then ran to its result.
+   clock never moves against the core clock. Every case then ran to its result. A test in
+   ``tests/test_rtl_tx.py`` moves the word clock against the RX lane's writer by 1.2 ns either
+   way: the RX setting holds, and the old start overflows.
 
 Model outputs 20 ps after the lane clock
    With every case running, one lane in some seeds counted a few errors in the PRBS check after

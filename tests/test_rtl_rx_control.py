@@ -9,7 +9,6 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 BENCH = ROOT / "tests" / "rtl"
 BUILD = ROOT / "build" / "rx_control"
-WAIVER = BENCH / "rx_control_lint.vlt"
 
 PRIMITIVES = ["golane_pkg.sv", "reset_sync.sv", "sync_bit.sv", "sideband_tx.sv", "sideband_rx.sv"]
 CONTROL = ["lane_repair.sv", "word_align.sv", "rx_registers.sv", "training_sequencer.sv", "rx_control.sv"]
@@ -254,7 +253,7 @@ def test_lane_repair_matches_tx_lane_map():
 
 
 def lint(top, names):
-    result = subprocess.run([tool("verilator"), "--lint-only", "-Wall", "--top-module", top, str(WAIVER)]
+    result = subprocess.run([tool("verilator"), "--lint-only", "-Wall", "--top-module", top]
                             + sources(names), capture_output=True, text=True, timeout=120)
     text = result.stdout + result.stderr
     assert result.returncode == 0, text

@@ -9,7 +9,6 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 BENCH = ROOT / "tests" / "rtl"
 BUILD = ROOT / "build" / "rx_lane"
-WAIVER = BENCH / "rx_lane_lint.vlt"
 
 PRIMITIVES = ["reset_sync.sv", "sync_bit.sv", "word_fifo.sv", "scrambler.sv"]
 LANE = ["code_register.sv", "prbs7_check.sv", "rx_gearbox.sv", "offset_calibration.sv",
@@ -183,7 +182,7 @@ def test_wrong_seed_garbles_the_data(align_bench):
 # lint
 
 def test_lane_lints_clean():
-    files = [str(WAIVER), str(RTL / "golane_pkg.sv")] + lane_sources()
+    files = [str(RTL / "golane_pkg.sv")] + lane_sources()
     result = subprocess.run([tool("verilator"), "--lint-only", "-Wall", "--top-module", "rx_lane"]
                             + files, capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 0 and "%Warning" not in result.stderr, result.stderr
@@ -192,7 +191,7 @@ def test_lane_lints_clean():
 @pytest.mark.parametrize("top", ["code_register", "prbs7_check", "rx_gearbox",
                                  "offset_calibration", "deskew_loop", "margin_scan"])
 def test_blocks_lint_clean_alone(top):
-    files = [str(WAIVER), str(RTL / "golane_pkg.sv")] + lane_sources()
+    files = [str(RTL / "golane_pkg.sv")] + lane_sources()
     result = subprocess.run([tool("verilator"), "--lint-only", "-Wall", "--top-module", top]
                             + files, capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 0 and "%Warning" not in result.stderr, result.stderr

@@ -17,11 +17,11 @@ TX_FILES = PRIMITIVES + ["tx_gearbox", "tx_lane", "lane_map", "tx_follower", "tx
 SOURCES = [str(RTL / "golane_pkg.sv")] + [str(RTL / f"{name}.sv") for name in TX_FILES]
 
 
-def compile_bench(bench, name):
+def compile_bench(bench, name, *options):
     RUNS.mkdir(parents=True, exist_ok=True)
     image = RUNS / f"{name}.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(image), *SOURCES, str(BENCH / bench)],
-                          capture_output=True, text=True, cwd=ROOT)
+    done = subprocess.run(["iverilog", "-g2012", *options, "-o", str(image), *SOURCES,
+                           str(BENCH / bench)], capture_output=True, text=True, cwd=ROOT)
     assert done.returncode == 0 and not done.stderr.strip(), done.stderr
     return image
 
@@ -48,6 +48,11 @@ def fifo_bench():
 
 
 @pytest.fixture(scope="module")
+def rx_fifo_bench():
+    return compile_bench("word_fifo_tb.sv", "word_fifo_rx", "-P", "word_fifo_tb.START_BEHIND=0")
+
+
+@pytest.fixture(scope="module")
 def sideband_bench():
     return compile_bench("sideband_tb.sv", "sideband")
 
@@ -61,7 +66,7 @@ def die_bench():
 
 @pytest.mark.parametrize("top", TX_FILES)
 def test_lint_clean(top):
-    done = subprocess.run(["verilator", "--lint-only", "-Wall", str(BENCH / "tx_lint.vlt"), *SOURCES,
+    done = subprocess.run(["verilator", "--lint-only", "-Wall", *SOURCES,
                            "--top-module", top], capture_output=True, text=True, cwd=ROOT)
     assert done.returncode == 0 and "%Warning" not in done.stderr, done.stderr
 
@@ -107,6 +112,24 @@ def test_fifo_latency_spread_over_phase(fifo_bench):
     latencies = [figures(run(fifo_bench, f"+rd_phase={phase}"), "reads")["latency_min_ps"]
                  for phase in range(0, 1332, 111)]
     assert min(latencies) > 3 * 1332 and max(latencies) <= 5 * 1332
+
+
+# as the RX lanes use it: a lane clock at twice the rate writing every other cycle, whose phase
+# moves against the word clock as the code moves; 400 reads 3 ps a read apart move it 1.2 ns
+
+@pytest.mark.parametrize("period", [1330, 1333, 1336])
+@pytest.mark.parametrize("phase", [0, 333, 666, 1000])
+def test_rx_fifo_holds_a_moving_phase(rx_fifo_bench, period, phase):
+    result = figures(run(rx_fifo_bench, "+wr_period=666", "+wr_every=2", f"+rd_period={period}",
+                         f"+rd_phase={phase}", "+reads=400"), "reads")
+    assert result["reads"] == 400 and result["errors"] == 0
+    assert result["underflow"] == 0 and result["overflow"] == 0
+
+
+def test_rx_fifo_two_behind_overflows_on_a_moving_phase(fifo_bench):
+    result = figures(run(fifo_bench, "+wr_period=666", "+wr_every=2", "+rd_period=1336",
+                         "+reads=400"), "reads")
+    assert result["overflow"] == 1 and result["errors"] > 0
 
 
 def test_fifo_slow_reader_overflows(fifo_bench):

@@ -1,6 +1,6 @@
 `timescale 1ps/1ps
 
-module word_fifo_tb;
+module word_fifo_tb #(parameter int START_BEHIND = 2);
 
   int wr_period = 1333;
   int rd_period = 1333;
@@ -18,7 +18,7 @@ module word_fifo_tb;
   logic [17:0] rd_data;
   logic        overflow, rd_started, underflow;
 
-  word_fifo #(.WIDTH(18)) dut (.*);
+  word_fifo #(.WIDTH(18), .START_BEHIND(START_BEHIND)) dut (.*);
 
   // writes carry a count; the time of each write is kept by value
   longint write_time [0:4095];

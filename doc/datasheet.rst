@@ -569,9 +569,9 @@ tt in the same run:
    * - TX die supply ripple
      - 8.0 mV peak to peak at 94.5 MHz
 
-The block runs took 177 CPU s in that run and 225 s in the ``signoff sim`` run, and 281, 322 and
-257 CPU s at tt, ss and ff in runs of their own on a busier machine, against a budget of 240
-(``signoff/pending``, ``block_runs_cpu``). The detector's zero and gain rest on a linear fit of three words whose
+The block runs took 177 CPU s in that run, 259 s in the sign-off run of commit 73ac070 and 225 s
+in the ``signoff sim`` run, and 281, 322 and 257 CPU s at tt, ss and ff in runs of their own,
+against a budget of 240 (``signoff/pending``, ``block_runs_cpu``). The detector's zero and gain rest on a linear fit of three words whose
 middle word sits about 26 mV off the line through the other two, so both are known to a few
 picoseconds and about 15% only.
 

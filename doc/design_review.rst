@@ -286,8 +286,9 @@ covers it.
      - The delay table at nine codes, interpolated, the trim table at five codes, the detector
        at isolated edges at three phases in one run, and a short run of the TX supply network
        with the driver and the 16 neighbours for the ripple.
-     - The logic bench makes these block runs at tt and prints their CPU seconds: 177 in the
-       sign-off run of commit 5a96c13 and 225 in a ``signoff sim`` run the same day, against 240.
+     - The logic bench makes these block runs at tt and prints their CPU seconds: 177 and 259 in
+       the sign-off runs of commits 5a96c13 and 73ac070 and 225 in a ``signoff sim`` run the same
+       day, against 240.
        In runs of their own they took 281, 322 and 257 s at tt, ss and ff after three recorded
        attempts (``doc/attempts/block_runs_cpu_1.rst`` to ``block_runs_cpu_3.rst``, pending
        ``block_runs_cpu``); the model bench at every corner is later work (pending
@@ -328,7 +329,8 @@ covers it.
        machine.
      - Budgets are judged on each CI run's own figures, recorded in the README with the
        machine's core count, and a new bench joins CI only within its budget.
-     - The README's bench table, from the sign-off run of a fresh clone of commit 5a96c13 on
-       eight cores (37.5 minutes): the logic bench took 4.5 CPU minutes against 6; the
-       phase_detector bench at tt and the static delay_line bench stay over theirs
-       (``bench_cpu``, ``delay_line_cpu``).
+     - The README's bench table, from the sign-off runs of fresh clones of commits 5a96c13 (37.5
+       minutes) and 73ac070 (48.6 minutes) on eight cores, whose decks and figures were the same:
+       the logic bench took 4.5 and 6.7 CPU minutes against 6, and the lane at ff 34.5 and 47.6
+       against 46, so both stand in ``signoff/pending`` (``bench_cpu``) with the phase_detector
+       bench and the static delay_line bench (``delay_line_cpu``).

@@ -24,8 +24,8 @@ Every figure is from schematic (transistor) simulation in ngspice unless it says
 The channel is a bench model, and the logic's figures come from the real-number model with
 parameters from schematic block runs at tt. The model at every corner and the flow are not
 built yet and are listed in `signoff/pending`. Unless a row says otherwise,
-the figures come from the sign-off run of `.ci/run` on a clean clone of commit 5a96c13 on
-2026-12-21 with an empty HOME on eight cores; the lane ran there with trapezoidal integration at
+the figures come from the sign-off runs of `.ci/run` on clean clones of commits 5a96c13 and
+73ac070 on 2026-12-21, which gave the same figures and differed only in CPU time with an empty HOME on eight cores; the lane ran there with trapezoidal integration at
 reltol 5e-4 and a 2.5 ps largest step, at the codes of `benches/lane_codes.toml`. A transient run
 has no device noise, so 0 errors in 256 bits shows an open eye, not a low error rate.
 
@@ -51,15 +51,15 @@ has no device noise, so 0 errors in 256 bits shows an open eye, not a low error 
 | sampler decisions from eye centre, even and odd, tt / ss / ff | | -3.4, -3.1 / -3.2, -2.7 / +0.1, +0.4 ps | same runs |
 | TX plus RX energy in data mode, detector on, forwarded clock over 16 lanes, tt | at most 0.7 pJ/bit | 0.327 pJ/bit, of it 0.027 detector path | same run at tt |
 | TX die supply ripple, tt / ss / ff | | 4.6 / 3.5 / 6.3 mV | same runs |
-| lane CPU seconds a compared bit, tt, settle included | target 2 | 7.79 in the sign-off run (7.48 at ss, 8.10 at ff); 10.04 in that of fbb37d6 on the same decks; 10.31 in that of b8c05d9 at a 2 ps step; 4.97 in attempt 3 on the line before the thermometer | `lane` bench |
-| CI wall time, `bash .ci/run` on a clean clone, eight cores | at most 60 minutes with the logic bench | 2,249 s, 37.5 minutes (commit 5a96c13; 2,511 s for fbb37d6 without the logic, 2,788 s for 7377feb, 2,784 s for b8c05d9, 2,961 s for 5609658, 3,176 s for e4428ed) | 2026-12-21 |
+| lane CPU seconds a compared bit, tt, settle included | target 2 | 7.79 in the sign-off run of 5a96c13 (7.48 at ss, 8.10 at ff) and 10.68 in that of 73ac070 (10.20, 11.15) on the same decks; 10.04 in that of fbb37d6; 10.31 in that of b8c05d9 at a 2 ps step; 4.97 in attempt 3 on the line before the thermometer | `lane` bench |
+| CI wall time, `bash .ci/run` on a clean clone, eight cores | at most 60 minutes with the logic bench | 2,916 s, 48.6 minutes (commit 73ac070) and 2,249 s, 37.5 minutes (commit 5a96c13); 2,511 s for fbb37d6 without the logic, 2,788 s for 7377feb, 2,784 s for b8c05d9, 2,961 s for 5609658, 3,176 s for e4428ed) | 2026-12-21 |
 | logic bench: failed assertions over its cases, both dies joined only by the model's lanes, the forwarded clock and the sideband | 0 | 0 in 9 cases (all lanes good, two repaired onto the spares, a third flagged, a sampler offset beyond the trim range, the sideband delay at four points of a word clock with every divider phase set, transition-free data under 57 ps of drift) | model (Verilator), logic bench in the sign-off run |
 | training from reset to data mode, tt | at most 10 us with one lane repaired | 5.705 us with one lane repaired, 6.341 us with two, 5.502 to 6.268 us with none | logic bench in the sign-off run, model |
 | output bits unknown after reset, both dies | 0 | 0 of 2,348 | reset test (Icarus) in the sign-off run |
 | lane solver against gear at 2e-4 with a 1 ps step, first 4 ns at tt | aim 1 ps and 2 mV | 0.54 ps on `ckd`, 0.22 ps and 0.13 mV at the RX pad (at the former 2 ps step 0.10, 0.08 ps and 0.27 mV) | `make fidelity` on commit 658fd17 with the 2.5 ps step, 2026-12-21 |
 
-CPU minutes a corner of each bench in that sign-off run, against the budgets of the
-architecture's run-cost table; every figure is the bench's own `cpu_s` over the ngspice
+CPU minutes a corner of each bench in the two sign-off runs, 5a96c13's first and 73ac070's
+second, against the budgets of the architecture's run-cost table; every figure is the bench's own `cpu_s` over the ngspice
 processes it started. The lane runs two processes a corner from the start and the
 phase_detector bench two of its three points. The static delay_line bench runs its codes in
 six ranges, delay_tracking its sweeps in runs of at most 12 ns, and the phase_detector bench its
@@ -69,21 +69,23 @@ benches merge the units that a run never moves (design notes, Units a run never 
 
 | Bench | Runs in CI | CPU minutes a corner, tt / ss / ff | Budget |
 |---|---|---|---|
-| lane | tt, ss, ff | 33.3 / 31.9 / 34.5 | 46 |
-| delay_line | tt, ss, ff, and the unit-40 fault's three | 7.9 / 8.3 / 7.8 | 4, not met (`delay_line_cpu`) |
-| delay_tracking | tt, ss, ff | 11.8 / 14.5 / 13.5 | 21 |
-| phase_detector | tt, ss, ff | 18.4 / 17.1 / 17.7 | 18, not met at tt (`bench_cpu`) |
+| lane | tt, ss, ff | 33.3 / 31.9 / 34.5; 45.6 / 43.5 / 47.6 | 46, not met at ff in the second run (`bench_cpu`) |
+| delay_line | tt, ss, ff, and the unit-40 fault's three | 7.9 / 8.3 / 7.8; 10.4 / 10.9 / 10.1 | 4, not met (`delay_line_cpu`) |
+| delay_tracking | tt, ss, ff | 11.8 / 14.5 / 13.5; 18.8 / 20.3 / 19.5 | 21 |
+| phase_detector | tt, ss, ff | 18.4 / 17.1 / 17.7; 24.3 / 22.8 / 25.2 | 18, not met (`bench_cpu`) |
 | clock_path, channel | tt, ss, ff; tt | not printed by the decks; 2.2 to 3.2 and 0.4 minutes of wall time | under 2, not shown |
-| logic (block runs at tt, Verilator build, nine cases) | once, and the deskew fault's rerun | 4.5 (block runs 2.9); 5.8 (block runs 3.8) in a `signoff sim` run alone on the same day | 6 |
-| reset | once | 0.06 | 6, with logic |
+| logic (block runs at tt, Verilator build, nine cases) | once, and the deskew fault's rerun | 4.5 (block runs 2.9); 6.7 (block runs 4.3) | 6, not met in the second run (`bench_cpu`, `block_runs_cpu`) |
+| reset | once | 0.06; 0.08 | 6, with logic |
 
-The spec stage took 1,739 s and the two faults' reruns 305 s more, because signoff runs the
-faults after every bench has finished. The machine was quieter than on the day of fbb37d6's run:
-the same lane decks took 22% less CPU time. The sign-off run of fbb37d6, without the logic,
-took 2,511 s.
+The spec stage took 1,739 s and the two faults' reruns 305 s more in the run of 5a96c13, and
+2,406 s and 318 s in that of 73ac070, because signoff runs the faults after every bench has
+finished. Every deck took 30 to 60% more CPU time in the second run than in the first, and the
+decks and their figures were the same, so a budget met in one run was missed in the other
+(design review, W2). The sign-off run of fbb37d6, without the logic, took 2,511 s.
 
-The run ended SIGNOFF OPEN: 638 tests passed, every failing item is listed in
-`signoff/pending`, and both planted faults were caught: `tests/faults/deskew_sign_inverted.patch`
+Both runs ended SIGNOFF OPEN with every failing item listed in
+`signoff/pending` (638 tests passed in the first, 651 in the second, which adds the word
+buffer's test of a moving phase), and both planted faults were caught: `tests/faults/deskew_sign_inverted.patch`
 by row logic_failures (166 failed assertions over the logic bench's cases) and
 `tests/faults/unit40_p_switch.patch` by row delay_monotonic on the static delay_line bench at
 tt, ss and ff (one reversal each).

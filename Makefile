@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 WIRE ?= 1
 
-.PHONY: all kit lane fidelity logic reset lint check test pending signoff deps plots codes clean
+.PHONY: all kit lane model fidelity logic reset lint check test pending signoff deps plots trace clean
 
 all: check
 
@@ -24,6 +24,9 @@ build/kit/.made: scripts/kit_cells.py golane/kit.py signoff/slice.toml
 
 lane: deps kit
 	$(SIGNOFF) sim signoff/slice.toml lane --corner $(CORNER) --at wire=1
+
+model: deps kit
+	$(SIGNOFF) sim signoff/slice.toml model --corner $(CORNER)
 
 fidelity: deps kit
 	$(SIGNOFF) sim signoff/slice.toml lane_fidelity --corner tt --at wire=1
@@ -55,8 +58,10 @@ plots: deps
 	$(PYTHON) scripts/plot_lane_eye.py build/signoff/slice.sim.lane/spec/lane/$(CORNER)_wire_1.0 \
 		--corner $(CORNER) -o doc/img/lane_eye_$(CORNER).png
 
-codes: deps kit
-	$(PYTHON) scripts/lane_codes.py --corner $(CORNER) --wire $(WIRE)
+trace: deps kit
+	$(SIGNOFF) sim signoff/slice.toml model --corner tt
+	$(PYTHON) scripts/plot_training.py build/signoff/slice.sim.model/spec/model/tt \
+		-o doc/img/training_trace.png
 
 clean:
 	rm -rf build

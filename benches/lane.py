@@ -6,11 +6,9 @@ Run by signoff as a command bench (SIGNOFF_* in the environment), by `make lane`
 """
 
 import argparse
-import os
 import resource
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -19,8 +17,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from golane import energy, eye, lane, prbs, spice, stimulus  # noqa: E402
-from golane.codes import MIDDLE_TRIM, table_key  # noqa: E402
+from golane import (block_runs, energy, eye, lane, logic_report, model_params,  # noqa: E402
+                    model_run, prbs, spice, stimulus)
 from golane.held_line import HeldLineError, held_line  # noqa: E402
 
 UI = 1.0 / 12e9
@@ -89,6 +87,14 @@ MEASURED = [
 
 FAILURE_MARKS = spice.FAILURE_MARKS
 
+# the model's cases (tests/cases/model_*.case): the transistor lane takes its codes from the
+# training case's lane 0, which carries no skew and no offset
+TRAINING_CASE = "model_training_s41"
+DRIFT_CASES = ("model_drift_slow_s42", "model_drift_fast_s43")
+MARGIN_CASE = "model_margin_s44"
+REFERENCE_LANE = 0
+CODES_FILE = "model_codes.txt"
+
 
 def corner():
     try:
@@ -97,25 +103,112 @@ def corner():
         sys.exit(f"lane: {error}")
 
 
-def codes(corner, wire):
-    """Delay and trim codes of a corner, under their own key where the wire loads differ."""
-    name = table_key(corner, wire)
-    table = tomllib.loads((ROOT / "benches/lane_codes.toml").read_text())
+def model_stage(env, folder, quiet=False):
+    """The model's block runs at the corner, then its cases on both dies' logic; prints the
+    model's figures and returns the codes that training left on the reference lane."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        params = folder / "params"
+        blocks = block_runs.run(params)
+        cases = model_run.write_corner_cases(params, folder / "cases",
+                                             (TRAINING_CASE, *DRIFT_CASES, MARGIN_CASE))
+        executable = model_run.build(folder / "model")
+        results = model_run.run_cases(executable, params, cases, folder / "model",
+                                      traces=(TRAINING_CASE,) if not quiet else ())
+    except (spice.BenchError, model_run.ModelError, model_params.ParamsError) as error:
+        sys.exit(f"lane: {error}")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
-    # the code procedure (scripts/lane_codes.py) runs the lane at its own start code, also at
-    # a corner that has no codes yet, with the trims at their middle code
-    if os.environ.get("LANE_DELAY_CODE"):
-        entry = {"trim_even": MIDDLE_TRIM, "trim_odd": MIDDLE_TRIM} | table.get(name, {})
-        entry["delay_code"] = int(os.environ["LANE_DELAY_CODE"])
-        return entry
+    figures, code = model_figures(results, cases, params)
+    for name, value in blocks.items():
+        print(f"block_{name} = {value:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"model_cpu_s = {cpu:.1f}")
+    (folder / CODES_FILE).write_text("".join(f"{key} {value}\n" for key, value in code.items()))
+    return code
 
-    if name not in table:
-        sys.exit(f"lane: no codes for corner {name} in benches/lane_codes.toml")
-    entry = dict(table[name])
-    for key in ("delay_code", "trim_even", "trim_odd"):
-        if key not in entry:
-            sys.exit(f"lane: corner {name} lacks {key}")
-    return entry
+
+def read_codes(folder):
+    """The codes that a lane run took from the model, as its model stage wrote them."""
+    try:
+        lines = (Path(folder) / CODES_FILE).read_text().splitlines()
+        code = {key: int(value) for key, value in (line.split() for line in lines)}
+    except (OSError, ValueError) as error:
+        raise spice.BenchError(f"{Path(folder) / CODES_FILE}: {error}") from None
+    if sorted(code) != ["delay_code", "trim_even", "trim_odd"]:
+        raise spice.BenchError(f"{Path(folder) / CODES_FILE}: keys {sorted(code)}")
+    return code
+
+
+def model_figures(results, cases, params):
+    """Figures of the corner's cases and the reference lane's codes. A case that ran to no
+    result counts as one failure and gives none of its figures."""
+    # the mismatch case is judged by the lanes it repairs, its own checks are printed apart
+    judged = {name: result[0] if isinstance(result, tuple) else result
+              for name, result in results.items()}
+    margin = {MARGIN_CASE: judged.pop(MARGIN_CASE)} if MARGIN_CASE in judged else {}
+    failures, count = logic_report.summary(judged)
+    figures = {"failures": failures, "cases": count}
+    if margin:
+        figures["margin_case_failures"] = logic_report.summary(margin)[0]
+    for name, result in results.items():
+        if not isinstance(result, tuple):
+            print(f"lane: {name}: no result ({result})")
+    records, healthy_repaired = {}, 0
+    for path in cases:
+        result = results[path.stem]
+        if not isinstance(result, tuple):
+            continue
+        try:
+            records[path.stem] = logic_report.lane_records(result[1], path.stem)
+        except logic_report.ReportError as error:
+            print(f"lane: {error}")
+            figures["failures"] += 1
+            continue
+        broken = model_run.expected_failures(path)
+        healthy_repaired += sum(record.failure != 0 for record in records[path.stem]
+                                if record.lane not in broken)
+        case = result[0]
+        print(f"lane: {path.stem}: {case.failures} failed of {case.checks} checks, training "
+              f"{case.training_us:.3f} us, {case.words} words, {case.word_errors} word errors, "
+              f"{case.repaired} repaired, {case.pinned} pinned")
+
+    if len(records) == len(cases):
+        figures["healthy_repaired"] = healthy_repaired
+    training = results.get(TRAINING_CASE)
+    if isinstance(training, tuple) and training[0].training_us > 0:
+        figures["training_us"] = training[0].training_us
+    drift = [results.get(name) for name in DRIFT_CASES]
+    if all(isinstance(result, tuple) for result in drift):
+        figures["drift_word_errors"] = sum(result[0].word_errors for result in drift)
+        figures["drift_pinned"] = sum(result[0].pinned for result in drift)
+        figures["drift_words"] = sum(result[0].words for result in drift)
+    if MARGIN_CASE in records:
+        healthy = [record for record in records[MARGIN_CASE] if record.failure == 0]
+        if healthy:
+            figures["pass_range_min_ui"] = min(record.pass_range_ui() for record in healthy)
+            figures["ui_codes_min"] = min(record.ui for record in healthy)
+            figures["ui_codes_max"] = max(record.ui for record in healthy)
+    try:
+        model, _, _ = model_params.read(params)
+        sigma, slope = model_run.receiver_sigma_ps(params)
+    except (model_params.ParamsError, model_run.ModelError) as error:
+        sys.exit(f"lane: {error}")
+    figures |= {"drift_fast_ps": model["drift_fast_ps"], "drift_slow_ps": model["drift_slow_ps"],
+                "edge_slope_mv_per_ps": slope, "receiver_sigma_ps": sigma}
+
+    if TRAINING_CASE not in records:
+        sys.exit(f"lane: {TRAINING_CASE} gave no lane records, so the lane has no codes")
+    reference = records[TRAINING_CASE][REFERENCE_LANE]
+    if reference.failure != 0 or not reference.locked or reference.repaired:
+        sys.exit(f"lane: reference lane {REFERENCE_LANE} did not train ({reference})")
+    code = {"delay_code": reference.code, "trim_even": reference.trim_even,
+            "trim_odd": reference.trim_odd}
+    figures |= {"model_delay_code": reference.code, "model_trim_even": reference.trim_even,
+                "model_trim_odd": reference.trim_odd}
+    return figures, code
 
 
 def tie(node, value):
@@ -400,14 +493,18 @@ def fidelity_run(env, vdd, folder, code):
 
 def main():
     parser = argparse.ArgumentParser()
+    parser.add_argument("--model", action="store_true",
+                        help="the model bench: block runs and the model's cases only")
     parser.add_argument("--fidelity", action="store_true",
                         help="compare the fast solver with the reference on the first 4 ns")
     options = parser.parse_args()
 
     env = corner()
     vdd = float(env["vdd"])
-    folder = Path(env["dir"])
-    code = codes(env["corner"], float(env["wire"]))
+    folder = Path(env["dir"]).resolve()
+    code = model_stage(env, folder, quiet=not options.model)
+    if options.model:
+        return
     if options.fidelity:
         fidelity_run(env, vdd, folder, code)
     else:

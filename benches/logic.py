@@ -7,79 +7,13 @@ Run by signoff as a command bench with no corner; `--case NAME` runs only the ca
 
 import argparse
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from golane import block_runs, logic_report, spice, sv_files  # noqa: E402
-
-# two simulations side by side; signoff gives this bench one core, and most of its CPU time is
-# the block runs, which take two at a time too
-PARALLEL = 2
-
-
-def sources():
-    """The logic of both dies and the model, each package first, then the testbench."""
-    try:
-        return sv_files.tree(ROOT, ["rtl", "model"]) + [ROOT / "benches/logic_tb.sv"]
-    except sv_files.SourceError as error:
-        raise spice.BenchError(str(error)) from None
-
-
-def build(folder):
-    """Verilates the testbench into folder/obj; returns the executable."""
-    objects = folder / "obj"
-    command = ["verilator", "--binary", "--timing", "--assert", "-j", "2", "-Wno-fatal",
-               "--x-assign", "unique", "--x-initial", "unique", "-CFLAGS", "-O1",
-               "--top-module", "logic_tb", "--Mdir", str(objects),
-               *[str(path) for path in sources()]]
-    with open(folder / "build.log", "w") as log:
-        done = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise spice.BenchError(f"verilator failed, see {folder / 'build.log'}")
-    return objects / "Vlogic_tb"
-
-
-def cases(names):
-    found = sorted((ROOT / "tests/cases").glob("logic_*.case"))
-    if names:
-        found = [path for path in found if path.stem in names]
-        missing = set(names) - {path.stem for path in found}
-        if missing:
-            raise spice.BenchError(f"no case file for {', '.join(sorted(missing))}")
-    if not found:
-        raise spice.BenchError("no tests/cases/logic_*.case")
-    return found
-
-
-def run_cases(executable, params, paths, folder):
-    """Each case in a process of its own, PARALLEL at a time; a case whose run ends without its
-    result line (a $fatal, a crash) has a ReportError for a result."""
-    results, queue, running = {}, list(paths), []
-    while queue or running:
-        while queue and len(running) < PARALLEL:
-            path = queue.pop(0)
-            log = open(folder / f"{path.stem}.log", "w")
-            process = subprocess.Popen(
-                [str(executable), f"+params={params}", f"+case={path}", f"+name={path.stem}",
-                 "+verilator+seed+1"],
-                cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-            running.append((path, process, log))
-        path, process, log = running.pop(0)
-        process.wait()
-        log.close()
-        text = (folder / f"{path.stem}.log").read_text()
-        try:
-            result = logic_report.case_result(text, path.stem)
-            if process.returncode != 0:
-                raise logic_report.ReportError(f"{path.stem}: exit code {process.returncode}")
-            results[path.stem] = result
-        except logic_report.ReportError as error:
-            results[path.stem] = error
-    return results
+from golane import block_runs, logic_report, model_run, spice  # noqa: E402
 
 
 def main():
@@ -98,10 +32,13 @@ def main():
         blocks = block_runs.run(params)
         for name, value in blocks.items():
             print(f"logic: block run figure {name}: {value:.6g}")
-        executable = build(folder)
-        results = run_cases(executable, params, cases(arguments.case), folder)
+        executable = model_run.build(folder)
+        paths = model_run.case_files("logic_*.case", arguments.case)
+        results = {name: result[0] if isinstance(result, tuple) else result
+                   for name, result in model_run.run_cases(executable, params, paths,
+                                                           folder).items()}
         failures, count = logic_report.summary(results)
-    except (spice.BenchError, logic_report.ReportError) as error:
+    except (spice.BenchError, model_run.ModelError, logic_report.ReportError) as error:
         sys.exit(f"logic: {error}")
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -67,7 +67,9 @@ module logic_tb;
     return key == "noise_mv" || key == "jitter_ps" || key == "skew_ps"
         || key == "offset_even_mv" || key == "offset_odd_mv" || key == "sign_stuck"
         || key == "tx_phase" || key == "rx_phase" || key == "drift_ps_per_us"
-        || key == "drift_start_us";
+        || key == "drift_start_us" || key == "lock_offset_ps" || key == "comp_offset_mv"
+        || key == "lock_sigma_ps" || key == "comp_sigma_mv" || key == "train_at" || key == "run_at"
+        || key == "drift_us" || key == "stuck_from_us";
   endfunction
 
   task automatic read_case();
@@ -169,11 +171,51 @@ module logic_tb;
     end
   end
 
+  // training trace: every lane's live code and the sequencer's state, at each change
+  int trace_file = 0;
+  int traced_code [LANES];
+  int traced_state = -1;
+  initial begin
+    string trace_path;
+    if ($value$plusargs("trace=%s", trace_path)) begin
+      trace_file = $fopen(trace_path, "w");
+      if (trace_file == 0) $fatal(1, "logic_tb: cannot write %s", trace_path);
+      for (int n = 0; n < LANES; n++) traced_code[n] = -1;
+    end
+  end
+
+  always @(code_u or rx.u_control.state) begin
+    if (trace_file != 0) begin
+      if (int'(rx.u_control.state) != traced_state) begin
+        traced_state = int'(rx.u_control.state);
+        $fwrite(trace_file, "%0.3f state %0d\n", $realtime / 1e3, traced_state);
+      end
+      for (int n = 0; n < LANES; n++)
+        if ($countones(code_u[n]) != traced_code[n]) begin
+          traced_code[n] = $countones(code_u[n]);
+          $fwrite(trace_file, "%0.3f lane %0d %0d\n", $realtime / 1e3, n, traced_code[n]);
+        end
+    end
+  end
+
   // registers
   task automatic read_register(input logic [7:0] address, output logic [31:0] value);
     @(negedge clk_word) reg_addr = address;
     @(negedge clk_word);
     @(negedge clk_word) value = reg_rdata;
+  endtask
+
+  // every lane's record, for the bench to read
+  task automatic record_lane(input int lane, output bit pinned);
+    logic [31:0] code, range, trims, failure;
+    read_register(8'(8'h10 + 4 * lane), code);
+    read_register(8'(8'h11 + 4 * lane), range);
+    read_register(8'(8'h12 + 4 * lane), trims);
+    read_register(8'(8'h13 + 4 * lane), failure);
+    pinned = code[17];
+    $display("logic_lane %s lane %0d code %0d lock %0d locked %0d pinned %0d low %0d high %0d ui %0d trim_even %0d trim_odd %0d failure %0d repaired %0d",
+             case_name, lane, code[6:0], code[14:8], code[16], code[17], range[6:0], range[14:8],
+             range[22:16], trims[4:0], trims[12:8], failure[2:0], failure[8]);
   endtask
 
   task automatic show_lane(input int lane);
@@ -190,6 +232,8 @@ module logic_tb;
   initial begin
     logic [31:0] status, failure;
     int repaired;
+    int pinned_lanes;
+    bit pinned;
     real limit;
 
     read_case();
@@ -209,6 +253,8 @@ module logic_tb;
     if (rx_link_up) training_us = ($realtime - 20000) / 1e6;
     check(rx_link_up == (expect_link_up != 0), "link_up as expected");
     check(!(rx_link_up && link_failed), "link_up and link_failed never together");
+    if (case_params::train_at != case_params::run_at)
+      check(rx_link_up && $realtime / 1e6 < case_params::drift_start_us, "link up before the drift starts");
 
     // data
     if (rx_link_up) begin
@@ -229,9 +275,15 @@ module logic_tb;
     end
     if (expect_repaired >= 0) check(repaired == int'(expect_repaired), $sformatf("%0d lanes repaired", repaired));
     read_register(8'h01, status);
+    pinned_lanes = 0;
+    for (int n = 0; n < LANES; n++) begin
+      record_lane(n, pinned);
+      pinned_lanes += int'(pinned);
+    end
+    if (trace_file != 0) $fclose(trace_file);
 
-    $display("logic_case %s seed %0d failures %0d checks %0d training_us %0.3f state %0d repaired %0d words %0d word_errors %0d",
-             case_name, int'(seed), failures, checks, training_us, status[3:0], repaired, compared, errors_seen);
+    $display("logic_case %s seed %0d failures %0d checks %0d training_us %0.3f state %0d repaired %0d pinned %0d words %0d word_errors %0d",
+             case_name, int'(seed), failures, checks, training_us, status[3:0], repaired, pinned_lanes, compared, errors_seen);
     $finish;
   end
 

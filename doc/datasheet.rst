@@ -491,8 +491,9 @@ is acknowledged, and one that is not is sent again up to three times.
      - 1536 (unlocked lanes fail, training goes on)
    * - UI measurement
      - from the lock code through the middle of the range to the next lock point; the distance
-       is one UI in codes
-     - 1280
+       is one UI in codes (0 when the walk finds no second lock point, and the guard then takes
+       the widest UI measured on any lane)
+     - 1920
    * - margin check
      - the code stepped each way until the PRBS7 checker sees an error (20 words a code); a lane
        whose lock lies closer than ceil(0.07 UI) codes to an end of its pass range fails
@@ -502,14 +503,17 @@ is acknowledged, and one that is not is sent again up to three times.
        map is sent
      - 512
    * - marker
-     - eight words of ones and one of 0x0001 on every lane; bit slip and buffer delay set from it
+     - eight words of ones and one of 0x0001 on every lane; bit slip and buffer delay set from it;
+       a mapped lane that has not seen it at the time-out fails, and training returns to repair
      - 512
    * - PRBS check
-     - 512 words of PRBS7 checked on every mapped lane
+     - 512 words of PRBS7 checked on every mapped lane; a lane with errors fails, and training
+       returns to repair, so the map, marker and check run again
      - 768
    * - data
-     - scrambled data from word 520 after the marker; tracking continues at one step per 16
-       words at most, clamped at codes 0 and 94, a lane that pins flagged
+     - scrambled data from word 520 after the marker, marked valid from the cycle the link is
+       up; tracking continues at one step per 16 words at most, clamped at codes 0 and 94, a
+       lane that pins flagged
      - none
 
 A time-out other than the deskew one sends the link to the failed state with the state that

@@ -694,3 +694,48 @@ Trim threshold at code 0
    one, which gives the -87.3, -87.0 and -87.6 mV of all three corners. The trim therefore spans
    about -201 to +82 mV, and its positive end is the one that bounds the offset that calibration
    can take out. The rx_path deck itself is not corrected yet.
+
+Model at every corner
+---------------------
+
+Runt pulses in the first drift run
+   The first drift run at ss paired each pad edge with the first ``ckd`` crossing after it and
+   read +106.5 ps, where the clock path at 0.735 V and 0 C must be faster than at the corner.
+   The receiver's first pulses there were runts that the line swallowed, so the count of edges
+   slipped by one. The drift runs now pair edges with runt pulses left out (``delay_steps``'
+   edge finder), and the same deck reads -60.3 ps.
+
+Guard of 0 codes after a failed UI walk
+   In the first model run at ss, one lane of a drift case read 0 codes a UI. Its forced walk
+   agreed after 20 codes, was released, fell back to its own lock point, walked again and ran
+   out of the lane's 2,048-cycle limit just as it reached the next lock point. The sequencer
+   took the 0 as the UI, so the lane's 0.07 UI guard was 0 codes and any lock inside its pass
+   range would have passed. A lane whose walk finds no UI now takes the guard of the widest UI
+   that any lane measured, since every lane's line has the same units at the corner, and the
+   register still reads 0 for it. The lane's limit grew from 2,048 to 3,072 cycles and the
+   sequencer's from 1,280 to 1,920 word clocks, so that a false agreement and a second walk fit.
+   One lane of the mismatch case at ss still reads 0: in the model its forced walk must go 22
+   to 23 codes of a 25-code UI before the signs agree, also with its comparator's offset set
+   to 0, because the model's detector pulls back towards the lock it left over most of a UI.
+   The same pull makes the deskew loop lock below the middle code more often than above it
+   (code 29 against 62 for the reference lane at tt). Its cause in the model's detector, or in
+   the circuit it stands for, has not been traced.
+
+A healthy lane lost after the margin check
+   At ss the mismatch case (seed 44) failed the link. Lane 4 drew -13.9 ps from its receivers
+   (2.5 sigma) and +16.2 mV at its sign comparator, locked at code 38 with its pass range from 35
+   to 53, passed the guard of 2 codes, and then walked off its lock during the PRBS check, one
+   step per 16 words, over a whole UI to the next lock point. Its lock sat 19 ps early of its eye
+   centre, so the detector's retimed edges met the line's crossings 3 to 4 codes further early:
+   there the accepted transitions read about half a UI late (the model's mean UP excess rose from
+   -7 to +180 ps a word), the sign stayed late, and each step made it later. The sequencer then
+   failed the link, because it only repaired lanes before the marker. It now repairs a lane that
+   misses the marker or fails the check onto a spare and runs the map, marker and check again
+   (at most two lanes in all), so the case trains in 6.58 us with lane 4 repaired, and the RX
+   marks words valid only once the link is up, so the words of a failed check never reach the
+   core. The draw itself was wrong: the bench gave the receiver copy the line's edge as well,
+   while the copy slices ``ckd`` halved by its attenuator, 7.5 mV/ps at ss against the line's
+   3.8. With each pair's 15 mV over the slope of the edge it slices, the two receivers' lock
+   sigma is 4.4 ps at ss in place of 5.6, and the case trains with no lane repaired. The data
+   receiver's part alone, 3.9 ps at ss, is still twice the architecture's 1.9 ps, which assumed
+   8 mV/ps at the pad.

@@ -2,8 +2,8 @@
 model reads from a parameter folder (model.txt, pulse_mv.txt, xtalk_mv.txt).
 
 Times in the figures are in ps and voltages in mV. Pulse and crosstalk samples are taken from
-the launch edge at the TX driver's input, and the clock table from the RX clock pad's rising
-mid crossing to the ckd rising crossing it launches.
+the launch edge at the TX driver's input, and the clock table and its drift from the RX clock
+pad's rising mid crossing to the ckd rising crossing it launches.
 """
 
 import sys
@@ -11,8 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from golane import (delay_bench, delay_static, delay_steps, detector, model_params, prbs, spice,
-                    stimulus)
+from golane import (delay_bench, delay_schedule, delay_static, delay_steps, detector,
+                    model_params, prbs, spice, stimulus)
 from golane.codes import MIDDLE_TRIM
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,19 +41,51 @@ SAMPLE_STEP = UI / 20
 SAMPLES = 264
 BASELINE_WINDOW = 0.12e-9
 
-# clock path: the clock runs from CLOCK_START and the receiver's coupling settles at code 0
-# until the first step. The line's pins never move while an edge that is measured is in it,
-# so each code is held for the pins' settle, one rising launch and the delay bound of the
-# code. The last code is held half a period longer for a falling edge, which gives ckd's
-# duty cycle once the coupling has settled furthest. The clock starts right after the supply
-# ramp, because while the pad idles the coupling drifts away from its level under the clock.
-# The settle at each corner keeps the receiver's creep at code 0 under CREEP_LIMIT in the runs
-# made so far, with some margin; at ss the creep was still 0.59 ps a period after 2 ns
+# clock path: the clock runs from t = 0 with both supplies up. The front end (TX clock driver,
+# trace, pads, receiver and fan-out) starts where a run of it alone left off, every node voltage
+# and inductor current, so only the line and its loads start from 0 V, and edges are paired
+# from LINE_START on. The line's pins never move while a measured edge is in it, so each code
+# is held for the pins' settle, one rising launch and its delay bound, and the last code half a
+# period longer for ckd's duty cycle. The run fails if the receiver's delay from the pad to ck
+# still moves more than CREEP_LIMIT a period at code 0
 CLOCK_CODES = model_params.CLOCK_CODES
-CLOCK_START = 0.2e-9
-CLOCK_SETTLE = {"tt": 2.0e-9, "ss": 3.2e-9, "ff": 2.2e-9}
-RELEASE = CLOCK_START + 0.15e-9
+LINE_START = 0.3e-9
+RELEASE = 0.35e-9
 CREEP_LIMIT = 0.1e-12
+
+# the front end alone runs from 0 V with the clock running until its receiver has settled, and
+# stops a quarter period after a rise of the source, where the source is flat. The receiver
+# settles more slowly at ss. Its last periods are kept to check the settle and to extrapolate
+# its remaining creep
+FRONT_PERIODS = {"tt": 18, "ss": 27, "ff": 15}
+SEED_PHASE = PERIOD / 4
+FRONT_KEPT = 3
+FRONT_CREEP = 0.05e-12
+
+# .ic does not reach the devices' internal nodes, which start at 0 V and kick the receiver's
+# coupling node x by about 2 mV, a charge that then settles as slowly as from a cold start. Two
+# seeded runs of the front end alone read the kick two periods in, from the plain seed and from
+# the seed less that kick, and x's seed goes where the line through the two puts the kick at
+# zero. The second kick is about half the first, so one step would not do
+KICK_NODE = "xckrx.x"
+KICK_PERIODS = 2
+KICKS = 2
+
+# drift: the clock path at the middle code at the two ends of the supply and temperature range,
+# with the line held there. Only the RX die's supply and the temperature move, as in the
+# tracking bench's drift points, so the TX clock driver keeps the corner's supply. A point that
+# is the corner itself reads 0 and is not run. Each point's front end is seeded from a run of
+# it alone at the point, and its bound takes the larger factor of its corner and the corner
+# nearest the point
+DRIFT_CODE = delay_schedule.DRIFT_CODES[1]
+DRIFT_POINTS = {"fast": (0.735, 0.0), "slow": (0.665, 105.0)}
+DRIFT_NEAREST = {"fast": "ff", "slow": "ss"}
+DRIFT_LAUNCH = LINE_START + delay_steps.LEAD + delay_static.SETTLE
+
+# edges pair by window around an estimate of the line's delay, LINE_SHARE of a code's bound,
+# which the runs so far put within 50 ps of the delay at every corner and drift point, and the
+# window follows each run's own ratio from edge to edge
+LINE_SHARE = 0.69
 
 # pin changes are placed on ck's rising edges, from the driver's edge, the data lane's delay
 # to its pad and RECEIVER_EARLY; the guess must err early, because a launch later than
@@ -132,11 +164,12 @@ APERTURE_FROM = -2e-12
 APERTURE_STEP = 3.4e-12
 
 # supply: the lane's driver and 16 neighbours on PRBS7 phases of their own; the ripple is
-# read over one whole pattern period after the tank's ring has died
+# read over one whole pattern period after the tank's ring has died. A 10 ps largest step moved
+# the ripple at tt by 0.01 mV against 5 ps
 NEIGHBOURS = 17
 SUPPLY_START = 0.2e-9
 SUPPLY_SETTLE = 2.5e-9
-SUPPLY_STEP = 5e-12
+SUPPLY_STEP = 10e-12
 
 FLOATS = ("vdd", "rscale", "cscale", "wire", "temp")
 
@@ -336,16 +369,150 @@ def bias_levels(wave):
 
 # clock path
 
+def bound_factor(env, nearest=None):
+    factor = BOUND_FACTOR.get(env["corner"], max(BOUND_FACTOR.values()))
+    if nearest is not None:
+        factor = max(factor, BOUND_FACTOR[nearest])
+    return factor * (1 + 0.5 * (env["wire"] - 1))
+
+
+def point_supply(env, point):
+    """RX supply and temperature of a front end run: the corner's, or a drift point's."""
+    return (env["vdd"], env["temp"]) if point == "corner" else DRIFT_POINTS[point]
+
+
+def front_body(env, point, clock):
+    """The front end with both supplies up from t = 0, the RX die's at the point, and the clock
+    source line."""
+    vdd, _ = point_supply(env, point)
+    return [parameters(ui=UI, edge=EDGE, tramp=T_RAMP), f".include {LIBRARY / 'channel.sp'}",
+            f".include {LIBRARY / 'aggressor.sp'}", f".include {LIBRARY / 'clock_fanout.sp'}",
+            f"vsupply vdd 0 {vdd:.6g}", template("clock_path"), clock]
+
+
+def seeded_clock(vdd):
+    """The clock source of a seeded run: at t = 0 it is where the front end run left it, a
+    quarter period into its high half."""
+    return (f"vclock clock_src 0 pulse({vdd} 0 {SEED_PHASE:.9e} {EDGE:.3e} {EDGE:.3e} "
+            f"{PERIOD / 2 - EDGE:.9e} {PERIOD:.9e})")
+
+
+def front_job(env, point):
+    """The front end alone from 0 V with the clock running, keeping its last periods and the
+    state at its stop, every vector of it."""
+    _, temp = point_supply(env, point)
+    stop = FRONT_PERIODS.get(env["corner"], max(FRONT_PERIODS.values())) * PERIOD + SEED_PHASE
+    name = f"front_{point}"
+    body = front_body(env, point, clock_source("clock", "clock_src", 0.0, env["vdd"]))
+    vectors = ["v(padc_rx)", "v(ck)", f"v({KICK_NODE})"]
+    text = "\n".join(
+        [f"* golane block run front end at {env['corner']}, {point}"] + includes(env) + body
+        + [SOLVER, f".tran 1p {stop:.9e} {stop - FRONT_KEPT * PERIOD:.9e} {MAX_STEP:.1e} uic",
+           ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+           f"option temp={temp:g}", "run", f"echo {RUN_END}",
+           "rusage tranpoints traniter trantime", f"wrdata {name}.dat " + " ".join(vectors),
+           f"wrdata {name}.state all", "quit", ".endc", ".end", ""])
+    return name, text, [f"{name}.dat"], stop
+
+
+def read_state(path):
+    """Every vector of a front end run at its last time point, by name."""
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        fail(f"{path}: {error.strerror}")
+    if len(lines) < 2 or len(lines[-1]) != len(lines[0]):
+        fail(f"{path} holds no complete state")
+    try:
+        values = [float(value) for value in lines[-1]]
+    except ValueError:
+        fail(f"{path}: the state is not numeric")
+    state = {name: value for name, value in zip(lines[0], values) if name != "time"}
+    if not all(np.isfinite(list(state.values()))) or KICK_NODE not in state:
+        fail(f"{path} holds no finite state of the front end")
+    return state
+
+
+def front_level(wave, vdd):
+    """x at the front end run's stop, carried two periods on with its creep over the last
+    period, once the receiver has settled."""
+    t = wave["time"]
+    pad = wave["v(padc_rx)"]
+    pad_rising = crossings(wave, "v(padc_rx)", 0.5 * (pad.max() + pad.min()), True)
+    launched = crossings(wave, "v(ck)", vdd / 2, True)
+    receiver = [edge - last_before(pad_rising, edge, "clock pad edge") for edge in launched
+                if edge > pad_rising[0]]
+    if len(receiver) < 2:
+        fail("the front end run keeps fewer than two ck edges")
+    if abs(receiver[-1] - receiver[-2]) > FRONT_CREEP:
+        fail(f"the front end alone still moves {1e12 * (receiver[-1] - receiver[-2]):.3f} ps a "
+             "period at its stop")
+    now, before = np.interp([t[-1], t[-1] - PERIOD], t, wave[f"v({KICK_NODE})"])
+    return float(now + KICK_PERIODS * (now - before))
+
+
+def kick(wave, level):
+    """How far a seeded run's x lies from the front end's own two periods in."""
+    return float(np.interp(KICK_PERIODS * PERIOD, wave["time"], wave[f"v({KICK_NODE})"])) - level
+
+
+def next_correction(kicks):
+    """Correction of x's seed after the kicks seen so far, as (correction, kick) pairs: the
+    first kick taken out as it is, then the zero of the line through the last two."""
+    correction, found = kicks[-1]
+    if len(kicks) == 1:
+        return correction - found
+    before, found_before = kicks[-2]
+    if found == found_before:
+        fail("two kick runs show the same kick, so the seed cannot be corrected")
+    return correction - found * (correction - before) / (found - found_before)
+
+
+def seed_lines(state, corrections):
+    """.ic lines for every node voltage of the state and alter lines for every inductor
+    current, with the corrections added to their nodes."""
+    voltages, alters = [], []
+    for name, value in state.items():
+        value += corrections.get(name, 0.0)
+        if name.endswith("#branch"):
+            if name.startswith("l."):
+                alters.append(f"alter @{name[:-len('#branch')]}[ic] = {value:.12g}")
+        elif "#" not in name:
+            voltages.append(f"v({name})={value:.12g}")
+    if not voltages or not alters:
+        fail("the front end state has no node voltages or no inductor currents")
+    lines = [".ic " + " ".join(voltages[k:k + 6]) for k in range(0, len(voltages), 6)]
+    return lines, alters
+
+
+def kick_job(env, point, state, corrections, index):
+    """The front end alone from the corrected state for two periods."""
+    _, temp = point_supply(env, point)
+    ic, alters = seed_lines(state, corrections)
+    name = f"kick_{point}_{index}"
+    stop = KICK_PERIODS * PERIOD + 10e-12
+    body = front_body(env, point, seeded_clock(env["vdd"])) + ic
+    vectors = [f"v({KICK_NODE})"]
+    text = "\n".join(
+        [f"* golane block run front end kick at {env['corner']}, {point}"] + includes(env)
+        + body + [SOLVER, f".tran 1p {stop:.9e} 0 {MAX_STEP:.1e} uic", ".control",
+                  "set wr_singlescale", "set wr_vecnames", "set numdgt=12"] + alters
+        + [f"option temp={temp:g}", "run", f"echo {RUN_END}", "rusage tranpoints traniter trantime",
+           f"wrdata {name}.dat " + " ".join(vectors), "quit", ".endc", ".end", ""])
+    return name, text, [f"{name}.dat"], stop
+
+
 def clock_schedule(env, ck_rise):
     """Pin changes (source time, code) and stop time. ck rises on a grid through ck_rise, and
     each change comes as soon as the last code's launch has left the line, with the next
     rising launch after the pins' settle; the last code is held half a period longer for a
     falling edge."""
-    factor = BOUND_FACTOR.get(env["corner"], max(BOUND_FACTOR.values()))
-    factor *= 1 + 0.5 * (env["wire"] - 1)
+    factor = bound_factor(env)
     lead = delay_steps.LEAD + delay_static.SETTLE + EDGE + ALIGN_MARGIN + LINE_SETTLE
     schedule = [(0.0, CLOCK_CODES[0])]
-    ready = CLOCK_START + CLOCK_SETTLE.get(env["corner"], max(CLOCK_SETTLE.values()))
+    first = LINE_START + delay_steps.LEAD + delay_static.SETTLE
+    launch = ck_rise + PERIOD * np.ceil((first - ck_rise) / PERIOD)
+    ready = launch + factor * BOUND_BASE + delay_static.CLEAR
     for code in CLOCK_CODES[1:]:
         schedule.append((float(ready), code))
         launch = ck_rise + PERIOD * np.ceil((ready + lead - ck_rise) / PERIOD)
@@ -353,49 +520,130 @@ def clock_schedule(env, ck_rise):
     return schedule, float(ready + EDGE + PERIOD / 2)
 
 
-def clock_job(env, netlist, delay):
+def first_rise():
+    """Mid crossing of the seeded clock source's first rise."""
+    return SEED_PHASE + PERIOD / 2 + EDGE / 2
+
+
+def clock_job(env, netlist, delay, state, corrections):
     vdd = env["vdd"]
-    schedule, stop = clock_schedule(env, CLOCK_START + EDGE / 2 + delay + RECEIVER_EARLY)
+    schedule, stop = clock_schedule(env, first_rise() + delay + RECEIVER_EARLY)
     rails = delay_bench.pin_rails(schedule, "p", held_first=True)
     rail_lines, nodes = delay_bench.rail_sources(schedule, rails, vdd, stop)
     line, pins = delay_bench.merged_dut(netlist, schedule, rails, nodes)
-    body = ([parameters(ui=UI, edge=EDGE, tramp=T_RAMP), f".include {LIBRARY / 'channel.sp'}",
-             f".include {LIBRARY / 'aggressor.sp'}", f".include {LIBRARY / 'clock_fanout.sp'}",
-             delay_bench.supply(), template("clock_path"),
-             clock_source("clock", "clock_src", CLOCK_START, vdd)]
-            + rail_lines + line + delay_bench.loads(RELEASE))
+    ic, alters = seed_lines(state, corrections)
+    body = (front_body(env, "corner", seeded_clock(vdd)) + ic + rail_lines + line
+            + delay_bench.loads(RELEASE))
     vectors = delay_bench.VECTORS + ["v(padc_rx)", "v(din_clock)"]
     text = delay_bench.deck(env, f"block run clock path at {env['corner']}", body, stop,
-                            [([], "clock.dat", vectors, vdd)], pins)
+                            [(alters, "clock.dat", vectors, vdd)], pins)
     return ("clock", text, ["clock.dat"], stop), schedule
 
 
-def paired_edges(wave, vdd, quiet):
-    """ckd rising crossings paired with the ck rising crossings that launched them, by count
-    from quiet, when neither has moved since the supply came up and no edge is in the line."""
-    level = vdd / 2
+def drift_points(env):
+    """The drift points that need a run at the corner, by name."""
+    return [point for point, (vdd, temp) in DRIFT_POINTS.items()
+            if abs(vdd - env["vdd"]) > 1e-6 or abs(temp - env["temp"]) > 1e-6]
+
+
+def drift_bound(env, point):
+    """Delay bound of the middle code at a drift point, pad to ckd."""
+    return bound_factor(env, DRIFT_NEAREST[point]) * (BOUND_BASE + DRIFT_CODE * BOUND_SLOPE)
+
+
+def drift_stop(env, point):
+    """Stop time of a drift run: two periods past the earliest launch that is measured, the
+    bound of the middle code and the clearance of its edge."""
+    return (DRIFT_LAUNCH + 2 * PERIOD + drift_bound(env, point) + delay_static.CLEAR
+            + PERIOD / 4)
+
+
+def drift_job(env, netlist, point, state, corrections):
+    """The clock path with the line held at the middle code, its pins tied to the RX supply,
+    at one drift point."""
+    vdd, temp = DRIFT_POINTS[point]
+    stop = drift_stop(env, point)
+    schedule = [(0.0, DRIFT_CODE)]
+    rails = delay_bench.pin_rails(schedule, "p", held_first=True)
+    line, pins = delay_bench.merged_dut(netlist, schedule, rails,
+                                        {delay_bench.HIGH: "vdd", delay_bench.LOW: "0"})
+    ic, alters = seed_lines(state, corrections)
+    body = (front_body(env, point, seeded_clock(env["vdd"])) + ic + line
+            + delay_bench.loads(RELEASE))
+    name = f"drift_{point}"
+    vectors = delay_bench.VECTORS + ["v(padc_rx)"]
+    text = delay_bench.deck(env, f"block run clock path drift at {env['corner']}, {vdd} V, "
+                                 f"{temp:g} C", body, stop,
+                            [(alters + [f"option temp={temp:g}"], f"{name}.dat", vectors, vdd)],
+                            pins)
+    return name, text, [f"{name}.dat"], stop
+
+
+def rising_pairs(wave, schedule, vdd, estimate, flight):
+    """ck rises after LINE_START and the ckd rises they launched, paired by window around the
+    line's estimated delay at the codes of each flight, runt pulses left out."""
+    try:
+        records, _, unpaired = delay_steps.edges(wave, schedule, vdd, PERIOD, LINE_START, flight,
+                                                 estimate, track=True)
+    except delay_steps.StepError as error:
+        fail(str(error))
+    if unpaired:
+        fail(f"{len(unpaired)} ckd or ckdb edges lost or unexplained, the first at "
+             f"{unpaired[0][2]:.4e} s")
+    rising = sorted((record.launch, record.launch + record.delay) for record in records
+                    if record.signal == "ckd" and record.direction > 0)
+    if not rising:
+        fail("no ckd rise paired with its ck rise")
+    launched, arrived = np.array(rising).T
+    return launched, arrived
+
+
+def drift_delay(wave, vdd, bound):
+    """Pad to ckd delay of the last ckd rise of a drift run, launched from DRIFT_LAUNCH on."""
+    launched, arrived = rising_pairs(wave, [(0.0, DRIFT_CODE)], vdd,
+                                     lambda code: LINE_SHARE * bound, bound)
+    certain = (launched >= DRIFT_LAUNCH) & (arrived + delay_static.CLEAR <= wave["time"][-1])
+    if not np.any(certain):
+        fail("no certain ckd edge in the drift run")
+    index = int(np.flatnonzero(certain)[-1])
     t = wave["time"]
-    for name in ("v(ck)", "v(ckd)"):
-        moved = crossings(wave, name, level)
-        if np.any((moved > T_RAMP + 0.1e-9) & (moved < quiet)):
-            fail(f"{name} moved before the clock started")
-    high = [float(np.interp(quiet, t, wave[name])) > level for name in ("v(ck)", "v(ckd)")]
-    if high[0] != high[1]:
-        fail("ck and ckd rest at different levels before the clock starts")
-    launched = crossings(wave, "v(ck)", level, True)
-    arrived = crossings(wave, "v(ckd)", level, True)
-    launched, arrived = launched[launched > quiet], arrived[arrived > quiet]
-    count = min(launched.size, arrived.size)
-    if count == 0 or arrived.size > launched.size:
-        fail("ckd rose more often than ck")
-    return launched[:count], arrived[:count]
+    late = t > t[-1] - 4 * PERIOD
+    pad = wave["v(padc_rx)"]
+    pad_rising = crossings(wave, "v(padc_rx)", 0.5 * (pad[late].max() + pad[late].min()), True)
+    pad_edge = last_before(pad_rising, launched[index], "clock pad edge")
+    if launched[index] - pad_edge > 0.75 * PERIOD:
+        fail(f"ck rose {1e12 * (launched[index] - pad_edge):.1f} ps after the pad in the drift "
+             "run")
+    check_settled(crossings(wave, "v(ck)", vdd / 2, True), pad_rising, launched[index])
+    return float(arrived[index] - pad_edge)
 
 
-def clock_figures(wave, schedule, vdd):
+def drift_figures(delays, table, drifts):
+    """drift_fast_ps and drift_slow_ps: each point's delay less the table's at the middle
+    code, in ps, and 0 for a point that is the corner itself."""
+    if DRIFT_CODE not in table:
+        fail(f"the clock table has no code {DRIFT_CODE}")
+    found = {}
+    for point in DRIFT_POINTS:
+        if point in drifts:
+            delay = delays.get(point)
+            if delay is None or not np.isfinite(delay) or not 0.5 < delay / table[DRIFT_CODE] < 2:
+                fail(f"the {point} drift point has no delay that fits the table's "
+                     f"{1e12 * table[DRIFT_CODE]:.1f} ps")
+            found[f"drift_{point}_ps"] = 1e12 * (delay - table[DRIFT_CODE])
+        else:
+            found[f"drift_{point}_ps"] = 0.0
+    return found
+
+
+def clock_figures(wave, schedule, vdd, factor):
     """Pad to ckd delay at each code from its last certain edge, ckd's duty cycle at the last
-    code, and the flight from the driver's input to the pad."""
-    quiet = CLOCK_START
-    launched, arrived = paired_edges(wave, vdd, quiet)
+    code, and the flight from the driver's input to the pad. factor scales the codes' bounds."""
+    def estimate(code):
+        return LINE_SHARE * factor * (BOUND_BASE + code * BOUND_SLOPE)
+
+    launched, arrived = rising_pairs(wave, schedule, vdd, estimate,
+                                     factor * (BOUND_BASE + CLOCK_CODES[-1] * BOUND_SLOPE))
     try:
         changes = [first for first, _ in delay_steps.pin_changes(wave, schedule)]
     except delay_steps.StepError as error:
@@ -409,7 +657,7 @@ def clock_figures(wave, schedule, vdd):
     falling = crossings(wave, "v(ckd)", vdd / 2, False)
 
     ends = changes + [t[-1]]
-    starts = [quiet] + changes
+    starts = [LINE_START] + changes
     delays, duty, flights = {}, None, []
     for (_, code), start, end in zip(schedule, starts, ends):
         certain = ((launched - delay_steps.LEAD - delay_static.SETTLE >= start)
@@ -423,7 +671,7 @@ def clock_figures(wave, schedule, vdd):
             fail(f"ck rose {1e12 * (launch - pad_edge):.1f} ps after the pad at code {code}")
         delays[code] = arrival - pad_edge
         if code == CLOCK_CODES[0]:
-            check_settled(launched, pad_rising, launch)
+            check_settled(crossings(wave, "v(ck)", vdd / 2, True), pad_rising, launch)
         if code == CLOCK_CODES[-1]:
             for rise in arrived[certain][::-1]:
                 fall = falling[falling > rise]
@@ -440,6 +688,23 @@ def clock_figures(wave, schedule, vdd):
     if np.any(steps <= 0) or np.any(steps > 0.5 * PERIOD):
         fail("the clock path's delay does not rise by less than half a period a code")
     return delays, float(duty), float(np.mean(flights))
+
+
+def rising_slope(wave, name, vdd, start):
+    """Mean slope of the node's rising edges after start, from 30 to 70 % of the supply, in V/s;
+    the receiver copy slices ckd's edge after halving it, so its offset moves the detector's
+    clock by its threshold over this slope's half."""
+    low = crossings(wave, name, 0.3 * vdd, True)
+    high = crossings(wave, name, 0.7 * vdd, True)
+    low = low[low >= start]
+    times = []
+    for first in low:
+        after = high[high > first]
+        if after.size and after[0] - first < 0.5 * PERIOD:
+            times.append(after[0] - first)
+    if len(times) < 2:
+        fail(f"fewer than two rising edges of {name} after {start:.4e} s")
+    return 0.4 * vdd / float(np.mean(times))
 
 
 def check_settled(launched, pad_rising, launch):
@@ -768,18 +1033,46 @@ def run(folder):
         fail(f"{env['netlist']}: {error.strerror}")
     before = delay_bench.cpu_seconds()
 
-    found, schedules = {}, {}
+    found, schedules, levels, seeds, kicks = {}, {}, {}, {}, {}
+    drifts = drift_points(env)
+
+    # each front end run is followed by its kick runs, and then by the run that it seeds
+    def seeded(point):
+        state, corrections = seeds[point]
+        if point != "corner":
+            return [drift_job(env, netlist, point, state, corrections)]
+        if "channel" not in found or "clock" in schedules:
+            return []
+        clock, schedules["clock"] = clock_job(env, netlist, found["channel"]["delay"], state,
+                                              corrections)
+        return [clock]
 
     def then(name, waves):
         wave = waves[name][0]
+        jobs = []
+        if name.startswith("front_"):
+            point = name[len("front_"):]
+            levels[point] = front_level(wave, point_supply(env, point)[0])
+            seeds[point] = read_state(folder / f"{name}.state"), {}
+            kicks[point] = []
+            return [kick_job(env, point, seeds[point][0], {}, 1)]
+        if name.startswith("kick_"):
+            point, index = name[len("kick_"):].rsplit("_", 1)
+            state, corrections = seeds[point]
+            kicks[point].append((corrections.get(KICK_NODE, 0.0), kick(wave, levels[point])))
+            seeds[point] = state, {KICK_NODE: next_correction(kicks[point])}
+            if int(index) < KICKS:
+                return [kick_job(env, point, *seeds[point], int(index) + 1)]
+            found[f"seed_{point}"] = True
+            return seeded(point)
         if name == "channel":
             found["channel"] = channel_figures(wave, vdd)
             check_pulse(found["channel"]["pulse"], found["channel"]["crosstalk"])
-            clock, schedules["clock"] = clock_job(env, netlist, found["channel"]["delay"])
-            jobs = [clock, sampler_job(env, found["channel"]["slope"])]
+            jobs = [sampler_job(env, found["channel"]["slope"])]
+            if "seed_corner" in found:
+                jobs += seeded("corner")
         elif name == "bias":
             found["bias"] = bias_levels(wave)
-            jobs = []
         else:
             return []
         if "channel" in found and "bias" in found and "detector" not in schedules:
@@ -787,7 +1080,8 @@ def run(folder):
             jobs.append(detector_job(env, found["channel"]["delay"], found["bias"]))
         return jobs
 
-    jobs = [channel_job(env), bias_job(env), supply_job(env)]
+    jobs = ([front_job(env, point) for point in ["corner"] + drifts]
+            + [channel_job(env), bias_job(env), supply_job(env)])
     try:
         waves = delay_bench.run_jobs(folder, jobs, then, parallel=PARALLEL,
                                      failures=(spice.BenchError,))
@@ -796,7 +1090,11 @@ def run(folder):
     cpu = delay_bench.cpu_seconds() - before
 
     channel = found["channel"]
-    delays, duty, flight = clock_figures(waves["clock"][0], schedules["clock"], vdd)
+    delays, duty, flight = clock_figures(waves["clock"][0], schedules["clock"], vdd,
+                                         bound_factor(env))
+    drift = drift_figures({point: drift_delay(waves[f"drift_{point}"][0], DRIFT_POINTS[point][0],
+                                              drift_bound(env, point))
+                           for point in drifts}, delays, drifts)
     trims, aperture = sampler_figures(waves["samplers"][0], vdd)
     gain, zero, polarity, residual = detector_figures(waves["detector"][0], vdd)
     wave = waves["supply"][0]
@@ -809,6 +1107,10 @@ def run(folder):
              "flight_ps": 1e12 * flight}
     model |= {f"clock_ps_c{code}": 1e12 * delay for code, delay in delays.items()}
     model["ckd_duty_pct"] = 100 * duty
+    clock = waves["clock"][0]
+    model["ckd_slope_mv_per_ps"] = 1e-9 * rising_slope(clock, "v(ckd)", vdd,
+                                                       clock["time"][-1] - 4 * PERIOD)
+    model |= drift
     model |= {f"trim_mv_c{code}": 1e3 * value for code, value in trims.items()}
     model |= {"aperture_ps": 1e12 * aperture, "det_gain_mv_per_ps": 1e-9 * gain,
               "det_offset_ps": 1e12 * zero, "det_comp_offset_mv": 0.0,
@@ -822,6 +1124,9 @@ def run(folder):
             "flight_ps": model["flight_ps"], "clock_ps_c0": model["clock_ps_c0"],
             "clock_ps_c47": model["clock_ps_c47"], "clock_ps_c94": model["clock_ps_c94"],
             "ckd_duty_pct": model["ckd_duty_pct"],
+            "ckd_slope_mv_per_ps": model["ckd_slope_mv_per_ps"],
+            "drift_fast_ps": model["drift_fast_ps"],
+            "drift_slow_ps": model["drift_slow_ps"],
             "trim_step_mv": (model["trim_mv_c31"] - model["trim_mv_c0"]) / 31,
             "aperture_ps": model["aperture_ps"],
             "det_gain_mv_per_ps": model["det_gain_mv_per_ps"],

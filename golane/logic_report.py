@@ -3,9 +3,13 @@
 import re
 from dataclasses import dataclass
 
-CASE_FIELDS = ("seed", "failures", "checks", "training_us", "state", "repaired", "words",
-               "word_errors")
+CASE_FIELDS = ("seed", "failures", "checks", "training_us", "state", "repaired", "pinned",
+               "words", "word_errors")
 CASE_LINE = re.compile(r"^logic_case (\S+)((?: \S+ \S+)+)\s*$")
+LANE_FIELDS = ("lane", "code", "lock", "locked", "pinned", "low", "high", "ui", "trim_even",
+               "trim_odd", "failure", "repaired")
+LANE_LINE = re.compile(r"^logic_lane (\S+)((?: \S+ \S+)+)\s*$")
+LANES = 18
 RESET_LINE = re.compile(r"^reset_outputs unknown_bits (\d+) checked_bits (\d+)\s*$")
 
 
@@ -22,8 +26,31 @@ class CaseResult:
     training_us: float
     state: int
     repaired: int
+    pinned: int
     words: int
     word_errors: int
+
+
+@dataclass(frozen=True)
+class LaneRecord:
+    lane: int
+    code: int
+    lock: int
+    locked: int
+    pinned: int
+    low: int
+    high: int
+    ui: int
+    trim_even: int
+    trim_odd: int
+    failure: int
+    repaired: int
+
+    def pass_range_ui(self):
+        """Width of the pass range in UI, from its lowest to its highest passing code."""
+        if self.ui < 1:
+            raise ReportError(f"lane {self.lane}: one UI measured as {self.ui} codes")
+        return (self.high - self.low) / self.ui
 
 
 def case_result(output, name):
@@ -49,6 +76,32 @@ def case_result(output, name):
     if values["checks"] < 1:
         raise ReportError(f"{name}: no check ran")
     return CaseResult(name=name, **values)
+
+
+def lane_records(output, name):
+    """Every lane's record of a case's run, in lane order; each of the 18 lanes must appear
+    exactly once."""
+    records = {}
+    for line in output.splitlines():
+        if not line.startswith("logic_lane "):
+            continue
+        match = LANE_LINE.match(line)
+        if not match or match.group(1) != name:
+            raise ReportError(f"{name}: garbled lane line: {line!r}")
+        words = match.group(2).split()
+        fields = dict(zip(words[0::2], words[1::2]))
+        if sorted(fields) != sorted(LANE_FIELDS) or len(words) != 2 * len(LANE_FIELDS):
+            raise ReportError(f"{name}: lane line has fields {sorted(fields)}")
+        try:
+            record = LaneRecord(**{key: int(text) for key, text in fields.items()})
+        except ValueError:
+            raise ReportError(f"{name}: non-numeric field in {line!r}") from None
+        if record.lane in records or not 0 <= record.lane < LANES:
+            raise ReportError(f"{name}: lane {record.lane} out of range or given twice")
+        records[record.lane] = record
+    if len(records) != LANES:
+        raise ReportError(f"{name}: {len(records)} lane records, expected {LANES}")
+    return [records[lane] for lane in range(LANES)]
 
 
 def summary(results):

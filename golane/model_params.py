@@ -16,7 +16,8 @@ KEYS = (["vdd_mv", "ui_ps", "vref_mv", "baseline_mv", "pulse_dt_ps", "pulse_t0_p
         + [f"clock_ps_c{code}" for code in CLOCK_CODES] + ["ckd_duty_pct"]
         + [f"trim_mv_c{code}" for code in TRIM_CODES]
         + ["aperture_ps", "det_gain_mv_per_ps", "det_offset_ps", "det_comp_offset_mv",
-           "det_polarity", "ripple_mv_pp", "ripple_mhz"])
+           "det_polarity", "ripple_mv_pp", "ripple_mhz", "drift_fast_ps", "drift_slow_ps",
+           "ckd_slope_mv_per_ps"])
 
 # keys whose value is a count or a sign, written as an integer
 WHOLE = ("pulse_n", "xtalk_n", "det_polarity")

@@ -6,7 +6,7 @@ package case_params;
 
   // random streams: 0 for the case's own draws, then one a lane
   localparam int RANDOM_STREAMS = 1 + LANES;
-  localparam int CASE_KEYS = 18;
+  localparam int CASE_KEYS = 26;
 
   int  seed;
   real noise_mv;
@@ -19,6 +19,14 @@ package case_params;
   int  sign_stuck [LANES];
   int  tx_phase [LANES];
   int  rx_phase [LANES];
+  real lock_offset_ps [LANES];
+  real comp_offset_mv [LANES];
+  real lock_sigma_ps;
+  real comp_sigma_mv;
+  int  train_at;
+  int  run_at;
+  real drift_us;
+  real stuck_from_us;
 
   // not case keys: drawn from the seed
   int  word_phase;
@@ -32,7 +40,7 @@ package case_params;
   real given_value [CASE_KEYS * (LANES + 1)];
   bit  given [CASE_KEYS * (LANES + 1)];
 
-  // keys from sb_delay_ps on belong to the bench; the model checks their lanes only
+  // keys 11 to 17 belong to the bench; the model checks their lanes only
   function automatic string case_key(input int index);
     case (index)
       0:  return "seed";
@@ -52,17 +60,25 @@ package case_params;
       14: return "expect_link_up";
       15: return "expect_fail";
       16: return "expect_repaired";
-      default: return "max_time_us";
+      17: return "max_time_us";
+      18: return "lock_offset_ps";
+      19: return "comp_offset_mv";
+      20: return "lock_sigma_ps";
+      21: return "comp_sigma_mv";
+      22: return "train_at";
+      23: return "run_at";
+      24: return "drift_us";
+      default: return "stuck_from_us";
     endcase
   endfunction
 
   function automatic bit per_lane(input int index);
-    return (index >= 3 && index <= 8) || index == 15;
+    return (index >= 3 && index <= 8) || index == 15 || index == 18 || index == 19;
   endfunction
 
-  // seed, sign_stuck, tx_phase, rx_phase
+  // seed, sign_stuck, tx_phase, rx_phase, train_at, run_at
   function automatic bit whole_valued(input int index);
-    return index == 0 || (index >= 6 && index <= 8);
+    return index == 0 || (index >= 6 && index <= 8) || index == 22 || index == 23;
   endfunction
 
   // splitmix64, identical in every simulator
@@ -134,7 +150,9 @@ package case_params;
         $fatal(1, "model: %s:%0d: %s must be a whole number", path, number, first_word);
       if ((index == 6 && (value < 0.0 || value > 2.0)) || ((index == 7 || index == 8) && (value < 0.0 || value > 3.0)))
         $fatal(1, "model: %s:%0d: %s %s out of range", path, number, first_word, third_word);
-      if ((index == 1 || index == 2) && value < 0.0)
+      if ((index == 22 || index == 23) && (value < -1.0 || value > 1.0))
+        $fatal(1, "model: %s:%0d: %s must be -1, 0 or 1", path, number, first_word);
+      if ((index == 1 || index == 2 || (index >= 20 && index != 22 && index != 23)) && value < 0.0)
         $fatal(1, "model: %s:%0d: %s must not be negative", path, number, first_word);
       if (given[entry(index, lane)]) $fatal(1, "model: %s:%0d: %s for lane %0d given twice", path, number, first_word, lane);
       given_value[entry(index, lane)] = value;
@@ -170,6 +188,23 @@ package case_params;
     end
     word_phase = $rtoi($floor(8.0 * uniform(0)));
     ripple_phase_rad = 2.0 * 3.14159265358979 * uniform(0);
+
+    // detector mismatch, drawn after everything above so that older cases keep their draws
+    lock_sigma_ps = case_value(20, -1, 0.0);
+    comp_sigma_mv = case_value(21, -1, 0.0);
+    /* verilator unroll_disable */
+    for (lane = 0; lane < LANES; lane++) begin
+      value = lock_sigma_ps * gaussian(0);
+      lock_offset_ps[lane] = case_value(18, lane, value);
+      value = comp_sigma_mv * gaussian(0);
+      comp_offset_mv[lane] = case_value(19, lane, value);
+    end
+
+    // supply and temperature: -1 at 0.735 V and 0 C, 1 at 0.665 V and 105 C, 0 the corner's
+    train_at = $rtoi(case_value(22, -1, 0.0));
+    run_at = $rtoi(case_value(23, -1, 0.0));
+    drift_us = case_value(24, -1, 1.0);
+    stuck_from_us = case_value(25, -1, 0.0);
   endtask
 
 endpackage

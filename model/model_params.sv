@@ -5,7 +5,7 @@ package model_params;
   localparam int LANES = 18;
   localparam int CODES = 95;
   localparam int TRIMS = 32;
-  localparam int PARAMETER_KEYS = 31;
+  localparam int PARAMETER_KEYS = 34;
 
   // the pulse and crosstalk tables hold PHASES + 1 phases a UI, 8 bits a group
   localparam int STREAM_BITS = 256;
@@ -36,6 +36,8 @@ package model_params;
   int  det_polarity;
   real ripple_mv_pp;
   real ripple_mhz;
+  real drift_fast_ps;
+  real drift_slow_ps;
 
   real clock_ps [CODES];
   real trim_mv [TRIMS];
@@ -88,7 +90,11 @@ package model_params;
       27: return "det_comp_offset_mv";
       28: return "det_polarity";
       29: return "ripple_mv_pp";
-      default: return "ripple_mhz";
+      30: return "ripple_mhz";
+      31: return "drift_fast_ps";
+      32: return "drift_slow_ps";
+      // read for the bench's lock spread; the model itself does not use it
+      default: return "ckd_slope_mv_per_ps";
     endcase
   endfunction
 
@@ -403,6 +409,8 @@ package model_params;
     det_comp_offset_mv = folder_value("det_comp_offset_mv");
     ripple_mv_pp = folder_value("ripple_mv_pp");
     ripple_mhz = folder_value("ripple_mhz");
+    drift_fast_ps = folder_value("drift_fast_ps");
+    drift_slow_ps = folder_value("drift_slow_ps");
 
     // counts and signs
     if (!is_whole(folder_value("pulse_n")) || folder_value("pulse_n") < 2.0)

@@ -96,6 +96,24 @@ module rx_lanes_model
     return since_us > 0.0 ? drift_ps_per_us * since_us : 0.0;
   endfunction
 
+  function automatic real end_drift_ps(input int at);
+    if (at < 0) return drift_fast_ps;
+    if (at > 0) return drift_slow_ps;
+    return 0.0;
+  endfunction
+
+  // Supply and temperature scale the whole clock path alike, by the drift of the middle code
+  // from training's end of the range to the running end, over drift_us from drift_start_us.
+  function automatic real path_scale(input real time_ps);
+    real moved;
+    moved = 1.0e-6 * time_ps - drift_start_us;
+    if (moved <= 0.0) moved = 0.0;
+    else if (moved >= drift_us) moved = 1.0;
+    else moved = moved / drift_us;
+    return 1.0 + (end_drift_ps(train_at) + moved * (end_drift_ps(run_at) - end_drift_ps(train_at)))
+               / clock_ps[CODES / 2];
+  endfunction
+
   function automatic real edge_jitter_ps(input int lane);
     if (jitter_ps == 0.0) return 0.0;
     return jitter_ps * gaussian(1 + lane);
@@ -110,7 +128,7 @@ module rx_lanes_model
     for (int edge_index = first_edge; edge_index <= last_edge; edge_index++) begin
       source_ps = FIRST_EDGE_PS + 2.0 * real'(edge_index) * ui_ps;
       units = code_u[lane];
-      delay_ps = flight_ps + clock_ps[$countones(units)] + drift_ps(source_ps);
+      delay_ps = flight_ps + clock_ps[$countones(units)] * path_scale(source_ps) + drift_ps(source_ps);
       rise_ps[lane][ring(edge_index)] = source_ps + delay_ps + edge_jitter_ps(lane);
       fall_ps[lane][ring(edge_index)] = source_ps + delay_ps + 0.02 * ckd_duty_pct * ui_ps + edge_jitter_ps(lane);
     end
@@ -199,14 +217,13 @@ module rx_lanes_model
       if ((level_mv[bit_index] > 0.0) != (level_mv[bit_index - 1] > 0.0)) begin
         crossing_ps = crossing_time(lane, edge_ps[bit_index - 1], level_mv[bit_index - 1],
                                     edge_ps[bit_index], level_mv[bit_index]);
-        up_sum_ps += edge_ps[bit_index] - crossing_ps - 0.5 * ui_ps - det_offset_ps;
+        up_sum_ps += edge_ps[bit_index] - crossing_ps - 0.5 * ui_ps - det_offset_ps - lock_offset_ps[lane];
       end
 
     // charge pump and sign comparator
-    net_mv = det_gain_mv_per_ps * up_sum_ps + det_comp_offset_mv;
+    net_mv = det_gain_mv_per_ps * up_sum_ps + det_comp_offset_mv + comp_offset_mv[lane];
     late = net_mv > 0.0;
-    if (sign_stuck[lane] == 1) return 1'b0;
-    if (sign_stuck[lane] == 2) return 1'b1;
+    if (sign_stuck[lane] != 0 && $realtime >= 1.0e6 * stuck_from_us) return sign_stuck[lane] == 2;
     return det_polarity > 0 ? late : !late;
   endfunction
 

@@ -268,8 +268,9 @@ module rx_control import golane_pkg::*; (
   assign lane_logical = logical_q;
 
   // logical lanes out
-  // word_valid marks every word from the first data word on, which comes before the link is
-  // up, and falls when training fails or restarts.
+  // word_valid marks the data words once the link is up. The first data words come before
+  // the link is up, while the state change is acknowledged, and after a failed check they
+  // come with a lane that is about to be repaired, so they are dropped.
   logic [LOGICAL_LANES-1:0][15:0] word_q;
   logic                           word_valid_q;
   logic                           link_up_q, link_failed_q;
@@ -282,7 +283,7 @@ module rx_control import golane_pkg::*; (
       link_failed_q <= 1'b0;
     end else begin
       for (int k = 0; k < LOGICAL_LANES; k++) word_q[k] <= aligned_word[physical_of_logical[k]];
-      word_valid_q <= aligned_valid && data_window;
+      word_valid_q <= aligned_valid && data_window && link_up_int;
       link_up_q <= link_up_int;
       link_failed_q <= link_failed_int;
     end

@@ -22,7 +22,7 @@ module rx_lane import golane_pkg::*; (
 );
 
   localparam logic [11:0] DESKEW_CYCLES = 12'd2048;  // 1024 words to lock
-  localparam logic [11:0] UI_CYCLES     = 12'd2048;  // 1024 words to pass half a UI and relock
+  localparam logic [11:0] UI_CYCLES     = 12'd3072;  // 1536 words: two walks past half a UI and a relock
   localparam logic [2:0]  COUNT_CYCLES  = 3'd5;      // last checked byte into the error count
 
   // The forced walk of the UI measurement ignores the detector's agreement for its first 8

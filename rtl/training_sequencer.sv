@@ -63,6 +63,7 @@ module training_sequencer import golane_pkg::*; (
   logic [LANES-1:0]             locked_q, locked_d;
   fail_code_e [LANES-1:0]       fail_q, fail_d;
   logic [LANES-1:0]             repair_q, repair_d;
+  logic [CODE_BITS-1:0]         ui_widest;
   logic                         timed_out_q, timed_out_d;
   train_state_e                 timeout_state_q, timeout_state_d;
   logic                         align_start_q, align_start_d;
@@ -122,11 +123,22 @@ module training_sequencer import golane_pkg::*; (
     return 8'(lock_code) < 8'(pass_low) + guard || 8'(pass_high) < 8'(lock_code) + guard;
   endfunction
 
+  // widest UI that any lane measured
+  always_comb begin
+    ui_widest = '0;
+    for (int i = 0; i < LANES; i++) begin
+      if (lane_status[i].ui_codes > ui_widest) ui_widest = lane_status[i].ui_codes;
+    end
+  end
+
   // margin per lane
+  // A lane whose own walk found no second lock point reads 0 codes a UI. It takes the guard
+  // of the widest UI measured, because a guard of 0 would pass any lock inside its range.
   always_comb begin
     for (int i = 0; i < LANES; i++) begin
       margin_short[i] = margin_fails(lane_status[i].lock_code, lane_status[i].pass_low,
-                                     lane_status[i].pass_high, lane_status[i].ui_codes);
+                                     lane_status[i].pass_high,
+                                     lane_status[i].ui_codes != '0 ? lane_status[i].ui_codes : ui_widest);
     end
   end
 
@@ -142,7 +154,7 @@ module training_sequencer import golane_pkg::*; (
       ST_LINKUP: limit = TIMER_BITS'(1024);
       ST_CAL:    limit = TIMER_BITS'(1024);
       ST_DESKEW: limit = TIMER_BITS'(1536);
-      ST_UI:     limit = TIMER_BITS'(1280);
+      ST_UI:     limit = TIMER_BITS'(1920);
       ST_MARGIN: limit = TIMER_BITS'(1536);
       ST_REPAIR: limit = TIMER_BITS'(512);
       ST_MARKER: limit = TIMER_BITS'(512);
@@ -348,29 +360,35 @@ module training_sequencer import golane_pkg::*; (
             phase_d = PH_ANNOUNCE;
           end
 
+          // Lanes that never saw the marker go to the spares like any failing lane, and
+          // the repair sends the marker again. A time-out with no such lane, or one in the
+          // sideband's part, still ends the link, so that training cannot go round for ever.
           if (expired && phase_d == PH_WORK) begin
             for (int i = 0; i < LANES; i++) begin
               if (mapped[i] && !marker_seen[i] && fail_d[i] == FAIL_NONE) fail_d[i] = FAIL_NO_MARKER;
             end
-            fail_link = 1'b1;
-            fail_timeout = 1'b1;
+            if (step_q == 2'd3 && (mapped & ~marker_seen) != '0) begin
+              next_d = ST_REPAIR;
+              phase_d = PH_ANNOUNCE;
+            end else begin
+              fail_link = 1'b1;
+              fail_timeout = 1'b1;
+            end
           end
         end
 
+        // a lane that fails the check is repaired, and the marker and check run again
         ST_CHECK: begin
           if ((wait_q & mapped) == '0) begin
-            if ((failing & mapped) != '0) begin
-              fail_link = 1'b1;
-            end else begin
-              next_d = ST_DATA;
-              phase_d = PH_ANNOUNCE;
-            end
+            if ((failing & mapped) != '0) next_d = ST_REPAIR;
+            else next_d = ST_DATA;
+            phase_d = PH_ANNOUNCE;
           end else if (expired) begin
             for (int i = 0; i < LANES; i++) begin
               if (mapped[i] && wait_q[i] && fail_d[i] == FAIL_NONE) fail_d[i] = FAIL_CHECK;
             end
-            fail_link = 1'b1;
-            fail_timeout = 1'b1;
+            next_d = ST_REPAIR;
+            phase_d = PH_ANNOUNCE;
           end
         end
 

@@ -139,14 +139,15 @@ module tx_control
 
   // marker, check words, data
   // Word n after the marker's last word is sent while count_q is n, and data starts at word
-  // data_start_q. A repeated MARKER frame finds marker_done_q set and starts nothing.
+  // data_start_q. A repeated MARKER frame finds marker_done_q set and starts nothing; a MAP
+  // frame, which comes before every marker, returns the stream to PRBS.
   always_ff @(posedge clk_core or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
       stream_q      <= STREAM_PRBS;
       count_q       <= '0;
       data_start_q  <= DATA_START;
       marker_done_q <= 1'b0;
-    end else if (hello) begin
+    end else if (hello || map_valid) begin
       stream_q      <= STREAM_PRBS;
       count_q       <= '0;
       marker_done_q <= 1'b0;

@@ -35,8 +35,10 @@ def main():
 
     folder = Path(options.folder)
     vdd = parameter(folder / "header.spice", "vdd")
-    wire = parameter(folder / "header.spice", "wire")
-    code = lane.codes(options.corner, wire)
+    try:
+        code = lane.read_codes(folder)
+    except spice.BenchError as error:
+        sys.exit(f"plot_lane_eye: {error}")
 
     # the same stimulus and alignment as the bench
     t_compare, t_end = lane.timing()

@@ -252,7 +252,9 @@ def test_ripple_window_outside_the_run_fails():
 
 # clock path
 
-CK_RISE = block_runs.CLOCK_START + 130e-12
+# the synthetic clock's source starts at START, and ck follows its pad by flight and receiver
+START = 0.15e-9
+CK_RISE = START + 130e-12
 
 
 def clock_wave(path, delays, schedule, receiver=30e-12, flight=100e-12, creep=0.0):
@@ -260,7 +262,7 @@ def clock_wave(path, delays, schedule, receiver=30e-12, flight=100e-12, creep=0.
     receiver's delay, which grows by creep a period; the code vector steps at the schedule's
     times."""
     t = np.arange(0.0, schedule[-1][0] + 1.5e-9, 0.5e-12)
-    start = block_runs.CLOCK_START
+    start = START
 
     def square(edges):
         level = np.zeros_like(t)
@@ -289,7 +291,7 @@ def test_clock_table_from_a_known_line(scratch):
     schedule, _ = block_runs.clock_schedule({"corner": "tt", "wire": 1.0}, CK_RISE)
     delays = {code: 113e-12 + 2.5e-12 * code for code in block_runs.CLOCK_CODES}
     wave = clock_wave(scratch / "block_clock.txt", delays, schedule)
-    found, duty, flight = block_runs.clock_figures(wave, schedule, VDD)
+    found, duty, flight = block_runs.clock_figures(wave, schedule, VDD, 1.1)
     for code, delay in delays.items():
         assert found[code] == pytest.approx(delay + 30e-12, abs=1e-12)
     assert duty == pytest.approx(0.5, abs=0.01)
@@ -301,7 +303,11 @@ def test_clock_schedule_launches_each_code_on_a_ck_edge():
     lead = (delay_steps.LEAD + delay_static.SETTLE + block_runs.EDGE
             + block_runs.ALIGN_MARGIN + block_runs.LINE_SETTLE)
     changes = np.array([time for time, _ in schedule[1:]])
-    assert changes[0] == pytest.approx(block_runs.CLOCK_START + block_runs.CLOCK_SETTLE["tt"])
+
+    # code 0 launches on the first ck rise once the line has left its start-up state
+    first = CK_RISE + PERIOD * np.ceil((block_runs.LINE_START + delay_steps.LEAD
+                                        + delay_static.SETTLE - CK_RISE) / PERIOD)
+    assert changes[0] == pytest.approx(first + 1.1 * block_runs.BOUND_BASE + delay_static.CLEAR)
 
     # each launch is the first ck rise a lead after its change, and the next change follows
     # that launch's bound
@@ -320,7 +326,7 @@ def test_clock_receiver_still_settling_fails(scratch):
     delays = {code: 113e-12 + 2.5e-12 * code for code in block_runs.CLOCK_CODES}
     wave = clock_wave(scratch / "block_clock.txt", delays, schedule, creep=0.3e-12)
     with pytest.raises(spice.BenchError, match="still moves 0.30 ps"):
-        block_runs.clock_figures(wave, schedule, VDD)
+        block_runs.clock_figures(wave, schedule, VDD, 1.1)
 
 
 def test_clock_duty_without_a_falling_edge_at_the_last_code_fails(scratch):
@@ -334,15 +340,178 @@ def test_clock_duty_without_a_falling_edge_at_the_last_code_fails(scratch):
     rise = rises[rises > launch + delays[94] - 1e-12][0]
     wave = {name: values[wave["time"] <= rise + PERIOD / 3] for name, values in wave.items()}
     with pytest.raises(spice.BenchError, match="no certain ckd pulse"):
-        block_runs.clock_figures(wave, schedule, VDD)
+        block_runs.clock_figures(wave, schedule, VDD, 1.1)
 
 
 def test_clock_table_with_a_bound_too_short_fails(scratch):
     schedule, _ = block_runs.clock_schedule({"corner": "tt", "wire": 1.0}, CK_RISE)
-    delays = {code: 400e-12 + 2.5e-12 * code for code in block_runs.CLOCK_CODES}
+    delays = {code: 170e-12 + 3.0e-12 * code for code in block_runs.CLOCK_CODES}
     wave = clock_wave(scratch / "block_clock.txt", delays, schedule)
     with pytest.raises(spice.BenchError, match="bound is short"):
-        block_runs.clock_figures(wave, schedule, VDD)
+        block_runs.clock_figures(wave, schedule, VDD, 1.1)
+
+
+# drift
+
+def corner_env(corner):
+    values = {"tt": (0.7, 25.0), "ss": (0.665, 105.0), "ff": (0.735, 0.0)}[corner]
+    return {"corner": corner, "vdd": values[0], "temp": values[1], "wire": 1.0}
+
+
+@pytest.mark.parametrize("corner, points", [("tt", ["fast", "slow"]), ("ss", ["fast"]),
+                                            ("ff", ["slow"])])
+def test_drift_points_leave_out_the_corner_itself(corner, points):
+    assert block_runs.drift_points(corner_env(corner)) == points
+
+
+def test_drift_figures_against_the_table():
+    table = {47: 249e-12}
+    found = block_runs.drift_figures({"fast": 234.5e-12, "slow": 285.25e-12}, table,
+                                     ["fast", "slow"])
+    assert found["drift_fast_ps"] == pytest.approx(-14.5, abs=1e-9)
+    assert found["drift_slow_ps"] == pytest.approx(36.25, abs=1e-9)
+
+
+def test_drift_point_at_the_corner_reads_zero():
+    found = block_runs.drift_figures({"fast": 300e-12}, {47: 326e-12}, ["fast"])
+    assert found == pytest.approx({"drift_fast_ps": -26.0, "drift_slow_ps": 0.0})
+
+
+@pytest.mark.parametrize("delays", [{"fast": 234.5e-12}, {"fast": 234.5e-12, "slow": np.nan},
+                                    {"fast": 234.5e-12, "slow": 600e-12}])
+def test_drift_figures_without_a_fitting_delay_fail(delays):
+    with pytest.raises(spice.BenchError, match="slow drift point"):
+        block_runs.drift_figures(delays, {47: 249e-12}, ["fast", "slow"])
+
+
+def test_drift_figures_without_the_middle_code_fail():
+    with pytest.raises(spice.BenchError, match="no code 47"):
+        block_runs.drift_figures({"fast": 234.5e-12}, {0: 143e-12}, ["fast"])
+
+
+def test_drift_delay_from_a_held_line(scratch):
+    wave = clock_wave(scratch / "block_drift.txt", {47: 285e-12}, [(0.0, 47), (2.8e-9, 47)])
+    found = block_runs.drift_delay(wave, VDD, 400e-12)
+    assert found == pytest.approx(285e-12 + 30e-12, abs=0.5e-12)
+
+
+def test_drift_delay_past_a_runt_that_the_line_swallows(scratch):
+    wave = clock_wave(scratch / "block_drift.txt", {47: 285e-12}, [(0.0, 47), (2.8e-9, 47)])
+    t = wave["time"]
+    wave["v(ck)"] = np.where((t > 0.38e-9) & (t < 0.40e-9), VDD, wave["v(ck)"])
+    found = block_runs.drift_delay(wave, VDD, 400e-12)
+    assert found == pytest.approx(285e-12 + 30e-12, abs=0.5e-12)
+
+
+def test_drift_run_whose_receiver_still_settles_fails(scratch):
+    wave = clock_wave(scratch / "block_drift.txt", {47: 285e-12}, [(0.0, 47), (2.8e-9, 47)],
+                      creep=0.25e-12)
+    with pytest.raises(spice.BenchError, match="still moves 0.25 ps"):
+        block_runs.drift_delay(wave, VDD, 400e-12)
+
+
+def test_drift_run_that_ends_before_its_edge_fails(scratch):
+    wave = clock_wave(scratch / "block_drift.txt", {47: 285e-12}, [(0.0, 47), (2.8e-9, 47)])
+    wave = {name: values[wave["time"] <= 0.9e-9] for name, values in wave.items()}
+    with pytest.raises(spice.BenchError, match="before any step"):
+        block_runs.drift_delay(wave, VDD, 400e-12)
+
+
+STATE = {"padc_rx": 0.16, "xckrx.x": 0.331, "xckrx.mid": 0.33, "xckrx.xb": 0.329,
+         "l.xch.x1.x1.la#branch": 3.2e-3, "n.xckrx.n1n#di": 0.1, "vclock#branch": -1e-3}
+
+
+def test_drift_deck_seeds_the_front_end_at_the_point():
+    netlist = (block_runs.ROOT / "circuits" / "delay_line.sp").read_text()
+    env = corner_env("tt") | {"header": "header.spice", "netlist": "cells.spice"}
+    name, text, files, stop = block_runs.drift_job(env, netlist, "slow", STATE,
+                                                   {"xckrx.x": -0.002})
+    assert name == "drift_slow" and files == ["drift_slow.dat"]
+    assert "vsupply vdd 0 0.665\n" in text and "vtx vdd_tx 0 {vdd}" in text
+    assert "option temp=105" in text
+
+    # every node and inductor current of the front end, the coupling node corrected
+    assert "v(xckrx.x)=0.329 " in text and "v(padc_rx)=0.16 " in text
+    assert "alter @l.xch.x1.x1.la[ic] = 0.0032" in text
+    assert "#di" not in text and "vclock[ic]" not in text
+    assert "pulse(0.7 0 4.166666667e-11" in text
+
+    # the line is held at 47 with its pins on the rx supply
+    assert "xdut ck ckb ckd ckdb vdd 0 vdd 0 delay_line_merged" in text
+    assert "let code = (" in text and "/0.665000" in text
+    assert stop == pytest.approx(block_runs.LINE_START + delay_steps.LEAD + delay_static.SETTLE
+                                 + 2 * PERIOD + 1.45 * (block_runs.BOUND_BASE
+                                                    + 47 * block_runs.BOUND_SLOPE)
+                                 + delay_static.CLEAR + PERIOD / 4)
+
+
+def test_front_state_reads_the_last_row(cases):
+    state = block_runs.read_state(cases / "block_front.state")
+    assert state["xckrx.x"] == pytest.approx(0.331)
+    assert state["l.xch.x1.x1.la#branch"] == pytest.approx(3.2e-3)
+    assert "time" not in state
+
+
+@pytest.mark.parametrize("name", ["block_front_garbled.state", "block_front_short.state",
+                                  "block_front_missing.state"])
+def test_garbled_front_state_fails(cases, name):
+    with pytest.raises(spice.BenchError):
+        block_runs.read_state(cases / name)
+
+
+def test_seed_without_inductor_currents_fails():
+    with pytest.raises(spice.BenchError, match="no inductor currents"):
+        block_runs.seed_lines({"xckrx.x": 0.33}, {})
+
+
+def front_wave(path, creep=0.0, slope=0.0):
+    """The kept periods of a front end run: ck 30 ps after the pad, that delay moving by creep
+    a period, and x rising by slope a period."""
+    stop = 18 * PERIOD + block_runs.SEED_PHASE
+    t = np.arange(stop - 3 * PERIOD, stop + 0.25e-12, 0.5e-12)
+    rises = np.arange(-PERIOD, stop + PERIOD, PERIOD)
+
+    def square(edges):
+        level = np.zeros_like(t)
+        for edge in edges:
+            level += np.clip((t - edge + 5e-12) / 10e-12, 0, 1)
+            level -= np.clip((t - edge - PERIOD / 2 + 5e-12) / 10e-12, 0, 1)
+        return level
+
+    delays = 30e-12 + creep * np.arange(rises.size)
+    return write_wave(path, {"time": t, "v(padc_rx)": 0.35 * square(rises),
+                             "v(ck)": VDD * square(rises + delays),
+                             "v(xckrx.x)": 0.331 + slope * (t - stop) / PERIOD})
+
+
+def test_front_level_carries_the_creep_two_periods_on(scratch):
+    wave = front_wave(scratch / "block_front.txt", slope=0.1e-3)
+    assert block_runs.front_level(wave, VDD) == pytest.approx(0.3312, abs=1e-7)
+
+
+def test_front_end_still_settling_fails(scratch):
+    wave = front_wave(scratch / "block_front.txt", creep=0.08e-12)
+    with pytest.raises(spice.BenchError, match="still moves 0.080 ps"):
+        block_runs.front_level(wave, VDD)
+
+
+def test_kick_two_periods_in():
+    t = np.linspace(0.0, 3 * PERIOD, 301)
+    wave = {"time": t, "v(xckrx.x)": 0.331 + 0.002 * t / PERIOD}
+    assert block_runs.kick(wave, 0.334) == pytest.approx(0.001)
+
+
+def test_seed_correction_takes_out_the_kick_then_finds_its_zero():
+    assert block_runs.next_correction([(0.0, 1.87e-3)]) == pytest.approx(-1.87e-3)
+
+    # the second kick is about half the first, so the line through both crosses zero further on
+    kicks = [(0.0, 1.87e-3), (-1.87e-3, 0.997e-3)]
+    assert block_runs.next_correction(kicks) == pytest.approx(-4.0056e-3, abs=1e-7)
+
+
+def test_seed_correction_without_a_slope_fails():
+    with pytest.raises(spice.BenchError, match="same kick"):
+        block_runs.next_correction([(0.0, 1e-3), (-1e-3, 1e-3)])
 
 
 # parameter folder
@@ -387,7 +556,24 @@ def test_parameter_folder_with_a_non_finite_value_is_not_written(scratch):
 
 @pytest.mark.parametrize("name, message", [("block_params_garbled", "not a number"),
                                            ("block_params_missing", "no ripple_mhz"),
-                                           ("block_params_unknown", "unknown key")])
+                                           ("block_params_unknown", "unknown key"),
+                                           ("block_params_no_drift",
+                                            "no drift_fast_ps, drift_slow_ps")])
 def test_garbled_parameter_folder_fails(cases, name, message):
     with pytest.raises(model_params.ParamsError, match=message):
         model_params.read(cases / name)
+
+
+def test_rising_slope_of_known_edges():
+    # 0 to 0.7 V in 20 ps every 166.7 ps: 35 mV/ps, so 3.5e10 V/s
+    period = 2 / 12e9
+    times, levels = [0.0], [0.0]
+    for k in range(6):
+        start = 50e-12 + k * period
+        times += [start, start + 20e-12, start + 0.5 * period, start + 0.5 * period + 20e-12]
+        levels += [0.0, 0.7, 0.7, 0.0]
+    t = np.linspace(0, 7 * period, 20001)
+    wave = {"time": t, "v(ckd)": np.interp(t, times, levels)}
+    assert block_runs.rising_slope(wave, "v(ckd)", 0.7, 0.0) == pytest.approx(3.5e10, rel=1e-3)
+    with pytest.raises(spice.BenchError):
+        block_runs.rising_slope(wave, "v(ckd)", 0.7, t[-1] - period)

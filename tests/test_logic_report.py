@@ -65,3 +65,41 @@ def test_reset_line():
         logic_report.reset_result(output("reset_output_garbled.txt"))
     with pytest.raises(ReportError):
         logic_report.reset_result(output("logic_output_good.txt"))
+
+
+def test_lane_records_read():
+    records = logic_report.lane_records(output("logic_output_good.txt"), "logic_all_good_s11")
+    assert [record.lane for record in records] == list(range(18))
+    lane = records[5]
+    assert (lane.lock, lane.low, lane.high, lane.ui) == (45, 41, 65, 35)
+    assert lane.pass_range_ui() == pytest.approx(24 / 35)
+    assert records[0].pass_range_ui() == pytest.approx(23 / 33)
+    assert min(records, key=lambda record: record.pass_range_ui()).lane == 5
+
+
+def test_pass_range_needs_a_measured_ui():
+    record = logic_report.lane_records(output("logic_output_good.txt"), "logic_all_good_s11")[0]
+    with pytest.raises(ReportError):
+        logic_report.LaneRecord(**(record.__dict__ | {"ui": 0})).pass_range_ui()
+
+
+def lane_lines():
+    return [line for line in output("logic_output_good.txt").splitlines()
+            if line.startswith("logic_lane")]
+
+
+@pytest.mark.parametrize("change", ["drop", "twice", "garble", "other_case", "missing_field"])
+def test_bad_lane_records_fail(change):
+    lines = lane_lines()
+    if change == "drop":
+        lines = lines[:-1]
+    elif change == "twice":
+        lines = lines + lines[:1]
+    elif change == "garble":
+        lines[3] = lines[3].replace("ui 33", "ui thirty")
+    elif change == "other_case":
+        lines[3] = lines[3].replace("logic_all_good_s11", "logic_two_repaired_s12")
+    else:
+        lines[3] = lines[3].replace(" trim_odd 15", "")
+    with pytest.raises(ReportError):
+        logic_report.lane_records("\n".join(lines), "logic_all_good_s11")

@@ -3,6 +3,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -197,6 +198,25 @@ def test_case_defaults_come_from_the_seed(build):
     assert values(run(build, "model_params_tb", KNOWN, other))["lane_0"] != figures["lane_0"]
 
 
+def test_mismatch_draws_follow_the_other_draws(build):
+    plain = build / "mismatch_none.case"
+    plain.write_text("seed -1 7\n")
+    drawn = build / "mismatch_drawn.case"
+    drawn.write_text("seed -1 7\nlock_sigma_ps -1 4\ncomp_sigma_mv -1 15\nlock_offset_ps 5 1.5\n")
+    before, after = (values(run(build, "model_params_tb", KNOWN, path)) for path in (plain, drawn))
+    for lane in range(18):
+        assert after[f"lane_{lane}"] == before[f"lane_{lane}"]
+        assert [float(value) for value in before[f"mismatch_{lane}"].split()] == [0.0, 0.0]
+    mismatch = [list(map(float, after[f"mismatch_{lane}"].split())) for lane in range(18)]
+    assert mismatch[5][0] == 1.5
+    locks = [lane[0] for n, lane in enumerate(mismatch) if n != 5]
+    comparators = [lane[1] for lane in mismatch]
+    assert 1.5 < float(np.std(locks)) < 8 and 6 < float(np.std(comparators)) < 30
+    assert float(np.std(comparators)) / float(np.std(locks)) > 1.5
+    assert before["ends"].split() == ["0", "0", "1.0000"]
+    assert before["drift_ends_ps"].split() == ["-20.0000", "30.0000"]
+
+
 def test_prbs_is_clean_at_the_eye_centre(build):
     figures = link(build, "+prbs", "+code=10", lanes=2)
     for lane in (0, 1):
@@ -286,6 +306,13 @@ def test_sign_judges_the_bytes_three_and_two_edges_back(build):
     assert figures["busy_early"] == 0
 
 
+def test_sign_sticks_from_its_time(build):
+    # early at code 7 until 0.15 us, then stuck late; about 60 words a period of 100 ns
+    case = case_variant(build, "stuck_late", extra=["sign_stuck 0 2", "stuck_from_us -1 0.15"])
+    share = signs(build, "+code=7", "+pattern=55", "+stop_ns=250", case=case)
+    assert 0.3 < share < 0.8
+
+
 def test_no_sign_without_det_en(build):
     assert link(build, "+code=13", "+pattern=55")[0]["signs"] == 0
 
@@ -333,6 +360,40 @@ def test_drift_moves_ckd_from_its_start(build):
     assert periods == [pytest.approx(8 * UI * 1.001, abs=2e-3)] * len(periods)
 
 
+@pytest.mark.parametrize("ends, scale", [((-1, -1), -20 / 204), ((1, 1), 30 / 204), ((0, 0), 0.0)])
+def test_supply_and_temperature_end_scales_the_clock_path(build, ends, scale):
+    # the known table gives 204 ps at code 47 and 130 ps at code 10
+    case = case_variant(build, f"end_{ends[0]}_{ends[1]}",
+                        extra=[f"train_at -1 {ends[0]}", f"run_at -1 {ends[1]}"])
+    moved = link(build, "+code=10", case=case)["rx_ck1g5"][0] - link(build, "+code=10")["rx_ck1g5"][0]
+    assert moved == pytest.approx(130 * scale, abs=2e-3)
+
+
+def test_drift_between_ends_is_a_ramp(build):
+    # from 20 ps short of the table at 0.735 V and 0 C to 30 ps long at 0.665 V and 105 C,
+    # over 1 us from 0.1 us: a 130 ps path grows by 130 * 50 / 204 ps a microsecond
+    case = case_variant(build, "ramp", extra=["train_at -1 -1", "run_at -1 1", "drift_start_us -1 0.1",
+                                              "drift_us -1 1"])
+    periods = link(build, "+code=10", "+step_ns=150", "+stop_ns=250", case=case)["periods"]
+    assert len(periods) >= 8
+    assert periods == [pytest.approx(8 * UI + 8 * UI * 1e-6 * 130 * 50 / 204, abs=2e-3)] * len(periods)
+    reverse = case_variant(build, "ramp_back", extra=["train_at -1 1", "run_at -1 -1",
+                                                      "drift_start_us -1 0.1", "drift_us -1 1"])
+    periods = link(build, "+code=10", "+step_ns=150", "+stop_ns=250", case=reverse)["periods"]
+    assert periods == [pytest.approx(8 * UI - 8 * UI * 1e-6 * 130 * 50 / 204, abs=2e-3)] * len(periods)
+
+
+def test_lane_lock_offset_and_comparator_offset(build):
+    # 7 accepted transitions a word, each 6 ps late at code 13, less the lane's lock offset
+    for offset, late in ((5.6, 1), (6.4, 0)):
+        case = case_variant(build, f"lock_{late}", extra=[f"lock_offset_ps 0 {offset}"])
+        assert signs(build, "+code=13", "+pattern=55", case=case) == late
+    total = 7 * lateness(13)
+    for offset, late in ((-(total - 0.4), 1), (-(total + 0.4), 0)):
+        case = case_variant(build, f"comparator_{late}", extra=[f"comp_offset_mv 0 {offset:.4f}"])
+        assert signs(build, "+code=13", "+pattern=55", case=case) == late
+
+
 def test_outputs_change_after_the_edge(build):
     assert link(build, "+det_en", "+prbs", "+code=10")["fastest"] == pytest.approx(100, abs=1e-6)
 
@@ -353,6 +414,7 @@ def test_noise_and_jitter_repeat_with_the_seed(build):
     ("twice", {"extra": ["ui_ps 83.333"]}, "key ui_ps given twice"),
     ("short_pulse", {"replace": {"pulse_n": 302}}, "301 values, expected 302"),
     ("bad_polarity", {"replace": {"det_polarity": 0}}, "det_polarity"),
+    ("no_drift", {"drop": ["drift_slow_ps"]}, "key drift_slow_ps missing"),
 ])
 def test_bad_parameter_folder_stops_the_model(build, name, edit, message):
     folder = folder_variant(build, f"params_{name}", **edit)
@@ -369,6 +431,10 @@ def test_bad_parameter_folder_stops_the_model(build, name, edit, message):
     ("global_lane", {"extra": ["offset_odd_mv -1 4"]}, "offset_odd_mv needs a lane"),
     ("phase_range", {"replace": {("tx_phase", 5): 4}}, "tx_phase 4 out of range"),
     ("twice", {"extra": ["skew_ps 0 1"]}, "skew_ps for lane 0 given twice"),
+    ("end_range", {"extra": ["run_at -1 2"]}, "run_at must be -1, 0 or 1"),
+    ("end_whole", {"extra": ["train_at -1 0.5"]}, "train_at must be a whole number"),
+    ("negative_sigma", {"extra": ["lock_sigma_ps -1 -2"]}, "lock_sigma_ps must not be negative"),
+    ("lock_lane", {"extra": ["lock_offset_ps -1 2"]}, "lock_offset_ps needs a lane"),
 ])
 def test_bad_case_file_stops_the_model(build, name, edit, message):
     case = case_variant(build, f"bad_{name}", **edit)

@@ -19,7 +19,7 @@ DATA_START = 520
 FAIL_NONE, FAIL_TRIM_RANGE, FAIL_NO_LOCK, FAIL_MARGIN, FAIL_CHECK, FAIL_PINNED, FAIL_NO_MARKER = range(7)
 ST_LINKUP, ST_MARKER, ST_DATA, ST_FAILED = 1, 7, 9, 10
 TRAINING = [1, 2, 3, 4, 5, 6, 7, 8, 9]
-TIMEOUTS = [1024, 1024, 1536, 1280, 1536, 512, 512, 512 + 256]
+TIMEOUTS = [1024, 1024, 1536, 1920, 1536, 512, 512, 512 + 256]
 
 
 def tool(name):
@@ -79,12 +79,15 @@ def failing_lanes(run):
     return {lane: fields["fail"] for lane, fields in run["lanes"].items() if fields["fail"] != FAIL_NONE}
 
 
-def assert_data_mode(run):
-    assert run["states"] == TRAINING
+def assert_data_mode(run, states=TRAINING):
+    assert run["states"] == states
     assert run["link_up"] == 1 and run["link_failed"] == 0
     assert run["state"] == ST_DATA and run["timed_out"] == 0
     assert run["order_errors"] == 0
-    assert run["first_index"] == DATA_START
+
+    # data words are marked from the cycle the link is up; the first ones are dropped
+    assert run["first_index"] > DATA_START
+    assert run["word_valid_cycle"] >= run["link_up_cycle"]
     assert run["data_checked"] >= 256
     assert run["data_errors"] == 0
     assert run["delay_errors"] == 0
@@ -110,7 +113,6 @@ def test_word_alignment_delays_early_lanes(bench):
         code = run["lanes"][lane]["code"]
         assert (code >> 22) & 1 == 1
         assert (code >> 20) & 3 == 3 - (lane * 7) % 4, lane
-    assert run["word_valid_cycle"] < run["link_up_cycle"]
 
 
 def test_word_alignment_same_cycle_markers(bench):
@@ -203,26 +205,36 @@ def test_timeout_scale_doubles_linkup(bench):
     assert 8 + 64 + 2048 <= run["failed_cycle"] <= 8 + 64 + 2048 + 16
 
 
-def test_missing_marker_times_out(bench):
+# a lane that fails after the first repair goes to a spare, and marker and check run again
+REPAIRED_LATE = [1, 2, 3, 4, 5, 6, 7, 6, 7, 8, 9]
+
+
+def test_missing_marker_lane_is_repaired(bench):
     run = simulate(bench, "+nomarker=20")
-    assert run["states"] == [1, 2, 3, 4, 5, 6, 7, ST_FAILED]
-    assert run["timed_out"] == 1 and run["timeout_state"] == ST_MARKER
+    assert_data_mode(run, REPAIRED_LATE)
     assert failing_lanes(run) == {5: FAIL_NO_MARKER}
-    assert run["lanes"][5]["flagged"] == 1 and run["link_up"] == 0
+    assert run["lanes"][5]["repaired"] == 1 and run["markers_started"] == 2
 
 
-def test_marker_outside_window_fails_lane(bench):
+def test_marker_outside_window_lane_is_repaired(bench):
     run = simulate(bench, "+late=4")
-    assert run["timed_out"] == 1 and run["timeout_state"] == ST_MARKER
+    assert_data_mode(run, REPAIRED_LATE)
     assert failing_lanes(run) == {2: FAIL_NO_MARKER}
+    assert run["lanes"][2]["repaired"] == 1
 
 
-def test_check_errors_fail_link(bench):
+def test_check_errors_lane_is_repaired(bench):
     run = simulate(bench, "+checkerr=20")
-    assert run["states"] == [1, 2, 3, 4, 5, 6, 7, 8, ST_FAILED]
-    assert run["timed_out"] == 0 and run["link_up"] == 0 and run["link_failed"] == 1
+    assert_data_mode(run, [1, 2, 3, 4, 5, 6, 7, 8, 6, 7, 8, 9])
     assert failing_lanes(run) == {5: FAIL_CHECK}
-    assert run["lanes"][5]["failure"] >> 16 == 3
+    assert run["lanes"][5]["failure"] >> 16 == 3 and run["lanes"][5]["repaired"] == 1
+
+
+def test_check_errors_on_a_third_lane_fail_link(bench):
+    run = simulate(bench, "+nolock=6", "+checkerr=20")
+    assert run["states"] == [1, 2, 3, 4, 5, 6, 7, 8, 6, ST_FAILED]
+    assert run["timed_out"] == 0 and run["link_up"] == 0 and run["link_failed"] == 1
+    assert failing_lanes(run) == {1: FAIL_NO_LOCK, 2: FAIL_NO_LOCK, 5: FAIL_CHECK}
 
 
 def test_pinned_lane_flagged_link_stays_up(bench):
@@ -237,7 +249,7 @@ def test_retrain_from_register(bench):
     run = simulate(bench, "+retrain=1")
     assert run["states"] == TRAINING + [0] + TRAINING
     assert run["markers_started"] == 2
-    assert run["link_up"] == 1 and run["data_errors"] == 0 and run["first_index"] == DATA_START
+    assert run["link_up"] == 1 and run["data_errors"] == 0 and run["first_index"] > DATA_START
 
 
 def test_lane_repair_matches_tx_lane_map():

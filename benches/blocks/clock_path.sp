@@ -1,9 +1,9 @@
 * forwarded clock from the tx driver's input through the trace to the clock receiver, its
-* fan-out of 17 more lanes and the lane's delay line; the script adds the line, its pin
-* rails and its loads
+* fan-out of 17 more lanes and the lane's delay line; the script adds the rx supply, the
+* line, its pin rails and its loads
 
-* tx supply; the rx supply vdd comes with the line
-vtx vdd_tx 0 pwl(0 0 {tramp} {vdd})
+* tx supply, up from t = 0
+vtx vdd_tx 0 {vdd}
 
 * tx clock driver, trace with quiet neighbours, rx pad and termination
 rclock clock_src din_clock 100

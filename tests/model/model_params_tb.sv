@@ -50,6 +50,10 @@ module model_params_tb;
       $display("lane_%0d = %0.4f %0.4f %0.4f %0d %0d %0d", lane, skew_ps[lane], offset_even_mv[lane],
                offset_odd_mv[lane], tx_phase[lane], rx_phase[lane], sign_stuck[lane]);
     $display("word_phase = %0d", word_phase);
+    foreach (lock_offset_ps[lane])
+      $display("mismatch_%0d = %0.4f %0.4f", lane, lock_offset_ps[lane], comp_offset_mv[lane]);
+    $display("ends = %0d %0d %0.4f", train_at, run_at, drift_us);
+    $display("drift_ends_ps = %0.4f %0.4f", drift_fast_ps, drift_slow_ps);
     $finish;
   end
 

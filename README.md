@@ -121,9 +121,13 @@ the model and the testbench, then every case of `tests/cases/logic_*.case`; abou
 minutes), `make reset` the reset test under Icarus, and `make lint` Verilator's lint of both
 dies with -Wall.
 
-`make codes CORNER=tt WIRE=1` reruns the procedure that sets the lane's delay code at one
-corner and wire load (a delay_line run and a lane run); `scripts/lane_codes.py` also takes
-the folders of earlier runs (`--delay-run`, `--lane-run`). `make fidelity` compares the lane's
+`make model CORNER=ss` runs the model bench at one corner: the model's block runs at that
+corner, then its cases on both dies' logic (training with one lane repaired, the clock path
+drifting between the ends of the supply and temperature range both ways, and every lane's
+detector and samplers under mismatch); about six CPU minutes. The lane bench runs the same
+stage first and takes the transistor lane's delay and trim codes from the lane that the logic
+trained on the model. `make trace` runs the model bench at tt and draws every lane's code
+through training into `doc/img/training_trace.png`. `make fidelity` compares the lane's
 solver with gear at reltol 2e-4 over the first 4 ns. `make plots` redraws the PNG plots in
 `doc/img/` from the last runs.
 

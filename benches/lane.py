@@ -187,10 +187,18 @@ def model_figures(results, cases, params):
         figures["drift_words"] = sum(result[0].words for result in drift)
     if MARGIN_CASE in records:
         healthy = [record for record in records[MARGIN_CASE] if record.failure == 0]
-        if healthy:
-            figures["pass_range_min_ui"] = min(record.pass_range_ui() for record in healthy)
-            figures["ui_codes_min"] = min(record.ui for record in healthy)
-            figures["ui_codes_max"] = max(record.ui for record in healthy)
+        widest = max(record.ui for record in records[MARGIN_CASE])
+        measured = [record.ui for record in healthy if record.ui > 0]
+        try:
+            if healthy:
+                figures["pass_range_min_ui"] = min(record.pass_range_ui(widest)
+                                                   for record in healthy)
+        except logic_report.ReportError as error:
+            print(f"lane: {MARGIN_CASE}: {error}")
+        if measured:
+            figures["ui_codes_min"] = min(measured)
+            figures["ui_codes_max"] = max(measured)
+        figures["ui_unmeasured"] = sum(record.ui == 0 for record in healthy)
     try:
         model, _, _ = model_params.read(params)
         sigma, slope = model_run.receiver_sigma_ps(params)

@@ -46,11 +46,14 @@ class LaneRecord:
     failure: int
     repaired: int
 
-    def pass_range_ui(self):
-        """Width of the pass range in UI, from its lowest to its highest passing code."""
-        if self.ui < 1:
+    def pass_range_ui(self, widest_ui=0):
+        """Width of the pass range in UI, from its lowest to its highest passing code. A lane
+        whose walk found no UI (0 codes) is measured, as training guards it, in the widest UI
+        of its case."""
+        ui = self.ui if self.ui > 0 else widest_ui
+        if ui < 1:
             raise ReportError(f"lane {self.lane}: one UI measured as {self.ui} codes")
-        return (self.high - self.low) / self.ui
+        return (self.high - self.low) / ui
 
 
 def case_result(output, name):

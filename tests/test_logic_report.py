@@ -79,8 +79,13 @@ def test_lane_records_read():
 
 def test_pass_range_needs_a_measured_ui():
     record = logic_report.lane_records(output("logic_output_good.txt"), "logic_all_good_s11")[0]
+    unmeasured = logic_report.LaneRecord(**(record.__dict__ | {"ui": 0}))
     with pytest.raises(ReportError):
-        logic_report.LaneRecord(**(record.__dict__ | {"ui": 0})).pass_range_ui()
+        unmeasured.pass_range_ui()
+
+    # a lane without a UI of its own takes the widest of its case, as training does
+    assert unmeasured.pass_range_ui(46) == pytest.approx(23 / 46)
+    assert record.pass_range_ui(46) == pytest.approx(23 / 33)
 
 
 def lane_lines():

@@ -84,3 +84,59 @@ def test_lane_codes_file(tmp_path):
     shutil.rmtree(tmp_path)
     with pytest.raises(spice.BenchError):
         lane.read_codes(tmp_path)
+
+
+def case_output(name, training_us="6.125", repaired=0, failures=0, edits=()):
+    """The good logic output under another case name, with lane lines edited."""
+    text = (ROOT / "tests/cases/logic_output_good.txt").read_text()
+    text = text.replace("logic_all_good_s11", name).replace("training_us 6.125",
+                                                           f"training_us {training_us}")
+    text = text.replace("failures 0", f"failures {failures}", 1).replace(
+        "repaired 0 pinned", f"repaired {repaired} pinned", 1)
+    for old, new in edits:
+        assert old in text
+        text = text.replace(old, new)
+    return text
+
+
+def bench_results(outputs):
+    from golane import logic_report
+    results = {}
+    for name, text in outputs.items():
+        results[name] = (logic_report.case_result(text, name), text) if text else \
+            logic_report.ReportError(f"{name}: no result")
+    return results
+
+
+def test_model_figures_of_the_corner_cases(tmp_path):
+    import lane
+    names = (lane.TRAINING_CASE, *lane.DRIFT_CASES, lane.MARGIN_CASE)
+    paths = [ROOT / "tests/cases" / f"{name}.case" for name in names]
+    stuck = "lane 7 code 41 lock 40 locked 1 pinned 0 low 25 high 53 ui 34 trim_even 16 trim_odd 15 failure 0 repaired 0"
+    outputs = {
+        lane.TRAINING_CASE: case_output(lane.TRAINING_CASE, "6.574", repaired=1,
+                                        edits=[(stuck, stuck.replace("failure 0 repaired 0", "failure 2 repaired 1"))]),
+        lane.DRIFT_CASES[0]: case_output(lane.DRIFT_CASES[0]),
+        lane.DRIFT_CASES[1]: case_output(lane.DRIFT_CASES[1]),
+        lane.MARGIN_CASE: case_output(lane.MARGIN_CASE, failures=2, edits=[
+            ("lane 3 code 44 lock 43 locked 1 pinned 0 low 28 high 57 ui 33 trim_even 15 trim_odd 15 failure 0 repaired 0",
+             "lane 3 code 44 lock 43 locked 1 pinned 0 low 28 high 57 ui 33 trim_even 15 trim_odd 15 failure 3 repaired 1"),
+            ("lane 5 code 46 lock 45 locked 1 pinned 0 low 41 high 65 ui 35",
+             "lane 5 code 46 lock 45 locked 1 pinned 0 low 41 high 65 ui 0")]),
+    }
+    figures, code = lane.model_figures(bench_results(outputs), paths, KNOWN)
+
+    # lane 7's repair was asked for; lane 3's in the margin case was not
+    assert figures["healthy_repaired"] == 1
+    assert figures["failures"] == 0 and figures["margin_case_failures"] == 2
+    assert figures["training_us"] == pytest.approx(6.574)
+    assert figures["drift_word_errors"] == 0 and figures["drift_words"] == 512
+    # lane 5 takes the widest UI of its case, 35 codes
+    assert figures["pass_range_min_ui"] == pytest.approx(24 / 35)
+    assert figures["ui_unmeasured"] == 1
+    assert code == {"delay_code": 40, "trim_even": 15, "trim_odd": 16}
+
+    # a drift case without its result gives no drift figures and one failure
+    outputs[lane.DRIFT_CASES[1]] = ""
+    figures, _ = lane.model_figures(bench_results(outputs), paths, KNOWN)
+    assert "drift_word_errors" not in figures and figures["failures"] == 1

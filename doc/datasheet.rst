@@ -573,11 +573,104 @@ tt in the same run:
    * - TX die supply ripple
      - 8.0 mV peak to peak at 94.5 MHz
 
-The block runs took 177 CPU s in that run, 259 s in the sign-off run of commit 73ac070 and 225 s
-in the ``signoff sim`` run, and 281, 322 and 257 CPU s at tt, ss and ff in runs of their own,
-against a budget of 240 (``signoff/pending``, ``block_runs_cpu``). The detector's zero and gain rest on a linear fit of three words whose
-middle word sits about 26 mV off the line through the other two, so both are known to a few
-picoseconds and about 15% only.
+The detector's zero and gain rest on a linear fit of three words whose middle word sits about
+26 mV off the line through the other two, so both are known to a few picoseconds and about 15%
+only. The block runs also give the clock path's delay at code 47 at both ends of the supply and
+temperature range (0.735 V and 0 C, 0.665 V and 105 C), less the table's, and the slope of
+``ckd``'s rising edge. The block runs, drift included, cost 202 to 272 CPU s a corner in runs of
+their own against 240 (``doc/attempts/block_runs_cpu_4.rst``, ``signoff/pending``,
+``block_runs_cpu``).
+
+Model at every corner
+---------------------
+
+The model bench (``python3 benches/lane.py --model``, ``make model``) makes the block runs at its
+corner and then runs four cases of both dies' logic on the model, each from reset:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Case
+     - What it holds
+   * - training (seed 41)
+     - lane 7's detector sign stuck, so one lane is repaired; lane 0 has no skew and no offset
+       and gives the transistor lane its codes
+   * - drift, slowing (seed 42)
+     - trained with the clock path at its delay at 0.735 V and 0 C, then 3,072 data words while
+       the path slows to its delay at 0.665 V and 105 C over 1.5 us
+   * - drift, speeding up (seed 43)
+     - the same the other way round
+   * - mismatch (seed 44)
+     - every lane's lock moved by its receivers' offsets and its sign comparator's, and both
+       samplers' offsets drawn and trimmed; no lane may be repaired
+
+Every lane's skew is drawn within 40 ps either way and every sampler's offset at 15 mV rms
+before trim. Supply and temperature scale the whole clock path by the drift of code 47, from the
+end that training saw to the other. In the mismatch case each matched pair has a 15 mV
+threshold sigma: the sign comparator's offset adds to the pump's charge, and each receiver's
+moves the lock by its offset over the slope of the edge it slices, the line's lone edge at the
+data receiver and ``ckd``'s edge halved by the attenuator at the receiver copy.
+
+Figures from the model bench in the sign-off run of ``.ci/run`` on a clean clone of commit
+f2ba099 on 2026-12-21 (model, parameters from schematic block runs at the same corner, logic
+under Verilator 5.046):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - training with one lane repaired (us)
+     - 6.574
+     - 6.592
+     - 6.819
+   * - clock path at code 47, 0.735 V and 0 C, and 0.665 V and 105 C, from the corner's (ps)
+     - -14.71, +36.09
+     - -60.28, 0
+     - 0, +42.97
+   * - word errors and pinned lanes while drifting, both ways, over 6,144 words
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - line's edge at the RX pad (mV/ps), receivers' lock sigma (ps)
+     - 4.72, 3.43
+     - 3.79, 4.43
+     - 4.79, 3.27
+   * - healthy lanes repaired or flagged, all cases
+     - 0
+     - 0
+     - 0
+   * - smallest pass range in the mismatch case (UI)
+     - 0.694
+     - 0.654
+     - 0.744
+   * - one UI in codes, mismatch case
+     - 32 to 36
+     - 24 to 26, one lane unmeasured
+     - 35 to 40
+   * - reference lane's delay code and trims
+     - 29, 15 and 15
+     - 33, 15 and 15
+     - 43, 15 and 15
+
+The smallest pass range at ss, 0.654 UI, lies above the 0.63 UI that the 0.07 UI guard, the
+lock spread, a code of scan grid and half a code of dither need (architecture, Margin check in
+training). The cases hold 18 lanes each, so the mismatch case draws 18 lock offsets a corner,
+which shows the spread at about one sigma in 18 and not its tail. The data receiver's part of
+the lock sigma, 3.9 ps at ss, is about twice the architecture's 1.9 ps, which assumed an edge of
+8 mV/ps at the pad.
+
+.. image:: img/training_trace.png
+
+The trace shows every lane's code from reset to data mode in the training case at tt
+(``scripts/plot_training.py``, ``make trace``, from a ``signoff sim`` run of the model bench at
+tt on 2026-12-21 with the parameters of its own block runs). The deskew loop starts every lane
+at code 47 (lane 7, whose sign is stuck, walks to code 94), the UI measurement walks each lane
+to its next lock point and back, the margin check steps each lane from its lock each way to the
+first error, lane 7 is repaired, and tracking continues through the marker and the check.
 
 The reset test (Icarus) holds both dies in reset and releases them while watching every output:
 0 of 2,348 output bits unknown.

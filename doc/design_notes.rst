@@ -91,6 +91,12 @@ Lane stopped before its stop time
    a change to the deck that stops a run goes back to 2 ps. The phase_detector bench stays at
    2 ps, because its receiver run stopped at 2.5 ps.
 
+   With the delay code from the model (code 43 at ff in place of 51) the first ff process
+   stopped at 7.83 ns with a time step too small at the TX supply's damping node, after
+   singular-matrix warnings at an internal node of the serializer (sign-off run of commit
+   f2ba099, 2026-12-21), while tt and ss ran to their end. The lane is back at a 2 ps largest
+   step at every corner.
+
 Kit cells' wire resistance
    The kit's cell netlists carry the layout's wire resistances, 0.03 to 20 ohm, with
    capacitances down to 0.01 fF, so each flip-flop adds about 400 nodes whose time constants

@@ -8,8 +8,9 @@ changed plan (tracking in data mode) gave T1 to T5. A review of the tracking blo
 benches, with one CI run of the landed tree, gave U1 to U4, and a reading of the plan as they
 changed it gave V1 to V5. A review of the benches after the race fix and the detector bench at
 fixed phases gave W1 and W2. The logic of both dies and the real-number model now exist, so
-T2, V1 and V4's logic are covered by the logic bench at tt; the model at every corner, the
-margin case at ss and the flow are later work and stay listed in ``signoff/pending``. The table
+T2, V1 and V4's logic are covered by the logic bench at tt, and the model bench runs the drift
+and mismatch cases at tt, ss and ff; the flow is later work and stays listed in
+``signoff/pending``. The table
 keeps each finding with its severity, its fix or the reason for none, and the test or run that
 covers it.
 
@@ -116,9 +117,11 @@ covers it.
        counted in the data-mode figure.
      - Lane bench (rows lane_prbs_typical and energy, ``detector_energy_pj``); delay_tracking
        bench for the hitless steps and the range; the logic bench's case with transition-free
-       data, which tracks 57 ps of drift at tt with no word error. The case that trains at one
-       end of the supply and temperature range and runs at the other belongs to the model at
-       every corner (pending ``case_drift``).
+       data, which tracks 57 ps of drift at tt with no word error. The model bench's drift
+       cases train at one end of the supply and temperature range and run at the other, both
+       ways, with the clock path's drift from block runs at both ends (50.8, 60.3 and 43.0 ps at
+       code 47 at tt, ss and ff): 0 word errors and no pinned lane in 6,144 words a corner
+       (rows drift_word_errors and drift_pinned, sign-off run of commit f2ba099).
    * - S2
      - major
      - The TX die has no path to learn the repair map or the training state, because the link
@@ -184,17 +187,19 @@ covers it.
      - delay_tracking bench: ``drift_ps`` (the clock receiver and the line over the four supply and
        temperature corners of the box, at the highest lock code) and row delay_headroom at tt,
        ss and ff. The clamp and the pinned flag are in ``rtl/deskew_loop.sv`` with their tests in
-       ``tests/test_rtl_rx_lane.py``. The model case that trains at one end of the box and runs
-       at the other belongs to the model at every corner (pending ``case_drift``).
+       ``tests/test_rtl_rx_lane.py``. The model bench's drift cases at tt, ss and ff (rows
+       drift_word_errors and drift_pinned).
    * - T4
      - major
      - At ss the margin check flagged a lane more than 10.4 ps off centre while the lock budget
        allows 15 ps, so healthy lanes would be repaired.
      - The pass range at ss with mismatch must be at least 0.56 UI (0.63 UI with V4's guard),
        shown by the model with per-lane offsets.
-     - Model case at ss with per-lane offsets, with the model at every corner (pending
-       ``case_margin``). The lane bench prints the eye width at the sampler input without
-       mismatch (0.719 UI at ss in the sign-off run of commit fbb37d6).
+     - The model bench's mismatch case at tt, ss and ff (row margin_repairs): no healthy lane
+       repaired, and the smallest pass range 0.654 UI at ss against the 0.63 UI needed (sign-off
+       run of commit f2ba099). Its first version flagged a lane at ss because it gave the
+       receiver copy the line's slow edge (design notes, A healthy lane lost after the margin
+       check). The lane bench prints the eye width at the sampler input without mismatch.
    * - T5
      - minor
      - The lane's run cost left out each process's settle time (about 60 UI), and three
@@ -302,8 +307,9 @@ covers it.
        0.69 UI measured on the transistor lane.
      - The logic measures one UI in codes and sets the guard at ceil(0.07 UI) in codes
        (``rtl/training_sequencer.sv``), with its rounding and both sides of the guard in
-       ``tests/test_rtl_rx_control.py``; the logic bench runs it on the model at tt. The case at
-       ss with per-lane offsets belongs to the model at every corner (pending ``case_margin``).
+       ``tests/test_rtl_rx_control.py``; the logic bench runs it on the model at tt, and the
+       model bench's mismatch case at every corner measures 24 to 26 codes a UI at ss and 35 to
+       40 at ff (row margin_repairs).
    * - V5
      - major
      - The run-cost table left out the lane's own block runs, keyed its fallback to CPU over

@@ -53,8 +53,10 @@ has no device noise, so 0 errors in 256 bits shows an open eye, not a low error 
 | TX die supply ripple, tt / ss / ff | | 4.6 / 3.5 / 6.3 mV | same runs |
 | lane CPU seconds a compared bit, tt, settle included | target 2 | 7.79 in the sign-off run of 5a96c13 (7.48 at ss, 8.10 at ff) and 10.68 in that of 73ac070 (10.20, 11.15) on the same decks; 10.04 in that of fbb37d6; 10.31 in that of b8c05d9 at a 2 ps step; 4.97 in attempt 3 on the line before the thermometer | `lane` bench |
 | CI wall time, `bash .ci/run` on a clean clone, eight cores | at most 60 minutes with the logic bench | 2,916 s, 48.6 minutes (commit 73ac070) and 2,249 s, 37.5 minutes (commit 5a96c13); 2,511 s for fbb37d6 without the logic, 2,788 s for 7377feb, 2,784 s for b8c05d9, 2,961 s for 5609658, 3,176 s for e4428ed) | 2026-12-21 |
-| logic bench: failed assertions over its cases, both dies joined only by the model's lanes, the forwarded clock and the sideband | 0 | 0 in 9 cases (all lanes good, two repaired onto the spares, a third flagged, a sampler offset beyond the trim range, the sideband delay at four points of a word clock with every divider phase set, transition-free data under 57 ps of drift) | model (Verilator), logic bench in the sign-off run |
-| training from reset to data mode, tt | at most 10 us with one lane repaired | 5.705 us with one lane repaired, 6.341 us with two, 5.502 to 6.268 us with none | logic bench in the sign-off run, model |
+| logic bench: failed assertions over its cases, both dies joined only by the model's lanes, the forwarded clock and the sideband | 0 | 0 in 10 cases (all lanes good, two repaired onto the spares, a third flagged, a sampler offset beyond the trim range, a lane repaired after it failed the PRBS check, the sideband delay at four points of a word clock with every divider phase set, transition-free data under 57 ps of drift) | model (Verilator), logic bench in the sign-off run of f2ba099 |
+| training from reset to data mode with one lane repaired, tt / ss / ff | at most 10 us | 6.574 / 6.592 / 6.819 us | model bench in the sign-off run of f2ba099, model with parameters from block runs at each corner |
+| word errors and pinned lanes while the clock path drifts between the supply and temperature ends, both ways, tt / ss / ff | 0 | 0 and 0 over 6,144 words at each corner (drift at code 47 of 50.8 / 60.3 / 43.0 ps) | same runs |
+| healthy lanes repaired, every lane's detector and samplers under mismatch, tt / ss / ff | 0 | 0 / 0 / 0, smallest pass range 0.694 / 0.654 / 0.744 UI | same runs |
 | output bits unknown after reset, both dies | 0 | 0 of 2,348 | reset test (Icarus) in the sign-off run |
 | lane solver against gear at 2e-4 with a 1 ps step, first 4 ns at tt | aim 1 ps and 2 mV | 0.54 ps on `ckd`, 0.22 ps and 0.13 mV at the RX pad (at the former 2 ps step 0.10, 0.08 ps and 0.27 mV) | `make fidelity` on commit 658fd17 with the 2.5 ps step, 2026-12-21 |
 

@@ -367,12 +367,14 @@ every compared bit, the data-mode energy with the detector path counted and the 
 path divided by 16, the TX die's supply ripple, the detector's sign balance and each sampler's
 decision time from eye centre.
 
-Figures from the lane bench in the sign-off run of ``.ci/run`` on a clean clone of commit fbb37d6
-on 2026-12-21, schematic, trapezoidal integration at reltol 5e-4 with a 2.5 ps largest step, the
-kit cells as capacitance-only netlists, the hand-written thermometer delay line held at its code
-(units of one stage and pin level merged, design notes, Held delay line) and the
-detector's word logic behind its clock buffer, all three lane runs and the block benches side
-by side on eight cores (so the CPU seconds a bit carry that load):
+Figures from the lane bench in the sign-off run of ``.ci/run`` on a clean clone of commit
+03f345b on 2026-12-21, schematic, trapezoidal integration at reltol 5e-4 with a 2 ps largest
+step, the kit cells as capacitance-only netlists, the hand-written thermometer delay line held
+at its code (units of one stage and pin level merged, design notes, Held delay line) and the
+detector's word logic behind its clock buffer, all three lane runs and the other benches side by
+side on eight cores (so the CPU seconds a bit carry that load). The delay and trim codes are
+those that both dies' logic found on the model at the same corner, on the reference lane of the
+model's training case (Model at every corner):
 
 .. list-table::
    :header-rows: 1
@@ -381,26 +383,26 @@ by side on eight cores (so the CPU seconds a bit carry that load):
      - tt
      - ss
      - ff
-   * - delay code
-     - 65
-     - 61
-     - 51
+   * - delay code, even and odd trim codes (from the model)
+     - 29, 15, 15
+     - 33, 15, 15
+     - 43, 15, 15
    * - PRBS7 errors, bits compared
      - 0 of 256
      - 0 of 256
      - 0 of 256
    * - eye height and width at the sampler input
-     - 205.3 mV, 0.828 UI
-     - 164.0 mV, 0.719 UI
-     - 212.7 mV, 0.859 UI
+     - 206.7 mV, 0.828 UI
+     - 162.3 mV, 0.703 UI
+     - 214.9 mV, 0.844 UI
    * - even and odd decisions from eye centre (ps)
-     - -3.40, -3.07
-     - -3.23, -2.73
-     - +0.08, +0.38
+     - -14.93, -14.96
+     - -13.48, -13.25
+     - -19.33, -19.28
    * - data-mode energy, detector on (pJ/bit)
-     - 0.327
-     - 0.260
-     - 0.419
+     - 0.315
+     - 0.252
+     - 0.415
    * - of it the detector path (pJ/bit)
      - 0.027
      - 0.021
@@ -410,32 +412,32 @@ by side on eight cores (so the CPU seconds a bit carry that load):
      - 3.5
      - 6.3
    * - share of detector signs reading 1
-     - 1.00 of 16
-     - 0.33 of 15
-     - 1.00 of 14
+     - 0.14 of 14
+     - 0.00 of 14
+     - 0.00 of 14
    * - CPU seconds a compared bit, settle included
-     - 10.04
-     - 9.65
-     - 10.40
+     - 10.35
+     - 10.57
+     - 11.35
 
-The words are compared one word earlier than in the sign-off run of commit b8c05d9, from
-5.1 to 5.4 ns after the neighbours start (design notes, Lane compare window), and the step is
-2.5 ps in place of 2 (design notes, Lane stopped before its stop time); against that run the eye
-height moved by -1.0, +0.1 and -0.8 mV and the decisions by -0.9 to +1.1 ps. In the sign-off run
-of commit d30fb49 the decisions lay 1.5 to 3.8 ps later still (+0.79, -0.40 and +0.42 ps for
-the even sampler), before the word logic's clock buffer took seven clock pins off ``ckd``. In that earlier run, at ss with every wire load doubled (code 44), the
-lane made 0 errors in 256 bits with an eye of 138.1 mV and 0.609 UI; wire = 2 runs have left CI
-for the wire-load make target. The codes come from the transistor procedure of
-``scripts/lane_codes.py`` (``make codes``): a lane run at one code gives each sampler's
-decision time from eye centre, and the delay table of the same corner moves it there, modulo
-one UI, nearest the middle of the line's range. The sign balance shows where the detector's
-zero lies against the samplers' decisions; the phase_detector bench measures that offset
-(Detector path).
+At the model's codes the samplers decide 13 to 19 ps before the eye centre, while the model puts
+its reference lane's lock within about 4 ps of the centre of its own pass range, and the
+transistor detector's signs read early, so it would move the lane later. The model's data and
+clock timing therefore lie some 15 to 20 ps apart from the transistors', which the comparison of
+the model's eye with the lane's (row model_agreement, pending) is to resolve. The eye is open
+enough to take it at every corner. Before the codes came from the model, a transistor procedure
+set them (codes 65, 61 and 51, sign-off run of commit fbb37d6): the decisions lay -3.4 to +0.4 ps
+from eye centre, the eye at the sampler input read 205.3, 164.0 and 212.7 mV and 0.828, 0.719
+and 0.859 UI, and the energy 0.327, 0.260 and 0.419 pJ/bit, so the shorter line at the model's
+codes saves about 0.01 pJ/bit. That procedure is retired. The lane runs at a 2 ps largest step
+again, because the ff process at code 43 stopped at 2.5 ps (design notes, Lane stopped before
+its stop time). The sign balance shows where the detector's zero lies against the samplers'
+decisions; the phase_detector bench measures that offset (Detector path).
 
 A transient run has no device noise, so 0 errors in 256 bits shows that the eye is open, not a
 low error rate. The plots show the eye at the sampler input over the compared bits of each run's
 first process, drawn by ``scripts/plot_lane_eye.py`` (``make plots``) from the tt and ss runs
-of the table above (one process's 128 bits, so the height printed in a plot can exceed the
+of the table above at the model's codes (one process's 128 bits, so the height printed in a plot can exceed the
 table's, which folds both processes).
 
 .. image:: img/lane_eye_tt.png
@@ -520,9 +522,8 @@ A time-out other than the deskew one sends the link to the failed state with the
 timed out recorded. The lane map puts logical lane k on the k-th physical lane that has not
 failed, so two failing lanes use both spares.
 
-Figures from the logic bench in the sign-off run of commit 5a96c13 on 2026-12-21 (model, with
-the parameters of its own block runs at tt, logic under Verilator 5.046); a ``signoff sim`` run
-of the bench the same day gave the same figures:
+Figures from the logic bench in the sign-off run of commit 03f345b on 2026-12-21 (model, with
+the parameters of its own block runs at tt, logic under Verilator 5.046):
 
 .. list-table::
    :header-rows: 1
@@ -538,8 +539,11 @@ of the bench the same day gave the same figures:
      - all three flagged, link failed, no data mode
    * - an even sampler 120 mV off (seed 14)
      - flagged out of trim range and repaired, data mode after 5.705 us, 256 words equal
+   * - a lane whose detector sign sticks after the margin check (seed 15)
+     - the lane walks off, fails the PRBS check and is repaired; map, marker and check run again,
+       data mode after 7.013 us, 256 words equal
    * - sideband delay 0, 333, 666 and 999 ps, every divider's start phase set (seeds 21 to 24)
-     - data mode after 5.502 to 6.268 us in every case, 128 words equal
+     - data mode after 5.502 to 6.337 us in every case, 128 words equal
    * - all-zero core words with 57 ps of clock-path drift (seed 31)
      - 4,096 words equal, no lane pinned
 
@@ -563,7 +567,7 @@ tt in the same run:
    * - forwarded clock flight time, driver input to RX clock pad
      - 102.2 ps
    * - clock pad to ``ckd`` at codes 0, 47 and 94
-     - 143.1, 249.0, 375.0 ps
+     - 143.0, 249.0, 375.0 ps
    * - sampler threshold at trim codes 0, 16 and 31
      - -203.7, +4.5, +82.5 mV
    * - sampler aperture after ``ckd``
@@ -572,6 +576,10 @@ tt in the same run:
      - 3.89 mV/ps, -7.7 ps, high when late
    * - TX die supply ripple
      - 8.0 mV peak to peak at 94.5 MHz
+   * - clock path at code 47, 0.735 V and 0 C, and 0.665 V and 105 C, from the corner's
+     - -14.7, +36.1 ps
+   * - ``ckd``'s rising edge, 30 to 70 % of the supply
+     - 23.1 mV/ps
 
 The detector's zero and gain rest on a linear fit of three words whose middle word sits about
 26 mV off the line through the other two, so both are known to a few picoseconds and about 15%
@@ -613,7 +621,7 @@ moves the lock by its offset over the slope of the edge it slices, the line's lo
 data receiver and ``ckd``'s edge halved by the attenuator at the receiver copy.
 
 Figures from the model bench in the sign-off run of ``.ci/run`` on a clean clone of commit
-f2ba099 on 2026-12-21 (model, parameters from schematic block runs at the same corner, logic
+03f345b on 2026-12-21 (model, parameters from schematic block runs at the same corner, logic
 under Verilator 5.046):
 
 .. list-table::

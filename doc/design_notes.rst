@@ -95,7 +95,8 @@ Lane stopped before its stop time
    stopped at 7.83 ns with a time step too small at the TX supply's damping node, after
    singular-matrix warnings at an internal node of the serializer (sign-off run of commit
    f2ba099, 2026-12-21), while tt and ss ran to their end. The lane is back at a 2 ps largest
-   step at every corner.
+   step at every corner, and the same ff deck at 2 ps ran past that instant to 9.5 ns in a run
+   of its own. In the sign-off run of commit 03f345b all six processes ran to their end.
 
 Kit cells' wire resistance
    The kit's cell netlists carry the layout's wire resistances, 0.03 to 20 ohm, with

@@ -121,7 +121,7 @@ covers it.
        cases train at one end of the supply and temperature range and run at the other, both
        ways, with the clock path's drift from block runs at both ends (50.8, 60.3 and 43.0 ps at
        code 47 at tt, ss and ff): 0 word errors and no pinned lane in 6,144 words a corner
-       (rows drift_word_errors and drift_pinned, sign-off run of commit f2ba099).
+       (rows drift_word_errors and drift_pinned, sign-off run of commit 03f345b).
    * - S2
      - major
      - The TX die has no path to learn the repair map or the training state, because the link
@@ -197,7 +197,7 @@ covers it.
        shown by the model with per-lane offsets.
      - The model bench's mismatch case at tt, ss and ff (row margin_repairs): no healthy lane
        repaired, and the smallest pass range 0.654 UI at ss against the 0.63 UI needed (sign-off
-       run of commit f2ba099). Its first version flagged a lane at ss because it gave the
+       run of commit 03f345b). Its first version flagged a lane at ss because it gave the
        receiver copy the line's slow edge (design notes, A healthy lane lost after the margin
        check). The lane bench prints the eye width at the sampler input without mismatch.
    * - T5
@@ -291,13 +291,13 @@ covers it.
      - The delay table at nine codes, interpolated, the trim table at five codes, the detector
        at isolated edges at three phases in one run, and a short run of the TX supply network
        with the driver and the 16 neighbours for the ripple.
-     - The logic bench makes these block runs at tt and prints their CPU seconds: 177 and 259 in
-       the sign-off runs of commits 5a96c13 and 73ac070 and 225 in a ``signoff sim`` run the same
-       day, against 240.
-       In runs of their own they took 281, 322 and 257 s at tt, ss and ff after three recorded
-       attempts (``doc/attempts/block_runs_cpu_1.rst`` to ``block_runs_cpu_3.rst``, pending
-       ``block_runs_cpu``); the model bench at every corner is later work (pending
-       ``slice:spec:training_time``, ``slice:spec:model_agreement``).
+     - The model bench makes these block runs, with the clock path's drift at both ends of the
+       supply and temperature range, at tt, ss and ff and prints their CPU seconds: 272, 257 and
+       235 in the sign-off run of commit 03f345b against 240, and the whole bench 6.1, 5.9 and
+       5.6 CPU minutes against 5. Four attempts are recorded
+       (``doc/attempts/block_runs_cpu_1.rst`` to ``block_runs_cpu_4.rst``, pending
+       ``block_runs_cpu`` and ``bench_cpu``). The model's agreement with the transistor lane is
+       not built yet (pending ``slice:spec:model_agreement``).
    * - V4
      - major
      - A margin guard written in codes is 0.1 UI at ff but 0.15 UI at ss, because a code is
@@ -317,7 +317,9 @@ covers it.
      - Wall time is budgeted at 7 busy cores, the lane's wire = 2 run left CI with the wire = 2
        rows, and the phase_detector bench holds the clock at fixed phases instead of walking it.
      - CI wall time and each bench's CPU minutes a corner, recorded in the README from the
-       sign-off run of a fresh clone.
+       sign-off run of a fresh clone: 51.5 minutes with the model bench and the lane's model
+       stage (commit 03f345b). The lane took 6.1 to 6.4 CPU minutes on its model stage and 44 to
+       48 on its transistors against 4 plus 46 (pending ``bench_cpu``).
    * - W1
      - major
      - The detector's zero sits +3.1, +5.0 and +4.7 ps from the eye centre at tt, ss and ff,

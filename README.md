@@ -21,13 +21,14 @@ SystemVerilog (`rtl/`), and a real-number model of the 18 lanes and the forwarde
 ## Results
 
 Every figure is from schematic (transistor) simulation in ngspice unless it says otherwise.
-The channel is a bench model, and the logic's figures come from the real-number model with
-parameters from schematic block runs at tt. The model at every corner and the flow are not
-built yet and are listed in `signoff/pending`. Unless a row says otherwise,
-the figures come from the sign-off runs of `.ci/run` on clean clones of commits 5a96c13 and
-73ac070 on 2026-12-21, which gave the same figures and differed only in CPU time with an empty HOME on eight cores; the lane ran there with trapezoidal integration at
-reltol 5e-4 and a 2.5 ps largest step, at the codes of `benches/lane_codes.toml`. A transient run
-has no device noise, so 0 errors in 256 bits shows an open eye, not a low error rate.
+The channel is a bench model, and the logic's and the model bench's figures come from the
+real-number model with parameters from schematic block runs at the same corner. The flow is not
+built yet and is listed in `signoff/pending`. Unless a row says otherwise, the figures come from
+the sign-off run of `.ci/run` on a clean clone of commit 03f345b on 2026-12-21 with an empty
+HOME on eight cores; the lane ran there with trapezoidal integration at reltol 5e-4 and a 2 ps
+largest step, at the delay and trim codes that the logic found on the model at the same corner.
+A transient run has no device noise, so 0 errors in 256 bits shows an open eye, not a low error
+rate. The datasheet (`doc/datasheet.rst`) has every figure with the run that made it.
 
 | Figure | Limit | Value | Run |
 |---|---|---|---|
@@ -45,50 +46,42 @@ has no device noise, so 0 errors in 256 bits shows an open eye, not a low error 
 | detector gain, tt / ss / ff | at least 6 mV/ps a word | 10.17 +- 0.73 / 9.72 +- 0.64 / 11.96 +- 1.23 | same runs |
 | overlapping UP and DN intervals within a quarter UI of the zero, tt / ss / ff | 0 | 0 / 0 / 0 | same runs |
 | charge crossing from pad to ref at a cal edge, pad on 25 ohm, tt / ss / ff | | 0.0035 / 0.025 / 0.0020 fC | `rx_path` bench, 2026-12-20 |
-| PRBS7 errors through the whole lane at 12 Gb/s, aggressors switching, detector on, tt / ss / ff | 0 | 0 / 0 / 0 in 256 bits each | `lane` bench, codes 65 / 61 / 51, sign-off run |
-| eye height at the sampler input, tt / ss / ff | at least 60 mV at ss | 205.3 / 164.0 / 212.7 mV | same runs |
-| eye width at the sampler input, tt / ss / ff | at least 0.45 UI at ss | 0.828 / 0.719 / 0.859 UI | same runs |
-| sampler decisions from eye centre, even and odd, tt / ss / ff | | -3.4, -3.1 / -3.2, -2.7 / +0.1, +0.4 ps | same runs |
-| TX plus RX energy in data mode, detector on, forwarded clock over 16 lanes, tt | at most 0.7 pJ/bit | 0.327 pJ/bit, of it 0.027 detector path | same run at tt |
+| PRBS7 errors through the whole lane at 12 Gb/s, aggressors switching, detector on, tt / ss / ff | 0 | 0 / 0 / 0 in 256 bits each | `lane` bench at the model's codes 29 / 33 / 43, trims 15 and 15 |
+| eye height at the sampler input, tt / ss / ff | at least 60 mV at ss | 206.7 / 162.3 / 214.9 mV | same runs |
+| eye width at the sampler input, tt / ss / ff | at least 0.45 UI at ss | 0.828 / 0.703 / 0.844 UI | same runs |
+| sampler decisions from eye centre, even and odd, tt / ss / ff | | -14.9, -15.0 / -13.5, -13.3 / -19.3, -19.3 ps (the model's timing against the transistors', pending `model_agreement`) | same runs |
+| TX plus RX energy in data mode, detector on, forwarded clock over 16 lanes, tt | at most 0.7 pJ/bit | 0.315 pJ/bit, of it 0.027 detector path | same run at tt |
 | TX die supply ripple, tt / ss / ff | | 4.6 / 3.5 / 6.3 mV | same runs |
-| lane CPU seconds a compared bit, tt, settle included | target 2 | 7.79 in the sign-off run of 5a96c13 (7.48 at ss, 8.10 at ff) and 10.68 in that of 73ac070 (10.20, 11.15) on the same decks; 10.04 in that of fbb37d6; 10.31 in that of b8c05d9 at a 2 ps step; 4.97 in attempt 3 on the line before the thermometer | `lane` bench |
-| CI wall time, `bash .ci/run` on a clean clone, eight cores | at most 60 minutes with the logic bench | 2,916 s, 48.6 minutes (commit 73ac070) and 2,249 s, 37.5 minutes (commit 5a96c13); 2,511 s for fbb37d6 without the logic, 2,788 s for 7377feb, 2,784 s for b8c05d9, 2,961 s for 5609658, 3,176 s for e4428ed) | 2026-12-21 |
-| logic bench: failed assertions over its cases, both dies joined only by the model's lanes, the forwarded clock and the sideband | 0 | 0 in 10 cases (all lanes good, two repaired onto the spares, a third flagged, a sampler offset beyond the trim range, a lane repaired after it failed the PRBS check, the sideband delay at four points of a word clock with every divider phase set, transition-free data under 57 ps of drift) | model (Verilator), logic bench in the sign-off run of f2ba099 |
-| training from reset to data mode with one lane repaired, tt / ss / ff | at most 10 us | 6.574 / 6.592 / 6.819 us | model bench in the sign-off run of f2ba099, model with parameters from block runs at each corner |
+| lane CPU seconds a compared bit, tt, settle included | target 2 | 10.35 at a 2 ps step (10.57 at ss, 11.35 at ff); 7.79 and 10.68 at 2.5 ps in the sign-off runs of 5a96c13 and 73ac070 on the same decks; 4.97 in attempt 3 on the line before the thermometer | `lane` bench |
+| CI wall time, `bash .ci/run` on a clean clone, eight cores | at most 60 minutes | 3,093 s, 51.5 minutes (commit 03f345b, with the model bench); 2,916 s for 73ac070, 2,249 s for 5a96c13, 2,511 s for fbb37d6 without the logic | 2026-12-21 |
+| logic bench: failed assertions over its cases, both dies joined only by the model's lanes, the forwarded clock and the sideband | 0 | 0 in 10 cases (all lanes good, two repaired onto the spares, a third flagged, a sampler offset beyond the trim range, a lane repaired after it failed the PRBS check, the sideband delay at four points of a word clock with every divider phase set, transition-free data under 57 ps of drift) | model (Verilator), logic bench |
+| training from reset to data mode with one lane repaired, tt / ss / ff | at most 10 us | 6.574 / 6.592 / 6.819 us | model bench, model with parameters from block runs at each corner |
 | word errors and pinned lanes while the clock path drifts between the supply and temperature ends, both ways, tt / ss / ff | 0 | 0 and 0 over 6,144 words at each corner (drift at code 47 of 50.8 / 60.3 / 43.0 ps) | same runs |
 | healthy lanes repaired, every lane's detector and samplers under mismatch, tt / ss / ff | 0 | 0 / 0 / 0, smallest pass range 0.694 / 0.654 / 0.744 UI | same runs |
 | output bits unknown after reset, both dies | 0 | 0 of 2,348 | reset test (Icarus) in the sign-off run |
 | lane solver against gear at 2e-4 with a 1 ps step, first 4 ns at tt | aim 1 ps and 2 mV | 0.54 ps on `ckd`, 0.22 ps and 0.13 mV at the RX pad (at the former 2 ps step 0.10, 0.08 ps and 0.27 mV) | `make fidelity` on commit 658fd17 with the 2.5 ps step, 2026-12-21 |
 
-CPU minutes a corner of each bench in the two sign-off runs, 5a96c13's first and 73ac070's
-second, against the budgets of the architecture's run-cost table; every figure is the bench's own `cpu_s` over the ngspice
-processes it started. The lane runs two processes a corner from the start and the
-phase_detector bench two of its three points. The static delay_line bench runs its codes in
-six ranges, delay_tracking its sweeps in runs of at most 12 ns, and the phase_detector bench its
-third point, each started beside a running one only while a core is idle, because every deck
-took more CPU time with more runs than cores (design notes, Runs beside runs). The delay
-benches merge the units that a run never moves (design notes, Units a run never moves).
+CPU minutes a corner of each bench in the sign-off run of 03f345b against the budgets of the
+architecture's run-cost table; every figure is the bench's own `cpu_s` over the processes it
+started. The block figures of the delay_line, delay_tracking and phase_detector benches were
+the same as in the runs of 5a96c13 and 73ac070, in which the same decks took 30 to 60% more CPU
+time in the second run than in the first (design review, W2).
 
 | Bench | Runs in CI | CPU minutes a corner, tt / ss / ff | Budget |
 |---|---|---|---|
-| lane | tt, ss, ff | 33.3 / 31.9 / 34.5; 45.6 / 43.5 / 47.6 | 46, not met at ff in the second run (`bench_cpu`) |
-| delay_line | tt, ss, ff, and the unit-40 fault's three | 7.9 / 8.3 / 7.8; 10.4 / 10.9 / 10.1 | 4, not met (`delay_line_cpu`) |
-| delay_tracking | tt, ss, ff | 11.8 / 14.5 / 13.5; 18.8 / 20.3 / 19.5 | 21 |
-| phase_detector | tt, ss, ff | 18.4 / 17.1 / 17.7; 24.3 / 22.8 / 25.2 | 18, not met (`bench_cpu`) |
-| clock_path, channel | tt, ss, ff; tt | not printed by the decks; 2.2 to 3.2 and 0.4 minutes of wall time | under 2, not shown |
-| logic (block runs at tt, Verilator build, nine cases) | once, and the deskew fault's rerun | 4.5 (block runs 2.9); 6.7 (block runs 4.3) | 6, not met in the second run (`bench_cpu`, `block_runs_cpu`) |
-| reset | once | 0.06; 0.08 | 6, with logic |
+| lane (model's stage, then two ngspice processes) | tt, ss, ff | 6.4 + 44.2 / 6.2 + 45.1 / 6.1 + 48.4 | 4 + 46, not met (`bench_cpu`) |
+| model (block runs, Verilator build, four cases) | tt, ss, ff | 6.1 / 5.9 / 5.6 (block runs 4.5 / 4.3 / 3.9) | 5, not met (`bench_cpu`, `block_runs_cpu`) |
+| delay_line | tt, ss, ff, and the unit-40 fault's three | 9.0 / 9.9 / 9.0 | 4, not met (`delay_line_cpu`) |
+| delay_tracking | tt, ss, ff | 15.7 / 16.3 / 15.1 | 21 |
+| phase_detector | tt, ss, ff | 21.6 / 20.5 / 22.5 | 18, not met (`bench_cpu`) |
+| clock_path, channel | tt, ss, ff; tt | not printed by the decks | under 2, not shown |
+| logic (block runs at tt, Verilator build, ten cases) | once, and the deskew fault's rerun | 6.4 (block runs 4.1) | 6, not met (`bench_cpu`) |
+| reset | once | 0.07 | 6, with logic |
 
-The spec stage took 1,739 s and the two faults' reruns 305 s more in the run of 5a96c13, and
-2,406 s and 318 s in that of 73ac070, because signoff runs the faults after every bench has
-finished. Every deck took 30 to 60% more CPU time in the second run than in the first, and the
-decks and their figures were the same, so a budget met in one run was missed in the other
-(design review, W2). The sign-off run of fbb37d6, without the logic, took 2,511 s.
-
-Both runs ended SIGNOFF OPEN with every failing item listed in
-`signoff/pending` (638 tests passed in the first, 651 in the second, which adds the word
-buffer's test of a moving phase), and both planted faults were caught: `tests/faults/deskew_sign_inverted.patch`
-by row logic_failures (166 failed assertions over the logic bench's cases) and
+The spec stage took 2,563 s and the two faults' reruns 320 s, 3,093 s in all with the tests and
+set-up. The run ended SIGNOFF OPEN with every failing item listed in `signoff/pending` (708
+tests passed), and both planted faults were caught: `tests/faults/deskew_sign_inverted.patch`
+by row logic_failures (186 failed assertions over the logic bench's cases) and
 `tests/faults/unit40_p_switch.patch` by row delay_monotonic on the static delay_line bench at
 tt, ss and ff (one reversal each).
 
@@ -141,7 +134,7 @@ solver with gear at reltol 2e-4 over the first 4 ns. `make plots` redraws the PN
 | `benches/` | ngspice decks, the command benches and the logic and reset testbenches; `benches/lib/` holds bench models (channel, package supply, neighbours, the logic's word timing), `benches/blocks/` the model's block-run decks |
 | `rtl/` | the logic of both dies, one module a file: the lane slices `rx_lane` and `tx_lane`, the control slices `rx_control` and `tx_control`, and the die tops `rx_die` and `tx_die` |
 | `model/` | the real-number model of the 18 lanes and the forwarded clock, and its parameter and case readers |
-| `golane/` | measurements in Python (bits, eye, energy, channel, delay table, codes, kit netlists, the delay line held at a code, the model's block runs, the logic benches' results), each with tests in `tests/` |
+| `golane/` | measurements in Python (bits, eye, energy, channel, delay table, codes, kit netlists, the delay line held at a code, the model's block runs, the model's builds and cases, training traces, the logic benches' results), each with tests in `tests/` |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `doc/` | datasheet, design review, design notes, records of attempts, plots |
 | `scripts/` | the code procedure, the kit cells' capacitance-only netlists and the plot generators |

@@ -85,6 +85,11 @@ by row logic_failures (186 failed assertions over the logic bench's cases) and
 `tests/faults/unit40_p_switch.patch` by row delay_monotonic on the static delay_line bench at
 tt, ss and ff (one reversal each).
 
+Every lane's delay code from reset to data mode in the model bench's training case at tt (model,
+`make trace` from a `signoff sim` run of the model bench on 2026-12-21, lane 7 repaired):
+
+![training trace](doc/img/training_trace.png)
+
 The lane's CPU cost stays above its target after three recorded attempts (`doc/attempts/`), so
 `lane_cpu` stands in `signoff/pending`. The same deck's CPU time varies by half from run to run
 on this machine, so each figure carries that spread. The datasheet (`doc/datasheet.rst`)

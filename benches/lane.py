@@ -17,9 +17,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from golane import (block_runs, energy, eye, lane, logic_report, model_params,  # noqa: E402
-                    model_run, prbs, spice, stimulus)
+from golane import (block_runs, energy, eye, lane, logic_report, model_eye,  # noqa: E402
+                    model_params, model_run, prbs, spice, stimulus)
 from golane.held_line import HeldLineError, held_line  # noqa: E402
+from budget import statistical_eye  # noqa: E402
 
 UI = 1.0 / 12e9
 PERIOD = 2 * UI
@@ -87,6 +88,9 @@ MEASURED = [
 
 FAILURE_MARKS = spice.FAILURE_MARKS
 
+# the data lane's neighbours on its trace (agd_a, agd_b) and the clock lane's (agc_a, agc_b)
+AGGRESSORS = ("agd_a", "agd_b", "agc_a", "agc_b")
+
 # the model's cases (tests/cases/model_*.case): the transistor lane takes its codes from the
 # training case's lane 0, which carries no skew and no offset
 TRAINING_CASE = "model_training_s41"
@@ -110,7 +114,7 @@ def model_stage(env, folder, quiet=False):
     try:
         params = folder / "params"
         blocks = block_runs.run(params)
-        cases = model_run.write_corner_cases(params, folder / "cases",
+        cases = model_run.write_corner_cases(env["corner"], folder / "cases",
                                              (TRAINING_CASE, *DRIFT_CASES, MARGIN_CASE))
         executable = model_run.build(folder / "model")
         results = model_run.run_cases(executable, params, cases, folder / "model",
@@ -121,6 +125,7 @@ def model_stage(env, folder, quiet=False):
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
     figures, code = model_figures(results, cases, params)
+    figures |= margin_budget(params, env["corner"], folder / "budget.txt")
     for name, value in blocks.items():
         print(f"block_{name} = {value:.6g}")
     for name, value in figures.items():
@@ -128,6 +133,25 @@ def model_stage(env, folder, quiet=False):
     print(f"model_cpu_s = {cpu:.1f}")
     (folder / CODES_FILE).write_text("".join(f"{key} {value}\n" for key, value in code.items()))
     return code
+
+
+def margin_budget(params, corner, record):
+    """The statistical eye's timing margin at an estimated 1e-12 from the corner's block runs,
+    its whole printout, with every assumption, written to record. The lock spread is the
+    detector's recorded one: its path's sigma, and its comparator's offset sigma over the pump's
+    gain and the transitions of a word."""
+    try:
+        model, _, _ = model_params.read(params)
+        link = statistical_eye.load(params, statistical_eye.recorded_lock_sigma_ps(model, corner))
+        result = statistical_eye.budget(link)
+    except (statistical_eye.BudgetError, model_params.ParamsError) as error:
+        sys.exit(f"lane: margin budget: {error}")
+    record.write_text(statistical_eye.report(link, result) + "\n")
+    return {"margin_ui": result.margin_ui, "margin_opening_ui": result.opening_ui,
+            "margin_sampling_offset_ps": result.sampling_offset_ps,
+            "margin_lock_sigma_ps": link.assumed.lock_sigma_ps,
+            "margin_random_jitter_ps": statistical_eye.random_jitter_ps(link),
+            "margin_supply_jitter_ps": statistical_eye.supply_jitter_ps(link)}
 
 
 def read_codes(folder):
@@ -234,6 +258,15 @@ def t_launch():
     return UI * round((first_edge - 0.5 * WORD_1G5) / UI)
 
 
+def aggressor_bits(t_end):
+    return int(np.ceil((t_end - T_NEIGHBOURS) / UI)) + 2
+
+
+def aggressor_pattern(part, index, count):
+    """Bits of aggressor index; bit j's edge is centred on T_NEIGHBOURS + j * UI."""
+    return np.roll(prbs.prbs7(count + 127), part["aggressors"] + 29 * index)[:count]
+
+
 def stimuli(env, vdd, code, t_end, part):
     lines = []
     words = int(np.ceil(t_end / WORD_1G5)) + 2
@@ -248,9 +281,9 @@ def stimuli(env, vdd, code, t_end, part):
         lines.append(f"rdq{bit} dq{bit}_src dq{bit} 100")
 
     # aggressors, each its own PRBS phase, 20 ps edges behind 50 ohm
-    count = int(np.ceil((t_end - T_NEIGHBOURS) / UI)) + 2
-    for index, node in enumerate(["agd_a", "agd_b", "agc_a", "agc_b"]):
-        pattern = np.roll(prbs.prbs7(count + 127), part["aggressors"] + 29 * index)[:count]
+    count = aggressor_bits(t_end)
+    for index, node in enumerate(AGGRESSORS):
+        pattern = aggressor_pattern(part, index, count)
         text = stimulus.pwl(pattern, UI, T_NEIGHBOURS, EDGE, 0.0, vdd)
         lines.append(f"v{node} {node}_src 0 {text}")
         lines.append(f"r{node} {node}_src {node} 50")
@@ -441,6 +474,60 @@ def report(parts, code, vdd, cpu):
     print(f"cpu_s_per_bit = {cpu / bits:.2f}")
 
 
+def model_agreement(folder, runs, parts, t_end):
+    """The model's eye at the sampler input on the bits and aggressor bits that the transistor
+    runs sent, against the transistor lane's eye.
+
+    The model's line starts each stream at its own launch. Each part's own bits are first
+    placed alone, and the time between the model's eye centre and the transistor part's gives
+    the lane's launch, from which the neighbours' bits are placed as the part sent them. The
+    model's neighbour response runs from its driver's input, the bench's from a source behind
+    50 ohm at the trace, so the neighbours' edges arrive a driver delay apart in the two.
+    """
+    params = folder / "params"
+    ui_ps = 1e12 * UI
+    try:
+        program = model_eye.build(folder / "model_eye")
+        peak_ps = model_eye.pulse_peak_ps(params)
+        vref = 1e-3 * model_params.read(params)[0]["vref_mv"]
+        segments, launches = [], []
+        for index, (run, part, setting) in enumerate(zip(runs, parts, PARTS)):
+            first, count = part.received.latency, part.received.bits
+            bits = run.sent[first:first + count]
+            span = ((first - 3) * ui_ps + peak_ps, (first + count + 3) * ui_ps + peak_ps)
+            t_first = 1e-12 * (first * ui_ps + peak_ps) - 0.5 * UI
+
+            def segment(streams, name):
+                t, v = model_eye.line_voltage(program, params, streams, *span, folder / "model_eye",
+                                              name)
+                return eye.Segment(1e-12 * t, 1e-3 * v, vref, bits, t_first)
+
+            own = model_eye.Stream("own", 0.0, run.sent)
+            alone = eye.fold([segment([own], f"part{index}_alone")], UI, search=range(-1, 2))
+            lane_centre = part.segment.t_first + eye.fold([part.segment], UI,
+                                                          search=range(-1, 2)).centre
+            launch = lane_centre - (t_first + alone.centre)
+            launches.append(launch)
+
+            count_aggressor = aggressor_bits(run.t_end)
+            neighbours = [model_eye.Stream(name, 1e12 * (T_NEIGHBOURS - launch),
+                                           aggressor_pattern(setting, k, count_aggressor))
+                          for k, name in enumerate(("left", "right"))]
+            segments.append(segment([own, *neighbours], f"part{index}"))
+        model = eye.fold(segments, UI, search=range(-1, 2))
+        transistors = eye.fold([part.segment for part in parts], UI, search=range(-1, 2))
+    except (model_eye.ModelEyeError, model_params.ParamsError, ValueError) as error:
+        sys.exit(f"lane: model eye: {error}")
+    if not transistors.width_ui > 0:
+        sys.exit("lane: the transistor eye is closed, so the model has nothing to compare with")
+
+    print(f"model_eye_height_mv = {1e3 * model.height:.2f}")
+    print(f"model_eye_width_ui = {model.width_ui:.4f}")
+    print(f"eye_width_error_pct = {100 * (model.width_ui / transistors.width_ui - 1):.2f}")
+    for index, launch in enumerate(launches):
+        print(f"part{index}_model_launch_ns = {1e9 * launch:.4f}")
+
+
 def timing():
     """Start of the compared words at the rx flops, and the stop time of a lane process."""
     t_compare = T_NEIGHBOURS + SETTLE + RX_LATENCY_ALLOWANCE
@@ -465,6 +552,7 @@ def lane_run(env, vdd, folder, code):
 
     parts = [analyse(run, wave, vdd, t_compare) for run, wave in zip(runs, waves)]
     report(parts, code, vdd, cpu)
+    model_agreement(folder, runs, parts, t_end)
 
 
 def fidelity_run(env, vdd, folder, code):

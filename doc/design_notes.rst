@@ -746,3 +746,499 @@ A healthy lane lost after the margin check
    sigma is 4.4 ps at ss in place of 5.6, and the case trains with no lane repaired. The data
    receiver's part alone, 3.9 ps at ss, is still twice the architecture's 1.9 ps, which assumed
    8 mV/ps at the pad.
+
+Model timing read against the wrong centre
+   The lane bench prints each sampler's decision time from the eye centre, and at the model's
+   codes these read -14.9, -13.5 and -19.3 ps at tt, ss and ff (sign-off run of commit
+   03f345b). They were taken as a 15 to 20 ps gap between the model's timing and the
+   transistors'. The eye centre of that figure is the phase of the best vertical opening, which
+   lies well after the middle of the crossings because the pulse peaks late. Measured from the
+   crossings on the same waveforms, ``ckd`` rises 9.1, 15.3 and 11.1 ps before the middle of
+   the crossing spread, and the model locks its clock edge 7.7, 10.6 and 5.7 ps before the mean
+   crossing plus half a UI (the block runs' detector zero at the same corners), so the two
+   agree within 1.4, 4.7 and 5.4 ps. The lane bench now also folds the model's own line voltage
+   on the bits and aggressor bits that the transistor runs sent (``benches/model_eye_tb.sv``),
+   and the eye widths agree within 0.0, +6.7 and +1.9% on the waveforms of that sign-off run.
+   The model's line sits lower than the transistors': 11.7 mV lower on average at tt and
+   16.7 mV at ss, and its highest ones 23 mV lower at ss, so its eye is 20 mV taller at ss.
+   The block run drives its driver from a source through 100 ohm with an ideal supply, while
+   the lane's driver is fed by the serializer's final mux and supplied through the package
+   network, and which of these moves the level has not been traced.
+
+Sampler decisions still moving in the aperture run
+   At ss with wire = 2 the model's block runs stopped: one decision of the aperture walk sat
+   between logic levels half a period after its clock edge. That test edge lay at the
+   sampler's aperture, so the latch regenerated from almost nothing, and its output had settled
+   a quarter of a period later. The block runs now read each decision three quarters of a
+   period after its clock edge, before the next decision's output can move.
+
+Detector phases left the zero at their edge
+   With that fixed, the same run stopped at the detector: its zero lay at -13.9 ps, and the
+   earliest of the three clock phases (-0.2 UI) gave a net charge of -19.7 mV against +88 mV at
+   the latest, too small to count as a clear early word. The phases are now centred 0.1 UI
+   earlier (-0.25, -0.1 and +0.05 UI), where the zeros of every corner lie. Phases 0.4 UI apart
+   (-0.3 to +0.1 UI) raised the fit's residual at tt from 9 to 26 mV and its gain from 3.9 to
+   5.4 mV/ps, so the span stays at 0.3 UI; at tt the gain and zero moved from 3.89 to
+   4.11 mV/ps and from -7.71 to -7.88 ps.
+
+Reference above the middle of the eye
+   The statistical budget shows the bench reference, a quarter of the supply, 18 to 24 mV above
+   the middle of the received eye at tt, ss and ff (175.1 against 157.6 mV at tt), because the
+   channel's loss leaves a DC swing of about 315 mV rather than the 350 mV that the quarter
+   supply assumed. The threshold then cuts the eye's crossings off centre, and at ss the
+   budget's timing margin is 0.10 UI against 0.25 UI with the reference at the middle (model,
+   the block runs of the sign-off run of 03f345b). The reference is unchanged. Moving it to the
+   line's middle moves the data receiver's crossings and every bench's figures with it, so it
+   is left for a later change of the receive path.
+
+Sign comparator offset under mismatch
+   The detector's spread over 20 fixed seeds (``make spread``) puts the sign comparator's input
+   offset at 35.8, 40.5 and 34.8 mV sigma at tt, ss and ff against the 15 mV that the
+   architecture's budget assumes, because every device carries the 15 mV pair sigma over root
+   two and the latch's PMOS pair is amplified into the input (17.5 mV for one sigma on either
+   device at tt, against 10.5 mV for the input pair). The path alone, without the comparator,
+   spreads by 1.5, 2.7 and 1.3 ps. At ss six of the 20 seeds give no working detector: three
+   give no zero, and three a gain under half the nominal one with their rising and falling
+   zeros 130 to 290 ps apart. The model now draws every lane's lock offset from the recorded
+   spread, and the margin case still repairs no healthy lane, but a detector that fails under
+   mismatch at ss is not modelled: it would cost a spare, and at six failures in 20 the 18 lanes
+   of a link at ss would need more than their two spares. The comparator and the failing ss
+   seeds are open (``detector_mismatch`` in ``signoff/pending``).
+
+Drift run paired a period early
+   In the same run the drift at the fast point read +95.9 ps, where the clock path at 0.735 V
+   and 0 C must be faster than at ss. The drift runs paired each ``ckd`` edge with a launch by
+   a window around the line's share of a delay bound, and the bound grows with the wire loads
+   and takes the slower of the corner and the point, so at ss with wire = 2 the guess lay
+   131 ps above the line's 277 ps and each edge went to the launch a period early
+   (-70.7 + 166.7 ps). The window is now placed from the corner's own delay at the middle code,
+   scaled by 0.85 at the fast point and 1.2 at the slow one, less the run's own receiver
+   delay, and a fast point that reads slower than the slow one stops the block runs. The lane
+   run at ss with wire = 2 whose figures the datasheet gives was made before this change, so
+   its model stage drifted the wrong way; its transistor lane is not affected.
+
+Sampler trim steps at the major carries
+   The sampler bench (30 mismatch seeds) left a worst residual offset of 15.6, 21.8 and
+   16.5 mV at tt, ss and ff against 8 mV. The nominal sampler's step from code 15 to 16 was
+   13.3 mV against about 4 mV elsewhere, because every switched source node carried the same
+   wire load whatever its fins and the decoder's inverters were not scaled with their switches,
+   and mismatch widened the step to 24 mV; the search also ends on the code below zero, so a
+   residual can reach a whole step. Four attempts are recorded
+   (``doc/attempts/sampler_offset_1.rst`` to ``_4.rst``). The fourth builds the bank from unit
+   cells, switches the top bits as thermometer units and adds a one-step segment in cal mode,
+   and met the row in local runs (4.7, 6.2 and 5.7 mV), but it is kept out of the tree as a
+   patch: its lowest codes turn outside the pad's range, where the model's block runs measure
+   the trim, and its bench cost 362 to 370 CPU s a corner against 300.
+
+Crossed corners
+---------------
+
+The locked corners pair the slow process with 105 C and the fast process with 0 C, and the
+resistors and capacitors move with the process. The specification's ranges (0.7 V +-5%, 0 to
+105 C, passives +-20%) also allow the four crossings below, which CI does not run. Each
+block's shortest bench ran once at each crossing on 2026-12-22, on the schematic with wire = 1,
+from the working tree on commit e213d9f. The model bench's training, drift and margin figures
+come from the model, with its parameters from schematic block runs at the crossing.
+
+Every deck and the delay_line bench ran on the blocks and scripts of the commit. The model bench
+ran on the working tree as it stood, where other work was changing the bench
+(``benches/lane.py``, ``golane/block_runs.py``, ``golane/model_run.py``), the model and its
+mismatch case. Its margin estimate and its mismatch case (in the ss_passives_low run each lane's
+comparator offset drawn at 40.5 mV sigma and its lock at 2.70 ps sigma, from the detector's
+recorded spread, against 15 mV in the commit) are not those of the commit, and its run at
+ff_passives_high also took a sampler changed after the others had started. The trim ramps and
+the front end's settle, where two of its runs stopped, are as in the commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - rscale and cscale
+   * - ss_cold
+     - ss
+     - 0.665
+     - 0
+     - 1.2
+   * - ff_hot_low
+     - ff
+     - 0.665
+     - 105
+     - 0.8
+   * - ss_passives_low
+     - ss
+     - 0.665
+     - 105
+     - 0.8
+   * - ff_passives_high
+     - ff
+     - 0.735
+     - 0
+     - 1.2
+
+Runs
+   The benches of the sign-off configuration take a crossing through ``--at``, one parameter
+   an option because a comma makes a sweep, for example ``signoff sim signoff/slice.toml
+   delay_line --corner ff --at vdd=0.665 --at temp=105``. signoff refuses ``--at rscale`` and
+   ``--at cscale`` on a deck whose own text never names the parameter, even where its cells do.
+   That holds for tx_path, detector_path and clock_path, so ``benches/crossed.toml`` defines
+   the four crossings as corners of its own beside the locked ones. It includes the locked
+   limits, adds no row, and runs tx_path, rx_path and detector_path at every crossing
+   (``signoff sim benches/crossed.toml tx_path --corner ss_passives_low``) and clock_path at
+   the two passive crossings. The detector deck places the word logic's stand-in without
+   including it, so the configuration lists ``benches/lib/detector_logic.sp`` as a cell. In
+   every run the deck's header or the command bench's ``header.spice`` held the crossing's
+   model file, ``.temp``, ``vdd``, ``rscale`` and ``cscale``, and every ngspice log reported the
+   crossing's temperature. tx_path and rx_path at ss_cold ran before these corners were
+   written, as ``--corner ss --at temp=0``, which sets the same values. The detector_path deck
+   also ran at tt, ss and ff and tx_path at tt on the same day, so that the crossings meet
+   figures of the same deck and tree.
+
+   The channel deck accepts only ``temp``, because it holds no kit device, supply or scaled
+   passive. At ss and 0 C and at ff and 105 C it gives 3.996 dB and 0.119%, as at tt, and no
+   crossing can move it. The delay line, ``rx_divider`` and the kit cells of the delay_line
+   bench hold no scaled resistor or capacitor either, so its passive crossings repeat the
+   locked corners (297.79 ps and 3.847 ps at ss_passives_low, as at ss).
+
+The tables give each figure at the locked corners beside the crossings. Where a row or the
+README's results table holds the figure to a limit, the limit is shown.
+
+.. list-table:: TX path (tx_path deck), schematic; tt from the same day, ss and ff from the
+   datasheet's runs
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt / ss / ff
+     - ss_cold
+     - ff_hot_low
+     - ss_passives_low
+     - ff_passives_high
+   * - wrong bits of 64
+     - 0
+     - 0 / 0 / 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - output resistance (ohm)
+     - 37.5 to 62.5
+     - 48.9 / 61.2 / 38.8
+     - 58.9
+     - 40.3
+     - 45.0
+     - 55.1
+   * - forwarded clock duty cycle at the far end (%)
+     - 49 to 51
+     - 50.08 / 49.81 / 50.37
+     - 49.20
+     - 50.41
+     - 47.98, missed
+     - 51.73, missed
+   * - far-end eye height (mV) and width (ps)
+     -
+     - 339, 79.6 / 282, 75.5 / 406, 80.1
+     - 284, 78.0
+     - 362, 78.8
+     - 341, 74.8
+     - 324, 78.3
+   * - clock-to-data skew at the far end, mean and largest (ps)
+     -
+     - 0.8, 2.7 / 1.6, 5.2 / 0.7, 2.7
+     - 1.3, 3.8
+     - 0.8, 3.4
+     - 2.3, 7.2
+     - 0.3, 4.2
+
+.. list-table:: RX data path (rx_path deck), schematic; locked corners from the datasheet's
+   runs
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt / ss / ff
+     - ss_cold
+     - ff_hot_low
+     - ss_passives_low
+     - ff_passives_high
+   * - wrong bits of 104
+     - 0
+     - 0 / 0 / 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - errors for a +-20 mV input, of 51 decisions
+     - 0
+     - 0 / 0 / 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - sampling instant after ``ck`` rises, even and odd (ps)
+     -
+     - 7.7, 9.1 / 10.4, 11.7 / 6.4, 6.4
+     - 10.2, 11.5
+     - 7.3, 8.6
+     - 11.0, 9.7
+     - 7.3, 6.0
+   * - sampler decision time for a full swing, worst (ps)
+     -
+     - 34.6 / 46.4 / 27.7
+     - 42.3
+     - 34.7
+     - 46.3
+     - 27.6
+   * - trim threshold at codes 0, 16 and 31 (mV)
+     -
+     - -87.3, +5.5, +82.1 / -87.0, +6.8, +90.3 / -87.6, +4.6, +82.3
+     - -140.4, +4.1, +71.8
+     - -87.2, +6.2, +88.8
+     - -87.0, +6.9, +90.3
+     - -87.5, +4.6, +84.4
+   * - mean trim step (mV)
+     -
+     - 5.46 / 5.72 / 5.48
+     - 6.85
+     - 5.68
+     - 5.72
+     - 5.54
+   * - charge from pad to ref at a cal edge (fC)
+     -
+     - 0.0035 / 0.025 / 0.0020
+     - 0.0007
+     - 0.059
+     - 0.025
+     - 0.0020
+
+.. list-table:: RX clock path (clock_path deck) and delay line (delay_line bench), schematic;
+   locked corners from the sign-off run in the README
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt / ss / ff
+     - ss_cold
+     - ff_hot_low
+     - ss_passives_low
+     - ff_passives_high
+   * - ``ck`` and ``ckd`` duty cycle with 18 delay-line inputs (%)
+     - 49 to 51 (rows clock_receiver_duty_fanout, clock_duty_fanout)
+     - 50.37, 50.66 / 50.53, 50.93 / 50.33, 50.52
+     - 50.41, 50.78
+     - 50.38, 50.66
+     - 50.39, 50.66
+     - 50.48, 50.69
+   * - clock receiver delay from the pad (ps)
+     -
+     -
+     - 35.8
+     - 30.1
+     - 40.7
+     - 26.2
+   * - delay-line range, clock held between codes (ps)
+     - at least 104 at ff (row delay_range)
+     - 231.57 / 297.79 / 203.26
+     - 245.53
+     - 245.82
+     - 297.79
+     - 203.26
+   * - largest step (ps) and reversals
+     - at most 6, none (rows delay_step, delay_monotonic)
+     - 2.945, 0 / 3.847, 0 / 2.561, 0
+     - 3.236, 0
+     - 3.017, 0
+     - 3.847, 0
+     - 2.561, 0
+
+.. list-table:: Detector path (detector_path deck), schematic, all runs from the same day
+   :header-rows: 1
+
+   * - Figure
+     - tt / ss / ff
+     - ss_cold
+     - ff_hot_low
+     - ss_passives_low
+     - ff_passives_high
+   * - zero crossing from the pad's eye centre (ps)
+     - -10.7 / -34.2 / -11.5
+     - -19.2
+     - -14.4
+     - -28.1
+     - -7.6
+   * - gain (mV/ps a word)
+     - 4.33 / 3.17 / 3.80
+     - 5.27
+     - 2.47
+     - 3.75
+     - 4.12
+   * - words of 8 with the sign high
+     - 6 / 8 / 8
+     - 8
+     - 8
+     - 8
+     - 6
+   * - overlapping UP and DN pulses
+     - 0 / 0 / 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - highest level that UP and DN reach together (mV)
+     - 27 / 128 / 36
+     - 93
+     - 35
+     - 187
+     - 37
+
+.. list-table:: Model bench (model, parameters from schematic block runs at the crossing); locked
+   corners from the datasheet's sign-off run
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt / ss / ff
+     - ss_cold
+     - ff_hot_low
+     - ss_passives_low
+     - ff_passives_high
+   * - training with one lane repaired (us)
+     - at most 10 (row training_time)
+     - 6.574 / 6.592 / 6.819
+     - no figure
+     - 6.806
+     - 6.480
+     - no figure
+   * - failed assertions, training and drift cases
+     - 0 (row model_failures)
+     - 0 / 0 / 0
+     - no figure
+     - 0
+     - 0
+     - no figure
+   * - word errors and pinned lanes while drifting, both ways, of 6,144 words
+     - 0, 0 (rows drift_word_errors, drift_pinned)
+     - 0, 0 / 0, 0 / 0, 0
+     - no figure
+     - 0, 0
+     - 0, 0
+     - no figure
+   * - healthy lanes repaired or flagged
+     - 0 (row margin_repairs)
+     - 0 / 0 / 0
+     - no figure
+     - 0
+     - 1, missed
+     - no figure
+   * - smallest pass range in the mismatch case (UI)
+     - about 0.63 (architecture, Margin check in training)
+     - 0.694 / 0.654 / 0.744
+     - no figure
+     - 0.697
+     - 0.615
+     - no figure
+   * - timing margin at an estimated 1e-12 error rate (UI)
+     - at least 0.25, stretch (row timing_margin_stretch)
+     -
+     - no figure
+     - 0.370
+     - 0.140, missed
+     - no figure
+   * - detector gain a transition in the block runs (mV/ps)
+     -
+     - 3.89 / not recorded / not recorded
+     - no figure
+     - 4.94
+     - 5.75
+     - no figure
+
+Forwarded clock duty cycle at the passive crossings
+   At ss_passives_low the forwarded clock's duty cycle at the far end is 47.98% and at
+   ff_passives_high 51.73%, outside the 49 to 51% that the README's results table holds it to.
+   A further tx_path run at ss, 0.665 V and 105 C with the resistors low and the capacitors
+   high (rscale 0.8, cscale 1.2) gave 48.04%, so the capacitors play no part and the shift
+   comes from the driver's series resistors. At either process the duty rises with rscale, by
+   1.8 points from 0.8 to 1.2 at ss (48.0 to 49.8%) and by 1.4 points at ff (50.4 to 51.7%),
+   while the ss process on its own sits below 50% and the ff process above. The balance of the
+   driver's gate driver (60 against 46 fins) and of the last 2:1 cell was set at the locked
+   corners, where the two shifts cancel, and each passive crossing adds them. The data lane
+   moves against the clock lane in the same runs (largest skew 7.2 ps at ss_passives_low
+   against 5.2 ps at ss). The clock receiver is AC-coupled and self-biased, so its threshold
+   sits at the line's mean and the line's duty error is expected to reach ``ck``. The
+   clock_path deck drives the receiver from an ideal 50% source and the lane bench has not run
+   at a crossing, so the error at ``ckd`` (row clock_duty_fanout, 49 to 51%) is not measured.
+   Not mended.
+
+Sampler trim at ss_cold
+   At ss_cold the sampler's threshold at trim code 31 is +71.8 mV, against +82 to +90 mV at the
+   locked corners, and the mean step is 6.85 mV. The positive end bounds the offset that
+   calibration can take out (Trim threshold at code 0, above). It still covers the
+   architecture's +-70 mV and 4.8 sigma of the 15 mV pair offset, but it is the smallest trim
+   reach of any run. The code-0 threshold of -140.4 mV is a real reading there, because it
+   lies above the ramp's start at -175 mV, where every other run reads the deck's -87 mV.
+
+Calibration select leakage at ff and 105 C
+   The charge that crosses from the pad to ref at a cal edge rises to 0.059 fC at ff_hot_low,
+   about 30 times the ff figure, from the off switch's leakage at 105 C. The ref step stays at
+   0.59 mV. No row holds this figure.
+
+Detector deck against its own corners
+   The detector_path deck still starts the pump's bias unsettled and measures its zero against
+   the pad's eye centre without the samplers' aperture, so at the locked corners it reads
+   zeros of -10.7, -34.2 and -11.5 ps and gains of 4.33, 3.17 and 3.80 mV/ps a word, where the
+   phase_detector bench reads +3.15, +5.69 and +4.75 ps and 10.2, 9.7 and 12.0 mV/ps. Its
+   figures judge no row and are compared here with its own runs. Where all eight words' signs
+   are high, the zero lies outside the swept phases (-15 to +12 ps) and is an extrapolation.
+   The lowest gain of any run, 2.47 mV/ps a word, comes at ff_hot_low, 35% below the deck's ff
+   figure. The drop is not consistent word by word: of the words that hold the same number of
+   transitions at about the same phase in both runs, two carry 0.74 and 0.76 of ff's charge
+   difference and one carries 1.66 times it, so part of the drop is the scatter of a fit over
+   eight words. If the phase_detector bench lost the whole 35%, its 11.96 mV/ps at ff would
+   become about 7.8 mV/ps, above the 6 mV/ps of row detector_gain, but that bench did not run
+   at a crossing. UP and DN never overlapped (row detector_overlaps), although at
+   ss_passives_low the lower of the two rose to 187 mV while the other was high, against
+   128 mV at ss and under 40 mV at tt and ff. At ff and at ff_hot_low the sign comparator
+   decided high on charge differences down to -1.7 mV, an offset of about 2 mV without
+   mismatch, which is under 0.5 ps at the row's 6 mV/ps.
+
+Model bench stopped at ss_cold
+   The block runs stopped with "the trim ramp's decisions 000000000000 do not turn once from 0
+   to 1", so the model bench printed no figure at ss_cold and none of its rows was measured
+   there. The saved sampler run shows that trim code 0 never decided high on its ramp from
+   -239 to -180 mV, while codes 8 to 31 turned inside theirs. The ramps are centred on the tt
+   thresholds (code 0 near -210 mV), and at ss_cold the code-0 threshold lies near -140 mV
+   (rx_path deck, above), about 60 mV higher. The cause is the fixed search window of the block
+   runs meeting the sampler's shift at the cold slow crossing, not a failure of training. Not
+   mended.
+
+Model bench stopped at ff_passives_high
+   The block runs stopped with "the front end alone still moves -0.148 ps a period at its
+   stop", against the bench's 0.05 ps, so no figure or row was measured at ff_passives_high.
+   The front end's settle run lasts a number of periods chosen by process (15 at ff, 27 at ss),
+   while the clock receiver's coupling settles with the product of rscale and cscale, which
+   this crossing raises from 0.64 to 1.44. The ss corner already has that product and its
+   longer run. This cause is inferred from the bench's settings and was not checked with a run.
+   Not mended.
+
+Healthy lane repaired at ss_passives_low
+   In the mismatch case (seed 44) lane 15 locked at code 48 with a pass range of a single code
+   (47 to 47), failed the margin guard and was repaired, so row margin_repairs reads 1. Its UI
+   measured 27 codes, its trims 20 and 15. The pass ranges of the other 17 lanes spanned 16 to
+   18 codes, and the smallest of their ranges, 0.615 UI, lies below the 0.63 UI that the guard,
+   the lock spread, a code of scan grid and half a code of dither need. The block runs there
+   give a pulse peak of 224.9 mV (266.9 mV at tt), a ``ckd`` edge of 15.1 mV/ps (23.1 at tt) and
+   a line edge of 3.85 mV/ps at the pad. The timing margin reads 0.140 UI against the 0.25 UI
+   stretch row. Why lane 15's range closed to one code was not traced. The case drew its offsets
+   from the working tree's detector spread (above), so the result belongs to that state of the
+   model. Training, drift and the other rows were met.
+
+Cost
+   The runs took about 217 CPU minutes in all, the extra tx_path run and the locked-corner
+   runs of the decks included. A run of tx_path takes 5 to 7.5 CPU minutes, rx_path about
+   11.5, detector_path 11, clock_path under 2.1, the channel 0.3, delay_line 8 to 8.7 and the
+   model bench 5 to 6 where it runs through. The decks ran two at a time on two cores, and the
+   command benches one at a time on the same two. The channel and the delay_line bench's
+   passive crossings repeat the locked corners and can be left out, which leaves about 44 CPU
+   minutes a crossing.

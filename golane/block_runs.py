@@ -80,6 +80,13 @@ KICKS = 2
 DRIFT_CODE = delay_schedule.DRIFT_CODES[1]
 DRIFT_POINTS = {"fast": (0.735, 0.0), "slow": (0.665, 105.0)}
 DRIFT_NEAREST = {"fast": "ff", "slow": "ss"}
+
+# A drift run's edges pair around the corner's own delay at the middle code scaled by these.
+# The runs so far moved it by -8 to -21% at the fast point and +13 to +27% at the slow one,
+# so the guess lies within 45 ps of the delay, inside half a period. With the line's share of
+# the bound, which grows with the wire loads, the fast point at ss with wire = 2 paired each
+# ckd edge with the launch a period early and read +95.9 ps for -70.7
+DRIFT_EXPECTED = {"fast": 0.85, "slow": 1.2}
 DRIFT_LAUNCH = LINE_START + delay_steps.LEAD + delay_static.SETTLE
 
 # edges pair by window around an estimate of the line's delay, LINE_SHARE of a code's bound,
@@ -108,8 +115,11 @@ BOUND_FACTOR = {"tt": 1.1, "ss": 1.45, "ff": 1.05}
 
 # detector: three clock phases against the data, one a word, with three isolated transitions
 # a word on ckd edges 0, 4 and 9 UI apart, so that each word holds both parities and accepts
-# at least one whatever the phase
-DETECTOR_PHASES = (-0.2, -0.05, 0.1)
+# at least one whatever the phase. The phases are centred 0.1 UI early, where the zero lies
+# (-5.7 to -10.6 ps at tt, ss and ff, -13.9 ps at ss with wire = 2, where phases from -0.2 UI
+# left the earliest word without a clear sign). Phases 0.4 UI apart raised the fit's residual
+# at tt from 9 to 26 mV
+DETECTOR_PHASES = (-0.25, -0.1, 0.05)
 DETECTOR_EDGES = (0, 4, 9)
 DETECTOR_CLOCK = 0.2e-9
 DETECTOR_RELEASE = DETECTOR_CLOCK + 0.25 * PERIOD
@@ -598,18 +608,24 @@ def rising_pairs(wave, schedule, vdd, estimate, flight):
     return launched, arrived
 
 
-def drift_delay(wave, vdd, bound):
-    """Pad to ckd delay of the last ckd rise of a drift run, launched from DRIFT_LAUNCH on."""
-    launched, arrived = rising_pairs(wave, [(0.0, DRIFT_CODE)], vdd,
-                                     lambda code: LINE_SHARE * bound, bound)
-    certain = (launched >= DRIFT_LAUNCH) & (arrived + delay_static.CLEAR <= wave["time"][-1])
-    if not np.any(certain):
-        fail("no certain ckd edge in the drift run")
-    index = int(np.flatnonzero(certain)[-1])
+def drift_delay(wave, vdd, bound, expected=None):
+    """Pad to ckd delay of the last ckd rise of a drift run, launched from DRIFT_LAUNCH on.
+    Edges pair around expected, the pad to ckd delay that the point is thought to have, less
+    the run's own receiver delay, or else around the line's share of bound."""
     t = wave["time"]
     late = t > t[-1] - 4 * PERIOD
     pad = wave["v(padc_rx)"]
     pad_rising = crossings(wave, "v(padc_rx)", 0.5 * (pad[late].max() + pad[late].min()), True)
+    line = LINE_SHARE * bound
+    if expected is not None:
+        ck_rising = crossings(wave, "v(ck)", vdd / 2, True)
+        last = ck_rising[-1]
+        line = expected - (last - last_before(pad_rising, last, "clock pad edge"))
+    launched, arrived = rising_pairs(wave, [(0.0, DRIFT_CODE)], vdd, lambda code: line, bound)
+    certain = (launched >= DRIFT_LAUNCH) & (arrived + delay_static.CLEAR <= wave["time"][-1])
+    if not np.any(certain):
+        fail("no certain ckd edge in the drift run")
+    index = int(np.flatnonzero(certain)[-1])
     pad_edge = last_before(pad_rising, launched[index], "clock pad edge")
     if launched[index] - pad_edge > 0.75 * PERIOD:
         fail(f"ck rose {1e12 * (launched[index] - pad_edge):.1f} ps after the pad in the drift "
@@ -620,7 +636,8 @@ def drift_delay(wave, vdd, bound):
 
 def drift_figures(delays, table, drifts):
     """drift_fast_ps and drift_slow_ps: each point's delay less the table's at the middle
-    code, in ps, and 0 for a point that is the corner itself."""
+    code, in ps, and 0 for a point that is the corner itself. The fast point must be the
+    faster, or an edge was paired with the wrong launch."""
     if DRIFT_CODE not in table:
         fail(f"the clock table has no code {DRIFT_CODE}")
     found = {}
@@ -633,6 +650,9 @@ def drift_figures(delays, table, drifts):
             found[f"drift_{point}_ps"] = 1e12 * (delay - table[DRIFT_CODE])
         else:
             found[f"drift_{point}_ps"] = 0.0
+    if not found["drift_fast_ps"] < found["drift_slow_ps"]:
+        fail(f"the clock path is {found['drift_fast_ps']:.1f} ps slower at the fast point and "
+             f"{found['drift_slow_ps']:.1f} ps at the slow one")
     return found
 
 
@@ -784,13 +804,17 @@ def aperture_offset(k):
 
 def decisions(wave, clock, q, vdd):
     """Rising crossings of clock from the first decision, and the sampler's decision on each,
-    read half a period later."""
+    read three quarters of a period later.
+
+    A test edge at the aperture leaves the latch a tiny input, and at ss with wire = 2 one such
+    decision was still moving half a period after its clock edge; it had settled a quarter of
+    a period later, well before the next decision."""
     edges = crossings(wave, f"v({clock})", vdd / 2, True)
     edges = edges[edges > SAMPLER_CLOCK + (SAMPLER_FIRST - 0.5) * PERIOD][:SAMPLER_DECISIONS]
     if edges.size != SAMPLER_DECISIONS:
         fail(f"{edges.size} edges of {clock} for {SAMPLER_DECISIONS} decisions")
     try:
-        values = detector.logic_levels(wave["time"], wave[f"v({q})"], edges + UI, vdd)
+        values = detector.logic_levels(wave["time"], wave[f"v({q})"], edges + 1.5 * UI, vdd)
     except detector.DetectorError as error:
         fail(f"{q}: {error}")
     return edges, values
@@ -833,23 +857,26 @@ def sampler_figures(wave, vdd):
 
 # detector path
 
-def detector_schedule():
+def detector_schedule(words=None):
     """Gap openings (ckd rises) of the short first word and of each measured word, and the
     stop time, which leaves the last word's sign time to settle."""
-    gaps = CKD_FIRST + PERIOD + WORD * np.arange(DETECTOR_WORDS + 1)
+    words = DETECTOR_WORDS if words is None else words
+    gaps = CKD_FIRST + PERIOD + WORD * np.arange(words + 1)
     return gaps, gaps[-1] + DECIDE + SIGN_READ + 2 * EDGE
 
 
-def detector_transitions(delay):
+def detector_transitions(delay, word_phases=None, edges=None):
     """Source times of the data's transitions at the driver's input, levels starting low, and
     the phase of each. Transition n is aimed so that the first ckd edge after its pad crossing
     comes half a UI plus its phase later."""
-    gaps, _ = detector_schedule()
+    word_phases = DETECTOR_PHASES if word_phases is None else word_phases
+    edges = DETECTOR_EDGES if edges is None else edges
+    gaps, _ = detector_schedule(len(word_phases))
     sources, phases = [], []
-    for word, phase in enumerate(DETECTOR_PHASES):
+    for word, phase in enumerate(word_phases):
         start = gaps[word] + RESET_FALL + TRANSITION_AFTER_RESET
         first = np.ceil((start + UI / 2 + phase * UI - gaps[word]) / UI)
-        for edge in DETECTOR_EDGES:
+        for edge in edges:
             crossing = gaps[word] + (first + edge) * UI - UI / 2 - phase * UI
             if crossing + TRANSITION_BEFORE_GAP > gaps[word + 1] + GAP_FALL:
                 fail("the detector's transitions do not fit in a word")
@@ -870,11 +897,11 @@ def logic_source(name, toggles, high, vdd):
             f"xbuf_{name} 0 vdd {name}_in {name} BUFx2_ASAP7_75t_R"]
 
 
-def word_logic(vdd):
+def word_logic(vdd, words=None):
     """phase, en_pd, clk_sc and rst_cp on the logic's word timing. The pump's reset is held
     from start-up until half a period before the first gap, and en stays low until the first
     word that is measured."""
-    gaps, _ = detector_schedule()
+    gaps, _ = detector_schedule(words)
     reset = [gaps[0] - PERIOD / 2]
     enable = [gaps[0] + GAP_RISE]
     for gap in gaps:
@@ -888,10 +915,13 @@ def word_logic(vdd):
             + logic_source("rst_cp", reset, True, vdd))
 
 
-def detector_job(env, delay, bias):
+def detector_job(env, delay, bias, phases=None, edges=None):
+    """The detector run; phases (one a word) and edges (ckd edges of each word's transitions)
+    default to the block run's own."""
     vdd = env["vdd"]
-    sources, _ = detector_transitions(delay)
-    _, stop = detector_schedule()
+    sources, _ = detector_transitions(delay, phases, edges)
+    words = None if phases is None else len(phases)
+    _, stop = detector_schedule(words)
     times, levels = [0.0], [0.0]
     for k, edge in enumerate(sources):
         start, end = (0.0, vdd) if k % 2 == 0 else (vdd, 0.0)
@@ -904,7 +934,7 @@ def detector_job(env, delay, bias):
             clock_source("ckdb", "ckdb_src", DETECTOR_CLOCK, vdd),
             source("data", "data_src", times, levels),
             f".ic v(xcp.bias)={bias['bias']:.6f} v(xcp.biasf)={bias['biasf']:.6f}"]
-    body += word_logic(vdd) + delay_bench.loads(DETECTOR_RELEASE)
+    body += word_logic(vdd, words) + delay_bench.loads(DETECTOR_RELEASE)
     vectors = ["v(ckd)", "v(pad_rx)", "v(ref)", "v(up)", "v(dn)", "v(vup)", "v(vdn)",
                "v(clk_sc)", "v(rst_cp)", "v(sign)"]
     return deck(env, "detector", ["channel", "aggressor"], body, stop, vectors)
@@ -1093,7 +1123,8 @@ def run(folder):
     delays, duty, flight = clock_figures(waves["clock"][0], schedules["clock"], vdd,
                                          bound_factor(env))
     drift = drift_figures({point: drift_delay(waves[f"drift_{point}"][0], DRIFT_POINTS[point][0],
-                                              drift_bound(env, point))
+                                              drift_bound(env, point),
+                                              DRIFT_EXPECTED[point] * delays[DRIFT_CODE])
                            for point in drifts}, delays, drifts)
     trims, aperture = sampler_figures(waves["samplers"][0], vdd)
     gain, zero, polarity, residual = detector_figures(waves["detector"][0], vdd)

@@ -6,10 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
+from golane import detector_spread as spread
 from golane import logic_report, model_params, sv_files
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
+SPREAD = ROOT / "model/detector_spread.txt"
 
 # simulations side by side; signoff gives a bench one core, and the block runs take two too
 PARALLEL = 2
@@ -127,21 +129,32 @@ def receiver_sigma_ps(params_folder):
     return float(sigma), float(slope)
 
 
-def write_corner_cases(params_folder, folder, names):
-    """The model bench's cases (tests/cases/NAME.case) for the corner of params_folder, in
-    folder, with the receivers' lock sigma added to those that ask for the detector's mismatch
-    (comp_sigma_mv)."""
-    sigma, _ = receiver_sigma_ps(params_folder)
+def detector_spread(corner, path=SPREAD):
+    """The detector's recorded spread at the corner: the lock sigma of its path without the
+    sign comparator, in ps, and the comparator's offset sigma, in mV."""
+    try:
+        found = spread.read_spread(path, corner)
+    except spread.SpreadError as error:
+        raise ModelError(str(error)) from None
+    return found["path_sigma_ps"], found["comp_sigma_mv"]
+
+
+def write_corner_cases(corner, folder, names, path=SPREAD):
+    """The model bench's cases (tests/cases/NAME.case) in folder. A case that asks for the
+    detector's mismatch (a comp_sigma_mv line) gets the corner's recorded spread: the path's
+    lock sigma and the comparator's offset sigma in place of its own."""
+    lock_sigma, comp_sigma = detector_spread(corner, path)
     Path(folder).mkdir(parents=True, exist_ok=True)
     written = []
-    for path in case_files("model_*.case", names):
-        text = path.read_text()
-        keys = [line.split()[0] for line in text.splitlines()
-                if line.strip() and not line.startswith("#")]
+    for case in case_files("model_*.case", names):
+        lines = case.read_text().splitlines()
+        keys = [line.split()[0] for line in lines if line.strip() and not line.startswith("#")]
         if "comp_sigma_mv" in keys:
-            text = text.rstrip("\n") + f"\nlock_sigma_ps -1 {sigma:.4f}\n"
-        target = Path(folder) / path.name
-        target.write_text(text)
+            lines = [f"comp_sigma_mv -1 {comp_sigma:.4f}" if line.split()[:1] == ["comp_sigma_mv"]
+                     else line for line in lines]
+            lines.append(f"lock_sigma_ps -1 {lock_sigma:.4f}")
+        target = Path(folder) / case.name
+        target.write_text("\n".join(lines) + "\n")
         written.append(target)
     return written
 

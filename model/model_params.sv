@@ -393,6 +393,12 @@ package model_params;
     return 0.5 * ripple_mv_pp * $sin(2.0 * 3.14159265358979 * ripple_mhz * 1.0e-6 * time_ps + phase_rad);
   endfunction
 
+  // the pad: a lane's own pulses, scaled by its driver's supply ripple, and its neighbours' edges
+  function automatic real line_mv(input real own_mv, input real neighbours_mv, input real time_ps,
+                                  input real phase_rad);
+    return baseline_mv + (1.0 + ripple_at(time_ps, phase_rad) / vdd_mv) * own_mv + neighbours_mv;
+  endfunction
+
   task automatic read_parameter_folder(input string folder);
     read_model_file({folder, "/model.txt"});
     vdd_mv = folder_value("vdd_mv");

@@ -77,15 +77,16 @@ module rx_lanes_model
 
   // channel: own pulses, supply ripple on the driver, edges of the two neighbours
   function automatic real pad_voltage(input int lane, input real time_ps);
-    real line_mv;
-    line_mv = baseline_mv + (1.0 + ripple_at(time_ps, ripple_phase_rad) / vdd_mv)
-            * response_sum(PULSE, line_bits[lane], int'(line_newest[lane]), launch_ps[lane], time_ps);
+    real own_mv;
+    real neighbours_mv;
+    own_mv = response_sum(PULSE, line_bits[lane], int'(line_newest[lane]), launch_ps[lane], time_ps);
+    neighbours_mv = 0.0;
     /* verilator unroll_disable */
     for (int neighbour = lane - 1; neighbour <= lane + 1; neighbour += 2)
       if (neighbour >= 0 && neighbour < LANES)
-        line_mv += response_sum(CROSSTALK, line_bits[neighbour], int'(line_newest[neighbour]),
-                                launch_ps[neighbour], time_ps);
-    return line_mv;
+        neighbours_mv += response_sum(CROSSTALK, line_bits[neighbour], int'(line_newest[neighbour]),
+                                      launch_ps[neighbour], time_ps);
+    return line_mv(own_mv, neighbours_mv, time_ps, ripple_phase_rad);
   endfunction
 
   // clock receiver and delay line

@@ -403,6 +403,22 @@ def test_drift_delay_past_a_runt_that_the_line_swallows(scratch):
     assert found == pytest.approx(285e-12 + 30e-12, abs=0.5e-12)
 
 
+def test_drift_delay_pairs_around_the_expected_delay(scratch):
+    # the line's share of a 700 ps bound lies a period from the line's delay; the expected
+    # delay, less the run's own receiver delay, pairs every edge with its own launch
+    wave = clock_wave(scratch / "block_drift.txt", {47: 285e-12}, [(0.0, 47), (2.8e-9, 47)])
+    found = block_runs.drift_delay(wave, VDD, 700e-12, expected=300e-12)
+    assert found == pytest.approx(285e-12 + 30e-12, abs=0.5e-12)
+
+
+def test_drift_figures_with_the_fast_point_slower_fail():
+    with pytest.raises(spice.BenchError, match="slower at the fast point"):
+        block_runs.drift_figures({"fast": 345e-12}, {47: 249e-12}, ["fast"])
+    with pytest.raises(spice.BenchError, match="slower at the fast point"):
+        block_runs.drift_figures({"fast": 240e-12, "slow": 230e-12}, {47: 249e-12},
+                                 ["fast", "slow"])
+
+
 def test_drift_run_whose_receiver_still_settles_fails(scratch):
     wave = clock_wave(scratch / "block_drift.txt", {47: 285e-12}, [(0.0, 47), (2.8e-9, 47)],
                       creep=0.25e-12)

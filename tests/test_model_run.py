@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from golane import detector_spread as spread
 from golane import model_run
 from golane.model_run import ModelError
 
@@ -53,16 +54,27 @@ def test_receiver_sigma_of_a_missing_folder_fails(tmp_path):
         model_run.receiver_sigma_ps(tmp_path)
 
 
-def test_corner_cases_add_the_lock_sigma_where_the_detector_mismatch_is_asked(tmp_path):
+def test_corner_cases_take_the_recorded_spread_where_the_detector_mismatch_is_asked(tmp_path):
+    record = tmp_path / "spread.txt"
+    record.write_text(spread.TITLE + "\n" + "".join(
+        f"{corner} seeds 20 failed 0 zero_mean_ps -5.0 zero_sigma_ps 9.0 path_sigma_ps {path} "
+        f"comp_sigma_mv {comp} gain_mean_mv_per_ps 3.5 gain_sigma_pct 20.0\n"
+        for corner, path, comp in (("tt", 1.5, 35.0), ("ss", 2.7, 40.5), ("ff", 1.3, 34.0))))
     names = ("model_training_s41", "model_margin_s44")
     written = {path.stem: path.read_text()
-               for path in model_run.write_corner_cases(KNOWN, tmp_path, names)}
+               for path in model_run.write_corner_cases("ss", tmp_path / "ss", names, record)}
     assert sorted(written) == sorted(names)
-    sigma, _ = model_run.receiver_sigma_ps(KNOWN)
-    assert f"lock_sigma_ps -1 {sigma:.4f}" in written["model_margin_s44"]
+    margin = written["model_margin_s44"].splitlines()
+    assert "lock_sigma_ps -1 2.7000" in margin
+    assert "comp_sigma_mv -1 40.5000" in margin
+    assert "comp_sigma_mv -1 15" not in margin
     assert "lock_sigma_ps" not in written["model_training_s41"]
     with pytest.raises(ModelError):
-        model_run.write_corner_cases(KNOWN, tmp_path, ("model_none_s99",))
+        model_run.write_corner_cases("ss", tmp_path, ("model_none_s99",), record)
+    with pytest.raises(ModelError):
+        model_run.write_corner_cases("sf", tmp_path, names, record)
+    with pytest.raises(ModelError):
+        model_run.write_corner_cases("tt", tmp_path, names, tmp_path / "none.txt")
 
 
 def test_expected_failures_of_a_case():

@@ -10,7 +10,8 @@ changed it gave V1 to V5. A review of the benches after the race fix and the det
 fixed phases gave W1 and W2. The logic of both dies and the real-number model now exist, so
 T2, V1 and V4's logic are covered by the logic bench at tt, and the model bench runs the drift
 and mismatch cases at tt, ss and ff; the flow is later work and stays listed in
-``signoff/pending``. The table
+``signoff/pending``. The statistical budget, the detector's mismatch spread, the sampler bench,
+the model's eye against the lane's and the crossed corners gave X1 to X5. The table
 keeps each finding with its severity, its fix or the reason for none, and the test or run that
 covers it.
 
@@ -342,3 +343,58 @@ covers it.
        the logic bench took 4.5 and 6.7 CPU minutes against 6, and the lane at ff 34.5 and 47.6
        against 46, so both stand in ``signoff/pending`` (``bench_cpu``) with the phase_detector
        bench and the static delay_line bench (``delay_line_cpu``).
+   * - X1
+     - major
+     - The bench reference, a quarter of the supply, sits 18 to 24 mV above the middle of the
+       received eye at tt, ss and ff (175.1 against 157.6 mV at tt), because the channel leaves a
+       DC swing of about 315 mV rather than 350 mV, so the threshold cuts the crossings off centre.
+     - None yet: moving the reference moves the data receiver's crossings and every bench's
+       figures, so it is left for a change of the receive path (design notes, Reference above the
+       middle of the eye).
+     - The model bench's statistical budget (``budget/statistical_eye.py``, row
+       timing_margin_stretch, which gates nothing): 0.10 UI at ss with the reference where it
+       is, 0.25 UI with it at the middle (block runs of the sign-off run of commit 03f345b).
+   * - X2
+     - critical
+     - Under the specification's mismatch on every device the sign comparator's input offset is
+       35.8, 40.5 and 34.8 mV sigma at tt, ss and ff against the 15 mV of the detector's
+       budget, led by its latch PMOS pair, and at ss 6 of 20 seeds give no working detector, so
+       a link at ss would need more than its two spares.
+     - None yet. The model draws every lane's lock offset from the recorded spread of the working
+       seeds (path and comparator apart), and a failed detector is not modelled.
+     - ``make spread`` (``model/detector_spread.txt``, 20 seeds a corner, 2026-12-22), the
+       model bench's mismatch case (row margin_repairs), the listed miss
+       ``test_every_seed_gives_a_working_detector[ss]``, and ``detector_mismatch`` in
+       ``signoff/pending``.
+   * - X3
+     - major
+     - The sampler's trim steps at the major carries are three normal steps (13.3 against
+       4.1 mV from code 15 to 16 at tt), and the offset search ends on the code below zero, so
+       the worst residual over 30 seeds is 15.6, 21.8 and 16.5 mV at tt, ss and ff against 8 mV.
+     - Four attempts are recorded. The fourth (unit cells, thermometer top bits, a one-step
+       segment in cal mode) meets 8 mV in local runs but stays out of the tree, because its low
+       codes turn outside the pad's range where the model's trim table is measured and its
+       bench is over its CPU budget.
+     - Sampler bench at tt, ss and ff (rows sampler_offset, pending, and sampler_seeds),
+       ``doc/attempts/sampler_offset_1.rst`` to ``_4.rst``.
+   * - X4
+     - major
+     - The model launches every bit on one grid, while the serializer's final 2:1 cell makes one
+       bit of each pair 1.2, 5.0 and 8.3 ps shorter at tt, ss and ss with wire = 2, so the
+       model's eye at the sampler input is 23.1% wider than the transistors' at ss with
+       wire = 2.
+     - None yet: the block runs do not hold the serializer (``model_even_odd`` in
+       ``signoff/pending``).
+     - Lane bench, row model_agreement at tt, ss and ff, and its run at ss with wire = 2
+       (design notes, The TX's even and odd bits left out of the model).
+   * - X5
+     - major
+     - At the crossings that the locked corners leave out, the forwarded clock's duty cycle at
+       the far end reaches 47.98 and 51.73% with the passives against the transistors, the model
+       bench stops at ss and 0 C (a trim ramp placed for tt) and at ff with the passives high (a
+       front-end settle chosen by process), and at ss with the passives low one healthy lane is
+       repaired.
+     - None yet: each stands in ``signoff/pending`` (``crossed_*``); the locked corners stay as
+       they are.
+     - ``make crossed`` (``benches/crossed.toml``), recorded in the design notes (Crossed
+       corners, 2026-12-22).

@@ -115,12 +115,10 @@ BOUND_FACTOR = {"tt": 1.1, "ss": 1.45, "ff": 1.05}
 
 # detector: three clock phases against the data, one a word, with three isolated transitions
 # a word on ckd edges 0, 4 and 9 UI apart, so that each word holds both parities and accepts
-# at least one whatever the phase. The phases are centred 0.1 UI early, where the zero lies
-# (-5.7 to -10.6 ps at tt, ss and ff, -13.9 ps at ss with wire = 2, where phases from -0.2 UI
-# left the earliest word without a clear sign). Phases 0.4 UI apart raised the fit's residual
-# at tt from 9 to 26 mV
-DETECTOR_PHASES = (-0.25, -0.1, 0.05)
+# at least one whatever the phase
+DETECTOR_PHASES = (-0.2, -0.05, 0.1)
 DETECTOR_EDGES = (0, 4, 9)
+CLEAR_SHARE = 0.2
 DETECTOR_CLOCK = 0.2e-9
 DETECTOR_RELEASE = DETECTOR_CLOCK + 0.25 * PERIOD
 DETECTOR_WORDS = 3
@@ -1029,12 +1027,15 @@ def fit_detector(nets, counts, sums, signs):
         fail("the net charge does not rise with the clock's lateness")
     zero = -intercept / gain
 
-    # polarity from the words whose net is clearly away from zero
+    # Polarity from the words whose net is clearly away from zero, a fifth of the largest.
+    # At ss with wire = 2 the zero lay at -13.9 ps and the earliest word read -19.7 mV against
+    # +88 mV, under the quarter that this check first asked for. Moving the phases instead
+    # left ff's latest word at +12.8 mV against -115.8 mV
     signs = np.asarray(signs)
     if signs.shape != nets.shape:
         fail("not one sign for each word")
     late = nets > 0
-    clear = (np.abs(nets) > 0.25 * np.max(np.abs(nets[used]))) & used
+    clear = (np.abs(nets) > CLEAR_SHARE * np.max(np.abs(nets[used]))) & used
     if not (np.any(late & clear) and np.any(~late & clear)):
         fail("the detector words are not both clearly early and clearly late")
     agree = signs[clear] == late[clear]

@@ -132,6 +132,19 @@ def test_detector_fit_with_every_word_late_fails():
         block_runs.fit_detector(nets, counts, sums, signs)
 
 
+@pytest.mark.parametrize("early, passes", [(-2.2e-12, True), (-1.5e-12, False)])
+def test_detector_fit_needs_a_fifth_of_the_largest_net_each_side(early, passes):
+    # zero at 0 and 3.5 mV/ps: the late word's 35 mV is the largest net, so an early word of
+    # -7.7 mV (over a fifth) counts as clearly early and one of -5.25 mV does not
+    lateness = [[early], [4e-12], [10e-12]]
+    nets, counts, sums, signs = detector_words(3.5e9, 0.0, 1, lateness)
+    if passes:
+        assert block_runs.fit_detector(nets, counts, sums, signs)[2] == 1
+    else:
+        with pytest.raises(spice.BenchError, match="early and clearly late"):
+            block_runs.fit_detector(nets, counts, sums, signs)
+
+
 def test_detector_fit_with_a_sign_against_the_net_fails():
     lateness = [[-16e-12], [-5e-12, -4e-12], [8e-12]]
     nets, counts, sums, signs = detector_words(3.5e9, 0.0, 1, lateness)

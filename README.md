@@ -110,11 +110,9 @@ write the kit cells' capacitance-only netlists into `build/kit/`):
     make lane     # runs the lane at tt and prints its figures (about 20 minutes on two free cores)
     make check    # runs the tests, prints signoff/pending, then the whole sign-off
 
-`make lane` ends with make's "Error 1" even when the lane passes, until the real-number model
-is built: `signoff sim` exits non-zero whenever a row that the bench feeds has no figure, and
-row model_agreement (the model's eye width against the lane's) has none yet. The lane's
-figures and rows are printed above that line: a passing lane reads `errors=0` on its figures'
-line and "met" on every row line but model_agreement's, which reads "not measured".
+`make lane` ends with make's "Error 1" when any row that the lane feeds has no figure, because
+`signoff sim` exits non-zero then; a passing lane reads `errors=0` on its figures' line and
+"met" on every row line.
 
 `make logic` runs the logic bench (the model's block runs at tt, a Verilator build of both dies,
 the model and the testbench, then every case of `tests/cases/logic_*.case`; about six CPU
@@ -131,6 +129,16 @@ through training into `doc/img/training_trace.png`. `make fidelity` compares the
 solver with gear at reltol 2e-4 over the first 4 ns. `make plots` redraws the PNG plots in
 `doc/img/` from the last runs.
 
+`make sampler CORNER=ss` runs the sampler bench at one corner: 30 fixed mismatch seeds, the
+offset calibration's trim search with the input on 25 ohm, then each sampler's residual offset
+(about five CPU minutes). `make spread` runs the detector's block run over 20 fixed mismatch
+seeds at tt, ss and ff and writes `model/detector_spread.txt`, from which the model bench draws
+every lane's lock offset (about 40 CPU minutes a corner). `make budget` draws the statistical
+margin budget's bathtubs and eyes (`budget/statistical_eye.py`) from the model bench's block
+runs of a sign-off run into `doc/img/`. `make crossed` runs each block's shortest bench at the
+crossings of process, supply, temperature and passives that the locked corners leave out
+(`benches/crossed.toml`; about 45 CPU minutes a crossing), recording failures and running on.
+
 ## Layout
 
 | Folder | What it holds |
@@ -139,9 +147,10 @@ solver with gear at reltol 2e-4 over the first 4 ns. `make plots` redraws the PN
 | `benches/` | ngspice decks, the command benches and the logic and reset testbenches; `benches/lib/` holds bench models (channel, package supply, neighbours, the logic's word timing), `benches/blocks/` the model's block-run decks |
 | `rtl/` | the logic of both dies, one module a file: the lane slices `rx_lane` and `tx_lane`, the control slices `rx_control` and `tx_control`, and the die tops `rx_die` and `tx_die` |
 | `model/` | the real-number model of the 18 lanes and the forwarded clock, and its parameter and case readers |
-| `golane/` | measurements in Python (bits, eye, energy, channel, delay table, codes, kit netlists, the delay line held at a code, the model's block runs, the model's builds and cases, training traces, the logic benches' results), each with tests in `tests/` |
+| `golane/` | measurements in Python (bits, eye, energy, channel, delay table, codes, kit netlists, the delay line held at a code, the model's block runs, the model's builds, cases and eye, the sampler's offset search, the detector's spread, training traces, the logic benches' results), each with tests in `tests/` |
+| `budget/` | the statistical margin budget: bathtub and statistical eye from the block runs' pulse responses, with its jitter and noise assumptions |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `doc/` | datasheet, design review, design notes, records of attempts, plots |
-| `scripts/` | the code procedure, the kit cells' capacitance-only netlists and the plot generators |
+| `scripts/` | the kit cells' capacitance-only netlists, the detector's mismatch spread and the plot generators |
 
 Python packages come from PyPI: numpy, scipy, matplotlib and pytest.

@@ -205,6 +205,58 @@ At tt each sampler takes 0.0038 pJ/bit, the divider 0.00095 and each deserialize
 pJ/bit together. The transient has no noise or jitter, so its passing window of about one UI
 says nothing of the eye margin.
 
+Sampler under mismatch
+----------------------
+
+The sampler bench (``benches/sampler.py``, ``make sampler``) gives every transistor of a sampler
+its own threshold shift (BSIM-CMG ``delvtrand``) drawn at 15 mV/sqrt(2) sigma, so each matched
+pair differs by 15 mV sigma, for 30 fixed seeds. Each sampler's input sits on a 25 ohm source
+at the reference level, its reference comes through 1 kohm onto 2 pF, its clock through a kit
+inverter, and q drives a kit inverter. With cal set, the logic's successive approximation finds
+the trim from the top bit, three decisions a step. With cal clear, the input offset at which the
+trimmed sampler turns is then found to 0.125 mV. Figures from the sign-off run of ``.ci/run`` on
+a clean clone of commit eae24f8 on 2026-12-22, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - worst residual offset after trim (mV), row at most 8
+     - 15.6
+     - 21.8
+     - 16.5
+   * - seeds with a residual
+     - 30
+     - 30
+     - 30
+   * - offset before trim, sigma and largest (mV)
+     - 24.7, 66.0
+     - 26.4, 78.0
+     - 26.3, 78.0
+   * - trim codes found
+     - 10 to 25
+     - 11 to 24
+     - 9 to 24
+   * - samplers outside the trim range
+     - 0
+     - 0
+     - 0
+   * - CPU s a corner
+     - 320
+     - 317
+     - 261
+
+The residual misses 8 mV at every corner and stands in ``signoff/pending``. Every residual lies
+between zero and minus one trim step, because the search ends on the code below zero, and the
+steps at the major carries are three normal steps (13.3 against 4.1 mV from code 15 to 16 at
+tt), which mismatch widens to 24 mV. A bank of unit cells with thermometer top bits and a
+one-step segment in cal mode brought the worst residual to 4.7, 6.2 and 5.7 mV in local runs
+(``doc/attempts/sampler_offset_4.rst``), but it is not in the tree (design notes, Sampler trim
+steps at the major carries).
+
 RX clock path
 -------------
 
@@ -351,6 +403,55 @@ The zero crossing meets the 4 ps of row phase_offset at tt and misses it at ss a
 six recorded attempts). The block bench's eye has no aggressors or supply noise, so it is wider
 than the lane's.
 
+Mismatch spread
+~~~~~~~~~~~~~~~
+
+``make spread`` (``scripts/detector_spread.py``) runs the model's detector block run over 20
+fixed seeds at each corner, every transistor of the data receiver, the receiver copy, the
+detector, the pump and the sign comparator with its own ``delvtrand`` at 15 mV/sqrt(2) sigma.
+Each seed's run holds two clock phases, each in two words of one accepted transition, so the
+rising and falling zeros and the gain are fitted apart; the sign comparator's own input offset
+is found from decisions at known inputs with the pump's capacitors on its inputs, and divided by
+the gain. A seed's detector counts as working when its gain is at least half the nominal one
+and its rising and falling zeros lie less than a UI apart. Figures of 2026-12-22, schematic,
+written to ``model/detector_spread.txt``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - working seeds of 20
+     - 20
+     - 14 (3 give no zero, 3 under half the gain)
+     - 20
+   * - lock point for one transition a word, mean and sigma (ps)
+     - -4.52, 10.80
+     - -5.01, 12.72
+     - -2.76, 9.17
+   * - of it the path without the comparator, sigma (ps)
+     - 1.53
+     - 2.70
+     - 1.32
+   * - sign comparator's input offset, sigma (mV)
+     - 35.8
+     - 40.5
+     - 34.8
+   * - gain, mean (mV/ps a transition) and sigma
+     - 3.54, 21%
+     - 3.41, 20%
+     - 4.22, 23%
+
+The comparator's offset is more than twice the 15 mV of the architecture's budget, because its
+latch PMOS pair is amplified into the input (17.5 mV for one sigma on either device at tt,
+10.5 mV on either input device), and at ss six of 20 detectors do not work. Both stand open
+(``detector_mismatch`` in ``signoff/pending``). The comparator-offset runs set the pump's nodes
+through ngspice's ideal switch, which a kit transmission gate has not yet replaced
+(``spread_switch``). The model draws each lane's lock offset from the path's sigma and its
+comparator's offset from the comparator's sigma, over the working seeds.
+
 Lane
 ----
 
@@ -368,7 +469,7 @@ path divided by 16, the TX die's supply ripple, the detector's sign balance and 
 decision time from eye centre.
 
 Figures from the lane bench in the sign-off run of ``.ci/run`` on a clean clone of commit
-03f345b on 2026-12-21, schematic, trapezoidal integration at reltol 5e-4 with a 2 ps largest
+eae24f8 on 2026-12-22, schematic (the model's eye from the model), trapezoidal integration at reltol 5e-4 with a 2 ps largest
 step, the kit cells as capacitance-only netlists, the hand-written thermometer delay line held
 at its code (units of one stage and pin level merged, design notes, Held delay line) and the
 detector's word logic behind its clock buffer, all three lane runs and the other benches side by
@@ -395,6 +496,14 @@ model's training case (Model at every corner):
      - 206.7 mV, 0.828 UI
      - 162.3 mV, 0.703 UI
      - 214.9 mV, 0.844 UI
+   * - the model's eye on the same bits, height and width
+     - 208.2 mV, 0.828 UI
+     - 181.9 mV, 0.750 UI
+     - 208.6 mV, 0.859 UI
+   * - model's eye width against the lane's (row model_agreement, within 20%)
+     - 0.00%
+     - +6.67%
+     - +1.85%
    * - even and odd decisions from eye centre (ps)
      - -14.93, -14.96
      - -13.48, -13.25
@@ -416,16 +525,33 @@ model's training case (Model at every corner):
      - 0.00 of 14
      - 0.00 of 14
    * - CPU seconds a compared bit, settle included
-     - 10.35
-     - 10.57
-     - 11.35
+     - 11.46
+     - 11.05
+     - 11.18
 
-At the model's codes the samplers decide 13 to 19 ps before the eye centre, while the model puts
-its reference lane's lock within about 4 ps of the centre of its own pass range, and the
-transistor detector's signs read early, so it would move the lane later. The model's data and
-clock timing therefore lie some 15 to 20 ps apart from the transistors', which the comparison of
-the model's eye with the lane's (row model_agreement, pending) is to resolve. The eye is open
-enough to take it at every corner. Before the codes came from the model, a transistor procedure
+The model's eye is its own line equation (``benches/model_eye_tb.sv``, with the lane model's
+pulse, crosstalk and ripple from the same corner's block runs) folded on the bits and aggressor
+bits that the transistor runs sent, each part's bits placed from where its eye lies in the
+transistor run. It agrees with the lane's within 0.0, +6.7 and +1.9% in width at tt, ss and ff (row
+model_agreement, at most 20%). The model's eye is the wider and taller at ss, because the
+serializer's final 2:1 cell makes one bit of each pair shorter (crossings of even and odd bits
+82.1 and 78.3 ps apart at tt and ss against a UI of 83.3 ps), which the model, launching every
+bit on one grid, leaves out (design notes, The TX's even and odd bits left out of the model).
+
+The samplers decide -14.9, -13.5 and -19.3 ps from the eye centre of this table, the phase of the best vertical
+opening, which lies well after the middle of the crossings because the pulse peaks late. The
+detector locks on the crossings, and from them ``ckd`` rises 9.1, 15.3 and 11.1 ps before the
+middle of the crossing spread in the sign-off run of commit 03f345b, where the model puts its
+clock edge 7.7, 10.6 and 5.7 ps before the mean crossing plus half a UI (design notes, Model
+timing read against the wrong centre).
+
+One lane run at ss with the wire loads doubled (``signoff sim signoff/slice.toml lane --corner ss
+--at wire=2``, 2026-12-22, before the block runs' drift pairing was mended, so its model stage
+drifted the clock the wrong way) gave 0 errors in 256 bits, an eye of 140.3 mV and 0.609 UI at
+the sampler input and 0.262 pJ/bit at the model's codes 43, 14 and 14; the model's eye there is
+0.750 UI, 23.1% wider, by the even and odd split of 8.3 ps.
+
+Before the codes came from the model, a transistor procedure
 set them (codes 65, 61 and 51, sign-off run of commit fbb37d6): the decisions lay -3.4 to +0.4 ps
 from eye centre, the eye at the sampler input read 205.3, 164.0 and 212.7 mV and 0.828, 0.719
 and 0.859 UI, and the energy 0.327, 0.260 and 0.419 pJ/bit, so the shorter line at the model's
@@ -522,7 +648,8 @@ A time-out other than the deskew one sends the link to the failed state with the
 timed out recorded. The lane map puts logical lane k on the k-th physical lane that has not
 failed, so two failing lanes use both spares.
 
-Figures from the logic bench in the sign-off run of commit 03f345b on 2026-12-21 (model, with
+Figures from the logic bench in the sign-off runs of commits 03f345b (2026-12-21) and eae24f8
+(2026-12-22), which gave the same figures (model, with
 the parameters of its own block runs at tt, logic under Verilator 5.046):
 
 .. list-table::
@@ -610,18 +737,21 @@ corner and then runs four cases of both dies' logic on the model, each from rese
    * - drift, speeding up (seed 43)
      - the same the other way round
    * - mismatch (seed 44)
-     - every lane's lock moved by its receivers' offsets and its sign comparator's, and both
-       samplers' offsets drawn and trimmed; no lane may be repaired
+     - every lane's lock moved by its detector's mismatch, drawn from the detector's recorded
+       spread at the corner, and both samplers' offsets drawn and trimmed; no lane may be
+       repaired
 
 Every lane's skew is drawn within 40 ps either way and every sampler's offset at 15 mV rms
 before trim. Supply and temperature scale the whole clock path by the drift of code 47, from the
-end that training saw to the other. In the mismatch case each matched pair has a 15 mV
-threshold sigma: the sign comparator's offset adds to the pump's charge, and each receiver's
-moves the lock by its offset over the slope of the edge it slices, the line's lone edge at the
-data receiver and ``ckd``'s edge halved by the attenuator at the receiver copy.
+end that training saw to the other. In the mismatch case each lane's sign comparator draws its
+offset at the comparator's recorded sigma, which adds to the pump's charge, and its lock point
+moves by a draw at the recorded sigma of the path without the comparator (Detector path,
+Mismatch spread). The receivers' lock sigma from the specification's 15 mV over the slopes of
+the edges they slice, the line's lone edge at the data receiver and ``ckd``'s edge halved by the
+attenuator at the receiver copy, is printed beside it for comparison.
 
 Figures from the model bench in the sign-off run of ``.ci/run`` on a clean clone of commit
-03f345b on 2026-12-21 (model, parameters from schematic block runs at the same corner, logic
+eae24f8 on 2026-12-22 (model, parameters from schematic block runs at the same corner, logic
 under Verilator 5.046):
 
 .. list-table::
@@ -651,14 +781,18 @@ under Verilator 5.046):
      - 0
      - 0
      - 0
+   * - lock sigma drawn for the mismatch case: path (ps) and comparator (mV)
+     - 1.53, 35.8
+     - 2.70, 40.5
+     - 1.32, 34.8
    * - smallest pass range in the mismatch case (UI)
-     - 0.694
+     - 0.722
      - 0.654
-     - 0.744
+     - 0.732
    * - one UI in codes, mismatch case
-     - 32 to 36
-     - 24 to 26, one lane unmeasured
-     - 35 to 40
+     - 31 to 36
+     - 24 to 27
+     - 35 to 41
    * - reference lane's delay code and trims
      - 29, 15 and 15
      - 33, 15 and 15
@@ -667,9 +801,11 @@ under Verilator 5.046):
 The smallest pass range at ss, 0.654 UI, lies above the 0.63 UI that the 0.07 UI guard, the
 lock spread, a code of scan grid and half a code of dither need (architecture, Margin check in
 training). The cases hold 18 lanes each, so the mismatch case draws 18 lock offsets a corner,
-which shows the spread at about one sigma in 18 and not its tail. The data receiver's part of
-the lock sigma, 3.9 ps at ss, is about twice the architecture's 1.9 ps, which assumed an edge of
-8 mV/ps at the pad.
+which shows the spread at about one sigma in 18 and not its tail, and a detector that does not
+work under mismatch, as six of 20 did at ss, is not modelled. The receivers' part of the lock
+sigma from the specification's pair sigma, 3.9 ps at ss at the data receiver, is about twice
+the architecture's 1.9 ps, which assumed an edge of 8 mV/ps at the pad; the recorded spread of
+the whole path without the comparator is 2.7 ps at ss.
 
 .. image:: img/training_trace.png
 
@@ -682,6 +818,120 @@ first error, lane 7 is repaired, and tracking continues through the marker and t
 
 The reset test (Icarus) holds both dies in reset and releases them while watching every output:
 0 of 2,348 output bits unknown.
+
+Statistical margin
+~~~~~~~~~~~~~~~~~~
+
+The model bench also builds the statistical eye of one lane from the same block runs
+(``budget/statistical_eye.py``, numpy and scipy). Each cursor of the pulse response is a
+two-point distribution of equiprobable bits, since data mode is scrambled; the two neighbours'
+edge pairs add as independent streams, the TX ripple scales the lane's own pulses as the model
+applies it, and the sampler's noise and a residual offset of 8 mV of the worse sign are added.
+On the timing side the lane samples at the detector's lock point (the mean crossing plus half a
+UI, the block runs' detector zero and the samplers' aperture), with random jitter, the RX
+supply's ripple through the clock path, the loop's dither between two codes and each lane's lock
+spread. The timing margin is twice the distance from the worse sampler of a lane at three sigma
+of lock spread to the nearer edge of the bathtub at an estimated error rate of 1e-12. These
+figures are estimates from the model under the assumptions below, not error rates that any run
+has shown.
+
+.. list-table:: Assumptions
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Item
+     - Value
+     - Basis
+   * - sampler input noise
+     - 1.0 mV rms
+     - assumed, the figure the model draws
+   * - residual sampler offset
+     - 8 mV, worse sign
+     - the specification's limit after trim
+   * - random jitter of data and clock, TX clock jitter over the clock path
+     - 0.3 and 0.5 ps rms, 0.01 ps/sqrt(ps)
+     - assumed; jitter common to data and forwarded clock cancels except over the clock path's
+       delay at code 47
+   * - RX supply ripple
+     - the TX die's ripple from the block runs, sinusoidal
+     - assumed equal to the TX die's, through the clock path at a delay exponent of 1.7
+       (architecture, Tracking)
+   * - lock spread
+     - 3.04, 4.49 and 2.41 ps sigma at tt, ss and ff
+     - the detector's recorded spread: the path's sigma with the comparator's offset over the
+       pump's gain and 3.5 accepted transitions a word
+   * - tracking dither
+     - one code
+     - the block runs' mean code step
+
+.. list-table:: Figures from the model bench in the sign-off run of commit eae24f8 (model)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - timing margin at an estimated 1e-12 (UI), stretch row at least 0.25
+     - 0.360
+     - 0.108
+     - 0.444
+   * - bathtub opening at 1e-12 (UI)
+     - 0.606
+     - 0.477
+     - 0.626
+   * - lock point from the bathtub's centre (ps)
+     - +0.87
+     - -1.16
+     - +0.25
+   * - random jitter, RX supply jitter amplitude (ps)
+     - 0.60, 2.41
+     - 0.61, 3.13
+     - 0.60, 2.14
+
+At ss the margin misses the stretch row's 0.25 UI. The bench reference, a quarter of the
+supply, lies 18 to 24 mV above the middle of the received eye; with it at the middle, a run of
+the budget on the block runs of commit 03f345b, with the lock spread taken from the receivers'
+edge slopes, read 0.25 UI at ss (design notes, Reference above the middle of the eye). The bathtubs
+and the statistical eyes are drawn by ``scripts/plot_budget.py`` (``make budget``) from the
+model bench's block runs of the sign-off run of commit 03f345b, which give the budget's figures
+of the run of eae24f8 exactly (that run's folders were not kept):
+
+.. image:: img/bathtub.png
+
+.. image:: img/statistical_eye.png
+
+Crossed corners
+---------------
+
+The locked corners pair the slow process with 105 C and the fast one with 0 C, with the
+passives moving alike. Each block's shortest bench also ran once on 2026-12-22 at the
+crossings that the specification's ranges allow (``make crossed``, ``benches/crossed.toml``,
+schematic, the model bench's training figures from the model): ss at 0.665 V and 0 C, ff at
+0.665 V and 105 C, and ss and ff with the passives at the other end of their spread. Every
+deck gave 0 wrong bits, the delay line kept its range above 203 ps with no reversal, and the
+clock receiver's duty cycle stayed within 49 to 51%. These did not hold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Figure
+     - Value
+   * - ss, passives 20% low; ff, passives 20% high
+     - forwarded clock's duty cycle at the far end (tx_path deck), 49 to 51%
+     - 47.98%, 51.73%
+   * - ss, 0.665 V, 0 C
+     - model bench
+     - stopped: a trim ramp placed for tt misses code 0's -140 mV
+   * - ff, passives 20% high
+     - model bench
+     - stopped: the clock receiver's coupling still settling after a front end chosen by process
+   * - ss, passives 20% low
+     - healthy lanes repaired in the mismatch case
+     - 1 (a pass range of one code), the smallest other range 0.615 UI
+
+Each stands in ``signoff/pending`` (``crossed_*``); the design notes (Crossed corners) give
+every figure.
 
 Register map
 ------------

@@ -821,6 +821,15 @@ The TX's even and odd bits left out of the model
    not hold the serializer, so the split is not in the model yet
    (``model_even_odd`` in ``signoff/pending``).
 
+A planted pump fault that stops the bench
+   The planted slip of the DN capacitor sized as the UP one (``tests/faults/pump_dn_cap_equal.patch``)
+   moves the detector's zero so far that its block run finds no word clearly late, and the
+   model bench stops at every corner before any case runs. In the sign-off run of commit
+   eae24f8 signoff counted row model_failures as without a value, not as failed, so the fault
+   was not caught and the faults check failed. The model bench does not yet turn a detector
+   without a zero near the eye centre into a failed case, and the fault stands in
+   ``signoff/pending`` until it does.
+
 Crossed corners
 ---------------
 

@@ -51,8 +51,9 @@ covers it.
        a word, so the gain holds over corners. Training checks each lane's margin at its lock
        code instead of trimming the phase (architecture, Margin check in training).
      - phase_detector bench, row detector_gain (at least 6 mV/ps a word): 10.17, 9.72 and
-       11.96 at tt, ss and ff (sign-off run of commit fbb37d6, schematic). The logic bench with
-       a detector offset in the model and the detector's spread over fixed seeds are later work.
+       11.96 at tt, ss and ff (sign-off run of commit eae24f8, schematic). The detector's spread
+       over 20 fixed seeds (``make spread``) feeds the model's mismatch case (row
+       margin_repairs); it found the comparator's offset above the budget (X2).
    * - R4
      - major
      - The cal switch joined the 25 ohm pad to ref, pulling ref from 175 mV to about 4 mV.
@@ -62,7 +63,8 @@ covers it.
      - ``benches/rx_path.sp`` prints the charge crossing from pad to ref at each cal edge with the
        pad on 25 ohm (0.002 to 0.025 fC at tt, ss and ff, against 1.6 to 2.0 fC before the
        break-before-make select). It runs outside CI (13 CPU minutes a corner). The sampler bench
-       with mismatch seeds (rows sampler_offset and sampler_seeds) is later work.
+       calibrates 30 mismatch seeds with the input on 25 ohm at tt, ss and ff (row sampler_seeds
+       met; sampler_offset missed, X3).
    * - R5
      - major
      - 0.3 nH against 3 nF with only 30 mohm of damping rang near 188 MHz with Q near 12, and the
@@ -196,9 +198,9 @@ covers it.
        allows 15 ps, so healthy lanes would be repaired.
      - The pass range at ss with mismatch must be at least 0.56 UI (0.63 UI with V4's guard),
        shown by the model with per-lane offsets.
-     - The model bench's mismatch case at tt, ss and ff (row margin_repairs): no healthy lane
-       repaired, and the smallest pass range 0.654 UI at ss against the 0.63 UI needed (sign-off
-       run of commit 03f345b). Its first version flagged a lane at ss because it gave the
+     - The model bench's mismatch case at tt, ss and ff (row margin_repairs), with every lane's
+       lock drawn from the detector's recorded spread: no healthy lane repaired, and the smallest
+       pass range 0.654 UI at ss against the 0.63 UI needed (sign-off run of commit eae24f8). Its first version flagged a lane at ss because it gave the
        receiver copy the line's slow edge (design notes, A healthy lane lost after the margin
        check). The lane bench prints the eye width at the sampler input without mismatch.
    * - T5
@@ -297,8 +299,9 @@ covers it.
        235 in the sign-off run of commit 03f345b against 240, and the whole bench 6.1, 5.9 and
        5.6 CPU minutes against 5. Four attempts are recorded
        (``doc/attempts/block_runs_cpu_1.rst`` to ``block_runs_cpu_4.rst``, pending
-       ``block_runs_cpu`` and ``bench_cpu``). The model's agreement with the transistor lane is
-       not built yet (pending ``slice:spec:model_agreement``).
+       ``block_runs_cpu`` and ``bench_cpu``). The lane bench compares the model's eye with the
+       lane's on the same bits (row model_agreement): 0.00, +6.67 and +1.85% at tt, ss and ff
+       in the sign-off run of commit eae24f8.
    * - V4
      - major
      - A margin guard written in codes is 0.1 UI at ff but 0.15 UI at ss, because a code is

@@ -24,7 +24,7 @@ Every figure is from schematic (transistor) simulation in ngspice unless it says
 The channel is a bench model, and the logic's and the model bench's figures come from the
 real-number model with parameters from schematic block runs at the same corner. The flow is not
 built yet and is listed in `signoff/pending`. Unless a row says otherwise, the figures come from
-the sign-off run of `.ci/run` on a clean clone of commit 03f345b on 2026-12-21 with an empty
+the sign-off run of `.ci/run` on a clean clone of commit eae24f8 on 2026-12-22 with an empty
 HOME on eight cores; the lane ran there with trapezoidal integration at reltol 5e-4 and a 2 ps
 largest step, at the delay and trim codes that the logic found on the model at the same corner.
 A transient run has no device noise, so 0 errors in 256 bits shows an open eye, not a low error
@@ -49,41 +49,51 @@ rate. The datasheet (`doc/datasheet.rst`) has every figure with the run that mad
 | PRBS7 errors through the whole lane at 12 Gb/s, aggressors switching, detector on, tt / ss / ff | 0 | 0 / 0 / 0 in 256 bits each | `lane` bench at the model's codes 29 / 33 / 43, trims 15 and 15 |
 | eye height at the sampler input, tt / ss / ff | at least 60 mV at ss | 206.7 / 162.3 / 214.9 mV | same runs |
 | eye width at the sampler input, tt / ss / ff | at least 0.45 UI at ss | 0.828 / 0.703 / 0.844 UI | same runs |
-| sampler decisions from eye centre, even and odd, tt / ss / ff | | -14.9, -15.0 / -13.5, -13.3 / -19.3, -19.3 ps (the model's timing against the transistors', pending `model_agreement`) | same runs |
+| the model's eye width at the sampler input on the same bits against the lane's, tt / ss / ff | within 20 % | 0.00 / +6.67 / +1.85 % (model 0.828 / 0.750 / 0.859 UI) | same runs, the model's eye from the model |
+| sampler decisions from the eye's best vertical opening, even and odd, tt / ss / ff | | -14.9, -15.0 / -13.5, -13.3 / -19.3, -19.3 ps (the detector locks on the crossings, design notes, Model timing read against the wrong centre) | same runs |
+| worst sampler offset after trim, 30 mismatch seeds, input on 25 ohm, tt / ss / ff | at most 8 mV | 15.6 / 21.8 / 16.5 mV (not met; 4.7 / 6.2 / 5.7 mV in attempt 4, kept out of the tree) | `sampler` bench |
+| sign comparator's input offset and the detector path's lock spread over 20 mismatch seeds, tt / ss / ff | budget 15 mV | 35.8 / 40.5 / 34.8 mV and 1.5 / 2.7 / 1.3 ps; 6 of 20 detectors not working at ss | `make spread`, 2026-12-22 |
 | TX plus RX energy in data mode, detector on, forwarded clock over 16 lanes, tt | at most 0.7 pJ/bit | 0.315 pJ/bit, of it 0.027 detector path | same run at tt |
 | TX die supply ripple, tt / ss / ff | | 4.6 / 3.5 / 6.3 mV | same runs |
-| lane CPU seconds a compared bit, tt, settle included | target 2 | 10.35 at a 2 ps step (10.57 at ss, 11.35 at ff); 7.79 and 10.68 at 2.5 ps in the sign-off runs of 5a96c13 and 73ac070 on the same decks; 4.97 in attempt 3 on the line before the thermometer | `lane` bench |
-| CI wall time, `bash .ci/run` on a clean clone, eight cores | at most 60 minutes | 3,093 s, 51.5 minutes (commit 03f345b, with the model bench); 2,916 s for 73ac070, 2,249 s for 5a96c13, 2,511 s for fbb37d6 without the logic | 2026-12-21 |
+| lane CPU seconds a compared bit, tt, settle included | target 2 | 11.46 at a 2 ps step (11.05 at ss, 11.18 at ff), 10.35 on the same decks in the run of 03f345b; 7.79 and 10.68 at 2.5 ps in the sign-off runs of 5a96c13 and 73ac070; 4.97 in attempt 3 on the line before the thermometer | `lane` bench |
+| CI wall time, `bash .ci/run` on a clean clone, eight cores | at most 60 minutes | 3,330 s, 55.5 minutes (commit eae24f8, with the sampler bench and the pump fault's three model runs); 3,093 s for 03f345b, 2,916 s for 73ac070, 2,249 s for 5a96c13 | 2026-12-21 and 22 |
 | logic bench: failed assertions over its cases, both dies joined only by the model's lanes, the forwarded clock and the sideband | 0 | 0 in 10 cases (all lanes good, two repaired onto the spares, a third flagged, a sampler offset beyond the trim range, a lane repaired after it failed the PRBS check, the sideband delay at four points of a word clock with every divider phase set, transition-free data under 57 ps of drift) | model (Verilator), logic bench |
 | training from reset to data mode with one lane repaired, tt / ss / ff | at most 10 us | 6.574 / 6.592 / 6.819 us | model bench, model with parameters from block runs at each corner |
 | word errors and pinned lanes while the clock path drifts between the supply and temperature ends, both ways, tt / ss / ff | 0 | 0 and 0 over 6,144 words at each corner (drift at code 47 of 50.8 / 60.3 / 43.0 ps) | same runs |
-| healthy lanes repaired, every lane's detector and samplers under mismatch, tt / ss / ff | 0 | 0 / 0 / 0, smallest pass range 0.694 / 0.654 / 0.744 UI | same runs |
+| healthy lanes repaired, every lane's detector (from its recorded spread) and samplers under mismatch, tt / ss / ff | 0 | 0 / 0 / 0, smallest pass range 0.722 / 0.654 / 0.732 UI | same runs |
+| timing margin at an estimated 1e-12, lane at three sigma of lock spread, tt / ss / ff | stretch, at least 0.25 UI | 0.360 / 0.108 / 0.444 UI (bathtub opening 0.606 / 0.477 / 0.626 UI) | same runs, the model's statistical budget with the jitter and noise it states |
 | output bits unknown after reset, both dies | 0 | 0 of 2,348 | reset test (Icarus) in the sign-off run |
 | lane solver against gear at 2e-4 with a 1 ps step, first 4 ns at tt | aim 1 ps and 2 mV | 0.54 ps on `ckd`, 0.22 ps and 0.13 mV at the RX pad (at the former 2 ps step 0.10, 0.08 ps and 0.27 mV) | `make fidelity` on commit 658fd17 with the 2.5 ps step, 2026-12-21 |
 
-CPU minutes a corner of each bench in the sign-off run of 03f345b against the budgets of the
+CPU minutes a corner of each bench in the sign-off run of eae24f8 against the budgets of the
 architecture's run-cost table; every figure is the bench's own `cpu_s` over the processes it
-started. The block figures of the delay_line, delay_tracking and phase_detector benches were
-the same as in the runs of 5a96c13 and 73ac070, in which the same decks took 30 to 60% more CPU
-time in the second run than in the first (design review, W2).
+started. The same decks take 30 to 60% more CPU time in one run than in another on this machine
+(design review, W2): the sampler bench took 4.2, 4.1 and 4.0 CPU minutes in the failed sign-off run of
+360b91a and 5.3, 5.3 and 4.4 in this one.
 
 | Bench | Runs in CI | CPU minutes a corner, tt / ss / ff | Budget |
 |---|---|---|---|
-| lane (model's stage, then two ngspice processes) | tt, ss, ff | 6.4 + 44.2 / 6.2 + 45.1 / 6.1 + 48.4 | 4 + 46, not met (`bench_cpu`) |
-| model (block runs, Verilator build, four cases) | tt, ss, ff | 6.1 / 5.9 / 5.6 (block runs 4.5 / 4.3 / 3.9) | 5, not met (`bench_cpu`, `block_runs_cpu`) |
-| delay_line | tt, ss, ff, and the unit-40 fault's three | 9.0 / 9.9 / 9.0 | 4, not met (`delay_line_cpu`) |
-| delay_tracking | tt, ss, ff | 15.7 / 16.3 / 15.1 | 21 |
-| phase_detector | tt, ss, ff | 21.6 / 20.5 / 22.5 | 18, not met (`bench_cpu`) |
+| lane (model's stage, then two ngspice processes) | tt, ss, ff | 6.3 + 48.9 / 6.0 + 47.1 / 5.9 + 47.7 | 4 + 46, not met (`bench_cpu`) |
+| model (block runs, Verilator build, four cases, margin budget) | tt, ss, ff, and the pump fault's three | 6.0 / 6.2 / 6.0 (block runs 4.2 / 4.5 / 4.4) | 5, not met (`bench_cpu`, `block_runs_cpu`) |
+| sampler (30 mismatch seeds, six decks, two at a time) | tt, ss, ff | 5.3 / 5.3 / 4.4 | 5, not met at tt and ss in this run (`bench_cpu`) |
+| delay_line | tt, ss, ff, and the unit-40 fault's three | 9.0 / 9.7 / 8.8 | 4, not met (`delay_line_cpu`) |
+| delay_tracking | tt, ss, ff | 16.1 / 17.1 / 16.1 | 21 |
+| phase_detector | tt, ss, ff | 22.1 / 20.5 / 23.1 | 18, not met (`bench_cpu`) |
 | clock_path, channel | tt, ss, ff; tt | not printed by the decks | under 2, not shown |
-| logic (block runs at tt, Verilator build, ten cases) | once, and the deskew fault's rerun | 6.4 (block runs 4.1) | 6, not met (`bench_cpu`) |
-| reset | once | 0.07 | 6, with logic |
+| logic (block runs at tt, Verilator build, ten cases) | once, and the deskew fault's rerun | 6.6 (block runs 4.4) | 6, not met (`bench_cpu`) |
+| reset | once | 0.09 | 6, with logic |
 
-The spec stage took 2,563 s and the two faults' reruns 320 s, 3,093 s in all with the tests and
-set-up. The run ended SIGNOFF OPEN with every failing item listed in `signoff/pending` (708
-tests passed), and both planted faults were caught: `tests/faults/deskew_sign_inverted.patch`
-by row logic_failures (186 failed assertions over the logic bench's cases) and
+The spec stage took 2,683 s and the three faults' reruns 443 s, 3,330 s (55.5 minutes) in all
+with the tests and set-up; 807 tests passed and one listed miss failed as expected (six of 20
+detectors at ss under mismatch). Two planted faults were caught:
+`tests/faults/deskew_sign_inverted.patch` by row logic_failures over the logic bench's cases and
 `tests/faults/unit40_p_switch.patch` by row delay_monotonic on the static delay_line bench at
-tt, ss and ff (one reversal each).
+tt, ss and ff. The third, `tests/faults/pump_dn_cap_equal.patch` (the pump's DN capacitor sized
+as its UP one), stops the model bench's block runs at every corner, because the detector then has
+no zero near the eye centre, and signoff counts a row without a value as no catch, so that run
+ended SIGNOFF FAIL on the faults check. The fault now stands in `signoff/pending`
+(`slice:faults:pump_dn_cap_equal`), which turns that check open; a whole sign-off run with that
+row has not been made.
 
 Every lane's delay code from reset to data mode in the model bench's training case at tt (model,
 `make trace` from a `signoff sim` run of the model bench on 2026-12-21, lane 7 repaired):

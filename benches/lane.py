@@ -474,7 +474,7 @@ def report(parts, code, vdd, cpu):
     print(f"cpu_s_per_bit = {cpu / bits:.2f}")
 
 
-def model_agreement(folder, runs, parts, t_end):
+def model_agreement(folder, runs, parts):
     """The model's eye at the sampler input on the bits and aggressor bits that the transistor
     runs sent, against the transistor lane's eye.
 
@@ -552,7 +552,7 @@ def lane_run(env, vdd, folder, code):
 
     parts = [analyse(run, wave, vdd, t_compare) for run, wave in zip(runs, waves)]
     report(parts, code, vdd, cpu)
-    model_agreement(folder, runs, parts, t_end)
+    model_agreement(folder, runs, parts)
 
 
 def fidelity_run(env, vdd, folder, code):

@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 WIRE ?= 1
 
-.PHONY: all kit lane model fidelity logic reset sampler lint check test pending signoff deps plots trace spread budget crossed clean
+.PHONY: all kit lane model fidelity logic reset sampler lint check test pending signoff deps plots trace spread budget crossed word-timing clean
 
 all: check
 
@@ -100,6 +100,15 @@ crossed: deps kit
 		--out $(CROSSED_RUNS)/model_ss_passives_low
 	-$(SIGNOFF) sim signoff/slice.toml model --corner ff --at rscale=1.2 --at cscale=1.2 \
 		--out $(CROSSED_RUNS)/model_ff_passives_high
+
+# the word timing against the deserializers' bytes and the lane logic's strobe at tt, ss and ff
+# (about 4 CPU minutes a corner); a failing corner does not stop the others
+WORD_TIMING_RUNS ?= build/word_timing
+
+word-timing: deps kit
+	-for corner in tt ss ff; do \
+		$(SIGNOFF) sim benches/crossed.toml word_timing --corner $$corner \
+			--out $(WORD_TIMING_RUNS)/$$corner; done
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@ detector path from the data receiver to the sign comparator
 .param swing=0.35 tphase=-15p drift=0.45p train_on=1
 .param ui=83.333p tdata=100p
 
-* supplies: detector path, logic stand-in, clock drivers and pad
+* supplies: detector path, logic, clock drivers and pad
 vdet vdet 0 pwl(0 0 50p {vdd})
 vlog vlog 0 pwl(0 0 50p {vdd})
 vclk vclk 0 pwl(0 0 50p {vdd})
@@ -56,13 +56,13 @@ xckdb 0 vclk cinbr ckdb INVx4_ASAP7_75t_R
 csampe ckd 0 1f
 csampo ckdb 0 1f
 
-* ck3 and ck1g5 from kit flip-flop toggles, standing in for rx_divider
-vdivrst divrstn 0 pwl(0 0 200p 0 220p {vdd})
-xdiv3 0 vclk ckd ck3 divrstn vclk ck3 DFFASRHQNx1_ASAP7_75t_R
-xdiv15 0 vclk ck3 ck1g5 divrstn vclk ck1g5 DFFASRHQNx1_ASAP7_75t_R
-
-* word timing stand-in
-xlogic ckd ck3 ck1g5 train phase en clk rst vlog 0 detector_logic
+* divider and word timing
+vdivrst divrst_src 0 pwl(0 {vdd} 200p {vdd} 220p 0)
+rdivrst divrst_src divrst 100
+xdiv ckd ckdb divrst ck3 ck3b ck1g5 vclk 0 rx_divider
+xlogic ckd ck3 ck1g5 train decision phase en clk rst sign sign_valid vlog 0 word_timing
+xfsign 0 vlog ck1g5 sign fsign DFFHQNx1_ASAP7_75t_R
+xfvalid 0 vlog ck1g5 sign_valid fvalid DFFHQNx1_ASAP7_75t_R
 
 * detector path
 * the receivers are enabled by train, because the word enable drops every word
@@ -72,8 +72,7 @@ xrx pad ref train din vdet 0 data_receiver
 xcopy ckdm ckdbm train ckp ckpb vdet 0 receiver_copy
 xpd din ckp ckpb en phase up dn vdet 0 phase_detector
 xpump up dn rst vup vdn vdet 0 charge_pump
-xsign vup vdn clk sign vdet 0 sign_comparator
-xsignld 0 vlog sign signn INVx1_ASAP7_75t_R
+xsign vup vdn clk decision vdet 0 sign_comparator
 
 * the run starts from zero with uic, because the operating point of the kit
 * flip-flops does not converge, so the reference is given its level
@@ -147,7 +146,7 @@ while k le ndec
   let nup = mean(uprise*inword)*length(uprise)
   meas tran vd find vdiff at=$&tdec
   let tsg = tdec + 150e-12
-  meas tran sg find v(sign) at=$&tsg
+  meas tran sg find v(decision) at=$&tsg
   let sgn = sg gt vh
   let ph = (pa + slope*((tprev + tdec)/2 - ta))*1e12
   let vdm = vd*1e3
@@ -182,7 +181,7 @@ echo "gain_mv_per_ps_pulse = $&gain_pulse"
 echo "gain_mv_per_ps_word = $&gain_word"
 echo "zero_crossing_ps = $&zero"
 
-* word timing of the logic stand-in, from the start of one enable gap
+* word timing, from the start of one enable gap
 meas tran gapstart when v(en)=$&vh fall=1 td=$&tfirst
 meas tran gapend when v(en)=$&vh rise=1 td=$&gapstart
 meas tran phaseturn when v(phase)=$&vh cross=1 td=$&gapstart

@@ -75,14 +75,13 @@ LIBRARY = [
     "benches/lib/aggressor.sp",
     "benches/lib/channel.sp",
     "benches/lib/clock_fanout.sp",
-    "benches/lib/detector_logic.sp",
     "circuits/tx_serializer.sp",
 ]
 
 MEASURED = [
     "v(pad_rx)", "v(ref)", "v(ck1g5)", "v(ck1g5_tx)", "v(ckd)", "v(vdd_die)",
     "v(fe0)", "v(fe1)", "v(fe2)", "v(fe3)", "v(fo0)", "v(fo1)", "v(fo2)", "v(fo3)",
-    "v(sign)", "v(clk_sc)",
+    "v(decision)", "v(clk_sc)",
     "i(vs_txd)", "i(vs_txc)", "i(vrxd)", "i(vrxc)", "i(vpd)",
 ]
 
@@ -441,7 +440,7 @@ def report(parts, code, vdd, cpu):
     data_mode = energy.per_bit(joules, window_bits)
     detector = energy.per_bit({"detector": joules["detector"]}, window_bits)
 
-    decisions = [lane.sign_balance(part.wave["time"], part.wave["v(sign)"],
+    decisions = [lane.sign_balance(part.wave["time"], part.wave["v(decision)"],
                                    part.wave["v(clk_sc)"], vdd, *part.window) for part in parts]
     count = sum(n for _, n in decisions)
     balance = sum(share * n for share, n in decisions) / count

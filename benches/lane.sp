@@ -99,5 +99,9 @@ xdrx pad_rx ref detector_on din_pd vdd_pd 0 data_receiver
 xcopy ckd ckdb detector_on ckp ckpb vdd_pd 0 receiver_copy
 xpd din_pd ckp ckpb en_pd phase up dn vdd_pd 0 phase_detector
 xcp up dn rst_cp vup vdn vdd_pd 0 charge_pump
-xsc vup vdn clk_sc sign vdd_pd 0 sign_comparator
-xwords ckd ck3 ck1g5 detector_on phase en_pd clk_sc rst_cp vdd_logic 0 detector_logic
+xsc vup vdn clk_sc decision vdd_pd 0 sign_comparator
+xwords ckd ck3 ck1g5 detector_on decision phase en_pd clk_sc rst_cp sign sign_valid vdd_logic 0 word_timing
+
+* rx logic's sign flops on ck1g5
+xfsign 0 vdd_logic ck1g5 sign fsign DFFHQNx1_ASAP7_75t_R
+xfvalid 0 vdd_logic ck1g5 sign_valid fvalid DFFHQNx1_ASAP7_75t_R

@@ -64,7 +64,6 @@ LIBRARY = [
     "benches/lib/channel.sp",
     "benches/lib/aggressor.sp",
     "benches/lib/clock_fanout.sp",
-    "benches/lib/detector_logic.sp",
 ]
 
 FAILURE_MARKS = spice.FAILURE_MARKS
@@ -141,7 +140,8 @@ xckrx padc_rx ck_rx ckb_rx vdd_rx 0 clock_receiver
 xfan ck_rx ckb_rx vdd_load 0 clock_fanout
 xdl ck_rx ckb_rx ckd ckdb vdd_rx 0 vdd_logic 0 delay_line_held
 
-* sampler and deserialiser loads, the divider, the receiver copy and the word logic
+* sampler and deserialiser loads, the divider, the receiver copy, the word timing and the
+* logic's sign flops
 xse pad_rx ref ckd vdd_rx 0 sampler_input
 xso pad_rx ref ckdb vdd_rx 0 sampler_input
 xdiv ckd ckdb rst_rx ck3 ck3b ck1g5 vdd_rx 0 rx_divider
@@ -149,7 +149,9 @@ xdese ckd ck1g5 vdd_rx 0 deserializer_clocks
 xdeso ckdb ck1g5 vdd_rx 0 deserializer_clocks
 xdeton 0 vdd_logic rst_rx detector_on INVx1_ASAP7_75t_R
 xcopy ckd ckdb detector_on ckp ckpb vdd_pd 0 receiver_copy
-xwords ckd ck3 ck1g5 detector_on phase en_pd clk_sc rst_cp vdd_logic 0 detector_logic
+xwords ckd ck3 ck1g5 detector_on decision phase en_pd clk_sc rst_cp sign sign_valid vdd_logic 0 word_timing
+xfsign 0 vdd_logic ck1g5 sign fsign DFFHQNx1_ASAP7_75t_R
+xfvalid 0 vdd_logic ck1g5 sign_valid fvalid DFFHQNx1_ASAP7_75t_R
 """
 
 DATA = """
@@ -168,14 +170,13 @@ DETECTOR = """
 xdrx pad_rx ref detector_on din_pd vdd_pd 0 data_receiver
 xpd din_pd ckp ckpb en_pd phase up dn vdd_pd 0 phase_detector
 xcp up dn rst_cp vup vdn vdd_pd 0 charge_pump
-xsc vup vdn clk_sc sign vdd_pd 0 sign_comparator
-xsignld 0 vdd_logic sign signn INVx1_ASAP7_75t_R
+xsc vup vdn clk_sc decision vdd_pd 0 sign_comparator
 """
 
 MEASURED = ["v(ckd)", "v(ckdb)", "v(up)", "v(dn)", "v(vup)", "v(vdn)", "v(clk_sc)",
             "v(pad_rx)", "v(ref)", "i(vpd)"]
 
-# the clock's phase and the word timing come from the clock path and word logic alone, which
+# the clock's phase and the word timing come from the clock path and word timing alone, which
 # run the same in the point runs, up to a little past the first decision after SETTLE_MIN. The
 # first word after reset ends 0.7 to 1.6 ns after it, with the corner and the logic's delays
 SETTLE_MIN = T_RESET + 7 * UI
@@ -415,10 +416,10 @@ def channel_timing(wave, bits, vdd):
 
 def locate_deck(env, receiver, line):
     body = [parameters(ui=UI, edge=EDGE, swing=SWING, tramp=T_RAMP, trst=T_RESET), LOADS, CLOCK,
-            receiver, line]
+            "rdecision decision 0 100", receiver, line]
     vectors = ["v(ckd)", "v(ckdb)", "v(clk_sc)", "v(en_pd)"]
     return deck(env, "clock and word timing", body, LOCATE_STOP, vectors, "locate",
-                ["benches/lib/clock_fanout.sp", "benches/lib/detector_logic.sp"])
+                ["benches/lib/clock_fanout.sp"])
 
 
 def word_timing(wave, vdd):

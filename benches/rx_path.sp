@@ -492,10 +492,14 @@ echo small_decisions = $&scnt
 echo small_delay_ps = $&sdps
 
 * trim thresholds from slow ramps, cal low
+* a ramp whose first decision is already a one starts above its threshold, which it then
+* cannot place, so the search fails
 let thr = vector(3)
+let trimok = 1
 let which = 0
 while which lt 3
   let found = 0
+  let first = 1
   let k = ceil((0.6n - tckx0)/tck)
   let prev = 0
   while tckx0 + k*tck lt 10.3n
@@ -519,25 +523,34 @@ while which lt 3
       if vq gt half
         let found = k
         let thr[which] = (prev + vp - vr)/2
+        if first eq 1
+          echo trim ramp of sampler $&which starts above its threshold
+          let trimok = 0
+        end
       end
     end
+    let first = 0
     let prev = vp - vr
     let k = k + 1
   end
   if found eq 0
     echo trim ramp found no threshold for sampler $&which
-    let fail = 1
+    let trimok = 0
   end
   let which = which + 1
 end
-let tlo = thr[0]*1000
-let tmid = thr[1]*1000
-let thi = thr[2]*1000
-let tstep = (thr[2] - thr[0])*1000/31
-echo trim_low_mv = $&tlo
-echo trim_mid_mv = $&tmid
-echo trim_high_mv = $&thi
-echo trim_step_mv = $&tstep
+if trimok eq 1
+  let tlo = thr[0]*1000
+  let tmid = thr[1]*1000
+  let thi = thr[2]*1000
+  let tstep = (thr[2] - thr[0])*1000/31
+  echo trim_low_mv = $&tlo
+  echo trim_mid_mv = $&tmid
+  echo trim_high_mv = $&thi
+  echo trim_step_mv = $&tstep
+else
+  let fail = 1
+end
 
 * calibration select, pad swinging while cal is high
 let cerr = 0

@@ -24,7 +24,11 @@ on the rising edges of ``ckd`` and ``ckdb`` against a reference near 175 mV, eac
 deserializer hands four bits to the logic at 1.5 GHz, and ``rx_divider`` makes the 3 GHz and
 1.5 GHz clocks. The data receiver, its copy on the clock, the phase detector, the charge pump
 and the sign comparator give the logic one sign a word, and the logic steps the delay code until
-the signs dither. The detector path stays on in data mode, so that the code can follow supply and
+the signs dither. Each lane's ``word_timing`` block times its detector from the lane's own
+``ckd`` and divider: it drives the detector's ``en`` and ``phase``, the sign comparator's
+``clk`` and the charge pump's ``rst``, and hands ``rx_lane`` the comparator's decision retimed on
+``ck1g5`` as ``sign`` with its strobe ``sign_valid``. A detector word is exactly two
+deserializer bytes, and its sign reaches the logic with the third byte after the word's first. The detector path stays on in data mode, so that the code can follow supply and
 temperature drift, and is off only while the link is held in reset.
 
 Blocks and ports
@@ -84,6 +88,9 @@ Blocks and ports
    * - ``sign_comparator``
      - vup, vdn, clk, sign, vdd, vss
      - clocked comparator at the word clock
+   * - ``word_timing``
+     - ck, ck3, ck1g5, det_en, decision, phase, en, clk, rst, sign, sign_valid, vdd, vss
+     - the detector's word timing and the sign handed to the logic, in kit cells (Word timing)
 
 Channel
 -------
@@ -192,18 +199,47 @@ deserializers and eight kit flip-flops on ``ck1g5``.
      - 0
      - 0
      - 0
-   * - trim threshold at codes 0, 16 and 31 (mV)
-     - -87.3, +5.5, +82.1
-     - -87.0, +6.8, +90.3
-     - -87.6, +4.6, +82.3
-   * - mean trim step (mV)
-     - 5.46
-     - 5.72
-     - 5.48
 
 At tt each sampler takes 0.0038 pJ/bit, the divider 0.00095 and each deserializer 0.0016, 0.012
-pJ/bit together. The transient has no noise or jitter, so its passing window of about one UI
+pJ/bit together. The deck now stops at its trim search, because its code-0 ramp starts above
+code 0's threshold, so a run of it prints none of these figures until that ramp is moved
+(``signoff/pending``, ``rx_path_trim_ramp``). The transient has no noise or jitter, so its passing window of about one UI
 says nothing of the eye margin.
+
+The sampler's trim thresholds come from the model's block runs, each threshold the middle of a
+slow ramp's last 0 and first 1 with the input on 50 ohm (model bench, ``signoff sim
+signoff/slice.toml model`` at each corner on 2026-12-22, schematic). The step is not uniform:
+it is largest at the lowest codes, where the threshold moves 18.4, 19.1 and 22.1 mV a code
+between codes 0 and 8 at tt, ss and ff, against 5.3, 6.6 and 5.7 mV a code between codes 16
+and 24.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trim threshold against ref (mV)
+     - tt
+     - ss
+     - ff
+   * - code 0
+     - -203.7
+     - -219.8
+     - -225.7
+   * - code 8
+     - -56.5
+     - -67.4
+     - -49.2
+   * - code 16
+     - +4.5
+     - +4.5
+     - +0.8
+   * - code 24
+     - +46.5
+     - +57.5
+     - +46.5
+   * - code 31
+     - +82.5
+     - +93.5
+     - +82.5
 
 Sampler under mismatch
 ----------------------
@@ -341,7 +377,7 @@ of commit fbb37d6 on 2026-12-21, schematic, wire = 1: the clock from a 50 ohm so
 through the clock receiver with its fan-out, started from the charge its coupling capacitor
 settles to, the thermometer delay line held at code 47, the samplers' and
 deserializers' input loads on ``ckd`` and ``ckdb``, the receiver copy, ``rx_divider`` and the
-detector's word logic behind its clock buffer; data through the coupled channel. The clock is
+detector's word timing (``word_timing``); data through the coupled channel. The clock is
 held at three phases near the expected zero (-0.12, 0 and +0.12 UI) for one period of a
 128-bit pattern each (PRBS7 with one zero added, exactly eight words), each point a run of its
 own, the middle point at the other word-clock phase. The eye centre comes from ``pad_rx`` against ``ref`` folded over every
@@ -402,6 +438,97 @@ once a word, so its current follows the capacitors.
 The zero crossing meets the 4 ps of row phase_offset at tt and misses it at ss and ff (pending,
 six recorded attempts). The block bench's eye has no aggressors or supply noise, so it is wider
 than the lane's.
+
+Word timing
+~~~~~~~~~~~
+
+``word_timing`` (``circuits/word_timing.sp``) is built of kit cells on the lane's ``ckd``,
+which it takes through one buffer, and on ``ck3`` and ``ck1g5`` from the lane's ``rx_divider``,
+which it retimes to ``ckd`` behind two buffers each. A word flop halves ``ck1g5``, so a word is
+eight ``ckd`` periods, and its last period is the last of a deserializer byte.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Port
+     - Direction
+     - Function
+   * - ck
+     - in
+     - the lane's ``ckd``, one buffer input
+   * - ck3, ck1g5
+     - in
+     - ``rx_divider``'s outputs
+   * - det_en
+     - in
+     - detector enable from ``rx_lane``; while it is low the word clock stops, ``rst`` is held
+       high, ``clk`` and ``sign_valid`` stay low and ``en`` is low
+   * - decision
+     - in
+     - ``sign_comparator``'s output, one inverter input
+   * - en
+     - out
+     - ``phase_detector``'s word enable, low for the last ``ckd`` period of each word, so that
+       no transition into bits 14 and 15 is accepted
+   * - phase
+     - out
+     - ``phase_detector``'s input phase, toggled inside each gap, so that consecutive words
+       accept transitions of opposite parity
+   * - clk
+     - out
+     - ``sign_comparator``'s clock, high for one ``ckd`` period from one period after the gap
+       opens
+   * - rst
+     - out
+     - ``charge_pump``'s reset, from the rise of ``clk`` to a little after the next rising edge
+       of ``ckd`` (about 85 ps at tt and 90 ps at ss)
+   * - sign
+     - out
+     - ``decision`` retimed by one kit flip-flop on ``ck1g5``, to ``rx_lane``
+   * - sign_valid
+     - out
+     - high for one ``ck1g5`` cycle a word, so that ``rx_lane`` takes ``sign`` with the third
+       byte after the word's first byte
+
+In the model's detector block run (``ckd`` from a kit inverter, schematic, 2026-12-22), ``en``
+falls 13, 53 and -11 ps from the ``ckd`` rise that opens the gap at tt, ss and ff, ``clk``
+rises 216, 264 and 185 ps after it and ``rst`` falls 320, 384 and 281 ps after it. The
+comparator holds each decision for a whole word, and the sign flop takes it on the ``ck1g5``
+edge that carries the word's third byte, about one ``ckd`` period before the next decision,
+so ``sign`` holds the word's decision across the next edge, at which ``rx_lane`` takes it.
+
+The word_timing bench (``benches/word_timing.sp`` with ``golane/word_timing.py``, ``make
+word-timing``) runs the block with ``rx_divider``, both samplers and deserializers, the detector
+path and kit flip-flops on ``ck1g5`` in place of ``rx_lane``'s input flops, on 165 PRBS7 bits
+while ``ckd`` walks from 34 ps early to about 10 ps late against the bit centres. It finds each
+word's bits from the transitions that the detector accepted and compares every strobed sign with
+the comparator's decision for the word that the strobe names. Figures of 2026-12-22, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - strobe after the word's first byte (bytes)
+     - 3
+     - 3
+     - 3
+   * - strobed signs unlike the word's decision, of 9
+     - 0
+     - 0
+     - 0
+   * - first accepted bit of a word, and bits over which transitions were accepted
+     - 0, 14
+     - 1, 13
+     - 0, 13
+
+The detector accepts transitions into bits 0 to 13 at tt only. At ss the enable gap reopens too
+late for bit 0 of some words, and at ff it opens early enough to cut bit 13 of some words,
+because the gap moves against the receiver copy's clock from corner to corner (design notes,
+Detector window at ss and ff, and ``signoff/pending``, ``word_window``).
 
 Mismatch spread
 ~~~~~~~~~~~~~~~
@@ -472,7 +599,7 @@ Figures from the lane bench in the sign-off run of ``.ci/run`` on a clean clone 
 eae24f8 on 2026-12-22, schematic (the model's eye from the model), trapezoidal integration at reltol 5e-4 with a 2 ps largest
 step, the kit cells as capacitance-only netlists, the hand-written thermometer delay line held
 at its code (units of one stage and pin level merged, design notes, Held delay line) and the
-detector's word logic behind its clock buffer, all three lane runs and the other benches side by
+detector's word timing (``word_timing``), all three lane runs and the other benches side by
 side on eight cores (so the CPU seconds a bit carry that load). The delay and trim codes are
 those that both dies' logic found on the model at the same corner, on the reference lane of the
 model's training case (Model at every corner):

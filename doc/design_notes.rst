@@ -192,10 +192,11 @@ RX data path
 ------------
 
 Trim step
-   The sampler's trim step came out at 5.5 to 5.7 mV (rx_path bench, tt, ss and ff) against the
-   planned 4.5 mV, and the untrimmed threshold at code 10000 sits 4.6 to 6.8 mV above ref with no
-   mismatch. Calibration removes the offset, and the range of about -87 to +82 mV still covers
-   four sigma. The step's cause is not traced yet.
+   The sampler's trim step is not the planned uniform 4.5 mV. In the model's block runs the
+   threshold moves 18.4 to 22.1 mV a code between codes 0 and 8 and 5.3 to 6.6 mV a code between
+   codes 16 and 24, and the trim spans -203.7 to +82.5 mV at tt, -219.8 to +93.5 mV at ss and
+   -225.7 to +82.5 mV at ff (datasheet, RX data path). Calibration removes the offset, and the
+   positive end still covers four sigma. The cause of the large low steps is not traced yet.
 
 Deserializer clocks
    A first stage clocked from ``ck3`` or ``ck3b`` raced the data of either the even or the odd
@@ -529,7 +530,7 @@ Pump reset at ss
    ``ck``, and at ss that left a pulse of 38 to 43 ps; ``rstd`` reached only 0.50 V of 0.665 V
    and vup and vdn kept most of the last word's charge (vup never fell below 0.45 V in later
    words), so every word's net carried the words before it. ``hold`` now passes three buffers
-   instead of one (``benches/lib/detector_logic.sp``), which lengthens the reset by about
+   instead of one (``circuits/word_timing.sp``), which lengthens the reset by about
    40 ps at ss. The bench's pump-only pre-run had its reset source inverted as well, holding
    the pump in reset for 14 UI of every 16; its source is now low for 2 UI a word, as the
    inverter behind it expects.
@@ -583,9 +584,24 @@ ckd loaded by the word logic
    and the two samplers decide within 1 ps of each other (doc/attempts/phase_offset_6.rst).
    Behind the buffer the flops that retime ``ck3`` sampled it exactly as it changed and the
    logic made no decision, so ``ck3`` and ``ck1g5`` pass two buffers each before them.
-   The word logic is a bench model until the logic is built, so the rule belongs to the lane
-   slice's clock tree too: beyond the load that ``ckdb`` also carries, ``ckd`` may carry only
-   the one buffer input of the logic's clock.
+   The same rule holds for the lane slice's clock tree: beyond the load that ``ckdb`` also
+   carries, ``ckd`` may carry only the one buffer input of ``word_timing``'s clock.
+
+Word boundary against the bytes
+   With ``ck3`` and ``ck1g5`` both high marking a word's turn, each detector word began one
+   ``ckd`` period before a deserializer byte, so a word held half of each of three bytes and
+   ``rx_lane`` judged each sign against bits the detector had not weighed (detector path with
+   ``rx_divider`` and both deserializers, tt, 2026-12-22, schematic). The turn is now the
+   period with ``ck3`` low and ``ck1g5`` high, and every word is exactly two bytes at tt, ss and
+   ff.
+
+Detector window at ss and ff
+   The detector accepted transitions into bits 0 to 13 of every word at tt, but at ss it lost
+   bit 0 of some words and at ff bit 13 (word_timing bench, 2026-12-22, schematic). ``en``'s
+   gap, which a latch on ``ckd`` places, moves against ``ckp``, the receiver copy's delayed
+   ``ckd`` that clocks the detector's select latches: it falls 0.27 UI before the nearby
+   ``ckp`` edge at tt, 0.04 UI after it at ss and 0.46 UI before it at ff. No fix is made yet,
+   and ``rx_lane`` and the model still count a word's bits 0 to 13.
 
 Aperture runs stopping
    The sampler's aperture runs stopped with a time step too small at the sampler's reset, under
@@ -700,7 +716,8 @@ Trim threshold at code 0
    value of 0, so it reports the mean of 0 and -175 mV whenever the first decision is already a
    one, which gives the -87.3, -87.0 and -87.6 mV of all three corners. The trim therefore spans
    about -201 to +82 mV, and its positive end is the one that bounds the offset that calibration
-   can take out. The rx_path deck itself is not corrected yet.
+   can take out. The deck now fails a ramp whose first decision is already a one, so it prints
+   no trim figure while its code-0 ramp starts above that threshold.
 
 Model at every corner
 ---------------------
@@ -887,8 +904,8 @@ Runs
    the four crossings as corners of its own beside the locked ones. It includes the locked
    limits, adds no row, and runs tx_path, rx_path and detector_path at every crossing
    (``signoff sim benches/crossed.toml tx_path --corner ss_passives_low``) and clock_path at
-   the two passive crossings. The detector deck places the word logic's stand-in without
-   including it, so the configuration lists ``benches/lib/detector_logic.sp`` as a cell. In
+   the two passive crossings. The detector deck places ``word_timing`` without including it,
+   so the configuration lists it as a cell. In
    every run the deck's header or the command bench's ``header.spice`` held the crossing's
    model file, ``.temp``, ``vdd``, ``rscale`` and ``cscale``, and every ngspice log reported the
    crossing's temperature. tx_path and rx_path at ss_cold ran before these corners were
@@ -991,20 +1008,21 @@ README's results table holds the figure to a limit, the limit is shown.
      - 34.7
      - 46.3
      - 27.6
-   * - trim threshold at codes 0, 16 and 31 (mV)
+   * - trim threshold at codes 0, 16 and 31 (mV); none where the code-0 ramp started above
+       code 0's threshold
      -
-     - -87.3, +5.5, +82.1 / -87.0, +6.8, +90.3 / -87.6, +4.6, +82.3
+     - none, +5.5, +82.1 / none, +6.8, +90.3 / none, +4.6, +82.3
      - -140.4, +4.1, +71.8
-     - -87.2, +6.2, +88.8
-     - -87.0, +6.9, +90.3
-     - -87.5, +4.6, +84.4
-   * - mean trim step (mV)
+     - none, +6.2, +88.8
+     - none, +6.9, +90.3
+     - none, +4.6, +84.4
+   * - mean trim step from code 0 to 31 (mV)
      -
-     - 5.46 / 5.72 / 5.48
+     - none
      - 6.85
-     - 5.68
-     - 5.72
-     - 5.54
+     - none
+     - none
+     - none
    * - charge from pad to ref at a cal edge (fC)
      -
      - 0.0035 / 0.025 / 0.0020
@@ -1177,7 +1195,8 @@ Sampler trim at ss_cold
    calibration can take out (Trim threshold at code 0, above). It still covers the
    architecture's +-70 mV and 4.8 sigma of the 15 mV pair offset, but it is the smallest trim
    reach of any run. The code-0 threshold of -140.4 mV is a real reading there, because it
-   lies above the ramp's start at -175 mV, where every other run reads the deck's -87 mV.
+   lies above the ramp's start at -175 mV. At every other run the ramp starts above code 0's
+   threshold, so those runs give no code-0 threshold and no mean step.
 
 Calibration select leakage at ff and 105 C
    The charge that crosses from the pad to ref at a cal edge rises to 0.059 fC at ff_hot_low,

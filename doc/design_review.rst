@@ -11,7 +11,8 @@ fixed phases gave W1 and W2. The logic of both dies and the real-number model no
 T2, V1 and V4's logic are covered by the logic bench at tt, and the model bench runs the drift
 and mismatch cases at tt, ss and ff; the flow is later work and stays listed in
 ``signoff/pending``. The statistical budget, the detector's mismatch spread, the sampler bench,
-the model's eye against the lane's and the crossed corners gave X1 to X5. The table
+the model's eye against the lane's and the crossed corners gave X1 to X5, and a reading of
+the detector's word timing X6. The table
 keeps each finding with its severity, its fix or the reason for none, and the test or run that
 covers it.
 
@@ -99,7 +100,7 @@ covers it.
      - Charge arriving while the comparator decides and the pump resets is lost, biasing the
        lock by up to 1.3 ps per lane.
      - No transition is accepted in the last 2 UI of a word (``en`` low in the last ``ckd``
-       period, ``benches/lib/detector_logic.sp``).
+       period, ``circuits/word_timing.sp``).
      - phase_detector bench, which runs rx_divider from both reset phases and prints the offset
        at each (row phase_offset on the larger).
    * - R10
@@ -401,3 +402,9 @@ covers it.
        they are.
      - ``make crossed`` (``benches/crossed.toml``), recorded in the design notes (Crossed
        corners, 2026-12-22).
+   * - X6
+     - major
+     - No product block drove the detector's ``en``, ``phase``, ``clk`` and ``rst`` or
+       ``rx_lane``'s ``sign_valid``; only a bench file did.
+     - Block ``word_timing``, listed as a cell, strobe at byte k+3.
+     - ``tests/test_bench_models.py``, ``make word-timing``.

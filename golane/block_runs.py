@@ -128,22 +128,19 @@ SIGN_READ = 0.2e-9
 CKD_DELAY_GUESS = 21e-12
 CKD_FIRST = DETECTOR_CLOCK + EDGE / 2 + CKD_DELAY_GUESS
 
-# word timing of the kit-cell detector logic (detector_logic) at tt, from the ckd rise that
-# opens the enable gap; the bench drives phase, en, clk_sc and rst_cp through kit buffers on
-# these times, because the logic and its divider cost as much as the rest of the run
-GAP_FALL = 12.5e-12
-GAP_RISE = PERIOD - 1.5e-12
-PHASE_TOGGLE = 96e-12
-DECIDE = PERIOD + 49e-12
-DECIDE_END = 2 * PERIOD + 51e-12
-RESET_RISE = PERIOD + 63e-12
-RESET_FALL = 2 * PERIOD - 14e-12
-BUFFER_DELAY = 12e-12
+# the word_timing block, with det_en rising as rx_divider leaves reset, opens its first enable
+# gap on ckd rise FIRST_GAP counted from the first. The transitions are placed by the block's
+# gap and the end of its pump reset from that rise, by process (this deck's own runs at tt, ss
+# and ff); the run then checks every transition against the gaps and resets that it measures
+FIRST_GAP = 9
+GAP_FALL = {"tt": 13e-12, "ss": 53e-12, "ff": -11e-12}
+RESET_FALL = {"tt": 320e-12, "ss": 384e-12, "ff": 281e-12}
+DECIDE = {"tt": 216e-12, "ss": 264e-12, "ff": 185e-12}
 
-# the pump leaves its long start-up reset half a period before the first gap and runs one
-# short word without transitions. A first word run straight from the long reset read about
-# 90 mV high, so only words that start from a reset no longer than RESET_LONGEST are fitted
-RESET_LONGEST = 2 * (RESET_FALL - RESET_RISE)
+# the pump is held in reset until det_en rises and then runs a short word without
+# transitions. A first word run straight from the long reset read about 90 mV high, so only
+# words that start from a reset no longer than RESET_LONGEST, twice a word's own, are fitted
+RESET_LONGEST = 180e-12
 
 # pad crossings keep clear of a word's reset and of the gap that ends it
 TRANSITION_AFTER_RESET = 30e-12
@@ -187,8 +184,8 @@ def fail(message):
 
 
 def environment():
-    env = spice.bench_environment(["HEADER", "NETLIST", "VDD", "TEMP", "CORNER", "RSCALE",
-                                   "CSCALE", "WIRE"])
+    env = spice.bench_environment(["HEADER", "NETLIST", "VDD", "TEMP", "CORNER", "PROCESS",
+                                   "RSCALE", "CSCALE", "WIRE"])
     for name in FLOATS:
         try:
             env[name] = float(env[name])
@@ -855,71 +852,51 @@ def sampler_figures(wave, vdd):
 
 # detector path
 
-def detector_schedule(words=None):
+def word_timing(process):
+    """Gap fall, pump reset end and decision of the word_timing block at a process, from the
+    ckd rise that opens the gap."""
+    if process not in GAP_FALL:
+        fail(f"no word timing is known for process {process}")
+    return GAP_FALL[process], RESET_FALL[process], DECIDE[process]
+
+
+def detector_schedule(process, words=None):
     """Gap openings (ckd rises) of the short first word and of each measured word, and the
     stop time, which leaves the last word's sign time to settle."""
     words = DETECTOR_WORDS if words is None else words
-    gaps = CKD_FIRST + PERIOD + WORD * np.arange(words + 1)
-    return gaps, gaps[-1] + DECIDE + SIGN_READ + 2 * EDGE
+    _, _, decide = word_timing(process)
+    gaps = CKD_FIRST + FIRST_GAP * PERIOD + WORD * np.arange(words + 1)
+    return gaps, gaps[-1] + decide + SIGN_READ + 2 * EDGE
 
 
-def detector_transitions(delay, word_phases=None, edges=None):
+def detector_transitions(delay, process, word_phases=None, edges=None):
     """Source times of the data's transitions at the driver's input, levels starting low, and
     the phase of each. Transition n is aimed so that the first ckd edge after its pad crossing
     comes half a UI plus its phase later."""
     word_phases = DETECTOR_PHASES if word_phases is None else word_phases
     edges = DETECTOR_EDGES if edges is None else edges
-    gaps, _ = detector_schedule(len(word_phases))
+    gap_fall, reset_fall, _ = word_timing(process)
+    gaps, _ = detector_schedule(process, len(word_phases))
     sources, phases = [], []
     for word, phase in enumerate(word_phases):
-        start = gaps[word] + RESET_FALL + TRANSITION_AFTER_RESET
+        start = gaps[word] + reset_fall + TRANSITION_AFTER_RESET
         first = np.ceil((start + UI / 2 + phase * UI - gaps[word]) / UI)
         for edge in edges:
             crossing = gaps[word] + (first + edge) * UI - UI / 2 - phase * UI
-            if crossing + TRANSITION_BEFORE_GAP > gaps[word + 1] + GAP_FALL:
+            if crossing + TRANSITION_BEFORE_GAP > gaps[word + 1] + gap_fall:
                 fail("the detector's transitions do not fit in a word")
             sources.append(crossing - delay)
             phases.append(phase)
     return np.array(sources), np.array(phases)
 
 
-def logic_source(name, toggles, high, vdd):
-    """A word-logic output from a bench source through a kit buffer: a level that starts at
-    high and toggles at the given output times."""
-    times, levels = [0.0], [vdd if high else 0.0]
-    for toggle in toggles:
-        middle = toggle - BUFFER_DELAY
-        times += [middle - EDGE / 2, middle + EDGE / 2]
-        levels += [levels[-1], vdd - levels[-1]]
-    return [source(name, f"{name}_src", times, levels), f"r{name} {name}_src {name}_in 100",
-            f"xbuf_{name} 0 vdd {name}_in {name} BUFx2_ASAP7_75t_R"]
-
-
-def word_logic(vdd, words=None):
-    """phase, en_pd, clk_sc and rst_cp on the logic's word timing. The pump's reset is held
-    from start-up until half a period before the first gap, and en stays low until the first
-    word that is measured."""
-    gaps, _ = detector_schedule(words)
-    reset = [gaps[0] - PERIOD / 2]
-    enable = [gaps[0] + GAP_RISE]
-    for gap in gaps:
-        reset += [gap + RESET_RISE, gap + RESET_FALL]
-    for gap in gaps[1:]:
-        enable += [gap + GAP_FALL, gap + GAP_RISE]
-    return (logic_source("phase", gaps + PHASE_TOGGLE, False, vdd)
-            + logic_source("en_pd", enable, False, vdd)
-            + logic_source("clk_sc", np.ravel([gaps + DECIDE, gaps + DECIDE_END], "F"), False,
-                           vdd)
-            + logic_source("rst_cp", reset, True, vdd))
-
-
 def detector_job(env, delay, bias, phases=None, edges=None):
     """The detector run; phases (one a word) and edges (ckd edges of each word's transitions)
     default to the block run's own."""
     vdd = env["vdd"]
-    sources, _ = detector_transitions(delay, phases, edges)
+    sources, _ = detector_transitions(delay, env["process"], phases, edges)
     words = None if phases is None else len(phases)
-    _, stop = detector_schedule(words)
+    _, stop = detector_schedule(env["process"], words)
     times, levels = [0.0], [0.0]
     for k, edge in enumerate(sources):
         start, end = (0.0, vdd) if k % 2 == 0 else (vdd, 0.0)
@@ -932,9 +909,9 @@ def detector_job(env, delay, bias, phases=None, edges=None):
             clock_source("ckdb", "ckdb_src", DETECTOR_CLOCK, vdd),
             source("data", "data_src", times, levels),
             f".ic v(xcp.bias)={bias['bias']:.6f} v(xcp.biasf)={bias['biasf']:.6f}"]
-    body += word_logic(vdd, words) + delay_bench.loads(DETECTOR_RELEASE)
+    body += delay_bench.loads(DETECTOR_RELEASE)
     vectors = ["v(ckd)", "v(pad_rx)", "v(ref)", "v(up)", "v(dn)", "v(vup)", "v(vdn)",
-               "v(clk_sc)", "v(rst_cp)", "v(sign)"]
+               "v(clk_sc)", "v(rst_cp)", "v(en_pd)", "v(decision)"]
     return deck(env, "detector", ["channel", "aggressor"], body, stop, vectors)
 
 
@@ -970,7 +947,8 @@ def accepted(wave, vdd, words, starts):
     """Lateness of every accepted transition (first ckd edge of either polarity after its pad
     crossing of ref, less the crossing and half a UI), by word. A DN pulse opens for every
     accepted transition, after the last pad crossing before it; the transition and its pulse
-    must lie between the word's reset and its decision."""
+    must lie between the word's reset and its decision, and the transition a UI clear of the
+    word's enable gap."""
     level = vdd / 2
     t = wave["time"]
     signal = wave["v(pad_rx)"] - wave["v(ref)"]
@@ -978,9 +956,14 @@ def accepted(wave, vdd, words, starts):
     ckd = crossings(wave, "v(ckd)", level)
     opened = crossings(wave, "v(dn)", level, True)
     closed = crossings(wave, "v(dn)", level, False)
+    gaps = crossings(wave, "v(en_pd)", level, False)
     lateness = []
     for begin, end in zip(starts, words.decided):
         found = []
+        gap = last_before(gaps, end, "enable gap")
+        inside = pad[(pad > begin - UI) & (pad < end)]
+        if inside.size and inside[-1] + UI > gap:
+            fail(f"the transition at {inside[-1]:.4e} s runs into the enable gap")
         for pulse in opened[(opened > begin) & (opened <= end)]:
             source = last_before(pad, pulse, "data transition")
             if not 0.2 * UI < pulse - source < 3 * UI:
@@ -1000,7 +983,7 @@ def detector_figures(wave, vdd):
 
     # sign of each word, read after its decision
     try:
-        signs = detector.logic_levels(wave["time"], wave["v(sign)"], words.decided + SIGN_READ,
+        signs = detector.logic_levels(wave["time"], wave["v(decision)"], words.decided + SIGN_READ,
                                       vdd)
     except detector.DetectorError as error:
         fail(f"sign: {error}")

@@ -251,10 +251,11 @@ module rx_lanes_model
     event_ps[lane] = rx_ck1g5[lane] ? $realtime + OUTPUT_DELAY_PS : rise_ps[lane][ring(edge_index + 2)];
   endtask
 
-  // bytes sampled at edges k and k + 1 give the sign sampled at edge k + 3
+  // word_timing's latency: the word of bytes k and k + 1 is decided after byte k + 1, its sign
+  // is retimed on ck1g5 and goes out with byte k + 3, and the strobe drops while det_en is low
   task automatic deserializer_output(input int lane);
     des_q[lane] = byte_value[lane];
-    sign_valid[lane] = pipe_valid[lane][1];
+    sign_valid[lane] = pipe_valid[lane][1] && det_en_q[lane];
     if (pipe_valid[lane][1]) sign[lane] = pipe_sign[lane][1];
     pipe_valid[lane] = {pipe_valid[lane][0], word_valid[lane]};
     pipe_sign[lane] = {pipe_sign[lane][0], word_sign[lane]};

@@ -95,7 +95,8 @@ def write_library(corner, folder):
     (folder / "header.spice").write_text("\n".join(header) + "\n")
     (folder / "cells.spice").write_text("\n".join(cells) + "\n")
     params = corner["params"]
-    return {"corner": corner["name"], "header": str(folder / "header.spice"),
+    return {"corner": corner["name"], "process": corner["process"],
+            "header": str(folder / "header.spice"),
             "netlist": str(folder / "cells.spice"), "vdd": float(corner["vdd"]),
             "temp": float(corner["temp"]), "rscale": float(params["rscale"]),
             "cscale": float(params["cscale"]), "wire": float(params["wire"])}

@@ -166,10 +166,12 @@ def test_detector_fit_of_two_words_fails():
         block_runs.fit_detector(nets, counts, sums, signs)
 
 
-def test_detector_transitions_fill_each_word_clear_of_its_reset():
+@pytest.mark.parametrize("process", ["tt", "ss", "ff"])
+def test_detector_transitions_fill_each_word_clear_of_its_reset(process):
     delay = 110e-12
-    sources, phases = block_runs.detector_transitions(delay)
-    gaps, stop = block_runs.detector_schedule()
+    sources, phases = block_runs.detector_transitions(delay, process)
+    gaps, stop = block_runs.detector_schedule(process)
+    gap_fall, reset_fall, decide = block_runs.word_timing(process)
     assert sources.size == 3 * block_runs.DETECTOR_WORDS
     for word, phase in enumerate(block_runs.DETECTOR_PHASES):
         inside = sources[3 * word:3 * word + 3]
@@ -180,9 +182,16 @@ def test_detector_transitions_fill_each_word_clear_of_its_reset():
         edges = np.round((inside + delay - gaps[word]) / UI + 0.5 + phase)
         assert set(edges % 2) == {0.0, 1.0}
         crossings = inside + delay
-        assert crossings[0] > gaps[word] + block_runs.RESET_FALL
-        assert crossings[-1] + UI < gaps[word + 1] + block_runs.GAP_FALL
-    assert stop > gaps[-1] + block_runs.DECIDE + block_runs.SIGN_READ
+        assert crossings[0] > gaps[word] + reset_fall
+        assert crossings[-1] + UI < gaps[word + 1] + gap_fall
+    assert stop > gaps[-1] + decide + block_runs.SIGN_READ
+
+
+def test_word_timing_of_an_unknown_process_fails():
+    with pytest.raises(spice.BenchError, match="no word timing"):
+        block_runs.word_timing("nokit")
+    with pytest.raises(spice.BenchError, match="no word timing"):
+        block_runs.detector_transitions(110e-12, "fs")
 
 
 def word_wave(path, resets, decisions):
@@ -224,25 +233,49 @@ def test_detector_words_after_a_long_reset_are_left_out(scratch, monkeypatch):
         block_runs.decided_words(wave, VDD)
 
 
+def gap_wave(path, crossing, gap):
+    """One word from a reset ending at 0.1 ns to its decision at 1.4 ns: the pad crosses ref
+    once at crossing, its DN pulse opens 50 ps later for 80 ps, and en_pd falls at gap."""
+    t = np.arange(0.0, 1.6e-9, 1e-12)
+    pad = ramp_edge(t, crossing - 5e-12, 10e-12, 0.0, 0.35)
+    dn = ramp_edge(t, crossing + 47e-12, 6e-12, 0, VDD) - ramp_edge(t, crossing + 127e-12,
+                                                                     6e-12, 0, VDD)
+    enable = VDD - ramp_edge(t, gap - 3e-12, 6e-12, 0, VDD)
+    ckd = VDD * ((t // (PERIOD / 2)) % 2 == 1)
+    return write_wave(path, {"time": t, "v(pad_rx)": pad, "v(ref)": np.full_like(t, 0.175),
+                             "v(ckd)": ckd, "v(dn)": dn, "v(en_pd)": enable})
+
+
+def test_accepted_transition_and_its_lateness(scratch):
+    wave = gap_wave(scratch / "block_gap.txt", 0.61e-9, 1.2e-9)
+    words = block_runs.detector.Words(np.array([1.4e-9]), np.array([0.0]), np.zeros(1, dtype=int))
+    lateness = block_runs.accepted(wave, VDD, words, [0.1e-9])
+
+    # ckd's first edge after 0.61 ns is its eighth, at 0.6667 ns
+    assert len(lateness) == 1 and len(lateness[0]) == 1
+    assert lateness[0][0] == pytest.approx(8 * PERIOD / 2 - 0.61e-9 - UI / 2, abs=1.5e-12)
+
+
+def test_transition_into_the_enable_gap_fails(scratch):
+    wave = gap_wave(scratch / "block_gap.txt", 1.15e-9, 1.2e-9)
+    words = block_runs.detector.Words(np.array([1.4e-9]), np.array([0.0]), np.zeros(1, dtype=int))
+    with pytest.raises(spice.BenchError, match="runs into the enable gap"):
+        block_runs.accepted(wave, VDD, words, [0.1e-9])
+
+
+def test_transition_without_an_enable_gap_fails(scratch):
+    wave = gap_wave(scratch / "block_gap.txt", 0.61e-9, 1.2e-9)
+    del wave["v(en_pd)"]
+    words = block_runs.detector.Words(np.array([1.4e-9]), np.array([0.0]), np.zeros(1, dtype=int))
+    with pytest.raises(spice.BenchError, match="lacks v\\(en_pd\\)"):
+        block_runs.accepted(wave, VDD, words, [0.1e-9])
+
+
 def test_detector_words_without_the_reset_fail(scratch):
     wave = word_wave(scratch / "block_words.txt", [(0.42e-9, 0.51e-9)], [0.4e-9, 0.9e-9])
     del wave["v(rst_cp)"]
     with pytest.raises(spice.BenchError, match="lacks v\\(rst_cp\\)"):
         block_runs.decided_words(wave, VDD)
-
-
-def test_word_logic_resets_the_pump_for_the_logic_width():
-    lines = block_runs.word_logic(VDD)
-    reset = next(line for line in lines if line.startswith("vrst_cp"))
-    text = reset.split("pwl(")[1].rstrip(")").replace("+", " ")
-    values = [float(value) for value in text.split()]
-    times, levels = np.array(values[0::2]), np.array(values[1::2])
-    rises = times[1:][np.diff(levels) > 0]
-    falls = times[1:][np.diff(levels) < 0]
-    assert levels[0] == VDD
-    assert rises.size == block_runs.DETECTOR_WORDS + 1
-    widths = falls[1:] - rises
-    assert widths == pytest.approx([block_runs.RESET_FALL - block_runs.RESET_RISE] * rises.size)
 
 
 # supply

@@ -1,6 +1,6 @@
 * detector path for isolated transitions: data through the tx driver and the trace, ckd from
 * kit inverters standing in for the delay line's output stage; the script adds the supply,
-* rx_divider, the ckd loads and the word logic's four outputs through kit buffers
+* rx_divider and the ckd loads
 
 * tx supply
 vtx vdd_tx 0 pwl(0 0 {tramp} {vdd})
@@ -35,5 +35,9 @@ xdrx pad_rx ref detector_on din_pd vdd 0 data_receiver
 xcopy ckd ckdb detector_on ckp ckpb vdd 0 receiver_copy
 xpd din_pd ckp ckpb en_pd phase up dn vdd 0 phase_detector
 xcp up dn rst_cp vup vdn vdd 0 charge_pump
-xsc vup vdn clk_sc sign vdd 0 sign_comparator
-xsignld 0 vdd sign signn INVx1_ASAP7_75t_R
+xsc vup vdn clk_sc decision vdd 0 sign_comparator
+
+* word timing, with the logic's sign flops on ck1g5
+xwords ckd ck3 ck1g5 detector_on decision phase en_pd clk_sc rst_cp sign sign_valid vdd 0 word_timing
+xfsign 0 vdd ck1g5 sign fsign DFFHQNx1_ASAP7_75t_R
+xfvalid 0 vdd ck1g5 sign_valid fvalid DFFHQNx1_ASAP7_75t_R

@@ -154,7 +154,7 @@ crossings of process, supply, temperature and passives that the locked corners l
 | Folder | What it holds |
 |---|---|
 | `circuits/` | one SPICE file a block (the delay line holds its unit and stage subcircuits too), with the reasons for its sizes beside the devices |
-| `benches/` | ngspice decks, the command benches and the logic and reset testbenches; `benches/lib/` holds bench models (channel, package supply, neighbours, the logic's word timing), `benches/blocks/` the model's block-run decks |
+| `benches/` | ngspice decks, the command benches and the logic and reset testbenches; `benches/lib/` holds bench models (channel, package supply, neighbours, the other lanes' clock inputs), `benches/blocks/` the model's block-run decks |
 | `rtl/` | the logic of both dies, one module a file: the lane slices `rx_lane` and `tx_lane`, the control slices `rx_control` and `tx_control`, and the die tops `rx_die` and `tx_die` |
 | `model/` | the real-number model of the 18 lanes and the forwarded clock, and its parameter and case readers |
 | `golane/` | measurements in Python (bits, eye, energy, channel, delay table, codes, kit netlists, the delay line held at a code, the model's block runs, the model's builds, cases and eye, the sampler's offset search, the detector's spread, training traces, the logic benches' results), each with tests in `tests/` |

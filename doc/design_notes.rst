@@ -98,6 +98,14 @@ Lane stopped before its stop time
    step at every corner, and the same ff deck at 2 ps ran past that instant to 9.5 ns in a run
    of its own. In the sign-off run of commit 03f345b all six processes ran to their end.
 
+   With the model's detector block run on ``word_timing`` the model gave code 44 at ff, and the
+   second ff process stopped at 1.49 ns with a time step too small at the TX supply's middle
+   node, after singular-matrix warnings at the internal drain node of a delay-line load device
+   (sign-off run of commit b70e2f6, 2026-12-22). The same deck ran past that instant at
+   reltol 4e-4, at a 1.5 ps largest step and under gear (runs to 2.5 ns of their own). The lane
+   now runs trapezoidal integration at reltol 4e-4, which took 3% more time points than 5e-4
+   over the first 2.5 ns.
+
 Kit cells' wire resistance
    The kit's cell netlists carry the layout's wire resistances, 0.03 to 20 ohm, with
    capacitances down to 0.01 fF, so each flip-flop adds about 400 nodes whose time constants

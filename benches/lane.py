@@ -46,16 +46,16 @@ PARTS = (
     {"data": 68, "aggressors": 59, "neighbours": 83},
 )
 
-# solver: trapezoidal integration at reltol 4e-4 with a 2 ps largest step, measured against
+# solver: trapezoidal integration at reltol 3e-4 with a 2 ps largest step, measured against
 # gear at 2e-4 with a 1 ps step by `make fidelity`. with a 4 ps step the run stopped within
 # 2 ns at every corner, whatever the method, tolerance or matrix solver, with 3 ps at ff after
-# 4 ns, with 2.5 ps at ff at the model's code 43 after 7.8 ns, and at reltol 5e-4 at ff at
-# code 44 after 1.49 ns (design notes). KLU
+# 4 ns, with 2.5 ps at ff at the model's code 43 after 7.8 ns, and at ff at code 44 after
+# 1.49 ns at reltol 5e-4 and after 4.16 ns at 4e-4 (design notes). KLU
 # stops on a singular matrix where a node floats between two off devices, so every node gets
 # 1 Gohm to ground (0.7 nA, far below any figure). edges on one grid meet as breakpoints a
 # rounding apart, which minbreak merges
 SOLVERS = {
-    "fast": (".options method=trap reltol=4e-4 minbreak=0.1p rshunt=1e9 klu", 2e-12),
+    "fast": (".options method=trap reltol=3e-4 minbreak=0.1p rshunt=1e9 klu", 2e-12),
     "reference": (".options method=gear reltol=2e-4 minbreak=0.1p rshunt=1e9 klu", 1e-12),
 }
 FIDELITY_STOP = 4e-9

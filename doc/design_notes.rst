@@ -101,10 +101,14 @@ Lane stopped before its stop time
    With the model's detector block run on ``word_timing`` the model gave code 44 at ff, and the
    second ff process stopped at 1.49 ns with a time step too small at the TX supply's middle
    node, after singular-matrix warnings at the internal drain node of a delay-line load device
-   (sign-off run of commit b70e2f6, 2026-12-22). The same deck ran past that instant at
-   reltol 4e-4, at a 1.5 ps largest step and under gear (runs to 2.5 ns of their own). The lane
-   now runs trapezoidal integration at reltol 4e-4, which took 3% more time points than 5e-4
-   over the first 2.5 ns.
+   (sign-off run of commit b70e2f6, 2026-12-22). At reltol 4e-4 the same process stopped at
+   4.16 ns, after singular-matrix warnings at a serializer device (sign-off run of commit
+   9eb1614). Run on their own to the stop time, the ff deck's second process ran through at
+   trapezoidal 5e-4 and 4e-4 with a 1.5 ps largest step (785 and 790 CPU s), at trapezoidal 3e-4
+   with 2 ps (741 CPU s) and under gear at 4e-4 with 2 ps (774 CPU s), and its first process at
+   4e-4 with 1.5 ps, five runs side by side on one machine. The lane now runs trapezoidal
+   integration at reltol 3e-4 with a 2 ps largest step, the cheapest of them and the nearest to
+   the reference solver.
 
 Kit cells' wire resistance
    The kit's cell netlists carry the layout's wire resistances, 0.03 to 20 ohm, with

@@ -687,6 +687,14 @@ again, because the ff process at code 43 stopped at 2.5 ps (design notes, Lane s
 its stop time). The sign balance shows where the detector's zero lies against the samplers'
 decisions; the phase_detector bench measures that offset (Detector path).
 
+In the sign-off run of commit 70a74d9 (2026-12-22, schematic, trapezoidal integration at reltol
+3e-4 with a 2 ps largest step), the model's codes were 27, 34 and 44 with trims 15 and 15, and
+the lane gave 0 errors in 256 bits at each corner, an eye of 207.2, 162.5 and 215.2 mV and
+0.828, 0.703 and 0.844 UI at the sampler input, the model's eye 0.0, +6.7 and +1.9% wider, and
+0.314, 0.252 and 0.416 pJ/bit. The samplers decided -19.9, -10.3 and -17.3 ps from the eye's
+best vertical opening, and each of the 14 detector decisions of each corner read early (sign
+balance 0.000).
+
 A transient run has no device noise, so 0 errors in 256 bits shows that the eye is open, not a
 low error rate. The plots show the eye at the sampler input over the compared bits of each run's
 first process, drawn by ``scripts/plot_lane_eye.py`` (``make plots``) from the tt and ss runs
@@ -1014,6 +1022,12 @@ has shown.
      - 0.60, 2.41
      - 0.61, 3.13
      - 0.60, 2.14
+
+In the sign-off run of commit 70a74d9, whose detector block run times the pump and comparator
+with ``word_timing`` in place of bench sources on the tt timing, the fitted pump gain fell
+(3.21 against 3.89 mV/ps a transition at tt), the lock spread grew to 3.53, 5.53 and 2.95 ps
+sigma, and the margin read 0.330, 0.036 and 0.404 UI at tt, ss and ff with the same bathtub
+openings (model).
 
 At ss the margin misses the stretch row's 0.25 UI. The bench reference, a quarter of the
 supply, lies 18 to 24 mV above the middle of the received eye; with it at the middle, a run of

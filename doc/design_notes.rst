@@ -108,7 +108,8 @@ Lane stopped before its stop time
    with 2 ps (741 CPU s) and under gear at 4e-4 with 2 ps (774 CPU s), and its first process at
    4e-4 with 1.5 ps, five runs side by side on one machine. The lane now runs trapezoidal
    integration at reltol 3e-4 with a 2 ps largest step, the cheapest of them and the nearest to
-   the reference solver.
+   the reference solver, and all six processes of the sign-off run of commit 70a74d9 ran to
+   their stop time.
 
 Kit cells' wire resistance
    The kit's cell netlists carry the layout's wire resistances, 0.03 to 20 ohm, with

@@ -46,22 +46,22 @@ rate. The datasheet (`doc/datasheet.rst`) has every figure with the run that mad
 | detector gain, tt / ss / ff | at least 6 mV/ps a word | 10.17 +- 0.73 / 9.72 +- 0.64 / 11.96 +- 1.23 | same runs |
 | overlapping UP and DN intervals within a quarter UI of the zero, tt / ss / ff | 0 | 0 / 0 / 0 | same runs |
 | charge crossing from pad to ref at a cal edge, pad on 25 ohm, tt / ss / ff | | 0.0035 / 0.025 / 0.0020 fC | `rx_path` bench, 2026-12-20 |
-| PRBS7 errors through the whole lane at 12 Gb/s, aggressors switching, detector on, tt / ss / ff | 0 | 0 / 0 / 0 in 256 bits each | `lane` bench at the model's codes 29 / 33 / 43, trims 15 and 15 |
-| eye height at the sampler input, tt / ss / ff | at least 60 mV at ss | 206.7 / 162.3 / 214.9 mV | same runs |
-| eye width at the sampler input, tt / ss / ff | at least 0.45 UI at ss | 0.828 / 0.703 / 0.844 UI | same runs |
-| the model's eye width at the sampler input on the same bits against the lane's, tt / ss / ff | within 20 % | 0.00 / +6.67 / +1.85 % (model 0.828 / 0.750 / 0.859 UI) | same runs, the model's eye from the model |
-| sampler decisions from the eye's best vertical opening, even and odd, tt / ss / ff | | -14.9, -15.0 / -13.5, -13.3 / -19.3, -19.3 ps (the detector locks on the crossings, design notes, Model timing read against the wrong centre) | same runs |
+| PRBS7 errors through the whole lane at 12 Gb/s, aggressors switching, detector on, tt / ss / ff | 0 | 0 / 0 / 0 in 256 bits each | `lane` bench in the sign-off run of commit 70a74d9 (2026-12-22) at the model's codes 27 / 34 / 44, trims 15 and 15; 0 / 0 / 0 at codes 29 / 33 / 43 in that of eae24f8 |
+| eye height at the sampler input, tt / ss / ff | at least 60 mV at ss | 207.2 / 162.5 / 215.2 mV (206.7 / 162.3 / 214.9 in the run of eae24f8) | same runs |
+| eye width at the sampler input, tt / ss / ff | at least 0.45 UI at ss | 0.828 / 0.703 / 0.844 UI, in both runs | same runs |
+| the model's eye width at the sampler input on the same bits against the lane's, tt / ss / ff | within 20 % | 0.00 / +6.67 / +1.85 % (model 0.828 / 0.750 / 0.859 UI), in both runs | same runs, the model's eye from the model |
+| sampler decisions from the eye's best vertical opening, even and odd, tt / ss / ff | | -19.9, -19.9 / -10.3, -10.2 / -17.3, -17.1 ps at codes 27 / 34 / 44, and -14.9, -15.0 / -13.5, -13.3 / -19.3, -19.3 ps at 29 / 33 / 43 (the detector locks on the crossings, design notes, Model timing read against the wrong centre) | same runs |
 | worst sampler offset after trim, 30 mismatch seeds, input on 25 ohm, tt / ss / ff | at most 8 mV | 15.6 / 21.8 / 16.5 mV (not met; 4.7 / 6.2 / 5.7 mV in attempt 4, kept out of the tree) | `sampler` bench |
 | sign comparator's input offset and the detector path's lock spread over 20 mismatch seeds, tt / ss / ff | budget 15 mV | 35.8 / 40.5 / 34.8 mV and 1.5 / 2.7 / 1.3 ps; 6 of 20 detectors not working at ss | `make spread`, 2026-12-22 |
 | TX plus RX energy in data mode, detector on, forwarded clock over 16 lanes, tt | at most 0.7 pJ/bit | 0.315 pJ/bit, of it 0.027 detector path | same run at tt |
 | TX die supply ripple, tt / ss / ff | | 4.6 / 3.5 / 6.3 mV | same runs |
-| lane CPU seconds a compared bit, tt, settle included | target 2 | 11.46 at a 2 ps step (11.05 at ss, 11.18 at ff), 10.35 on the same decks in the run of 03f345b; 7.79 and 10.68 at 2.5 ps in the sign-off runs of 5a96c13 and 73ac070; 4.97 in attempt 3 on the line before the thermometer | `lane` bench |
-| CI wall time, `bash .ci/run` on a clean clone, eight cores | at most 60 minutes | 3,330 s, 55.5 minutes (commit eae24f8, with the sampler bench and the pump fault's three model runs); 3,093 s for 03f345b, 2,916 s for 73ac070, 2,249 s for 5a96c13 | 2026-12-21 and 22 |
+| lane CPU seconds a compared bit, tt, settle included | target 2 | 5.58 at a 2 ps step and reltol 3e-4 (5.38 at ss, 5.65 at ff) in the sign-off run of 70a74d9; 11.46 at a 2 ps step and reltol 5e-4 (11.05 at ss, 11.18 at ff) in that of eae24f8, 10.35 on the same decks in the run of 03f345b; 7.79 and 10.68 at 2.5 ps in the sign-off runs of 5a96c13 and 73ac070; 4.97 in attempt 3 on the line before the thermometer | `lane` bench |
+| CI wall time, `bash .ci/run` on a clean clone, eight cores | at most 60 minutes | 1,509 s, 25.2 minutes (commit 70a74d9, 2026-12-22, on a machine that ran every deck in about half the CPU time of the earlier runs); 3,330 s, 55.5 minutes (commit eae24f8, with the sampler bench and the pump fault's three model runs); 3,093 s for 03f345b, 2,916 s for 73ac070, 2,249 s for 5a96c13 | 2026-12-21 and 22 |
 | logic bench: failed assertions over its cases, both dies joined only by the model's lanes, the forwarded clock and the sideband | 0 | 0 in 10 cases (all lanes good, two repaired onto the spares, a third flagged, a sampler offset beyond the trim range, a lane repaired after it failed the PRBS check, the sideband delay at four points of a word clock with every divider phase set, transition-free data under 57 ps of drift) | model (Verilator), logic bench |
-| training from reset to data mode with one lane repaired, tt / ss / ff | at most 10 us | 6.574 / 6.592 / 6.819 us | model bench, model with parameters from block runs at each corner |
+| training from reset to data mode with one lane repaired, tt / ss / ff | at most 10 us | 6.376 / 6.566 / 6.819 us (6.574 / 6.592 / 6.819 in the run of eae24f8) | model bench in the sign-off run of 70a74d9, model with parameters from block runs at each corner |
 | word errors and pinned lanes while the clock path drifts between the supply and temperature ends, both ways, tt / ss / ff | 0 | 0 and 0 over 6,144 words at each corner (drift at code 47 of 50.8 / 60.3 / 43.0 ps) | same runs |
-| healthy lanes repaired, every lane's detector (from its recorded spread) and samplers under mismatch, tt / ss / ff | 0 | 0 / 0 / 0, smallest pass range 0.722 / 0.654 / 0.732 UI | same runs |
-| timing margin at an estimated 1e-12, lane at three sigma of lock spread, tt / ss / ff | stretch, at least 0.25 UI | 0.360 / 0.108 / 0.444 UI (bathtub opening 0.606 / 0.477 / 0.626 UI) | same runs, the model's statistical budget with the jitter and noise it states |
+| healthy lanes repaired, every lane's detector (from its recorded spread) and samplers under mismatch, tt / ss / ff | 0 | 0 / 0 / 0, smallest pass range 0.727 / 0.654 / 0.750 UI | same runs |
+| timing margin at an estimated 1e-12, lane at three sigma of lock spread, tt / ss / ff | stretch, at least 0.25 UI | 0.330 / 0.036 / 0.404 UI (bathtub opening 0.606 / 0.477 / 0.626 UI); 0.360 / 0.108 / 0.444 in the run of eae24f8, before the model's detector block run took the word timing block | same runs, the model's statistical budget with the jitter and noise it states |
 | output bits unknown after reset, both dies | 0 | 0 of 2,348 | reset test (Icarus) in the sign-off run |
 | lane solver against gear at 2e-4 with a 1 ps step, first 4 ns at tt | aim 1 ps and 2 mV | 0.54 ps on `ckd`, 0.22 ps and 0.13 mV at the RX pad (at the former 2 ps step 0.10, 0.08 ps and 0.27 mV) | `make fidelity` on commit 658fd17 with the 2.5 ps step, 2026-12-21 |
 

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from golane import detector
 from golane.delay_steps import crossings
 from golane.spice import WrdataError, read_wrdata
 
@@ -47,12 +48,18 @@ def read_wave(path):
 
 
 def rises(t, v, level):
-    times, directions = crossings(t, v, level)
-    return times[directions > 0]
+    try:
+        return detector.edges(t, v, level)
+    except detector.DetectorError as error:
+        raise WordTimingError(str(error)) from None
 
 
-def levels_at(t, v, times, level):
-    return (np.interp(times, t, v) > level).astype(int)
+def levels_at(t, v, times, vdd):
+    """Logic levels at times; a sample between a quarter and three quarters of vdd fails."""
+    try:
+        return detector.logic_levels(t, v, times, vdd)
+    except detector.DetectorError as error:
+        raise WordTimingError(str(error)) from None
 
 
 def bit_grid(t, pad, ref, ui=UI):
@@ -222,9 +229,10 @@ def measure(wave, ui=UI):
     stop = float(wave["v(stop)"][-1]) * 1e-9
     if abs(t[-1] - stop) > 1e-12:
         raise WordTimingError(f"run stopped at {t[-1] * 1e9:.4f} ns of {stop * 1e9:.4f} ns")
-    half = 0.5 * float(np.median(wave["v(vdd)"]))
-    if half <= 0:
+    vdd = float(np.median(wave["v(vdd)"]))
+    if vdd <= 0:
         raise WordTimingError("supply is not up")
+    half = 0.5 * vdd
 
     # enable
     enabled = rises(t, wave["v(det_en)"], half)
@@ -240,9 +248,9 @@ def measure(wave, ui=UI):
     reads = np.append(0.5 * (edges[1:] + edges[:-1]), edges[-1] + 0.5 * (edges[-1] - edges[-2]))
     keep = reads < t[-1]
     edges, reads = edges[keep], reads[keep]
-    captured = np.column_stack([1 - levels_at(t, wave[name], reads, half) for name in BYTE_FLOPS])
-    signs = 1 - levels_at(t, wave["v(fsign)"], reads, half)
-    valid = 1 - levels_at(t, wave["v(fvalid)"], reads, half)
+    captured = np.column_stack([1 - levels_at(t, wave[name], reads, vdd) for name in BYTE_FLOPS])
+    signs = 1 - levels_at(t, wave["v(fsign)"], reads, vdd)
+    valid = 1 - levels_at(t, wave["v(fvalid)"], reads, vdd)
 
     # bytes on the line's bits
     t0, transitions, bits = bit_grid(t, wave["v(pad)"], wave["v(ref)"], ui)
@@ -257,7 +265,7 @@ def measure(wave, ui=UI):
     if np.any(np.abs(spacing - WORD) > 1):
         raise WordTimingError(f"comparator clocks {spacing.min():.2f} to {spacing.max():.2f} "
                               "ui apart, not once a word")
-    decisions = levels_at(t, wave["v(decision)"], clocks[1:] - DECISION_BEFORE, half)
+    decisions = levels_at(t, wave["v(decision)"], clocks[1:] - DECISION_BEFORE, vdd)
 
     # transitions each word accepted
     up = rises(t, wave["v(up)"], half)

@@ -85,7 +85,7 @@ CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
 CROSSED_RUNS ?= build/crossed
 
 crossed: deps kit
-	-for corner in $(CROSSINGS); do for bench in tx_path rx_path detector_path; do \
+	-for corner in $(CROSSINGS); do for bench in tx_path rx_path detector_path word_timing; do \
 		$(SIGNOFF) sim benches/crossed.toml $$bench --corner $$corner \
 			--out $(CROSSED_RUNS)/$${bench}_$$corner; done; done
 	-for corner in ss_passives_low ff_passives_high; do \

@@ -93,7 +93,9 @@ xsvb padv ref ckvb 0 0 0 0 0 max qvb vaux 0 sampler
 * trim, small input and calibration select
 rcxi cka ckxi 100
 xcx 0 vdd ckxi ckx INVx4_ASAP7_75t_R
-vr0 srcr0 0 pwl(0 {(mid-0.175)/gain} {ramp0} {(mid-0.175)/gain} {ramp1} {(mid-0.065)/gain})
+* code 0's threshold lies near -204 to -226 mV at the locked corners and near -140 mV at ss
+* and 0 C, so its ramp runs from -260 to -100 mV, which takes the pad below ground
+vr0 srcr0 0 pwl(0 {(mid-0.26)/gain} {ramp0} {(mid-0.26)/gain} {ramp1} {(mid-0.10)/gain})
 vr16 srcr16 0 pwl(0 {(mid-0.03)/gain} {ramp0} {(mid-0.03)/gain} {ramp1} {(mid+0.04)/gain})
 vr31 srcr31 0 pwl(0 {(mid+0.03)/gain} {ramp0} {(mid+0.03)/gain} {ramp1} {(mid+0.15)/gain})
 rr0 srcr0 pad0 50

@@ -172,7 +172,7 @@ that launches it.
 RX data path
 ------------
 
-Figures from ``benches/rx_path.sp`` on 2026-12-19, schematic: 104 PRBS7 bits at 0 to 350 mV
+Figures from ``benches/rx_path.sp`` on 2026-12-23, schematic: 104 PRBS7 bits at 0 to 350 mV
 with 25 ps edges behind 50 ohm into 150 fF and the termination, both samplers, the divider, both
 deserializers and eight kit flip-flops on ``ck1g5``.
 
@@ -188,22 +188,20 @@ deserializers and eight kit flip-flops on ``ck1g5``.
      - 0
      - 0
    * - sampling instant after ``ck`` rises, even and odd (ps)
-     - 7.7, 9.1
-     - 10.4, 11.7
-     - 6.4, 6.4
+     - 7.9, 9.2
+     - 10.5, 10.5
+     - 6.5, 6.5
    * - sampler decision time for a full swing, worst (ps)
-     - 34.6
-     - 46.4
-     - 27.7
+     - 34.5
+     - 46.3
+     - 27.6
    * - errors for a +-20 mV input, of 51 decisions
      - 0
      - 0
      - 0
 
 At tt each sampler takes 0.0038 pJ/bit, the divider 0.00095 and each deserializer 0.0016, 0.012
-pJ/bit together. The deck now stops at its trim search, because its code-0 ramp starts above
-code 0's threshold, so a run of it prints none of these figures until that ramp is moved
-(``signoff/pending``, ``rx_path_trim_ramp``). The transient has no noise or jitter, so its passing window of about one UI
+pJ/bit together. The transient has no noise or jitter, so its passing window of about one UI
 says nothing of the eye margin.
 
 The sampler's trim thresholds come from the model's block runs, each threshold the middle of a
@@ -1045,12 +1043,14 @@ Crossed corners
 ---------------
 
 The locked corners pair the slow process with 105 C and the fast one with 0 C, with the
-passives moving alike. Each block's shortest bench also ran once on 2026-12-22 at the
-crossings that the specification's ranges allow (``make crossed``, ``benches/crossed.toml``,
-schematic, the model bench's training figures from the model): ss at 0.665 V and 0 C, ff at
-0.665 V and 105 C, and ss and ff with the passives at the other end of their spread. Every
-deck gave 0 wrong bits, the delay line kept its range above 203 ps with no reversal, and the
-clock receiver's duty cycle stayed within 49 to 51%. These did not hold:
+passives moving alike. Each block's shortest bench also ran at the crossings that the
+specification's ranges allow (``make crossed``, ``benches/crossed.toml``, schematic, the model
+bench's training figures from the model): ss at 0.665 V and 0 C, ff at 0.665 V and 105 C, and
+ss and ff with the passives at the other end of their spread. The runs of 2026-12-22 and
+2026-12-23 gave 0 wrong bits in every deck, the delay line kept its range above 203 ps with no
+reversal, the clock receiver's duty cycle stayed within 49 to 51%, and the model bench met
+training_time, model_failures, drift_word_errors, drift_pinned and margin_repairs at all four
+crossings. These did not hold:
 
 .. list-table::
    :header-rows: 1
@@ -1060,19 +1060,16 @@ clock receiver's duty cycle stayed within 49 to 51%. These did not hold:
      - Value
    * - ss, passives 20% low; ff, passives 20% high
      - forwarded clock's duty cycle at the far end (tx_path deck), 49 to 51%
-     - 47.98%, 51.73%
-   * - ss, 0.665 V, 0 C
-     - model bench
-     - stopped: a trim ramp placed for tt misses code 0's -140 mV
-   * - ff, passives 20% high
-     - model bench
-     - stopped: the clock receiver's coupling still settling after a front end chosen by process
+     - 47.98%, 51.73% (``ckd`` behind it 49.65%, 50.78%)
    * - ss, passives 20% low
-     - healthy lanes repaired in the mismatch case
-     - 1 (a pass range of one code), the smallest other range 0.615 UI
+     - smallest pass range in the mismatch case, about 0.63 UI needed
+     - 0.615 UI (no healthy lane repaired on 2026-12-23, one on 2026-12-22)
+   * - ss, 0.665 V, 0 C; ss, passives 20% low
+     - timing margin at an estimated 1e-12 (stretch, at least 0.25 UI)
+     - 0.143, 0.005 UI (0.036 at ss)
 
-Each stands in ``signoff/pending`` (``crossed_*``); the design notes (Crossed corners) give
-every figure.
+The first two stand in ``signoff/pending`` (``crossed_*``), and the stretch row gates
+nothing. The design notes (Crossed corners) give every figure.
 
 Register map
 ------------

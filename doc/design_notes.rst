@@ -729,8 +729,8 @@ Trim threshold at code 0
    value of 0, so it reports the mean of 0 and -175 mV whenever the first decision is already a
    one, which gives the -87.3, -87.0 and -87.6 mV of all three corners. The trim therefore spans
    about -201 to +82 mV, and its positive end is the one that bounds the offset that calibration
-   can take out. The deck now fails a ramp whose first decision is already a one, so it prints
-   no trim figure while its code-0 ramp starts above that threshold.
+   can take out. The deck now fails a ramp whose first decision is already a one, and its
+   code-0 ramp runs from -260 mV (Crossed corners, RX data path deck's code-0 ramp).
 
 Model at every corner
 ---------------------
@@ -867,17 +867,12 @@ The locked corners pair the slow process with 105 C and the fast process with 0 
 resistors and capacitors move with the process. The specification's ranges (0.7 V +-5%, 0 to
 105 C, passives +-20%) also allow the four crossings below, which CI does not run. Each
 block's shortest bench ran once at each crossing on 2026-12-22, on the schematic with wire = 1,
-from the working tree on commit e213d9f. The model bench's training, drift and margin figures
-come from the model, with its parameters from schematic block runs at the crossing.
-
-Every deck and the delay_line bench ran on the blocks and scripts of the commit. The model bench
-ran on the working tree as it stood, where other work was changing the bench
-(``benches/lane.py``, ``golane/block_runs.py``, ``golane/model_run.py``), the model and its
-mismatch case. Its margin estimate and its mismatch case (in the ss_passives_low run each lane's
-comparator offset drawn at 40.5 mV sigma and its lock at 2.70 ps sigma, from the detector's
-recorded spread, against 15 mV in the commit) are not those of the commit, and its run at
-ff_passives_high also took a sampler changed after the others had started. The trim ramps and
-the front end's settle, where two of its runs stopped, are as in the commit.
+from the working tree on commit e213d9f. On 2026-12-23 the benches whose decks or blocks had
+changed since ran again from the working tree on commit e582ef0 with the block runs' and
+rx_path's changes described below: rx_path, detector_path and the model bench at every
+crossing and at tt, ss and ff, the word_timing bench at every crossing, and tx_path at every
+crossing. The model bench's training, drift and margin figures come from the model, with its
+parameters from schematic block runs at the crossing.
 
 .. list-table::
    :header-rows: 1
@@ -913,24 +908,24 @@ Runs
    an option because a comma makes a sweep, for example ``signoff sim signoff/slice.toml
    delay_line --corner ff --at vdd=0.665 --at temp=105``. signoff refuses ``--at rscale`` and
    ``--at cscale`` on a deck whose own text never names the parameter, even where its cells do.
-   That holds for tx_path, detector_path and clock_path, so ``benches/crossed.toml`` defines
-   the four crossings as corners of its own beside the locked ones. It includes the locked
-   limits, adds no row, and runs tx_path, rx_path and detector_path at every crossing
-   (``signoff sim benches/crossed.toml tx_path --corner ss_passives_low``) and clock_path at
-   the two passive crossings. The detector deck places ``word_timing`` without including it,
-   so the configuration lists it as a cell. In
+   That holds for tx_path, detector_path, clock_path and word_timing, so
+   ``benches/crossed.toml`` defines the four crossings as corners of its own beside the locked
+   ones. It includes the locked limits, adds no row, and runs tx_path, rx_path, detector_path
+   and word_timing at every crossing (``signoff sim benches/crossed.toml tx_path --corner
+   ss_passives_low``) and clock_path at the two passive crossings. The model bench takes the
+   crossing through ``--at`` on the sign-off configuration, so its rows are judged there. In
    every run the deck's header or the command bench's ``header.spice`` held the crossing's
    model file, ``.temp``, ``vdd``, ``rscale`` and ``cscale``, and every ngspice log reported the
-   crossing's temperature. tx_path and rx_path at ss_cold ran before these corners were
-   written, as ``--corner ss --at temp=0``, which sets the same values. The detector_path deck
-   also ran at tt, ss and ff and tx_path at tt on the same day, so that the crossings meet
-   figures of the same deck and tree.
+   crossing's temperature. ``make crossed`` runs them all.
 
-   The channel deck accepts only ``temp``, because it holds no kit device, supply or scaled
-   passive. At ss and 0 C and at ff and 105 C it gives 3.996 dB and 0.119%, as at tt, and no
-   crossing can move it. The delay line, ``rx_divider`` and the kit cells of the delay_line
-   bench hold no scaled resistor or capacitor either, so its passive crossings repeat the
-   locked corners (297.79 ps and 3.847 ps at ss_passives_low, as at ss).
+   The circuits and decks of tx_path, clock_path and the delay_line bench are unchanged since
+   e213d9f, and tx_path's runs of 2026-12-23 gave the figures of 2026-12-22 to the last printed
+   digit, so clock_path and the delay_line bench were not run again. The channel deck accepts
+   only ``temp``, because it holds no kit device, supply or scaled passive. At ss and 0 C and at
+   ff and 105 C it gives 3.996 dB and 0.119%, as at tt, and no crossing can move it. The delay
+   line, ``rx_divider`` and the kit cells of the delay_line bench hold no scaled resistor or
+   capacitor either, so its passive crossings repeat the locked corners (297.79 ps and
+   3.847 ps at ss_passives_low, as at ss).
 
 The tables give each figure at the locked corners beside the crossings. Where a row or the
 README's results table holds the figure to a limit, the limit is shown.
@@ -982,8 +977,7 @@ README's results table holds the figure to a limit, the limit is shown.
      - 2.3, 7.2
      - 0.3, 4.2
 
-.. list-table:: RX data path (rx_path deck), schematic; locked corners from the datasheet's
-   runs
+.. list-table:: RX data path (rx_path deck), schematic, all runs of 2026-12-23
    :header-rows: 1
 
    * - Figure
@@ -1009,33 +1003,25 @@ README's results table holds the figure to a limit, the limit is shown.
      - 0
    * - sampling instant after ``ck`` rises, even and odd (ps)
      -
-     - 7.7, 9.1 / 10.4, 11.7 / 6.4, 6.4
+     - 7.9, 9.2 / 10.5, 10.5 / 6.5, 6.5
      - 10.2, 11.5
      - 7.3, 8.6
      - 11.0, 9.7
      - 7.3, 6.0
    * - sampler decision time for a full swing, worst (ps)
      -
-     - 34.6 / 46.4 / 27.7
+     - 34.5 / 46.3 / 27.6
      - 42.3
      - 34.7
      - 46.3
      - 27.6
-   * - trim threshold at codes 0, 16 and 31 (mV); none where the code-0 ramp started above
-       code 0's threshold
+   * - trim threshold at codes 0, 16 and 31 (mV)
      -
-     - none, +5.5, +82.1 / none, +6.8, +90.3 / none, +4.6, +82.3
-     - -140.4, +4.1, +71.8
-     - none, +6.2, +88.8
-     - none, +6.9, +90.3
-     - none, +4.6, +84.4
-   * - mean trim step from code 0 to 31 (mV)
-     -
-     - none
-     - 6.85
-     - none
-     - none
-     - none
+     - -193.5, +5.6, +82.2 / -195.7, +7.1, +90.6 / -243.0, +4.7, +82.3
+     - -142.7, +4.2, +71.8
+     - -197.5, +5.7, +87.5
+     - -195.6, +7.1, +90.6
+     - -243.0, +4.7, +84.4
    * - charge from pad to ref at a cal edge (fC)
      -
      - 0.0035 / 0.025 / 0.0020
@@ -1084,7 +1070,8 @@ README's results table holds the figure to a limit, the limit is shown.
      - 3.847, 0
      - 2.561, 0
 
-.. list-table:: Detector path (detector_path deck), schematic, all runs from the same day
+.. list-table:: Word timing (word_timing bench), schematic; locked corners from ``make word-timing``
+   on 2026-12-22, crossings from 2026-12-23
    :header-rows: 1
 
    * - Figure
@@ -1093,24 +1080,40 @@ README's results table holds the figure to a limit, the limit is shown.
      - ff_hot_low
      - ss_passives_low
      - ff_passives_high
-   * - zero crossing from the pad's eye centre (ps)
-     - -10.7 / -34.2 / -11.5
-     - -19.2
-     - -14.4
-     - -28.1
-     - -7.6
-   * - gain (mV/ps a word)
-     - 4.33 / 3.17 / 3.80
-     - 5.27
-     - 2.47
-     - 3.75
-     - 4.12
-   * - words of 8 with the sign high
-     - 6 / 8 / 8
-     - 8
-     - 8
-     - 8
-     - 6
+   * - bits of a word whose transitions the detector accepts, of 14
+     - 14 / 13 / 13
+     - 14
+     - 14
+     - 14
+     - 13
+   * - bytes from a word's first byte to its sign strobe
+     - 3 / 3 / 3
+     - 3
+     - 3
+     - 3
+     - 3
+   * - signs unlike the comparator's decision, of 9 strobes
+     - 0 / 0 / 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+.. list-table:: Detector path (detector_path deck), schematic, all runs of 2026-12-23
+   :header-rows: 1
+
+   * - Figure
+     - tt / ss / ff
+     - ss_cold
+     - ff_hot_low
+     - ss_passives_low
+     - ff_passives_high
+   * - words of 7 with the sign high
+     - 7 / 7 / 7
+     - 7
+     - 7
+     - 7
+     - 4
    * - overlapping UP and DN pulses
      - 0 / 0 / 0
      - 0
@@ -1118,14 +1121,14 @@ README's results table holds the figure to a limit, the limit is shown.
      - 0
      - 0
    * - highest level that UP and DN reach together (mV)
-     - 27 / 128 / 36
-     - 93
+     - 29 / 324 / 35
+     - 190
+     - 34
+     - 235
      - 35
-     - 187
-     - 37
 
-.. list-table:: Model bench (model, parameters from schematic block runs at the crossing); locked
-   corners from the datasheet's sign-off run
+.. list-table:: Model bench (model, parameters from schematic block runs at the crossing), all
+   runs of 2026-12-23
    :header-rows: 1
 
    * - Figure
@@ -1137,53 +1140,74 @@ README's results table holds the figure to a limit, the limit is shown.
      - ff_passives_high
    * - training with one lane repaired (us)
      - at most 10 (row training_time)
-     - 6.574 / 6.592 / 6.819
-     - no figure
-     - 6.806
-     - 6.480
-     - no figure
+     - 6.376 / 6.566 / 6.819
+     - 7.006
+     - 6.238
+     - 6.616
+     - 6.662
    * - failed assertions, training and drift cases
      - 0 (row model_failures)
      - 0 / 0 / 0
-     - no figure
      - 0
      - 0
-     - no figure
+     - 0
+     - 0
    * - word errors and pinned lanes while drifting, both ways, of 6,144 words
      - 0, 0 (rows drift_word_errors, drift_pinned)
      - 0, 0 / 0, 0 / 0, 0
-     - no figure
      - 0, 0
      - 0, 0
-     - no figure
+     - 0, 0
+     - 0, 0
    * - healthy lanes repaired or flagged
      - 0 (row margin_repairs)
      - 0 / 0 / 0
-     - no figure
      - 0
-     - 1, missed
-     - no figure
+     - 0
+     - 0
+     - 0
    * - smallest pass range in the mismatch case (UI)
      - about 0.63 (architecture, Margin check in training)
-     - 0.694 / 0.654 / 0.744
-     - no figure
+     - 0.727 / 0.654 / 0.750
      - 0.697
-     - 0.615
-     - no figure
+     - 0.719
+     - 0.615, under
+     - 0.756
    * - timing margin at an estimated 1e-12 error rate (UI)
      - at least 0.25, stretch (row timing_margin_stretch)
+     - 0.330 / 0.036 / 0.404
+     - 0.143
+     - 0.303
+     - 0.005
+     - 0.411
+   * - ``ckd`` duty cycle behind the real forwarded clock (%)
+     - 49 to 51
+     - 50.29 / 50.92 / 50.11
+     - 50.28
+     - 50.40
+     - 49.65
+     - 50.78
+   * - pulse peak at the RX pad (mV)
      -
-     - no figure
-     - 0.370
-     - 0.140, missed
-     - no figure
-   * - detector gain a transition in the block runs (mV/ps)
+     - 266.9 / 239.1 / 276.1
+     - 250.4
+     - 241.7
+     - 224.9
+     - 292.2
+   * - sampler threshold at trim codes 0 and 31 (mV)
      -
-     - 3.89 / not recorded / not recorded
-     - no figure
-     - 4.94
-     - 5.75
-     - no figure
+     - -203.7, +82.5 / -219.8, +93.5 / -225.7, +82.5
+     - -160.3, +75.2
+     - -219.4, +89.8
+     - -219.8, +93.5
+     - -225.7, +82.5
+   * - detector gain a transition (mV/ps) and its own zero (ps)
+     -
+     - 3.21, -7.9 / 2.40, -10.5 / 3.77, -5.6
+     - 2.43, -9.0
+     - 3.61, -6.4
+     - 2.72, -10.1
+     - 3.46, -5.2
 
 Forwarded clock duty cycle at the passive crossings
    At ss_passives_low the forwarded clock's duty cycle at the far end is 47.98% and at
@@ -1197,19 +1221,23 @@ Forwarded clock duty cycle at the passive crossings
    corners, where the two shifts cancel, and each passive crossing adds them. The data lane
    moves against the clock lane in the same runs (largest skew 7.2 ps at ss_passives_low
    against 5.2 ps at ss). The clock receiver is AC-coupled and self-biased, so its threshold
-   sits at the line's mean and the line's duty error is expected to reach ``ck``. The
-   clock_path deck drives the receiver from an ideal 50% source and the lane bench has not run
-   at a crossing, so the error at ``ckd`` (row clock_duty_fanout, 49 to 51%) is not measured.
-   Not mended.
+   sits at the line's mean. The model bench's clock block run, with the real TX clock driver,
+   trace, receiver and delay line, puts ``ckd`` at 49.65% at ss_passives_low and 50.78% at
+   ff_passives_high, inside the 49 to 51% of row clock_duty_fanout, which is held on the
+   clock_path deck's ideal 50% source. From ss to ss_passives_low the line's duty cycle falls
+   1.83 points and ``ckd``'s 1.27, and from ff to ff_passives_high they rise 1.36 and 0.67
+   points, so the receiver takes out a third to a half of the line's change. The line's figure
+   is not mended and stays listed.
 
 Sampler trim at ss_cold
-   At ss_cold the sampler's threshold at trim code 31 is +71.8 mV, against +82 to +90 mV at the
-   locked corners, and the mean step is 6.85 mV. The positive end bounds the offset that
-   calibration can take out (Trim threshold at code 0, above). It still covers the
-   architecture's +-70 mV and 4.8 sigma of the 15 mV pair offset, but it is the smallest trim
-   reach of any run. The code-0 threshold of -140.4 mV is a real reading there, because it
-   lies above the ramp's start at -175 mV. At every other run the ramp starts above code 0's
-   threshold, so those runs give no code-0 threshold and no mean step.
+   At ss_cold the sampler's threshold at trim code 31 is +71.8 mV in the rx_path deck and
+   +75.2 mV in the block runs, against +82 to +94 mV at the locked corners, and code 0's
+   threshold rises to -142.7 and -160.3 mV. The positive end bounds the offset that calibration
+   can take out (Trim threshold at code 0, above). It still covers the architecture's +-70 mV
+   and 4.8 sigma of the 15 mV pair offset, but it is the smallest trim reach of any run. The
+   rx_path deck and the block runs measure the thresholds on different inputs (a 50 ohm source
+   into the pad and termination, and 25 ohm straight into the sampler), and their code-0
+   figures differ by 10 to 24 mV at the locked corners.
 
 Calibration select leakage at ff and 105 C
    The charge that crosses from the pad to ref at a cal edge rises to 0.059 fC at ff_hot_low,
@@ -1217,60 +1245,64 @@ Calibration select leakage at ff and 105 C
    0.59 mV. No row holds this figure.
 
 Detector deck against its own corners
-   The detector_path deck still starts the pump's bias unsettled and measures its zero against
-   the pad's eye centre without the samplers' aperture, so at the locked corners it reads
-   zeros of -10.7, -34.2 and -11.5 ps and gains of 4.33, 3.17 and 3.80 mV/ps a word, where the
-   phase_detector bench reads +3.15, +5.69 and +4.75 ps and 10.2, 9.7 and 12.0 mV/ps. Its
-   figures judge no row and are compared here with its own runs. Where all eight words' signs
-   are high, the zero lies outside the swept phases (-15 to +12 ps) and is an extrapolation.
-   The lowest gain of any run, 2.47 mV/ps a word, comes at ff_hot_low, 35% below the deck's ff
-   figure. The drop is not consistent word by word: of the words that hold the same number of
-   transitions at about the same phase in both runs, two carry 0.74 and 0.76 of ff's charge
-   difference and one carries 1.66 times it, so part of the drop is the scatter of a fit over
-   eight words. If the phase_detector bench lost the whole 35%, its 11.96 mV/ps at ff would
-   become about 7.8 mV/ps, above the 6 mV/ps of row detector_gain, but that bench did not run
-   at a crossing. UP and DN never overlapped (row detector_overlaps), although at
-   ss_passives_low the lower of the two rose to 187 mV while the other was high, against
-   128 mV at ss and under 40 mV at tt and ff. At ff and at ff_hot_low the sign comparator
-   decided high on charge differences down to -1.7 mV, an offset of about 2 mV without
-   mismatch, which is under 0.5 ps at the row's 6 mV/ps.
+   Since the detector_path deck took the real ``rx_divider`` and ``word_timing``, its words
+   hold PRBS transitions anywhere up to the enable gap, and its pump bias starts from 0 V and
+   settles over about 10 ns of a 12.2 ns run. The charge difference a transition then scatters
+   from word to word: at tt two neighbouring words with three transitions each, 3.6 ps apart
+   in phase, read +1.4 and +80.3 mV. A straight line through seven such words gives
+   1.09 mV/ps a word and a zero at -37 ps at tt, and a gain of -0.004 mV/ps at ff_hot_low,
+   which describe no detector. Counting only the transitions after the pump's reset ends
+   changed no word's count at tt or at ff_hot_low, so the window was not the cause. The deck's
+   gain and zero are therefore not given. The detector's figures at each crossing come from
+   the model bench's block run (table above), whose bias starts settled and whose transitions
+   keep clear of the gap and the reset; its gain a transition stays within 2.40 to 3.77 mV/ps
+   at every corner and crossing. UP and DN never overlapped (row detector_overlaps). The lower
+   of the two rose to 324 mV at ss, 235 mV at ss_passives_low and 190 mV at ss_cold while the
+   other was high, against 128 mV at ss in the deck's runs of 2026-12-22, before it took the
+   word timing. At ss this is 9 mV under half the supply, where the deck would count an
+   overlap. When in the word it happens was not read from the runs.
 
-Model bench stopped at ss_cold
-   The block runs stopped with "the trim ramp's decisions 000000000000 do not turn once from 0
-   to 1", so the model bench printed no figure at ss_cold and none of its rows was measured
-   there. The saved sampler run shows that trim code 0 never decided high on its ramp from
-   -239 to -180 mV, while codes 8 to 31 turned inside theirs. The ramps are centred on the tt
-   thresholds (code 0 near -210 mV), and at ss_cold the code-0 threshold lies near -140 mV
-   (rx_path deck, above), about 60 mV higher. The cause is the fixed search window of the block
-   runs meeting the sampler's shift at the cold slow crossing, not a failure of training. Not
-   mended.
+Model bench at ss_cold: trim ramp off its threshold
+   Seen on 2026-12-22: the block runs stopped with "the trim ramp's decisions 000000000000 do
+   not turn once from 0 to 1", so the model bench printed no figure at ss_cold. Cause: the
+   block runs' trim ramps are fixed windows centred on the tt thresholds (code 0 from -240 to
+   -180 mV), and at ss_cold code 0's threshold lies near -160 mV. Fix: a ramp decided all
+   zeros now runs again a window higher, and one decided all ones a window lower, at most
+   three times (``golane/block_runs.py``, with tests of both directions, of a ramp that turns
+   twice and of a search out of moves). At ss_cold code 0 moved once and turned at -160.3 mV,
+   and the model bench met every row there. The locked corners need no move and give the
+   figures of the sign-off run of commit 70a74d9.
 
-Model bench stopped at ff_passives_high
-   The block runs stopped with "the front end alone still moves -0.148 ps a period at its
-   stop", against the bench's 0.05 ps, so no figure or row was measured at ff_passives_high.
-   The front end's settle run lasts a number of periods chosen by process (15 at ff, 27 at ss),
-   while the clock receiver's coupling settles with the product of rscale and cscale, which
-   this crossing raises from 0.64 to 1.44. The ss corner already has that product and its
-   longer run. This cause is inferred from the bench's settings and was not checked with a run.
-   Not mended.
+Model bench at ff_passives_high: front end still settling
+   Seen on 2026-12-22: the block runs stopped with "the front end alone still moves -0.148 ps
+   a period at its stop", against the bench's 0.05 ps. Cause: the front end's run from 0 V
+   lasted a number of periods chosen by process (15 at ff), while the clock receiver's coupling
+   settles with the product of rscale and cscale, which this crossing raises from ff's 0.64 to
+   1.44. Fix: the run's periods now grow with that product over the process's own, so the
+   front end runs 34 periods at ff_passives_high, and the model bench met every row there.
 
-Healthy lane repaired at ss_passives_low
-   In the mismatch case (seed 44) lane 15 locked at code 48 with a pass range of a single code
-   (47 to 47), failed the margin guard and was repaired, so row margin_repairs reads 1. Its UI
-   measured 27 codes, its trims 20 and 15. The pass ranges of the other 17 lanes spanned 16 to
-   18 codes, and the smallest of their ranges, 0.615 UI, lies below the 0.63 UI that the guard,
-   the lock spread, a code of scan grid and half a code of dither need. The block runs there
-   give a pulse peak of 224.9 mV (266.9 mV at tt), a ``ckd`` edge of 15.1 mV/ps (23.1 at tt) and
-   a line edge of 3.85 mV/ps at the pad. The timing margin reads 0.140 UI against the 0.25 UI
-   stretch row. Why lane 15's range closed to one code was not traced. The case drew its offsets
-   from the working tree's detector spread (above), so the result belongs to that state of the
-   model. Training, drift and the other rows were met.
+RX data path deck's code-0 ramp
+   Seen on 2026-12-22: the rx_path deck's code-0 ramp started at -175 mV, above code 0's
+   threshold at every locked corner, so the deck's trim search failed. Fix: the ramp now runs
+   from -260 to -100 mV, and code 0 turned inside it at every locked corner and crossing.
+
+Margin at ss_passives_low
+   The smallest pass range of the mismatch case is 0.615 UI, under the 0.63 UI that the guard,
+   the lock spread, a code of scan grid and half a code of dither need, so a healthy lane with
+   a worse draw than this run's can be repaired. This run repaired none (row margin_repairs
+   met); the run of 2026-12-22 repaired one lane whose pass range had closed to one code, which
+   was not seen again and was not traced. The eye is smaller there: the pulse peak is 224.9 mV
+   against 239.1 mV at ss, the model's opening 0.410 UI against 0.477, and its timing margin
+   estimate 0.005 UI against the stretch row's 0.25 (0.036 at ss). The lower passives set the
+   driver's output resistance to 45.0 ohm (tx_path deck) and the termination to 40 ohm, while
+   the channel model holds no scaled element. Why that costs 14 mV of pulse peak was not
+   traced. Not mended, and listed.
 
 Cost
-   The runs took about 217 CPU minutes in all, the extra tx_path run and the locked-corner
-   runs of the decks included. A run of tx_path takes 5 to 7.5 CPU minutes, rx_path about
-   11.5, detector_path 11, clock_path under 2.1, the channel 0.3, delay_line 8 to 8.7 and the
-   model bench 5 to 6 where it runs through. The decks ran two at a time on two cores, and the
-   command benches one at a time on the same two. The channel and the delay_line bench's
-   passive crossings repeat the locked corners and can be left out, which leaves about 44 CPU
-   minutes a crossing.
+   The runs of 2026-12-22 took about 217 CPU minutes in all. A run of tx_path takes 5 to 7.5
+   CPU minutes, rx_path about 11.5, detector_path 11, clock_path under 2.1, the channel 0.3,
+   delay_line 8 to 8.7, the word_timing bench about 4 and the model bench 5 to 6, of which its
+   block runs took 144 to 187 CPU s at the crossings on 2026-12-23. The runs of 2026-12-23
+   shared the eight cores, up to ten ngspice processes at a time, and their CPU times were not
+   recorded. The channel and the delay_line bench's passive crossings repeat the locked corners
+   and can be left out, which leaves about 50 CPU minutes a crossing.

@@ -395,13 +395,15 @@ covers it.
      - major
      - At the crossings that the locked corners leave out, the forwarded clock's duty cycle at
        the far end reaches 47.98 and 51.73% with the passives against the transistors, the model
-       bench stops at ss and 0 C (a trim ramp placed for tt) and at ff with the passives high (a
-       front-end settle chosen by process), and at ss with the passives low one healthy lane is
-       repaired.
-     - None yet: each stands in ``signoff/pending`` (``crossed_*``); the locked corners stay as
-       they are.
+       bench stopped at ss and 0 C (a trim ramp placed for tt) and at ff with the passives high
+       (a front-end settle chosen by process), and at ss with the passives low the smallest
+       pass range falls to 0.615 UI, under the 0.63 UI the margin guard needs.
+     - The block runs move a trim ramp that does not turn and lengthen the front end's settle
+       with the passives, so the model bench meets its rows at all four crossings. The duty
+       cycle (``ckd`` stays at 49.65 and 50.78%) and the pass range are not mended and stand in
+       ``signoff/pending`` (``crossed_*``); the locked corners stay as they are.
      - ``make crossed`` (``benches/crossed.toml``), recorded in the design notes (Crossed
-       corners, 2026-12-22).
+       corners, 2026-12-22 and 2026-12-23); ``tests/test_block_runs.py``.
    * - X6
      - major
      - No product block drove the detector's ``en``, ``phase``, ``clk`` and ``rst`` or

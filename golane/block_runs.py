@@ -6,6 +6,7 @@ the launch edge at the TX driver's input, and the clock table and its drift from
 pad's rising mid crossing to the ckd rising crossing it launches.
 """
 
+import math
 import sys
 from pathlib import Path
 
@@ -56,8 +57,11 @@ CREEP_LIMIT = 0.1e-12
 # the front end alone runs from 0 V with the clock running until its receiver has settled, and
 # stops a quarter period after a rise of the source, where the source is flat. The receiver
 # settles more slowly at ss. Its last periods are kept to check the settle and to extrapolate
-# its remaining creep
+# its remaining creep. The periods are those that settle it at each process with that
+# corner's passives; the receiver's coupling settles with the product of rscale and cscale, so
+# a larger product than the process's own lengthens the run in proportion
 FRONT_PERIODS = {"tt": 18, "ss": 27, "ff": 15}
+FRONT_PASSIVES = {"tt": 1.0, "ss": 1.44, "ff": 0.64}
 SEED_PHASE = PERIOD / 4
 FRONT_KEPT = 3
 FRONT_CREEP = 0.05e-12
@@ -152,10 +156,14 @@ BIAS_WORDS = 12
 
 # samplers: trim codes and the ramp that finds each threshold, centred on a guess from the
 # first tt runs of these ramps. The steps grow towards code 0, whose threshold lies near
-# -210 mV, below the pad's range, so its ramp takes the input below ground
+# -210 mV, below the pad's range, so its ramp takes the input below ground. A ramp decided all
+# zeros lies below its threshold and one decided all ones above it; such a code runs again
+# with its ramp moved a width up or down, at most TRIM_MOVES times (code 0's threshold is near
+# -140 mV at ss, 0.665 V and 0 C)
 TRIM_CODES = model_params.TRIM_CODES
 TRIM_GUESS_MV = (-210.0, -57.0, 4.0, 46.0, 82.0)
 TRIM_HALF_MV = (30.0, 20.0, 20.0, 20.0, 20.0)
+TRIM_MOVES = 3
 SAMPLER_CLOCK = 0.25e-9
 
 # the samplers' clock inverters delay their clocks by about this
@@ -402,11 +410,21 @@ def seeded_clock(vdd):
             f"{PERIOD / 2 - EDGE:.9e} {PERIOD:.9e})")
 
 
+def front_periods(env):
+    """Periods of the front end's run from 0 V: its process's, lengthened where the passives'
+    product exceeds that of the process's corner."""
+    process = env["process"]
+    if process not in FRONT_PERIODS:
+        fail(f"no front end settle is known for process {process}")
+    ratio = env["rscale"] * env["cscale"] / FRONT_PASSIVES[process]
+    return math.ceil(FRONT_PERIODS[process] * max(1.0, ratio) - 1e-9)
+
+
 def front_job(env, point):
     """The front end alone from 0 V with the clock running, keeping its last periods and the
     state at its stop, every vector of it."""
     _, temp = point_supply(env, point)
-    stop = FRONT_PERIODS.get(env["corner"], max(FRONT_PERIODS.values())) * PERIOD + SEED_PHASE
+    stop = front_periods(env) * PERIOD + SEED_PHASE
     name = f"front_{point}"
     body = front_body(env, point, clock_source("clock", "clock_src", 0.0, env["vdd"]))
     vectors = ["v(padc_rx)", "v(ck)", f"v({KICK_NODE})"]
@@ -753,20 +771,46 @@ def sampler_lines(name, clock, trim, ramp):
     return lines
 
 
-def sampler_job(env, slope):
-    vdd = env["vdd"]
+def trim_windows():
+    """Each trim code's first ramp, from and to, in mV about ref."""
+    return {code: (guess - half, guess + half)
+            for code, guess, half in zip(TRIM_CODES, TRIM_GUESS_MV, TRIM_HALF_MV)}
+
+
+def trim_lines(vdd, windows):
+    """A trim sampler for each code of windows on the shared clock, its input ramping through
+    the code's window, and the first, last and stop times of its decisions."""
     ref = vdd / 4
     first = SAMPLER_CLOCK + SAMPLER_FIRST * PERIOD
     last = first + (SAMPLER_DECISIONS - 1) * PERIOD
     stop = last + PERIOD
-    body = [template("samplers"), clock_source("trim_ck", "trim_ck_src", SAMPLER_CLOCK, vdd, True),
-            clock_source("aperture_ck", "aperture_ck_src", SAMPLER_CLOCK, vdd, True)]
-    for code, guess, half in zip(TRIM_CODES, TRIM_GUESS_MV, TRIM_HALF_MV):
-        low = ref + 1e-3 * (guess - half)
-        high = ref + 1e-3 * (guess + half)
+    lines = [template("samplers"),
+             clock_source("trim_ck", "trim_ck_src", SAMPLER_CLOCK, vdd, True),
+             clock_source("aperture_ck", "aperture_ck_src", SAMPLER_CLOCK, vdd, True)]
+    for code, (low, high) in windows.items():
+        low, high = ref + 1e-3 * low, ref + 1e-3 * high
         ramp = source(f"in_trim{code}", f"in_trim{code}_src", [0.0, first, last, stop],
                       [low, low, high, high])
-        body += sampler_lines(f"trim{code}", "trim_ck", code, ramp)
+        lines += sampler_lines(f"trim{code}", "trim_ck", code, ramp)
+    return lines, first, stop
+
+
+def trim_vectors(codes):
+    vectors = ["v(trim_ck)"]
+    for code in codes:
+        vectors += [f"v(in_trim{code})", f"v(ref_trim{code})", f"v(q_trim{code})"]
+    return vectors
+
+
+def trim_ic(names):
+    return ".ic " + " ".join(f"v(ref_{name})={{vdd/4}}" for name in names)
+
+
+def sampler_job(env, slope):
+    """The trim samplers at their first windows and the aperture sampler."""
+    vdd = env["vdd"]
+    windows = trim_windows()
+    body, first, stop = trim_lines(vdd, windows)
 
     # a rising test on even periods, a falling one on odd, each half a period long
     ramp_time = SWING / slope
@@ -782,13 +826,53 @@ def sampler_job(env, slope):
     levels.append(levels[-1])
     body += sampler_lines("aperture", "aperture_ck", MIDDLE_TRIM,
                           source("in_aperture", "in_aperture_src", times, levels))
-    body.append(".ic " + " ".join(f"v(ref_{name})={{vdd/4}}"
-                                  for name in [f"trim{code}" for code in TRIM_CODES] + ["aperture"]))
-    vectors = ["v(trim_ck)", "v(aperture_ck)", "v(in_aperture)", "v(ref_aperture)",
-               "v(q_aperture)"]
-    for code in TRIM_CODES:
-        vectors += [f"v(in_trim{code})", f"v(ref_trim{code})", f"v(q_trim{code})"]
-    return deck(env, "samplers", [], body, stop, vectors)
+    body.append(trim_ic([f"trim{code}" for code in windows] + ["aperture"]))
+    vectors = trim_vectors(windows) + ["v(aperture_ck)", "v(in_aperture)", "v(ref_aperture)",
+                                       "v(q_aperture)"]
+    return deck(env, "samplers", [], body, stop, vectors), windows
+
+
+def trim_job(env, windows, move):
+    """The trim samplers of the codes in windows alone, their ramps moved."""
+    body, _, stop = trim_lines(env["vdd"], windows)
+    body.append(trim_ic([f"trim{code}" for code in windows]))
+    return deck(env, f"trims_{move}", [], body, stop, trim_vectors(windows))
+
+
+def moved_window(window, values):
+    """The next window of a ramp that did not turn: a width up where every decision was a
+    zero, a width down where every one was a one, and None otherwise."""
+    low, high = window
+    values = np.asarray(values)
+    if values.size and np.all(values == 0):
+        return high, 2 * high - low
+    if values.size and np.all(values == 1):
+        return 2 * low - high, low
+    return None
+
+
+def trim_decisions(wave, vdd, codes):
+    """Each code's inputs about ref at its decisions, and the decisions."""
+    found = {}
+    for code in codes:
+        edges, values = decisions(wave, "trim_ck", f"q_trim{code}", vdd)
+        difference = wave[f"v(in_trim{code})"] - wave[f"v(ref_trim{code})"]
+        found[code] = spice.sample(wave["time"], difference, edges), values
+    return found
+
+
+def next_trims(found, windows, thresholds, moves):
+    """Places the threshold of each code whose ramp turned, in thresholds, and returns the
+    moved windows of the codes whose ramps did not; a code that has run out of moves, or whose
+    ramp turned other than once from 0 to 1, fails as threshold() does."""
+    moved = {}
+    for code, (inputs, values) in found.items():
+        window = moved_window(windows[code], values)
+        if window is None or moves >= TRIM_MOVES:
+            thresholds[code] = threshold(inputs, values)
+        else:
+            moved[code] = window
+    return moved
 
 
 def aperture_offset(k):
@@ -829,13 +913,9 @@ def threshold(inputs, values):
     return 0.5 * float(inputs[turn - 1] + inputs[turn])
 
 
-def sampler_figures(wave, vdd):
-    trims = {}
-    for code in TRIM_CODES:
-        edges, values = decisions(wave, "trim_ck", f"q_trim{code}", vdd)
-        difference = wave[f"v(in_trim{code})"] - wave[f"v(ref_trim{code})"]
-        signal = spice.sample(wave["time"], difference, edges)
-        trims[code] = threshold(signal, values)
+def aperture_figure(wave, vdd):
+    """The aperture sampler's turn from the clock's edge, the mean of its rising and falling
+    tests."""
     edges, values = decisions(wave, "aperture_ck", "q_aperture", vdd)
     signal = wave["v(in_aperture)"] - wave["v(ref_aperture)"]
     tests, _ = delay_steps.crossings(wave["time"], signal, 0.0)
@@ -847,7 +927,7 @@ def sampler_figures(wave, vdd):
         except detector.DetectorError as error:
             fail(f"aperture: {error}")
         turns.append(middle)
-    return trims, float(np.mean(turns))
+    return float(np.mean(turns))
 
 
 # detector path
@@ -1048,6 +1128,7 @@ def run(folder):
     before = delay_bench.cpu_seconds()
 
     found, schedules, levels, seeds, kicks = {}, {}, {}, {}, {}
+    thresholds, windows = {}, {}
     drifts = drift_points(env)
 
     # each front end run is followed by its kick runs, and then by the run that it seeds
@@ -1082,9 +1163,18 @@ def run(folder):
         if name == "channel":
             found["channel"] = channel_figures(wave, vdd)
             check_pulse(found["channel"]["pulse"], found["channel"]["crosstalk"])
-            jobs = [sampler_job(env, found["channel"]["slope"])]
+            job, windows["samplers"] = sampler_job(env, found["channel"]["slope"])
+            jobs = [job]
             if "seed_corner" in found:
                 jobs += seeded("corner")
+        elif name == "samplers" or name.startswith("trims_"):
+            moves = 0 if name == "samplers" else int(name[len("trims_"):])
+            ramps = windows[name]
+            moved = next_trims(trim_decisions(wave, vdd, ramps), ramps, thresholds, moves)
+            if not moved:
+                return []
+            windows[f"trims_{moves + 1}"] = moved
+            return [trim_job(env, moved, moves + 1)]
         elif name == "bias":
             found["bias"] = bias_levels(wave)
         else:
@@ -1110,7 +1200,8 @@ def run(folder):
                                               drift_bound(env, point),
                                               DRIFT_EXPECTED[point] * delays[DRIFT_CODE])
                            for point in drifts}, delays, drifts)
-    trims, aperture = sampler_figures(waves["samplers"][0], vdd)
+    trims = {code: thresholds[code] for code in TRIM_CODES}
+    aperture = aperture_figure(waves["samplers"][0], vdd)
     gain, zero, polarity, residual = detector_figures(waves["detector"][0], vdd)
     wave = waves["supply"][0]
     ripple_pp, ripple_hz = ripple(wave["time"], wave["v(vdd_die)"],

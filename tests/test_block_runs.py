@@ -95,6 +95,64 @@ def test_threshold_of_a_ramp_that_does_not_turn_once_fails(pattern):
         block_runs.threshold(np.linspace(-0.02, 0.02, values.size), values)
 
 
+@pytest.mark.parametrize("pattern, window", [("000000", (-180.0, -120.0)),
+                                             ("111111", (-300.0, -240.0))])
+def test_a_ramp_that_does_not_turn_moves_a_width_its_way(pattern, window):
+    values = [int(bit) for bit in pattern]
+    assert block_runs.moved_window((-240.0, -180.0), values) == window
+
+
+@pytest.mark.parametrize("pattern", ["000111", "0001011", "110000", ""])
+def test_a_ramp_that_turned_or_decided_nothing_does_not_move(pattern):
+    assert block_runs.moved_window((-240.0, -180.0), [int(bit) for bit in pattern]) is None
+
+
+def trim_ramp(low, high, turn):
+    inputs = np.linspace(low, high, 12)
+    return inputs, (inputs > turn).astype(int)
+
+
+def test_trim_search_places_turned_codes_and_moves_the_others():
+    # code 0 below its ramp, code 31 above it, code 16 turning at +4 mV
+    windows = {0: (-0.24, -0.18), 16: (-0.016, 0.024), 31: (0.062, 0.102)}
+    found = {0: trim_ramp(-0.24, -0.18, -0.14), 16: trim_ramp(-0.016, 0.024, 0.004),
+             31: trim_ramp(0.062, 0.102, 0.05)}
+    thresholds = {}
+    moved = block_runs.next_trims(found, windows, thresholds, 0)
+    assert moved == {0: (-0.18, pytest.approx(-0.12)), 31: (pytest.approx(0.022), 0.062)}
+    assert list(thresholds) == [16]
+    assert abs(thresholds[16] - 0.004) < 0.04 / 11
+
+
+def test_trim_search_that_has_run_out_of_moves_fails():
+    windows = {0: (-0.24, -0.18)}
+    with pytest.raises(spice.BenchError, match="do not turn once"):
+        block_runs.next_trims({0: trim_ramp(-0.24, -0.18, -0.14)}, windows, {},
+                              block_runs.TRIM_MOVES)
+
+
+def test_trim_search_fails_a_ramp_that_turns_twice():
+    inputs = np.linspace(-0.02, 0.02, 8)
+    with pytest.raises(spice.BenchError, match="do not turn once"):
+        block_runs.next_trims({16: (inputs, np.array([0, 0, 1, 0, 1, 1, 1, 1]))},
+                              {16: (-0.02, 0.02)}, {}, 0)
+
+
+# front end
+
+@pytest.mark.parametrize("process, rscale, cscale, periods", [
+    ("tt", 1.0, 1.0, 18), ("ss", 1.2, 1.2, 27), ("ff", 0.8, 0.8, 15),
+    ("ff", 1.2, 1.2, 34), ("ss", 0.8, 0.8, 27), ("tt", 1.2, 1.0, 22)])
+def test_front_end_settle_grows_with_the_passives(process, rscale, cscale, periods):
+    env = {"process": process, "rscale": rscale, "cscale": cscale}
+    assert block_runs.front_periods(env) == periods
+
+
+def test_front_end_settle_of_an_unknown_process_fails():
+    with pytest.raises(spice.BenchError, match="nokit"):
+        block_runs.front_periods({"process": "nokit", "rscale": 1.0, "cscale": 1.0})
+
+
 def test_aperture_offsets_walk_both_ways():
     offsets = [block_runs.aperture_offset(k) for k in range(block_runs.SAMPLER_DECISIONS)]
     rising, falling = np.array(offsets[0::2]), np.array(offsets[1::2])

@@ -147,7 +147,7 @@ every lane's lock offset (about 40 CPU minutes a corner). `make budget` draws th
 margin budget's bathtubs and eyes (`budget/statistical_eye.py`) from the model bench's block
 runs of a sign-off run into `doc/img/`. `make crossed` runs each block's shortest bench at the
 crossings of process, supply, temperature and passives that the locked corners leave out
-(`benches/crossed.toml`; about 45 CPU minutes a crossing), recording failures and running on.
+(`benches/crossed.toml`; about 50 CPU minutes a crossing), recording failures and running on.
 
 ## Layout
 

@@ -1260,7 +1260,12 @@ Detector deck against its own corners
    of the two rose to 324 mV at ss, 235 mV at ss_passives_low and 190 mV at ss_cold while the
    other was high, against 128 mV at ss in the deck's runs of 2026-12-22, before it took the
    word timing. At ss this is 9 mV under half the supply, where the deck would count an
-   overlap. When in the word it happens was not read from the runs.
+   overlap. A second run of the ss deck that also wrote UP, DN, ``en`` and ``rst`` placed every
+   such level above 200 mV inside a word, with ``en`` high and the pump out of reset, where a
+   DN pulse falls as the next transition's UP rises. They grow as the clock phase sweeps late, from 228 mV at 9.17 ns to
+   324 mV at 10.76 ns, in the deck's last two words (about +7 and +11 ps from the eye
+   centre). Row detector_overlaps is judged in the phase_detector bench, which found no
+   overlap at ss; this deck's near miss is not mended.
 
 Model bench at ss_cold: trim ramp off its threshold
    Seen on 2026-12-22: the block runs stopped with "the trim ramp's decisions 000000000000 do
@@ -1293,10 +1298,12 @@ Margin at ss_passives_low
    met); the run of 2026-12-22 repaired one lane whose pass range had closed to one code, which
    was not seen again and was not traced. The eye is smaller there: the pulse peak is 224.9 mV
    against 239.1 mV at ss, the model's opening 0.410 UI against 0.477, and its timing margin
-   estimate 0.005 UI against the stretch row's 0.25 (0.036 at ss). The lower passives set the
-   driver's output resistance to 45.0 ohm (tx_path deck) and the termination to 40 ohm, while
-   the channel model holds no scaled element. Why that costs 14 mV of pulse peak was not
-   traced. Not mended, and listed.
+   estimate 0.005 UI against the stretch row's 0.25 (0.036 at ss). The driver's output
+   resistance is 45.0 ohm there and 61.2 ohm at ss (tx_path deck), about 12 ohm of it the
+   output transistors, which rscale does not scale, while the termination is 50 ohm times
+   rscale. The pad's share of the driver's swing at DC therefore falls from 60/(60 + 61.2) at
+   ss to 40/(40 + 45.0), by 4.9%, which by this calculation accounts for about 12 of the
+   14 mV of pulse peak. Not mended, and listed.
 
 Cost
    The runs of 2026-12-22 took about 217 CPU minutes in all. A run of tx_path takes 5 to 7.5

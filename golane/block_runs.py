@@ -159,7 +159,7 @@ BIAS_WORDS = 12
 # -210 mV, below the pad's range, so its ramp takes the input below ground. A ramp decided all
 # zeros lies below its threshold and one decided all ones above it; such a code runs again
 # with its ramp moved a width up or down, at most TRIM_MOVES times (code 0's threshold is near
-# -140 mV at ss, 0.665 V and 0 C)
+# -160 mV at ss, 0.665 V and 0 C)
 TRIM_CODES = model_params.TRIM_CODES
 TRIM_GUESS_MV = (-210.0, -57.0, 4.0, 46.0, 82.0)
 TRIM_HALF_MV = (30.0, 20.0, 20.0, 20.0, 20.0)
@@ -779,7 +779,7 @@ def trim_windows():
 
 def trim_lines(vdd, windows):
     """A trim sampler for each code of windows on the shared clock, its input ramping through
-    the code's window, and the first, last and stop times of its decisions."""
+    the code's window, with the time of the first decision and the stop time."""
     ref = vdd / 4
     first = SAMPLER_CLOCK + SAMPLER_FIRST * PERIOD
     last = first + (SAMPLER_DECISIONS - 1) * PERIOD

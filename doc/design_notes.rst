@@ -908,10 +908,10 @@ Runs
    an option because a comma makes a sweep, for example ``signoff sim signoff/slice.toml
    delay_line --corner ff --at vdd=0.665 --at temp=105``. signoff refuses ``--at rscale`` and
    ``--at cscale`` on a deck whose own text never names the parameter, even where its cells do.
-   That holds for tx_path, detector_path, clock_path and word_timing, so
-   ``benches/crossed.toml`` defines the four crossings as corners of its own beside the locked
-   ones. It includes the locked limits, adds no row, and runs tx_path, rx_path, detector_path
-   and word_timing at every crossing (``signoff sim benches/crossed.toml tx_path --corner
+   That holds for tx_path, detector_path and clock_path, so ``benches/crossed.toml`` defines
+   the four crossings as corners of its own beside the locked ones. It includes the locked
+   limits, adds no row, holds the word_timing bench, which no other configuration runs, and
+   runs tx_path, rx_path, detector_path and word_timing at every crossing (``signoff sim benches/crossed.toml tx_path --corner
    ss_passives_low``) and clock_path at the two passive crossings. The model bench takes the
    crossing through ``--at`` on the sign-off configuration, so its rows are judged there. In
    every run the deck's header or the command bench's ``header.spice`` held the crossing's
